@@ -1,0 +1,68 @@
+PDK_ROOT ?= /opt/pdk
+CORNER ?= tt
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
+.PHONY: block-%
+
+# one block bench in plain ngspice, at one kit corner
+block-%: benches/blocks/%.sp
+	mkdir -p build/blocks/$*
+	printf '.lib $(KIT_LIB) $(CORNER)\n' > build/blocks/$*/kit.spice
+	cd build/blocks/$* && ngspice -b $(CURDIR)/$< > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	! grep -E '^Error|rror:' build/blocks/$*/run.log
+	grep -E '^[a-z0-9_]+ = ' build/blocks/$*/run.log
+
+
+# trim_dac code sweep with device mismatch, ten fixed seeds at tt
+block-trim_dac-mismatch: benches/blocks/trim_dac_mismatch.sp ip/trim_dac.sp
+	mkdir -p build/blocks/trim_dac_mismatch
+	printf '.lib $(KIT_LIB) tt\n' > build/blocks/trim_dac_mismatch/kit.spice
+	cd build/blocks/trim_dac_mismatch && for seed in 1 2 3 4 5 6 7 8 9 10; do \
+	  printf '.option seed=%s\n' $$seed > seed.spice; \
+	  ngspice -b $(CURDIR)/$< > run_seed$$seed.log 2>&1 || { tail -20 run_seed$$seed.log; exit 1; }; \
+	  ! grep -E '^Error|rror:' run_seed$$seed.log || exit 1; \
+	done
+	cd build/blocks/trim_dac_mismatch && awk ' \
+	  FNR == 1 { n++; seed[n] = FILENAME; gsub(/[^0-9]/, "", seed[n]) } \
+	  $$2 == "=" { value[n, $$1] = $$3 } \
+	  END { \
+	    bad = (n != 10); \
+	    for (k = 1; k <= n; k++) { \
+	      if (!((k, "dnl_max_lsb") in value && (k, "monotonic") in value && (k, "iout_code0_ua") in value && (k, "iout_code1_ua") in value)) { \
+	        print "seed " seed[k] ": figures missing"; bad = 1; continue } \
+	      dnl = value[k, "dnl_max_lsb"] + 0; \
+	      printf "mismatch_seed%s_dnl_max_lsb = %s\n", seed[k], dnl; \
+	      printf "mismatch_seed%s_monotonic = %s\n", seed[k], value[k, "monotonic"]; \
+	      if (dnl < 1e-4) { print "seed " seed[k] ": no mismatch in the result"; bad = 1 } \
+	      if (dnl > worst) worst = dnl; \
+	      good += (value[k, "monotonic"] == 1); \
+	      unit[k] = value[k, "iout_code1_ua"] - value[k, "iout_code0_ua"]; sum += unit[k] } \
+	    mean = sum / n; \
+	    for (k = 1; k <= n; k++) spread += (unit[k] - mean) ^ 2; \
+	    printf "mismatch_dnl_max_lsb = %s\n", worst; \
+	    printf "mismatch_monotonic_samples = %d\n", good; \
+	    printf "mismatch_unit_sigma_pct = %.3g\n", 100 * sqrt(spread / (n - 1)) / mean; \
+	    exit (bad || good != n) }' \
+	  $(foreach seed,1 2 3 4 5 6 7 8 9 10,run_seed$(seed).log)
+
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup test typical trim-target
+
+setup:
+	python3 -m pip install --quiet -e '.[test]'
+
+# the main job at typical: power-up, trim and a 4 GHz tone through the whole macro
+typical:
+	signoff sim signoff/breadthband.toml function --corner tt
+
+# input resistance and transconductance at every code, from which the trim target is set
+trim-target:
+	signoff sim signoff/breadthband.toml trim_target --corner tt
+
+# unit tests, then every sign-off configuration in full, then what is still open
+test:
+	python3 -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "signoff/pending, figures and parts not met yet:"
+	@cat signoff/pending

@@ -1,0 +1,31 @@
+function bench: trim, power-up of the whole macro, then a -30 dBm tone at 4 GHz
+.include ../ip/breadthband.sp
+.param corner_supply={vdd}
+.include harness.inc
+
+* supply ramps from zero at the start of the transient
+vvdd vdd 0 dc {vsupply} pwl(0 0 20n {vsupply})
+
+* -30 dBm available from 50 ohm, ac coupled, from 150 ns on
+vin src 0 dc 0 sin(0 20m 4g 150n)
+rsource src srcac 50
+cblock srcac rfin 10p
+rload rfout 0 50
+
+.control
+set num_threads=1
+source $ROOT/benches/trim.ctl
+
+save v(rfout) v(src) v(vdd) i(vvdd)
+tran 5p 200n 0 10p
+set wr_vecnames
+set wr_singlescale
+wrdata function.txt v(rfout) v(src)
+
+* power from the settled supply, which also carries the bias current
+let supply_power = -v(vdd)*i(vvdd)
+meas tran power_avg avg supply_power from=180n to=200n
+let power_mw = power_avg*1e3
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,31 @@
+* board and tester around the macro
+
+.param tester=0 trim_code=7 ibias_scale=1
+.param vsupply={tester ? 1.8 : corner_supply}
+.param bit0={trim_code-2*floor(trim_code/2)}
+.param bit1={floor(trim_code/2)-2*floor(trim_code/4)}
+.param bit2={floor(trim_code/4)-2*floor(trim_code/8)}
+.param bit3={floor(trim_code/8)}
+
+xdut rfin rfout vdd 0 vss_in ibias trim0 trim1 trim2 trim3 vb1_test breadthband
+
+* bias generator, proportional to absolute temperature, 50 uA at 27 C
+bibias ibias 0 i={50u*ibias_scale*(temper+273.15)/300.15}
+ribias ibias 0 1meg
+cibias ibias 0 0.5p
+
+* trim pins, static cmos levels from the tester
+vtrim0 trimsrc0 0 {vsupply*bit0}
+vtrim1 trimsrc1 0 {vsupply*bit1}
+vtrim2 trimsrc2 0 {vsupply*bit2}
+vtrim3 trimsrc3 0 {vsupply*bit3}
+rtrim0 trimsrc0 trim0 1k
+rtrim1 trimsrc1 trim1 1k
+rtrim2 trimsrc2 trim2 1k
+rtrim3 trimsrc3 trim3 1k
+
+* vss_in through the tester's ammeter
+vssin vss_in 0 0
+
+* pad and esd, 150 fF
+cpad rfin 0 150f

@@ -1,0 +1,27 @@
+sparam bench: trim, then s-parameters after trim and at the mid code
+.include ../ip/breadthband.sp
+.param corner_supply={vdd}
+.include harness.inc
+
+vvdd vdd 0 {vsupply}
+
+* 50 ohm ports, the input ac coupled as on the tester
+vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+cblock port1 rfin 10p
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+source $ROOT/benches/trim.ctl
+
+sp lin 300 0.1e9 15e9
+let Rbase = 50
+wrs2p trimmed.s2p
+
+alterparam trim_code=7
+reset
+sp lin 300 0.1e9 15e9
+let Rbase = 50
+wrs2p untrimmed.s2p
+.endc
+.end

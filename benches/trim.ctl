@@ -1,0 +1,33 @@
+*ng_script
+alterparam tester=1
+reset
+
+* in a sourced script ngspice 45 ignored a lone option temp after reset, and the
+* sweep ran at the corner's temperature; set temp first, then the option
+set temp=27
+option temp=27
+
+echo "code,i_vss_in,v_vb1_test,v_rfin" > sweep.csv
+let code = 0
+while code < 16
+  let level0 = 1.8*(code - 2*floor(code/2))
+  let level1 = 1.8*(floor(code/2) - 2*floor(code/4))
+  let level2 = 1.8*(floor(code/4) - 2*floor(code/8))
+  let level3 = 1.8*floor(code/8)
+  alter vtrim0 dc = $&level0
+  alter vtrim1 dc = $&level1
+  alter vtrim2 dc = $&level2
+  alter vtrim3 dc = $&level3
+  op
+  let current = i(vssin)
+  let gate = v(vb1_test)
+  let source = v(rfin)
+  echo "$&code,$&current,$&gate,$&source" >> sweep.csv
+  let code = code + 1
+end
+
+shell python3 -m breadthband.trim sweep.csv --script trim.sc
+source trim.sc
+
+alterparam tester=0
+reset

@@ -1,0 +1,227 @@
+"""Post-processing of the bench runs, one figure a line as `name = number`."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from breadthband import rf, trim
+from breadthband.spice import SpiceOutputError, read_touchstone, read_wrdata
+
+BAND_HZ = (3.168e9, 4.752e9)
+STABILITY_HZ = (0.1e9, 15e9)
+CENTER_HZ = 4e9
+TONE_PERIODS = 8
+SOURCE_DEVICE = "rsource"
+
+# the noise row used must lie this close to the center frequency
+NOISE_ROW_TOLERANCE = 0.05
+
+
+class PostError(ValueError):
+    """A bench result is missing or cannot be used."""
+
+
+# s-parameters
+
+def sparam(folder, args):
+    trimmed = read_touchstone(folder / "trimmed.s2p")
+    untrimmed = read_touchstone(folder / "untrimmed.s2p")
+    for network in (trimmed, untrimmed):
+        rf.check_forward(network, CENTER_HZ)
+        rf.covers(network.f, *STABILITY_HZ)
+
+    freq = trimmed.f
+    s11 = rf.db20(trimmed.s[:, 0, 0])
+    s21 = rf.db20(trimmed.s[:, 1, 0])
+    s22 = rf.db20(trimmed.s[:, 1, 1])
+    s11_before = rf.db20(untrimmed.s[:, 0, 0])
+
+    return [
+        ("s21_min_db", rf.band_worst(freq, s21, *BAND_HZ, "min")[0]),
+        ("s11_max_db", rf.band_worst(freq, s11, *BAND_HZ, "max")[0]),
+        ("s11_before_trim_max_db", rf.band_worst(untrimmed.f, s11_before, *BAND_HZ, "max")[0]),
+        ("mu_min", rf.band_worst(freq, rf.mu(trimmed.s), *STABILITY_HZ, "min")[0]),
+        ("mu_prime_min", rf.band_worst(freq, rf.mu_prime(trimmed.s), *STABILITY_HZ, "min")[0]),
+        ("s21_4g_db", rf.value_at(freq, s21, CENTER_HZ)),
+        ("s22_max_db", rf.band_worst(freq, s22, *BAND_HZ, "max")[0]),
+    ]
+
+
+# noise
+
+def noise(folder, args):
+    temp_c = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
+    if temp_c is None or not str(temp_c).strip():
+        raise PostError("no circuit temperature (set SIGNOFF_TEMP or give --temp)")
+    try:
+        temp_c = float(temp_c)
+    except ValueError:
+        raise PostError(f"temperature {temp_c!r} is not a number") from None
+
+    table = read_wrdata(folder / "noise.txt")
+    source_vector = f"onoise_{SOURCE_DEVICE}"
+    for name in ("frequency", "onoise_spectrum", source_vector):
+        if name not in table:
+            raise PostError(f"noise.txt has no vector {name}")
+
+    freq = table["frequency"]
+    row = int(np.argmin(np.abs(freq - CENTER_HZ)))
+    if abs(freq[row] - CENTER_HZ) > NOISE_ROW_TOLERANCE * CENTER_HZ:
+        raise PostError(f"noise.txt has no row near {CENTER_HZ:g} Hz (nearest {freq[row]:g} Hz)")
+
+    figures = [("nf_4g_db", rf.noise_figure_db(
+        table["onoise_spectrum"][row], table[source_vector][row], temp_c))]
+    for device, share in rf.noise_contributions(table, 5, row):
+        figures.append((f"contribution_{rf.figure_name(device)}_pct", 100 * share))
+    return figures
+
+
+# compression
+
+def compression(folder, args):
+    levels = _read_levels(folder / "levels.csv")
+    pin = []
+    pout = []
+    for index, emf in levels:
+        record = read_wrdata(folder / f"tran_{index}.txt")
+        output = _tone(record, "v(rfout)", f"tran_{index}.txt")
+        pin.append(rf.available_power_dbm(emf))
+        pout.append(rf.load_power_dbm(output))
+    return [
+        ("p1db_in_dbm", rf.p1db_input_dbm(pin, pout)),
+        ("gain_small_db", rf.small_signal_gain_db(pin, pout)),
+    ]
+
+
+def _read_levels(path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PostError(f"{path}: cannot read ({error.strerror or error})") from None
+    if not text.endswith("\n"):
+        raise PostError(f"{path}: empty, or no line end after the last row (truncated)")
+
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines or [field.strip() for field in lines[0].split(",")] != ["index", "vsource_peak"]:
+        raise PostError(f"{path}: header must be 'index,vsource_peak'")
+
+    levels = {}
+    for line in lines[1:]:
+        fields = [field.strip() for field in line.split(",")]
+        try:
+            index, emf = int(fields[0]), float(fields[1])
+        except (ValueError, IndexError):
+            raise PostError(f"{path}: unreadable row {line!r}") from None
+        if len(fields) != 2 or not math.isfinite(emf) or emf <= 0:
+            raise PostError(f"{path}: unusable row {line!r}")
+        if index in levels:
+            raise PostError(f"{path}: index {index} is repeated")
+        levels[index] = emf
+    return sorted(levels.items())
+
+
+def _tone(record, name, label):
+    if "time" not in record or name not in record:
+        raise PostError(f"{label} needs vectors time and {name}")
+    return rf.tone_amplitude(record["time"], record[name], CENTER_HZ, TONE_PERIODS)
+
+
+# function
+
+def function(folder, args):
+    record = read_wrdata(folder / "function.txt")
+    output = _tone(record, "v(rfout)", "function.txt")
+    emf = _tone(record, "v(src)", "function.txt")
+    if not emf > 0:
+        raise PostError("function.txt: source tone has zero amplitude")
+    return [("gain_db", float(rf.db20(2 * output / emf)))]
+
+
+# trim target
+
+MATCH_OHM = 50.0
+
+
+def trim_target(folder, args):
+    """Transconductance at which the input presents 50 ohm at 4 GHz, between codes."""
+    sweep = trim.read_sweep(folder / "sweep.csv")
+    gm = trim.transconductance(sweep)
+    match = _read_match(folder / "match.csv")
+    if sorted(match) != list(range(trim.CODES)):
+        raise PostError("match.csv must hold every code once")
+    resistance = np.array([match[code] for code in range(trim.CODES)])
+
+    for code in range(trim.CODES - 1):
+        low, high = resistance[code], resistance[code + 1]
+        if (low - MATCH_OHM) * (high - MATCH_OHM) <= 0 and low != high:
+            share = (low - MATCH_OHM) / (low - high)
+            target = gm[code] + share * (gm[code + 1] - gm[code])
+            return [("target_gm_ms", 1e3 * target), ("target_code", code + share)]
+    raise PostError(f"the input resistance never crosses {MATCH_OHM:g} ohm "
+                    f"({resistance.min():.4g} to {resistance.max():.4g} ohm)")
+
+
+def _read_match(path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PostError(f"{path}: cannot read ({error.strerror or error})") from None
+    if not text.endswith("\n"):
+        raise PostError(f"{path}: empty, or no line end after the last row (truncated)")
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines or lines[0].split(",")[:3] != ["code", "s11_max_db", "zin_real_4g"]:
+        raise PostError(f"{path}: header must start 'code,s11_max_db,zin_real_4g'")
+
+    match = {}
+    for line in lines[1:]:
+        fields = line.split(",")
+        try:
+            code, resistance = int(fields[0]), float(fields[2])
+        except (ValueError, IndexError):
+            raise PostError(f"{path}: unreadable row {line!r}") from None
+        if code in match or not math.isfinite(resistance):
+            raise PostError(f"{path}: unusable row {line!r}")
+        match[code] = resistance
+    return match
+
+
+BENCHES = {
+    "trim_target": trim_target,
+    "sparam": sparam,
+    "noise": noise,
+    "compression": compression,
+    "function": function,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m breadthband.post",
+        description="Print the figures of a bench run as 'name = number' lines.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else the current folder)")
+    parser.add_argument("--temp", help="circuit temperature in Celsius (default $SIGNOFF_TEMP)")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
+    try:
+        figures = BENCHES[args.bench](folder, args)
+    except (PostError, SpiceOutputError, rf.MeasurementError, trim.TrimError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"{args.bench}: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,229 @@
+"""RF figures computed from ngspice results."""
+
+import math
+import re
+
+import numpy as np
+
+REFERENCE_KELVIN = 290.0
+
+
+class MeasurementError(ValueError):
+    """A figure cannot be computed from the data given."""
+
+
+class PortOrderError(MeasurementError):
+    """The network runs backwards, its ports are likely swapped."""
+
+
+# stability
+
+def _two_port(s):
+    s = np.asarray(s, dtype=complex)
+    if s.ndim == 2:
+        s = s[np.newaxis]
+    if s.ndim != 3 or s.shape[1:] != (2, 2):
+        raise MeasurementError(f"expected an (N, 2, 2) array of S-parameters, got shape {s.shape}")
+    if not np.all(np.isfinite(s)):
+        raise MeasurementError("non-finite S-parameters")
+    return s
+
+
+def mu(s):
+    """Edwards-Sinsky stability factor seen from port 1, one value a frequency."""
+    s = _two_port(s)
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def mu_prime(s):
+    """Edwards-Sinsky stability factor seen from port 2."""
+    s = _two_port(s)
+    return mu(s[:, ::-1, ::-1])
+
+
+# band search
+
+def band_worst(freq, values, fmin, fmax, kind):
+    """Worst value within fmin <= f <= fmax, as (value, frequency)."""
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if freq.shape != values.shape:
+        raise MeasurementError(f"{freq.size} frequencies but {values.size} values")
+    if kind not in ("min", "max"):
+        raise MeasurementError(f"kind must be 'min' or 'max', not {kind!r}")
+
+    inside = np.flatnonzero((freq >= fmin) & (freq <= fmax))
+    if inside.size == 0:
+        raise MeasurementError(f"no point between {fmin:g} and {fmax:g} Hz")
+    if not np.all(np.isfinite(values[inside])):
+        raise MeasurementError(f"non-finite value between {fmin:g} and {fmax:g} Hz")
+
+    pick = np.argmin(values[inside]) if kind == "min" else np.argmax(values[inside])
+    index = inside[pick]
+    return float(values[index]), float(freq[index])
+
+
+def covers(freq, fmin, fmax):
+    """Raise unless the sweep reaches from fmin to fmax."""
+    freq = np.asarray(freq, dtype=float)
+    if freq.size == 0 or freq.min() > fmin or freq.max() < fmax:
+        low, high = (freq.min(), freq.max()) if freq.size else (math.nan, math.nan)
+        raise MeasurementError(
+            f"sweep spans {low:g} to {high:g} Hz and does not cover {fmin:g} to {fmax:g} Hz")
+
+
+def value_at(freq, values, f0):
+    """Linear interpolation of a real quantity at f0, inside the sweep only."""
+    freq = np.asarray(freq, dtype=float)
+    covers(freq, f0, f0)
+    return float(np.interp(f0, freq, np.asarray(values, dtype=float)))
+
+
+def db20(values):
+    magnitude = np.abs(values)
+    if np.any(magnitude <= 0):
+        raise MeasurementError("zero magnitude has no decibel value")
+    return 20 * np.log10(magnitude)
+
+
+def check_forward(network, f0):
+    """Raise PortOrderError unless |S21| exceeds |S12| at f0."""
+    freq = network.f
+    s21 = value_at(freq, np.abs(network.s[:, 1, 0]), f0)
+    s12 = value_at(freq, np.abs(network.s[:, 0, 1]), f0)
+    if not s21 > s12:
+        raise PortOrderError(
+            f"|S21| = {s21:.4g} does not exceed |S12| = {s12:.4g} at {f0:g} Hz, "
+            "the ports look swapped")
+
+
+# noise
+
+def noise_figure_db(total, source, temp_c):
+    """Noise figure from output noise densities (V/sqrt(Hz)) of a .noise run.
+
+    ngspice runs the source resistor at the circuit temperature, so its
+    noise power is scaled to the 290 K of the noise figure definition.
+    """
+    total = np.asarray(total, dtype=float)
+    source = np.asarray(source, dtype=float)
+    kelvin = float(temp_c) + 273.15
+    if not (np.all(np.isfinite(total)) and np.all(np.isfinite(source)) and math.isfinite(kelvin)):
+        raise MeasurementError("non-finite noise density or temperature")
+    if np.any(total <= 0) or np.any(source <= 0) or kelvin <= 0:
+        raise MeasurementError("noise densities and absolute temperature must be positive")
+    if np.any(source > total):
+        raise MeasurementError("source noise exceeds the total output noise")
+
+    reference = source ** 2 * REFERENCE_KELVIN / kelvin
+    factor = (total ** 2 - source ** 2 + reference) / reference
+    result = 10 * np.log10(factor)
+    return float(result) if result.ndim == 0 else result
+
+
+def noise_contributions(table, top, row=0):
+    """The top device contributions as (device, share of output noise power).
+
+    A device total is an onoise_<device> vector that has parts of its own
+    (onoise_<device>_thermal, onoise.<device>.id and the like).  The totals must add up to
+    onoise_spectrum, which catches parts taken for devices and the reverse.
+    """
+    if "onoise_spectrum" not in table:
+        raise MeasurementError("no onoise_spectrum vector")
+    # resistors read onoise_r1 with onoise_r1_thermal, transistors onoise.m.x1.m0 with onoise.m.x1.m0.id
+    names = [name for name in table
+             if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"]
+    devices = [name for name in names
+               if any(other.startswith((name + "_", name + ".")) for other in names)]
+    if not devices:
+        raise MeasurementError("no per-device noise vectors (give .noise a points-per-summary value)")
+
+    total = float(np.real(table["onoise_spectrum"][row])) ** 2
+    if not total > 0:
+        raise MeasurementError("total output noise is not positive")
+    shares = {name[len("onoise_"):]: float(np.real(table[name][row])) ** 2 / total for name in devices}
+    if abs(sum(shares.values()) - 1) > 0.01:
+        raise MeasurementError(
+            f"device contributions add up to {100 * sum(shares.values()):.2f} % of the output noise")
+
+    ranked = sorted(shares.items(), key=lambda item: item[1], reverse=True)
+    return ranked[:top]
+
+
+def figure_name(text):
+    return re.sub(r"[^A-Za-z0-9_]", "_", text)
+
+
+# large signal
+
+def tone_amplitude(time, values, freq, cycles):
+    """Amplitude of the tone at freq over the last whole periods of a record."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise MeasurementError("time and values must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("non-finite sample in the transient record")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not rise from sample to sample")
+    if freq <= 0 or int(cycles) != cycles or cycles < 1:
+        raise MeasurementError("frequency must be positive and cycles a whole number of at least 1")
+
+    # resample because ngspice's time steps are not uniform
+    stop = time[-1]
+    start = stop - cycles / freq
+    if start < time[0] - 1e-6 / freq:
+        raise MeasurementError(
+            f"record spans {time[-1] - time[0]:.4g} s, shorter than {cycles} periods at {freq:g} Hz")
+    start = max(start, time[0])
+    samples = 256 * int(cycles)
+    grid = start + np.arange(samples) * (stop - start) / samples
+    uniform = np.interp(grid, time, values)
+
+    phasor = np.sum(uniform * np.exp(-2j * np.pi * freq * (grid - start))) * 2 / samples
+    return float(abs(phasor))
+
+
+def available_power_dbm(vpeak_emf, rs=50.0):
+    return 10 * np.log10(np.asarray(vpeak_emf, dtype=float) ** 2 / (8 * rs) / 1e-3)
+
+
+def load_power_dbm(vpeak, rl=50.0):
+    return 10 * np.log10(np.asarray(vpeak, dtype=float) ** 2 / (2 * rl) / 1e-3)
+
+
+def small_signal_gain_db(pin_dbm, pout_dbm):
+    pin, pout = _power_sweep(pin_dbm, pout_dbm)
+    return float(pout[0] - pin[0])
+
+
+def p1db_input_dbm(pin_dbm, pout_dbm):
+    """Input power at which the gain has fallen 1 dB below its small-signal value."""
+    pin, pout = _power_sweep(pin_dbm, pout_dbm)
+    gain = pout - pin
+    target = gain[0] - 1.0
+
+    below = np.flatnonzero(gain <= target)
+    if below.size == 0:
+        raise MeasurementError(
+            f"gain falls only {gain[0] - gain.min():.3f} dB up to {pin[-1]:.2f} dBm, never 1 dB")
+    upper = below[0]
+    lower = upper - 1
+    fraction = (gain[lower] - target) / (gain[lower] - gain[upper])
+    return float(pin[lower] + fraction * (pin[upper] - pin[lower]))
+
+
+def _power_sweep(pin_dbm, pout_dbm):
+    pin = np.asarray(pin_dbm, dtype=float)
+    pout = np.asarray(pout_dbm, dtype=float)
+    if pin.shape != pout.shape or pin.ndim != 1:
+        raise MeasurementError("input and output powers must be one-dimensional and of equal length")
+    if pin.size < 3:
+        raise MeasurementError(f"{pin.size} power steps, at least 3 needed")
+    if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(pout))):
+        raise MeasurementError("non-finite power")
+    if np.any(np.diff(pin) <= 0):
+        raise MeasurementError("input powers do not rise from step to step")
+    return pin, pout

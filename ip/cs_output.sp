@@ -1,0 +1,30 @@
+* common-source output stage
+
+.subckt cs_output vss d1 g2 d2 p2 vddo rfout
+
+* interstage coupling, sets kQ near 1.5 between the drain and gate tanks
+xcc d1 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* 48 fingers of 2 um, 5 mA
+xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=48 ad=13.92 as=14.21 pd=121.92 ps=123.86
+
+* shunt-peaking load, rd2 from vddo to the ld2 terminal p2
+xrd2 vddo p2 sky130_fd_pr__res_generic_po w=20 l=24
+
+* output blocking, 2 pF in two cells
+xco1 d2 rfout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xco2 d2 rfout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* schematic estimates, removed once the core is extracted
+* cc bottom plate on d1, 72 um2 of metal3 and its fringe
+ccbot d1 vss 4f
+* cout bottom plates on rfout, 968 um2 of metal3 and their fringe
+cobot rfout vss 40f
+* g2 route from the ld route and cc to m2, 50 um of metal4
+cg2wire g2 vss 7f
+* d2 route to the ld2 terminal and cout, 60 um of metal4
+cd2wire d2 vss 8f
+* rd2 body over field oxide, 480 um2 at 0.106 fF/um2, split over its ends
+crd2 p2 vss 25f
+crd2v vddo vss 25f
+.ends cs_output

@@ -1,0 +1,308 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from breadthband import post, rf
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+PAD_LOSS = 10 ** 0.3
+
+
+def run_ngspice(deck, folder):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on the PATH")
+    result = subprocess.run([ngspice, "-b", str(CASES / deck)], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "Error" not in log and "error:" not in log, log
+    return log
+
+
+def run_post(capsys, *args):
+    status = post.main([str(arg) for arg in args])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        match = re.fullmatch(r"([a-z0-9_]+) = (\S+)", line)
+        assert match, f"not a figure line: {line!r}"
+        figures[match[1]] = float(match[2])
+    return status, figures, captured.err
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" " + "".join(f"{name:<15} " for name in names) + "\n"]
+    lines += [" " + "".join(f"{value:<16.8e}" for value in row) + "\n" for row in rows]
+    path.write_text("".join(lines))
+
+
+@pytest.fixture(autouse=True)
+def clean_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+
+
+# noise
+
+def test_noise_of_the_pad_at_290_kelvin(tmp_path, capsys):
+    run_ngspice("pad_noise_290k.sp", tmp_path)
+    status, figures, error = run_post(capsys, "noise", "--dir", tmp_path, "--temp", 16.85)
+    assert status == 0, error
+    assert figures["nf_4g_db"] == pytest.approx(3.01, abs=0.02)
+    assert figures["contribution_rsource_pct"] == pytest.approx(100 / PAD_LOSS, abs=0.01)
+    shares = [value for name, value in figures.items() if name.startswith("contribution_")]
+    assert len(shares) == 4
+    assert sum(shares) == pytest.approx(100, abs=0.01)
+
+
+def test_noise_of_the_pad_at_27_celsius(tmp_path, capsys, monkeypatch):
+    run_ngspice("pad_noise_27c.sp", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    status, figures, error = run_post(capsys, "noise")
+    assert status == 0, error
+    expected = 10 * np.log10(1 + (PAD_LOSS - 1) * 300.15 / 290)
+    assert figures["nf_4g_db"] == pytest.approx(expected, abs=0.005)
+    assert figures["nf_4g_db"] > 3.01 + 0.05
+
+
+def test_noise_needs_a_temperature(tmp_path, capsys):
+    run_ngspice("pad_noise_290k.sp", tmp_path)
+    status, figures, error = run_post(capsys, "noise", "--dir", tmp_path)
+    assert status != 0
+    assert figures == {}
+    assert "temperature" in error
+
+
+def test_noise_takes_the_row_nearest_4ghz(tmp_path, capsys):
+    density = np.array([1.0, 2.0, 3.0]) * 1e-9
+    write_table(tmp_path / "noise.txt", {
+        "frequency": np.array([3e9, 4.01e9, 5e9]),
+        "onoise_spectrum": density * np.sqrt(4),
+        "onoise_rsource": density,
+        "onoise_rsource_thermal": density,
+        "onoise_r1": density * np.sqrt(3),
+        "onoise_r1_thermal": density * np.sqrt(3),
+    })
+    status, figures, error = run_post(capsys, "noise", "--dir", tmp_path, "--temp", 16.85)
+    assert status == 0, error
+    assert figures["nf_4g_db"] == pytest.approx(10 * np.log10(4), abs=1e-4)
+    assert figures["contribution_r1_pct"] == pytest.approx(75)
+
+
+def test_noise_refuses_a_table_far_from_4ghz(tmp_path, capsys):
+    write_table(tmp_path / "noise.txt", {
+        "frequency": np.array([1e9, 2e9]),
+        "onoise_spectrum": np.array([2e-9, 2e-9]),
+        "onoise_rsource": np.array([1e-9, 1e-9]),
+    })
+    status, _, error = run_post(capsys, "noise", "--dir", tmp_path, "--temp", 27)
+    assert status != 0
+    assert "near" in error
+
+
+def test_noise_refuses_the_truncated_case(tmp_path, capsys):
+    shutil.copy(CASES / "noise_truncated.txt", tmp_path / "noise.txt")
+    status, figures, error = run_post(capsys, "noise", "--dir", tmp_path, "--temp", 27)
+    assert status != 0 and figures == {}
+    assert "truncated" in error
+
+
+# s-parameters
+
+def amplifier_s(gm, rin, rout=45.0, rfb=2000.0):
+    y = np.array([[1 / rin + 1 / rfb, -1 / rfb], [gm - 1 / rfb, 1 / rout + 1 / rfb]])
+    return skrf.network.y2s(y[np.newaxis], z0=50)[0]
+
+
+def test_sparam_of_a_resistive_amplifier(tmp_path, capsys):
+    run_ngspice("amp_sparam.sp", tmp_path)
+    status, figures, error = run_post(capsys, "sparam", "--dir", tmp_path)
+    assert status == 0, error
+
+    trimmed = amplifier_s(0.2, 60.0)
+    untrimmed = amplifier_s(0.1, 40.0)
+    db = lambda value: 20 * np.log10(abs(value))
+    assert figures["s21_min_db"] == pytest.approx(db(trimmed[1, 0]), abs=1e-3)
+    assert figures["s21_4g_db"] == pytest.approx(db(trimmed[1, 0]), abs=1e-3)
+    assert figures["s11_max_db"] == pytest.approx(db(trimmed[0, 0]), abs=0.01)
+    assert figures["s22_max_db"] == pytest.approx(db(trimmed[1, 1]), abs=0.01)
+    assert figures["s11_before_trim_max_db"] == pytest.approx(db(untrimmed[0, 0]), abs=0.01)
+    assert figures["mu_min"] == pytest.approx(rf.mu(trimmed)[0], rel=1e-4)
+    assert figures["mu_prime_min"] == pytest.approx(rf.mu_prime(trimmed)[0], rel=1e-4)
+    assert figures["mu_min"] != pytest.approx(figures["mu_prime_min"], rel=0.1)
+
+
+def swap_ports(path):
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if line.startswith(" ") and len(fields) == 9:
+            fields = fields[:1] + fields[7:9] + fields[5:7] + fields[3:5] + fields[1:3]
+            line = " " + "   ".join(fields)
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("name", ["trimmed.s2p", "untrimmed.s2p"])
+def test_sparam_catches_swapped_ports(tmp_path, capsys, name):
+    run_ngspice("amp_sparam.sp", tmp_path)
+    swap_ports(tmp_path / name)
+    status, figures, error = run_post(capsys, "sparam", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+    assert "swapped" in error
+
+
+def test_sparam_refuses_a_short_sweep(tmp_path, capsys):
+    run_ngspice("amp_sparam.sp", tmp_path)
+    path = tmp_path / "trimmed.s2p"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:-4]))
+    status, _, error = run_post(capsys, "sparam", "--dir", tmp_path)
+    assert status != 0
+    assert "does not cover" in error
+
+
+def test_sparam_refuses_a_missing_file(tmp_path, capsys):
+    run_ngspice("amp_sparam.sp", tmp_path)
+    (tmp_path / "untrimmed.s2p").unlink()
+    status, _, error = run_post(capsys, "sparam", "--dir", tmp_path)
+    assert status != 0
+    assert "untrimmed.s2p" in error
+
+
+# compression and function
+
+def jittered_time(freq, periods, per_period, seed):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, periods * per_period)
+    return np.concatenate(([0.0], np.cumsum(steps))) * periods / freq / steps.sum()
+
+
+def write_compression(folder, a1, a3, emfs, freq=4e9):
+    # matched input: the amplifier sees half the source EMF
+    lines = ["index,vsource_peak\n"]
+    for index, emf in enumerate(emfs):
+        lines.append(f"{index},{float(emf)!r}\n")
+        time = jittered_time(freq, 12, 100, seed=index)
+        x = emf / 2 * np.sin(2 * np.pi * freq * time)
+        write_table(folder / f"tran_{index}.txt", {"time": time, "v(rfout)": a1 * x - a3 * x ** 3})
+    (folder / "levels.csv").write_text("".join(lines))
+
+
+def test_compression_of_a_cubic(tmp_path, capsys):
+    a1, a3 = 4.0, 58.0
+    emfs = 2 * 0.1 * 10 ** (np.arange(-30, 3.01, 0.5) / 20)
+    write_compression(tmp_path, a1, a3, emfs)
+    status, figures, error = run_post(capsys, "compression", "--dir", tmp_path)
+    assert status == 0, error
+
+    # input amplitude sqrt(0.145 a1/a3) into a matched 50 ohm input
+    expected = rf.load_power_dbm(np.sqrt(0.145 * a1 / a3))
+    assert figures["p1db_in_dbm"] == pytest.approx(expected, abs=0.1)
+    assert figures["gain_small_db"] == pytest.approx(20 * np.log10(a1), abs=0.01)
+
+
+def test_compression_refuses_a_missing_record(tmp_path, capsys):
+    write_compression(tmp_path, 4.0, 58.0, 2 * 0.1 * 10 ** (np.arange(-30, 3.01, 3.0) / 20))
+    (tmp_path / "tran_4.txt").unlink()
+    status, figures, error = run_post(capsys, "compression", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+    assert "tran_4.txt" in error
+
+
+def test_compression_refuses_a_garbled_level(tmp_path, capsys):
+    write_compression(tmp_path, 4.0, 58.0, 2 * 0.1 * 10 ** (np.arange(-30, 3.01, 3.0) / 20))
+    levels = tmp_path / "levels.csv"
+    levels.write_text(levels.read_text().replace("\n3,", "\n3,x"))
+    status, _, error = run_post(capsys, "compression", "--dir", tmp_path)
+    assert status != 0
+    assert "levels.csv" in error
+
+
+def test_function_gain(tmp_path, capsys):
+    freq = 4e9
+    time = jittered_time(freq, 20, 100, seed=1)
+    emf = 0.02 * np.sin(2 * np.pi * freq * time)
+    output = 0.05 * np.sin(2 * np.pi * freq * time + 2.0) + 0.9
+    write_table(tmp_path / "function.txt", {"time": time, "v(rfout)": output, "v(src)": emf})
+    status, figures, error = run_post(capsys, "function", "--dir", tmp_path)
+    assert status == 0, error
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(2 * 0.05 / 0.02), abs=0.01)
+
+
+def test_function_refuses_the_truncated_case(tmp_path, capsys):
+    shutil.copy(CASES / "function_truncated.txt", tmp_path / "function.txt")
+    status, figures, _ = run_post(capsys, "function", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+
+
+@pytest.mark.parametrize("bench", sorted(post.BENCHES))
+def test_every_bench_fails_on_an_empty_folder(tmp_path, capsys, bench):
+    status, figures, error = run_post(capsys, bench, "--dir", tmp_path, "--temp", 27)
+    assert status != 0 and figures == {}
+    assert error.strip()
+
+
+def test_runs_as_a_module_in_the_run_folder(tmp_path):
+    run_ngspice("pad_noise_290k.sp", tmp_path)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_TEMP="16.85")
+    environment.pop("SIGNOFF_DIR", None)
+    result = subprocess.run([sys.executable, "-m", "breadthband.post", "noise"], cwd=tmp_path,
+                            env=environment, stdin=subprocess.DEVNULL, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
+    match = re.search(r"^nf_4g_db = (\S+)$", result.stdout, re.M)
+    assert match, result.stdout
+    assert float(match[1]) == pytest.approx(3.01, abs=0.02)
+
+
+
+# trim target
+
+def write_match(path, resistances):
+    rows = [f"{code},-14.0,{value},2.5" for code, value in enumerate(resistances)]
+    path.write_text("code,s11_max_db,zin_real_4g,zin_imag_4g\n" + "\n".join(rows) + "\n")
+
+
+def printed(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def test_trim_target_interpolates_between_codes(tmp_path, capsys):
+    from breadthband import trim
+    shutil.copy(CASES / "sweep_typical.csv", tmp_path / "sweep.csv")
+    # 50 ohm lies halfway from code 8 to code 9
+    write_match(tmp_path / "match.csv", [54.25 - 0.5 * code for code in range(16)])
+    assert post.main(["trim_target", "--dir", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+
+    gm = trim.transconductance(trim.read_sweep(tmp_path / "sweep.csv"))
+    assert figures["target_code"] == pytest.approx(8.5, abs=1e-6)
+    assert figures["target_gm_ms"] == pytest.approx(1e3 * (gm[8] + gm[9]) / 2, rel=1e-6)
+
+
+def test_trim_target_refuses_a_match_that_never_reaches_50_ohm(tmp_path, capsys):
+    shutil.copy(CASES / "sweep_typical.csv", tmp_path / "sweep.csv")
+    write_match(tmp_path / "match.csv", [60 - 0.5 * code for code in range(16)])
+    assert post.main(["trim_target", "--dir", str(tmp_path)]) == 1
+    assert "never crosses" in capsys.readouterr().err
+
+
+def test_trim_target_refuses_a_truncated_match(tmp_path, capsys):
+    shutil.copy(CASES / "sweep_typical.csv", tmp_path / "sweep.csv")
+    write_match(tmp_path / "match.csv", [54.25 - 0.5 * code for code in range(16)])
+    text = (tmp_path / "match.csv").read_text()
+    (tmp_path / "match.csv").write_text(text[:-12])
+    assert post.main(["trim_target", "--dir", str(tmp_path)]) == 1

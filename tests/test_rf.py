@@ -1,0 +1,239 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from breadthband import rf
+from breadthband.spice import read_touchstone
+
+CASES = Path(__file__).parent / "cases"
+PAD_S21 = 10 ** (-3 / 20)
+
+
+def run_ngspice(deck, folder):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on the PATH")
+    result = subprocess.run([ngspice, "-b", str(CASES / deck)], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "Error" not in log and "error:" not in log, log
+    return log
+
+
+def two_port(s11, s12, s21, s22, points=1):
+    return np.tile(np.array([[s11, s12], [s21, s22]], dtype=complex), (points, 1, 1))
+
+
+# stability
+
+def test_mu_of_matched_pad_analytic():
+    s = two_port(0, PAD_S21, PAD_S21, 0, points=3)
+    assert np.allclose(rf.mu(s), 10 ** 0.3)
+    assert np.allclose(rf.mu_prime(s), 10 ** 0.3)
+    assert np.allclose(rf.mu(s), 2, rtol=0.003)
+
+
+def test_mu_of_matched_pad_from_ngspice(tmp_path):
+    run_ngspice("pad_sparam.sp", tmp_path)
+    network = read_touchstone(tmp_path / "pad.s2p")
+    assert np.allclose(rf.mu(network.s), 2, rtol=0.003)
+    assert np.allclose(rf.mu_prime(network.s), 2, rtol=0.003)
+
+
+def test_mu_tells_the_ports_apart():
+    # hand-worked: D = -0.2, so mu = 0.75 / (0.1 + 0.2) and mu' = 1 / (0.5 + 0.2)
+    s = two_port(0.5, 0.1, 2.0, 0.0)
+    assert rf.mu(s)[0] == pytest.approx(2.5)
+    assert rf.mu_prime(s)[0] == pytest.approx(1 / 0.7)
+
+
+def test_mu_below_one_for_unstable_device():
+    s = two_port(0.9, 0.3, 3.0, 0.8)
+    assert rf.mu(s)[0] < 1
+    assert rf.mu_prime(s)[0] < 1
+
+
+def test_mu_refuses_wrong_shape():
+    with pytest.raises(rf.MeasurementError):
+        rf.mu(np.zeros((4, 3, 3)))
+
+
+# port order
+
+def network_of(s, freq):
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
+
+
+def test_check_forward_passes_an_amplifier():
+    freq = np.linspace(1e9, 8e9, 8)
+    rf.check_forward(network_of(two_port(0.1, 0.01, 3.0, 0.2, 8), freq), 4e9)
+
+
+def test_check_forward_catches_swapped_ports():
+    freq = np.linspace(1e9, 8e9, 8)
+    amplifier = network_of(two_port(0.1, 0.01, 3.0, 0.2, 8), freq)
+    swapped = network_of(amplifier.s[:, ::-1, ::-1], freq)
+    with pytest.raises(rf.PortOrderError):
+        rf.check_forward(swapped, 4e9)
+
+
+def test_check_forward_outside_the_sweep():
+    freq = np.linspace(5e9, 8e9, 4)
+    with pytest.raises(rf.MeasurementError):
+        rf.check_forward(network_of(two_port(0.1, 0.01, 3.0, 0.2, 4), freq), 4e9)
+
+
+# band search
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_worst_either_order(order):
+    freq = np.array([1e9, 3.2e9, 3.6e9, 4.0e9, 4.4e9, 4.75e9, 6e9])[::order]
+    values = np.array([-30.0, -12.0, -20.0, -18.0, -25.0, -9.0, 5.0])[::order]
+    assert rf.band_worst(freq, values, 3.168e9, 4.752e9, "max") == (-9.0, 4.75e9)
+    assert rf.band_worst(freq, values, 3.168e9, 4.752e9, "min") == (-25.0, 4.4e9)
+
+
+def test_band_worst_edges_are_inside():
+    freq = np.array([1e9, 2e9, 3e9])
+    values = np.array([5.0, 1.0, 7.0])
+    assert rf.band_worst(freq, values, 1e9, 3e9, "max") == (7.0, 3e9)
+    assert rf.band_worst(freq, values, 1e9, 1e9, "min") == (5.0, 1e9)
+
+
+def test_band_worst_refuses_an_empty_band():
+    with pytest.raises(rf.MeasurementError, match="no point"):
+        rf.band_worst([1e9, 2e9], [1.0, 2.0], 3e9, 4e9, "min")
+    with pytest.raises(rf.MeasurementError):
+        rf.band_worst([1e9, 2e9], [1.0, 2.0], 0, 4e9, "worst")
+
+
+# noise figure
+
+def test_noise_figure_at_290_kelvin():
+    source = 1e-9
+    assert rf.noise_figure_db(source * np.sqrt(2), source, 16.85) == pytest.approx(
+        10 * np.log10(2), abs=1e-9)
+
+
+def test_noise_figure_scales_the_source_to_290_kelvin():
+    # everything at 300.15 K: the pad's own noise is (L - 1) T / 290 referred to the input
+    loss = 10 ** 0.3
+    source = 1e-9
+    expected = 10 * np.log10(1 + (loss - 1) * 300.15 / 290)
+    assert rf.noise_figure_db(source * np.sqrt(loss), source, 27) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("total, source, temp_c", [
+    (0.0, 1e-9, 27), (2e-9, 0.0, 27), (2e-9, -1e-9, 27), (np.nan, 1e-9, 27),
+    (2e-9, np.inf, 27), (2e-9, 1e-9, -300), (1e-9, 2e-9, 27),
+])
+def test_noise_figure_refuses(total, source, temp_c):
+    with pytest.raises(rf.MeasurementError):
+        rf.noise_figure_db(total, source, temp_c)
+
+
+def test_noise_contributions_rank_devices():
+    parts = {"r1": 3.0, "r1_a": 4.0, "m.x1.m1": 1.0, "rsource": 2.0}
+    table = {"frequency": np.array([4e9]), "inoise_spectrum": np.array([1.0])}
+    for device, density in parts.items():
+        table[f"onoise_{device}"] = np.array([density])
+        table[f"onoise_{device}_thermal"] = np.array([density])
+        table[f"onoise_{device}_1overf"] = np.array([0.0])
+    table["onoise_spectrum"] = np.array([np.sqrt(sum(v ** 2 for v in parts.values()))])
+
+    ranked = rf.noise_contributions(table, 3)
+    assert [device for device, _ in ranked] == ["r1_a", "r1", "rsource"]
+    assert ranked[0][1] == pytest.approx(16 / 30)
+    assert ranked[2][1] == pytest.approx(4 / 30)
+    assert rf.figure_name("m.x1.m1") == "m_x1_m1"
+
+
+def test_noise_contributions_must_add_up():
+    table = {
+        "onoise_spectrum": np.array([2.0]),
+        "onoise_r1": np.array([1.0]),
+        "onoise_r1_thermal": np.array([1.0]),
+    }
+    with pytest.raises(rf.MeasurementError, match="add up"):
+        rf.noise_contributions(table, 5)
+    with pytest.raises(rf.MeasurementError, match="per-device"):
+        rf.noise_contributions({"onoise_spectrum": np.array([1.0])}, 5)
+
+
+# tone and compression
+
+def jittered_time(freq, periods, per_period, seed=7):
+    # steps vary from half to one and a half times the mean, as a simulator's do
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, periods * per_period)
+    return np.concatenate(([0.0], np.cumsum(steps))) * periods / freq / steps.sum()
+
+
+def test_tone_amplitude_on_uneven_steps():
+    freq = 4e9
+    time = jittered_time(freq, 12, 200)
+    wave = 0.3 * np.sin(2 * np.pi * freq * time + 0.4) + 0.05 * np.cos(6 * np.pi * freq * time) + 0.7
+
+    # a disturbance in the first three periods must not reach the last eight
+    disturbed = wave + np.where(time < 3 / freq, 0.5 * np.exp(-time * freq), 0.0)
+    assert rf.tone_amplitude(time, disturbed, freq, 8) == pytest.approx(0.3, rel=1e-3)
+    assert rf.tone_amplitude(time, disturbed, freq, 12) != pytest.approx(0.3, rel=1e-2)
+    assert rf.tone_amplitude(time, wave, 3 * freq, 24) == pytest.approx(0.05, rel=1e-2)
+
+
+def test_tone_amplitude_refuses_a_short_record():
+    time = jittered_time(4e9, 6, 100)
+    with pytest.raises(rf.MeasurementError, match="shorter"):
+        rf.tone_amplitude(time, np.sin(2 * np.pi * 4e9 * time), 4e9, 8)
+
+
+def test_power_conversions():
+    assert rf.available_power_dbm(1.0) == pytest.approx(10 * np.log10(1000 / 400))
+    assert rf.load_power_dbm(1.0) == pytest.approx(10.0)
+    assert rf.available_power_dbm(2.0, rs=100) == pytest.approx(rf.load_power_dbm(1.0, rl=100))
+
+
+def cubic_sweep(a1, a3, amplitudes, freq=4e9):
+    pin = []
+    pout = []
+    for index, amplitude in enumerate(amplitudes):
+        time = jittered_time(freq, 12, 100, seed=index)
+        x = amplitude * np.sin(2 * np.pi * freq * time)
+        y = a1 * x - a3 * x ** 3
+        pin.append(rf.load_power_dbm(amplitude))
+        pout.append(rf.load_power_dbm(rf.tone_amplitude(time, y, freq, 8)))
+    return np.array(pin), np.array(pout)
+
+
+def test_p1db_of_a_cubic():
+    a1, a3 = 4.0, 58.0
+    amplitudes = 0.1 * 10 ** (np.arange(-30, 3.01, 0.5) / 20)
+    pin, pout = cubic_sweep(a1, a3, amplitudes)
+
+    expected = rf.load_power_dbm(np.sqrt(0.145 * a1 / a3))
+    assert rf.p1db_input_dbm(pin, pout) == pytest.approx(expected, abs=0.1)
+    assert rf.small_signal_gain_db(pin, pout) == pytest.approx(20 * np.log10(a1), abs=0.01)
+
+
+def test_p1db_interpolates_between_straddling_points():
+    pin = np.array([-30.0, -20.0, -10.0, 0.0])
+    gain = np.array([10.0, 10.0, 9.5, 8.5])
+    assert rf.p1db_input_dbm(pin, pin + gain) == pytest.approx(-5.0)
+
+    # the first point below the 1 dB line decides, not a later one
+    gain = np.array([10.0, 9.8, 8.6, 9.6, 7.0])
+    pin = np.array([-30.0, -20.0, -10.0, 0.0, 5.0])
+    assert rf.p1db_input_dbm(pin, pin + gain) == pytest.approx(-20 + 10 * 0.8 / 1.2)
+
+
+def test_p1db_refuses():
+    with pytest.raises(rf.MeasurementError, match="never"):
+        rf.p1db_input_dbm([-30, -20, -10], [-20, -10, -0.5])
+    with pytest.raises(rf.MeasurementError, match="rise"):
+        rf.p1db_input_dbm([-30, -10, -20], [-20, 0, -12])
+    with pytest.raises(rf.MeasurementError, match="at least 3"):
+        rf.p1db_input_dbm([-30, -10], [-20, -2])
