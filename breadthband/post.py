@@ -97,15 +97,18 @@ def compression(folder, args):
     ]
 
 
-def _read_levels(path):
+def _read_rows(path):
     try:
         text = path.read_text()
     except OSError as error:
         raise PostError(f"{path}: cannot read ({error.strerror or error})") from None
     if not text.endswith("\n"):
         raise PostError(f"{path}: empty, or no line end after the last row (truncated)")
+    return [line.strip() for line in text.splitlines() if line.strip()]
 
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
+
+def _read_levels(path):
+    lines = _read_rows(path)
     if not lines or [field.strip() for field in lines[0].split(",")] != ["index", "vsource_peak"]:
         raise PostError(f"{path}: header must be 'index,vsource_peak'")
 
@@ -166,13 +169,7 @@ def trim_target(folder, args):
 
 
 def _read_match(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise PostError(f"{path}: cannot read ({error.strerror or error})") from None
-    if not text.endswith("\n"):
-        raise PostError(f"{path}: empty, or no line end after the last row (truncated)")
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    lines = _read_rows(path)
     if not lines or lines[0].split(",")[:3] != ["code", "s11_max_db", "zin_real_4g"]:
         raise PostError(f"{path}: header must start 'code,s11_max_db,zin_real_4g'")
 

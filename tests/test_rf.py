@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -8,21 +6,10 @@ import skrf
 
 from breadthband import rf
 from breadthband.spice import read_touchstone
+from helpers import run_ngspice
 
 CASES = Path(__file__).parent / "cases"
 PAD_S21 = 10 ** (-3 / 20)
-
-
-def run_ngspice(deck, folder):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on the PATH")
-    result = subprocess.run([ngspice, "-b", str(CASES / deck)], cwd=folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert "Error" not in log and "error:" not in log, log
-    return log
 
 
 def two_port(s11, s12, s21, s22, points=1):

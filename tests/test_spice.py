@@ -1,26 +1,13 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from breadthband.spice import SpiceOutputError, read_touchstone, read_wrdata
+from helpers import run_ngspice
 
 CASES = Path(__file__).parent / "cases"
 PAD_S21 = 10 ** (-3 / 20)
-
-
-def run_ngspice(deck, folder):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on the PATH")
-    result = subprocess.run([ngspice, "-b", str(CASES / deck)], cwd=folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert "Error" not in log and "error:" not in log, log
-    return log
 
 
 # wrdata tables
