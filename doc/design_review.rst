@@ -24,7 +24,7 @@ Serious cases
      - Supply transfer peaks where the rail's low-pass meets the output's high-pass, and a 5 pF Cout with 116 pF of decoupling fails -20 dB near 200 MHz at ff_cold.
      - serious
      - Cout of 2 pF resonated with LD2, a second RC section for the output load, 172 pF and 69 pF of decoupling.
-     - supply bench, 10 MHz to 1 GHz at 40 points a decade, at every corner (-33.4 dB at tt, -31.6 dB at ff_cold_lowrc).
+     - supply bench, 10 MHz to 1 GHz at 40 points a decade, at every corner (sign-off run, schematic: -33.4 dB at tt, -31.6 dB at ff_cold_lowrc).
    * - R3
      - Pairing the passives with the wrong process corners hid the worst gain and noise case and the worst stability case.
      - serious
@@ -94,10 +94,10 @@ Minor cases
      - Only the source is AC coupled.
    * - m8
      - A P1dB target of -16 dBm asks for more overdrive in M2 than its current gives.
-     - -18 dBm target at tt; -16.8 dBm is reached at tt.
+     - -18 dBm target at tt; -16.8 dBm is reached at tt (compression bench, sign-off run, schematic).
    * - m9
      - mu tends to 1/abs(S22) at 0.1 GHz with a 2 pF Cout.
-     - Above 1 everywhere; 1.009 at tt.
+     - Above 1 everywhere; 1.009 at tt (sparam bench, sign-off run, schematic).
 
 Design notes
 ------------
