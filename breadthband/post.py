@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from breadthband import rf, trim
-from breadthband.spice import SpiceOutputError, read_touchstone, read_wrdata
+from breadthband.spice import SpiceOutputError, _read_lines, read_touchstone, read_wrdata
 
 BAND_HZ = (3.168e9, 4.752e9)
 STABILITY_HZ = (0.1e9, 15e9)
@@ -98,13 +98,7 @@ def compression(folder, args):
 
 
 def _read_rows(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise PostError(f"{path}: cannot read ({error.strerror or error})") from None
-    if not text.endswith("\n"):
-        raise PostError(f"{path}: empty, or no line end after the last row (truncated)")
-    return [line.strip() for line in text.splitlines() if line.strip()]
+    return [line.strip() for line in _read_lines(path) if line.strip()]
 
 
 def _read_levels(path):

@@ -11,7 +11,7 @@ The first trim sweep read no current at any code. The DAC output was wired to a 
 Trim sweep at the corner's temperature
 --------------------------------------
 
-At ss_hot and ss_cold the sweeps differed by 40 % in current at the same code, although the tester's conditions are the same. Every analysis of the sweep ran at the corner's temperature, so the PTAT bias source gave 19 % more or 22 % less current. In a script sourced from the control section, ngspice 45 ignored a lone ``option temp=27`` after ``reset``. The trim script now gives ``set temp=27`` before the option, and the run logs show the sweep at 27 C and the measurement at the corner's temperature.
+At ss_hot and ss_cold the sweeps differed by 40 % in current at the same code, although the tester's conditions are the same (sign-off run, schematic). Every analysis of the sweep ran at the corner's temperature, so the PTAT bias source gave 19 % more or 22 % less current. In a script sourced from the control section, ngspice 45 ignored a lone ``option temp=27`` after ``reset``. The trim script now gives ``set temp=27`` before the option, and the run logs show the sweep at 27 C and the measurement at the corner's temperature.
 
 Benches not seen to use the supply
 ----------------------------------
@@ -26,12 +26,12 @@ A ``meas ... when transfer = worst`` that located the worst frequency found noth
 Passband centred too high
 -------------------------
 
-With LD1 and LG at 4.2 nH the response peaked near 4.4 GHz and S21 was 6 dB at 3.17 GHz. LD1 is now 4.5 nH, LG 5 nH and CD1 a 3 um MIM, which gives 10.2 dB at the low edge at tt (sparam bench, schematic).
+With LD1 and LG at 4.2 nH the response peaked near 4.4 GHz and S21 was 6 dB at 3.17 GHz (sparam bench at tt, schematic, with a stand-in DAC while the DAC was built). LD1 is now 4.5 nH, LG 5 nH and CD1 a 3 um MIM, which gives 10.2 dB at the low edge at tt (sparam bench, schematic).
 
 Trim target centred at the wrong code
 -------------------------------------
 
-With IBIAS at 60 uA the input presented 50 ohm near code 3, because the replica runs at a lower drain-source voltage than M1 and M1 carries 23 % more than twelve times its current. IBIAS is now 50 uA, and the crossing falls at code 7.1 (``make trim-target``, schematic, tt).
+With IBIAS at 60 uA the input presented 50 ohm near code 3 (trim_target bench at tt, schematic), because the replica runs at a lower drain-source voltage than M1 and M1 carries 23 % more than twelve times its current. IBIAS is now 50 uA, and the crossing falls at code 7.1 (``make trim-target``, schematic, tt).
 
 Trim range at the slow corners (open)
 -------------------------------------

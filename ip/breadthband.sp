@@ -9,6 +9,6 @@ xls1 rfin vss_in vss inductor ind=3.8n
 xld1 vddl d1 vss inductor ind=4.5n
 * interstage shunt to the decoupled vb2
 xlg g2 vb2 vss inductor ind=5n
-* shunt peaking, resonates cout near the low band edge
+* shunt peaking, resonates cout at 2.5 GHz below the band
 xld2 p2 d2 vss inductor ind=2n
 .ends breadthband

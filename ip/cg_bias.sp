@@ -5,7 +5,7 @@
 * replica: 2 of m1's 24 fingers, in m1's p-well, diode connected on the dac current
 xmr vb1r vb1r vss body sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* vb1 filter, 22 kohm with the 3.2 pF gate decoupling in cg_input: 70 ns
+* vb1 filter, 22 kohm with the 1.6 pF gate decoupling in cg_input: 35 ns
 xrf vb1r vb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * test pin, for a voltmeter only

@@ -5,12 +5,12 @@
 * 24 fingers of 2 um, contacted at both ends, because the kit's model has no gate resistance
 xm1 d1 vb1 rfin body sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=24 ad=6.96 as=7.25 pd=60.96 ps=62.9
 
-* drain tank: rd1 sets the loaded Q near 4.7 with ld1's own loss
+* drain tank: rd1 lowers the q of ld1 to widen the band
 xrd1 vddl d1 vss sky130_fd_pr__res_high_po w=1 l=2.8
 * cd1 trims the drain tank, which ld1, m1 and cc already nearly fill
 xcd1 d1 vddl sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* gate held at rf ground, 12 ohm at 4 GHz
+* gate held at rf ground, 1.6 pF or 25 ohm at 4 GHz
 xcg1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcg2 vss vb1 sky130_fd_pr__cap_mim_m3_2 w=20 l=20
 

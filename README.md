@@ -33,7 +33,7 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 | trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 10 fixed and 15 switched unit sources, steering switches and drivers |
 | cs_output | ip/cs_output.sp | Cc, M2, RD2 and the output blocking capacitor Cout (2 pF) |
 | cs_bias | ip/cs_bias.sp | mirror leg from the reference, replica of M2, VB2 filter and decoupling |
-| supply_filter | ip/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO |
+| supply_filter | ip/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO (supply_filter block bench, schematic, tt) |
 | inductor | ip/inductor.sp | L, metal5 DC resistance, loss for Q = 8 at 4 GHz, 40 fF per nH to VSS a side, 10 fF across |
 
 ## Pins
@@ -45,7 +45,7 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 | VDD | supply | 1.62 to 1.98 V, shared with the baseband logic |
 | VSS | ground | core ground |
 | VSS_IN | ground | return of LS1, where the tester reads M1's current, tied to VSS in use |
-| IBIAS | bias | 50 uA at 27 C sunk by the chip's bias generator, proportional to absolute temperature, within 10 % of nominal; the pin sits about 1.25 V below VDDL |
+| IBIAS | bias | 50 uA at 27 C sunk by the chip's bias generator, proportional to absolute temperature, within 10 % of nominal; the pin sits about 1.25 V below VDDL (trim_dac block bench, schematic, tt) |
 | TRIM0..TRIM3 | digital in | binary trim code, 1.8 V CMOS levels, TRIM3 the MSB, static in use |
 | VB1_TEST | analog out | VB1 through 11 kohm, for a DC voltmeter only |
 
@@ -75,7 +75,7 @@ Every figure below is from the schematic at tt (1.8 V, 27 C, typical passives), 
 | S11 over 10 mismatch samples | -8 dB or below | -14.6 dB worst | sparam |
 | S21 over 10 mismatch samples | at least 8 dB | 9.7 dB worst | sparam |
 
-The trim picked code 7 at tt. The rows at the other corners, the model rows and the parts not built yet are listed with their figures in `signoff/pending`, which CI prints. The largest open items are the trim range at ss_cold, where the target transconductance needs more current than code 15 gives, and the noise figure at ss_hot (5.87 dB against 5.5 dB).
+The trim picked code 7 at tt. The rows at the other corners, the model rows and the parts not built yet are listed with their figures in `signoff/pending`, which CI prints. The largest open items are the trim range at ss_cold, where the target transconductance needs more current than code 15 gives, and the noise figure at ss_hot (5.87 dB against 5.5 dB, same sign-off run, schematic).
 
 ## Set-up and use
 
