@@ -45,6 +45,21 @@ block-trim_dac-mismatch: benches/blocks/trim_dac_mismatch.sp ip/trim_dac.sp
 	    exit (bad || good != n) }' \
 	  $(foreach seed,1 2 3 4 5 6 7 8 9 10,run_seed$(seed).log)
 
+# layout in magic from the kit's generators, one block or the whole core
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS = $(basename $(notdir $(filter-out layout/common.tcl layout/build.tcl,$(wildcard layout/*.tcl))))
+
+.PHONY: layout $(addprefix layout-,$(LAYOUT_BLOCKS))
+
+layout: build/layout/breadthband_core.gds
+
+$(addprefix layout-,$(LAYOUT_BLOCKS)): layout-%: build/layout/%.gds
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/build.tcl
+	mkdir -p build/layout
+	BLOCK=$* $(MAGIC) layout/build.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
+
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test typical trim-target

@@ -9,9 +9,9 @@
 
 .subckt breadthband_core rfin rfout vdd vss ibias trim0 trim1 trim2 trim3 vb1_test vddl d1 g2 vb2 p2 d2
 xfilter vdd vddl vddo vss supply_filter
-xdac vddl vss ibias trim0 trim1 trim2 trim3 iout pgate trim_dac
+xdac vddl vss ibias trim0 trim1 trim2 trim3 iout trim_dac
 xbias1 vss iout vb1 vb1_test body cg_bias
 xinput vddl vss rfin d1 vb1 body cg_input
-xbias2 vddl vss pgate vb2 cs_bias
+xbias2 vddl vss ibias vb2 cs_bias
 xoutput vss d1 g2 d2 p2 vddo rfout cs_output
 .ends breadthband_core

@@ -2,7 +2,7 @@ trim_dac block bench
 .include kit.spice
 .include ../../ip/trim_dac.sp
 
-xdac vddl 0 ibias trim0 trim1 trim2 trim3 iout pgate trim_dac
+xdac vddl 0 ibias trim0 trim1 trim2 trim3 iout trim_dac
 
 * bias generator, ptat sink with its output impedance
 bibias ibias 0 i = 60u*(temper+273.15)/300.15
@@ -46,7 +46,7 @@ while code < 16
   let iout_ua[code] = {$result}.i(viout)*1e6
   if code = 7
     let supply_ua = -{$result}.i(vddl)*1e6
-    let pgate_v = {$result}.v(pgate)
+    let ibias_v = {$result}.v(ibias)
   end
   let current_ua = iout_ua[code]
   echo "iout_code{$&code}_ua = $&current_ua"
@@ -70,7 +70,7 @@ echo "monotonic = $&monotonic"
 echo "range_low_pct = $&range_low_pct"
 echo "range_high_pct = $&range_high_pct"
 echo "supply_ua = $&supply_ua"
-echo "pgate_v = $&pgate_v"
+echo "ibias_v = $&ibias_v"
 
 * compliance of codes 0 and 15 at three temperatures
 * trim high is taken 0.1 V above vddl at the low supply, the worst case allowed.

@@ -7,7 +7,7 @@ trim_dac mismatch bench
 
 .include ../../ip/trim_dac.sp
 
-xdac vddl 0 ibias trim0 trim1 trim2 trim3 iout pgate trim_dac
+xdac vddl 0 ibias trim0 trim1 trim2 trim3 iout trim_dac
 
 * bias generator, ptat sink with its output impedance
 bibias ibias 0 i = 60u*(temper+273.15)/300.15

@@ -1,0 +1,14 @@
+# magic -dnull -noconsole -rcfile sky130A.magicrc layout/build.tcl, with BLOCK set,
+# run from the project's root; writes build/layout/BLOCK.mag and BLOCK.gds
+
+set block $::env(BLOCK)
+source layout/common.tcl
+source layout/$block.tcl
+draw_$block
+
+load $block
+cd build/layout
+save $block
+writeall force
+gds write $block.gds
+quit -noprompt
