@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 # presents 50 ohm at 4 GHz at the typical corner (make trim-target)
-TARGET_GM = 0.0176
+TARGET_GM = 0.01868
 
 LS1_OHM = 10.0
 CODES = 16
@@ -155,6 +155,18 @@ def pick(sweep, target_gm=TARGET_GM, ls1_ohm=LS1_OHM):
     return code, float(gm[code])
 
 
+def slope(sweep, code, ls1_ohm=LS1_OHM):
+    """d(ln gm)/d(ln I) from the code below the pick to the code above it."""
+    if not 0 < code < CODES - 1:
+        raise TrimError(f"code {code} has no neighbour on both sides for the slope")
+    gm = transconductance(sweep, ls1_ohm)
+    below, above = code - 1, code + 1
+    if gm[below] <= 0 or gm[above] <= 0:
+        raise TrimError(f"transconductance around code {code} is not positive")
+    return float(math.log(gm[above] / gm[below])
+                 / math.log(sweep.current[above] / sweep.current[below]))
+
+
 # control script
 
 def _echo_text(text):
@@ -162,7 +174,7 @@ def _echo_text(text):
     return re.sub(r"[^A-Za-z0-9 .,:;()=+\-_/%'#]", "?", text)
 
 
-def write_script(path, code=None, gm=None, reason=None):
+def write_script(path, code=None, gm=None, reason=None, trim_slope=None):
     lines = ["*ng_script"]
     if reason is None:
         lines += [
@@ -170,6 +182,8 @@ def write_script(path, code=None, gm=None, reason=None):
             f'echo "trim_code = {code}"',
             f'echo "trim_gm_ms = {1e3 * gm:.6g}"',
         ]
+        if trim_slope is not None:
+            lines.append(f'echo "trim_slope = {trim_slope:.4g}"')
     else:
         lines.append(f'echo "Error: trim refused: {_echo_text(reason)}"')
     Path(path).write_text("\n".join(lines) + "\n")
@@ -198,15 +212,18 @@ def main(argv=None):
     try:
         target = _number(args.target_gm, "--target-gm")
         ls1_ohm = _number(args.ls1_ohm, "--ls1-ohm")
-        code, gm = pick(read_sweep(args.sweep), target, ls1_ohm)
+        sweep = read_sweep(args.sweep)
+        code, gm = pick(sweep, target, ls1_ohm)
+        trim_slope = slope(sweep, code, ls1_ohm)
     except TrimError as error:
         write_script(args.script, reason=str(error))
         print(f"trim refused: {error}", file=sys.stderr)
         return 2
 
-    write_script(args.script, code=code, gm=gm)
+    write_script(args.script, code=code, gm=gm, trim_slope=trim_slope)
     print(f"trim_code = {code}")
     print(f"trim_gm_ms = {1e3 * gm:.6g}")
+    print(f"trim_slope = {trim_slope:.4g}")
     return 0
 
 

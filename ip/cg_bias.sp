@@ -3,7 +3,7 @@
 .subckt cg_bias vss vb1r vb1 vb1_test body
 
 * replica: 2 of m1's 24 fingers, in m1's p-well, diode connected on the dac current
-xmr vb1r vb1r vss body sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmr vb1r vb1r vss body sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * vb1 filter, 22 kohm with the 1.6 pF gate decoupling in cg_input: 35 ns
 xrf vb1r vb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -14,9 +14,4 @@ xrt vb1 vb1_test vss sky130_fd_pr__res_high_po w=0.35 l=10
 * one body net for m1 and the replica, tied down through 11 kohm
 xrb body vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 
-* schematic estimates, removed once the core is extracted
-* replica gate and drain route, 40 um of metal2
-cvb1r vb1r vss 5f
-* filter bodies over field oxide at 0.106 fF/um2
-crf vb1 vss 0.7f
 .ends cg_bias

@@ -15,16 +15,4 @@ xrd2 vddo p2 sky130_fd_pr__res_generic_po w=20 l=24
 xco1 d2 rfout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xco2 d2 rfout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* schematic estimates, removed once the core is extracted
-* cc bottom plate on d1, 72 um2 of metal3 and its fringe
-ccbot d1 vss 4f
-* cout bottom plates on rfout, 968 um2 of metal3 and their fringe
-cobot rfout vss 40f
-* g2 route from the ld route and cc to m2, 50 um of metal4
-cg2wire g2 vss 7f
-* d2 route to the ld2 terminal and cout, 60 um of metal4
-cd2wire d2 vss 8f
-* rd2 body over field oxide, 480 um2 at 0.106 fF/um2, split over its ends
-crd2 p2 vss 25f
-crd2v vddo vss 25f
 .ends cs_output

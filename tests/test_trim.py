@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from breadthband import trim
-from breadthband.trim import TrimError, pick, read_sweep, transconductance
+from breadthband.trim import TrimError, pick, read_sweep, slope, transconductance
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -217,12 +217,14 @@ def test_cli_writes_the_trim_script(tmp_path):
                       cwd=tmp_path)
     assert result.returncode == 0, result.stderr
 
-    gm = transconductance(read_sweep(CASES / "sweep_typical.csv"))[7]
+    sweep = read_sweep(CASES / "sweep_typical.csv")
+    gm = transconductance(sweep)[7]
     assert script.read_text().splitlines() == [
         "*ng_script",
         "alterparam trim_code=7",
         'echo "trim_code = 7"',
         f'echo "trim_gm_ms = {1e3 * gm:.6g}"',
+        f'echo "trim_slope = {slope(sweep, 7):.4g}"',
     ]
 
 
@@ -304,3 +306,30 @@ def test_script_runs_in_ngspice(tmp_path):
     assert "code_node = 7" in log
     assert any(line.startswith("Error: trim refused:") and "absent.csv not found" in line
                for line in log.splitlines()), log
+
+
+# conditioning of the pick
+
+def power_law_sweep(exponent, ls1_ohm=10.0):
+    """Drain current rising 5 % a code, with gm proportional to I to the given power."""
+    rows = []
+    vgs = 0.55
+    for code in range(16):
+        current = 1e-3 * 1.05 ** code
+        rows.append((code, current, vgs + current * ls1_ohm, current * ls1_ohm))
+        # dI/dVgs = c I^a, so the next gate-source step is dI / (c I^a)
+        vgs += 0.05e-3 * 1.05 ** code / (0.02 * (current / 1e-3) ** exponent)
+    return rows
+
+
+@pytest.mark.parametrize("exponent", [0.3, 0.5, 1.0])
+def test_slope_recovers_the_power_law(tmp_path, exponent):
+    sweep = read_sweep(write_sweep(tmp_path / "sweep.csv", power_law_sweep(exponent)))
+    assert slope(sweep, 7) == pytest.approx(exponent, abs=0.02)
+
+
+def test_slope_needs_both_neighbours():
+    sweep = read_sweep(CASES / "sweep_typical.csv")
+    for code in (0, 15):
+        with pytest.raises(TrimError, match="neighbour"):
+            slope(sweep, code)
