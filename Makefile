@@ -55,6 +55,8 @@ layout: build/layout/breadthband_core.gds
 
 $(addprefix layout-,$(LAYOUT_BLOCKS)): layout-%: build/layout/%.gds
 
+build/layout/breadthband_core.gds: $(filter-out layout/breadthband_core.tcl,$(wildcard layout/*.tcl))
+
 build/layout/%.gds: layout/%.tcl layout/common.tcl layout/build.tcl
 	mkdir -p build/layout
 	BLOCK=$* $(MAGIC) layout/build.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
@@ -62,21 +64,26 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/build.tcl
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test typical trim-target
+.PHONY: setup test typical trim-target crossings
 
 setup:
-	python3 -m pip install --quiet -e '.[test]'
+	command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq patch; }
+	python3 -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 # the main job at typical: power-up, trim and a 4 GHz tone through the whole macro
-typical:
+typical: setup layout
 	signoff sim signoff/breadthband.toml function --corner tt
 
 # input resistance and transconductance at every code, from which the trim target is set
-trim-target:
+trim-target: layout
 	signoff sim signoff/breadthband.toml trim_target --corner tt
 
+# every bench once at the crossings the locked corners leave out, into doc/crossings.rst
+crossings: layout
+	python3 -m breadthband.crossings
+
 # unit tests, then every sign-off configuration in full, then what is still open
-test:
+test: setup layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending, figures and parts not met yet:"

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and its fix.
+Each failure met while the design was built, with its cause and its fix.
 
 Replica never fed
 -----------------
@@ -33,10 +33,55 @@ Trim target centred at the wrong code
 
 With IBIAS at 60 uA the input presented 50 ohm near code 3 (trim_target bench at tt, schematic), because the replica runs at a lower drain-source voltage than M1 and M1 carries 23 % more than twelve times its current. IBIAS is now 50 uA, and the crossing falls at code 7.1 (``make trim-target``, schematic, tt).
 
-Trim range at the slow corners (open)
--------------------------------------
+Trim range at the slow corners
+------------------------------
 
-At ss_cold the transconductance at code 15 is short of the 17.6 mS target, so the trim refuses and those runs are void. ss_hot trims at code 13, where the noise figure is 5.87 dB and S21 8.7 dB (noise and sparam benches in the sign-off run, schematic). With IBIAS 10 % low, ss_hot runs out of range too. Two causes add up: the slow process needs much more current for the same transconductance in moderate inversion, and the input resistance moves little with current in this design, because M1's output resistance and the drain load raise it. The cure is left to the closing of the corners, and the rows stand in signoff/pending.
+At ss_cold the transconductance at code 15 was short of the 17.6 mS target, so the trim refused and those runs were void. ss_hot trimmed at code 13, where the noise figure was 5.87 dB and S21 8.7 dB (noise and sparam benches in the sign-off run of the first cut, schematic). M1 ran at 58 uA/um in velocity saturation, where gm rose only as ID to the power 0.29, while its spread over process stayed large. M1 now has 52 fingers of 2 um and runs near 13 uA/um with gm/ID near 13 per volt at tt, and its replica has 8 fingers at L = 0.15 um. The corners then asked for codes 4 to 10 at nominal IBIAS (sparam bench at every corner, extracted core).
+
+Scratch runs without the sign-off settings
+------------------------------------------
+
+A plain ngspice run of the input stage gave M1 about 20 % less current than the sign-off run at the same code. signoff starts ngspice with ``set ngbehavior=hsa``, which changes how the kit's model cards are read. Every scratch run now starts from a copy of the ``.spiceinit`` that signoff writes into its run folder.
+
+LS1's resistance in the trim range
+----------------------------------
+
+With ten fixed DAC units, the code picked at ff_cold_lowrc with IBIAS 10 % high came within one code of the end of the range. LS1's DC resistance is the kit's metal5, which moves by 20 % between the resistor corners, and through the source degeneration that moves M1's current at a given code by about 9 %. Added to DIBL's share (M1 carries more than the finger ratio times the replica's current, and that excess moves with process) and to IBIAS's 10 %, the spread needed a wider range. The DAC now has seven fixed units, so code 7 is 14 units against 10 before and the range runs from 50 to 157 % of nominal.
+
+A longer channel for M1
+-----------------------
+
+M1 and its replica at L = 0.18 um cut the DIBL excess from 1.73 to 1.32 times (current at 1.7 V against 0.75 V drain-source, 15 uA/um, tt), but the channel noise per unit gm at 4 GHz rose from about 1.2 to 1.64 times 4kT, and the noise figure at ss_hot rose with it (device decks at tt, and noise bench at ss_hot, schematic). M1 stays at L = 0.15 um, and the replica's spread is budgeted in the DAC range.
+
+The drain resistor and the noise figure
+---------------------------------------
+
+With RD1 (high-poly, 11 kohm) across LD1 the noise figure at ss_hot was 5.71 dB against 5.5 dB (noise bench, schematic). RD1's own share was 3 %, and it lowered the drain impedance, so the input resistance reached 50 ohm at a lower transconductance. Without RD1 the figure was 5.44 dB. RD1 is gone, and LD1's loss and M1 load the drain tank.
+
+Input P1dB at the fast corners
+------------------------------
+
+Without RD1 the first stage has more gain, and the input P1dB at ff_cold fell to -22.3 dBm against -22 dBm (compression bench, schematic). M2's gate swing sets the compression. M2's mirror leg now has 14 DAC units instead of 10, so M2 runs near 6.7 mA, and the input P1dB at ff_cold is -21.9 dBm (compression bench, schematic).
+
+Passband after extraction
+-------------------------
+
+The first extraction of the drawn core moved the passband down, because the wiring adds about 46 fF to d1 and 41 fF to rfin. S21 fell to 7.2 dB at 4.75 GHz at ss_hot (sparam bench, extracted core). LD1 is now 4.0 nH instead of 4.5 nH, which brings S21 at ss_hot back to 10.1 dB.
+
+Trim target on the extracted core
+---------------------------------
+
+On the extracted core the input presents 50 ohm at 17.77 mS instead of 18.68 mS (``make trim-target``, tt), because the wiring at rfin and the coupling from d1 to rfin change the input admittance. Trimmed to that lower transconductance, the noise figure at ss_hot was 5.54 dB (noise bench, extracted core). The gate decoupling of 1.6 pF (25 ohm at 4 GHz) let the gate follow part of the source swing through Cgs, which costs transconductance and noise. Two stacked pairs of 30 um MIMs (7.2 pF) recover 0.19 dB at ss_hot (noise bench, schematic), and the VB1 filter resistor is 5.6 kohm so that the filter still settles in 40 ns.
+
+MIM bottom-plate spacing in the core
+------------------------------------
+
+The output stage passed DRC alone but failed cap2m.2b in the core. In the supply filter the shared metal4 plate of every site is VSS, so in the core every VSS metal4 shape counts as a MIM bottom plate. The VSS tie above the VB2 pair sat 1.0 um from that pair's VB2 plate, which the rule holds to 1.2 um. The tie is now 1.4 um away.
+
+In-band ripple (open)
+---------------------
+
+The plan asks for at most 2 dB of in-band ripple at tt. The response rises from the low band edge to a peak near 4.2 GHz, set by the interstage tank (LG with M2's gate), and the ripple is about 5 dB at tt (sparam bench, extracted core). Three attempts were recorded, each on the sparam bench at tt, schematic: Cc from 8 to 12 um and CD1 from 3 to 8 um, with and without RD1 (best 3.8 dB, with RD1 at 5.6 kohm, which costs 0.35 dB of noise figure); LD2 at 1.5 and 2.5 nH and LG at 4.5 and 5.5 nH (LD2 moves the gain and not its slope, LG moves the peak); and a grid of CD1, LG and Cc together (no point under 4.4 dB). Flattening the pair needs a lower Q at d1 or g2, and any resistor that lowers it costs noise figure, which has no margin at ss_hot. The rows that the locked limits hold (S21 of at least 8 dB at every corner) are met, so the ripple is left as a plan target that is not met.
 
 Noise contributions at tt
 -------------------------

@@ -22,7 +22,9 @@ lw n1 b {ind}
 rloss n1 n2 {rloss}
 cblock n2 b {cblock}
 
-* metal5 to substrate, 40 fF per nH a side, 10 fF across
+* metal5 to substrate, 40 fF per nH a side, 10 fF across. The terminal capacitance also
+* stands for the lead from the core's edge to the spiral (about 26 fF for 200 um of metal5),
+* which neither the extracted core nor the winding carries.
 cbot_a a vss {40f*lnh}
 cbot_b b vss {40f*lnh}
 cwind a b 10f

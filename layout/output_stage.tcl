@@ -195,8 +195,9 @@ proc draw_output_stage {} {
     output_stage_put $cell sky130_fd_pr__cap_mim_m3_1 xcv1 [expr {$xc - 10.2}] [expr {$yv - 10.2}] 0 w 20 l 20
     output_stage_put $cell sky130_fd_pr__cap_mim_m3_2 xcv2 [expr {$xc - 13.4}] [expr {$yv - 10.405}] 1 w 20 l 20
     output_stage_box metal3 [expr {$xc - 10.2}] [expr {$yv + 10.2}] [expr {$xc + 10.2}] [expr {$yv + 14.7}]
-    output_stage_box metal4 [expr {$xc - 7.2}] [expr {$yv + 11.4}] [expr {$xc + 7.2}] [expr {$yv + 14.6}]
-    output_stage_vias {via3 via4} [expr {$xc - 7.0}] [expr {$yv + 11.5}] [expr {$xc + 7.0}] [expr {$yv + 14.5}]
+    # the tie sits 1.4 um above the vb2 plate, because in the core vss is a mim bottom plate too
+    output_stage_box metal4 [expr {$xc - 7.2}] [expr {$yv + 11.8}] [expr {$xc + 7.2}] [expr {$yv + 14.6}]
+    output_stage_vias {via3 via4} [expr {$xc - 7.0}] [expr {$yv + 11.9}] [expr {$xc + 7.0}] [expr {$yv + 14.5}]
     output_stage_box metal5 [expr {$xc - 10.12}] [expr {$yv + 9.92}] [expr {$xc + 9.72}] [expr {$yv + 14.6}]
 
     # rf between the replicas' vb2r and vb2
@@ -250,7 +251,7 @@ proc draw_output_stage {} {
     output_stage_box metal4 $left_replica [expr {$yc + 1.0}] $right_replica [expr {$yc + 5.0}]
     output_stage_box metal4 44.0 [expr {$yc + 5.0}] 62.0 72.0
     output_stage_box metal4 8.0 66.0 62.0 72.0
-    output_stage_box metal4 8.0 [expr {$yv + 11.4}] 18.0 $height
+    output_stage_box metal4 8.0 [expr {$yv + 11.8}] 18.0 $height
 
     # pins on the outline
     pin d1 metal4 0 [expr {$yc - 3.0}] 1.0 [expr {$yc + 3.0}]

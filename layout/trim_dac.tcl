@@ -4,9 +4,8 @@ set trim_dac_rows {61.0 40.5 20.0}
 set trim_dac_height 78.5
 
 # top row first; R reference, F fixed, 0 to 3 switched units of that bit, X dummy
-# seven fixed units cannot sit symmetrically, so the odd one is at the top left
 set trim_dac_map {
-    {X X 3 X 3 F R F 1 F 3 2 X}
+    {X X 3 F 3 F R F 1 F 3 2 X}
     {X X X 3 2 R 0 R 2 3 X X X}
     {X 2 3 F 1 F R F 3 F 3 X X}
 }
