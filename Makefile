@@ -62,6 +62,11 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/build.tcl
 	BLOCK=$* $(MAGIC) layout/build.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
+# picture of the drawn core for the documents
+.PHONY: layout-png
+layout-png: build/layout/breadthband_core.gds layout/render.py
+	python3 layout/render.py $< doc/layout.png --width 700
+
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test typical trim-target crossings

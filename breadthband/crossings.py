@@ -22,7 +22,8 @@ CROSSINGS = [
      "ff, 85 C, 1.62 V, low passives"),
 ]
 
-ROW = re.compile(r"^row (\w+), (met|missed) on the (\w+): (.+?) \(([^)]*)\)")
+# "met on the schematic" where the core has no layout, plain "met" on the extracted core
+ROW = re.compile(r"^row (\w+), (met|missed)(?: on the (\w+))?: (.+?) \(([^)]*)\)")
 
 
 def command(crossing, bench):
@@ -48,7 +49,8 @@ def parse(bench, corner, text):
                     figures[key] = value
         match = ROW.match(line)
         if match:
-            rows.append(match.groups())
+            row, verdict, source, value, limit = match.groups()
+            rows.append((row, verdict, source or "extracted core", value, limit))
     return figures, rows
 
 

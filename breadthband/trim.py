@@ -156,15 +156,29 @@ def pick(sweep, target_gm=TARGET_GM, ls1_ohm=LS1_OHM):
 
 
 def slope(sweep, code, ls1_ohm=LS1_OHM):
-    """d(ln gm)/d(ln I) from the code below the pick to the code above it."""
+    """d(ln gm)/d(ln I) across the pick, from the steps just below and just above it.
+
+    Each step's transconductance belongs to the mean current of its two codes, so the
+    figure needs only the codes next to the pick, and the one-sided values at the ends
+    of the range never enter it.
+    """
     if not 0 < code < CODES - 1:
         raise TrimError(f"code {code} has no neighbour on both sides for the slope")
-    gm = transconductance(sweep, ls1_ohm)
-    below, above = code - 1, code + 1
-    if gm[below] <= 0 or gm[above] <= 0:
-        raise TrimError(f"transconductance around code {code} is not positive")
-    return float(math.log(gm[above] / gm[below])
-                 / math.log(sweep.current[above] / sweep.current[below]))
+    if sweep.rfin is not None:
+        rfin = sweep.rfin
+    else:
+        rfin = sweep.current * ls1_ohm
+    vgs = sweep.vb1 - rfin
+    current = sweep.current
+    steps = []
+    for low, high in ((code - 1, code), (code, code + 1)):
+        step = vgs[high] - vgs[low]
+        rise = current[high] - current[low]
+        if step <= 0 or rise <= 0:
+            raise TrimError(f"current or gate-source voltage does not rise from code {low} to {high}")
+        steps.append((rise / step, (current[high] + current[low]) / 2))
+    (gm_below, current_below), (gm_above, current_above) = steps
+    return float(math.log(gm_above / gm_below) / math.log(current_above / current_below))
 
 
 # control script

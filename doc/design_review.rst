@@ -19,17 +19,17 @@ Serious cases
      - A single configuration of kind models could never run the core as kind analog for DRC and LVS, so rows called extracted would be judged on the schematic.
      - serious
      - The models configuration gives the drawn core its layout with capacitance extraction, and the core gets its own configuration of kind analog.
-     - Comes with the drawn core. Until then the core is judged on the schematic, which signoff notes, and the drawn core is a pending item.
+     - signoff/breadthband.toml gives breadthband_core its layout with ``parasitics = "c"``, and signoff/breadthband_core.toml (kind analog) runs DRC, LVS, extraction and core_s21 on it.
    * - R2
      - Supply transfer peaks where the rail's low-pass meets the output's high-pass, and a 5 pF Cout with 116 pF of decoupling fails -20 dB near 200 MHz at ff_cold.
      - serious
      - Cout of 2 pF resonated with LD2, a second RC section for the output load, 172 pF and 69 pF of decoupling.
-     - supply bench, 10 MHz to 1 GHz at 40 points a decade, at every corner (sign-off run, schematic: -33.4 dB at tt, -31.6 dB at ff_cold_lowrc).
+     - supply bench, 10 MHz to 1 GHz at 40 points a decade, at every corner (sign-off run, extracted core: -33.8 dB at tt, -32.1 dB at ff_cold_lowrc).
    * - R3
      - Pairing the passives with the wrong process corners hid the worst gain and noise case and the worst stability case.
      - serious
      - ss_hot with low passives, ff_cold with high passives, ff_cold_lowrc for supply transfer.
-     - Every row at the five locked corners. The crossing runs outside CI are pending.
+     - Every row at the five locked corners, and the crossings outside CI in doc/crossings.rst (``make crossings``).
    * - R4
      - A fixed ideal series resistance in the inductor ignores metal5's temperature coefficient and corner, so Q at 85 C is overstated.
      - serious
@@ -39,7 +39,7 @@ Serious cases
      - ngspice's shell ignores an exit status, so a refused trim would leave a stale code and the bench would go on to measure.
      - serious
      - The pick always writes the script that the deck sources. On a refusal the script prints a line beginning "Error:", which voids the run.
-     - tests/test_trim.py (a sweep whose nearest code is an end exits non-zero and writes the error line, and the script is sourced in ngspice). The void runs at ss_hot and ss_cold in the sign-off run show it at work.
+     - tests/test_trim.py (a sweep whose nearest code is an end exits non-zero and writes the error line, and the script is sourced in ngspice). The void runs at ss_hot and ss_cold in the first cut's sign-off run showed it at work.
    * - R6
      - The noise budget charged only the drain tank. The gate-side tank and LG's own loss add a second and third term.
      - serious
@@ -49,7 +49,7 @@ Serious cases
      - After a 27 C trim with a constant bias current, gm is about 15 % low at 85 C and the noise row fails at ss_hot.
      - serious
      - IBIAS is proportional to absolute temperature.
-     - noise_figure and s11 rows at every corner. At ss_hot they are pending (see C1).
+     - noise_figure and s11 rows at every corner, met on the extracted core (sign-off run).
    * - R8
      - Building LS1's resistance into the trim target trims silicon about 7 % low in gm.
      - serious
@@ -58,8 +58,8 @@ Serious cases
    * - C1
      - End codes are refused, so a slow part that needs more current, with IBIAS 10 % low, asks the DAC for more than code 15.
      - serious
-     - The DAC has 10 fixed units, so code 7 is nominal and the range is 59 to 147 %. The sign-off configuration adds the row s11_bias_spread, which trims at every corner with IBIAS at 90 and 110 %.
-     - s11_bias_spread. The case still holds: at ss_cold the target needs more than code 15 even at nominal IBIAS, and at ss_hot with IBIAS 10 % low, so those runs are void. It is listed in signoff/pending.
+     - The DAC has fixed units under the 15 switched ones, so code 7 is nominal, and the sign-off configuration adds the row s11_bias_spread, which trims at every corner with IBIAS at 90 and 110 %. With M1 in moderate inversion (F1) the DAC has 9 fixed units, and the range runs from 56 to 150 % of the current at code 7.
+     - s11_bias_spread, met at all five corners with no void run (sign-off run, extracted core).
 
 Minor cases
 -----------
@@ -85,23 +85,126 @@ Minor cases
      - The stacked MIM is sky130_fd_pr__cap_mim_m3_2.
    * - m5
      - LD1's own capacitance left the drain node short of budget.
-     - LD1 is 4.5 nH and CD1 is small, since LD1, M1 and Cc nearly fill the node.
+     - CD1 is small (a 3 um MIM), since LD1, M1 and Cc nearly fill the node. LD1 is 4.0 nH, set on the extracted core.
    * - m6
      - The DAC range was not related to IBIAS's accuracy.
-     - IBIAS within 10 % at 27 C, and the range covers it with process spread (see C1 for what is still open).
+     - IBIAS within 10 % at 27 C, and the range covers it with process spread (C1 and F1).
    * - m7
      - AC coupling the load outside Cout leaves RFOUT with no DC path.
      - Only the source is AC coupled.
    * - m8
      - A P1dB target of -16 dBm asks for more overdrive in M2 than its current gives.
-     - -18 dBm target at tt; -16.8 dBm is reached at tt (compression bench, sign-off run, schematic).
+     - -18 dBm target at tt; -18.0 dBm is reached at tt and -21.6 dBm at ff_cold (compression bench, sign-off run, extracted core).
    * - m9
      - mu tends to 1/abs(S22) at 0.1 GHz with a 2 pF Cout.
-     - Above 1 everywhere; 1.009 at tt (sparam bench, sign-off run, schematic).
+     - Above 1 everywhere; 1.0096 at tt and 1.0063 at ff_cold_lowrc (sparam bench, sign-off run, extracted core).
+
+Repairs of the first cut
+------------------------
+
+The sign-off run of the first transistor-level cut (schematic) gave four cases, each fixed at its cause with no limit eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - The trim ran out of range at both ends. M1 ran at 58 uA/um with gm/ID of 6.3 per volt, so gm rose only as ID to the power 0.29 over the codes, while the corners spread from 15.9 to 19.8 mS at code 7.
+     - M1 has 52 fingers of 2 um at L = 0.15 um and runs at 15.6 uA/um (1.62 mA) with gm/ID of 12.1 per volt at tt after trim. The replica has 8 fingers at L = 0.15 um, split between both ends of M1's row. A longer channel would have cut the replica's DIBL error but raised the channel noise (doc/failures.rst), so the spread of that error, of LS1's resistance and of IBIAS is budgeted in the DAC, which has 9 fixed units (56 to 150 % of the current at code 7). The trim procedure prints ``trim_slope``, d(ln gm)/d(ln ID) from the code below the pick to the code above it, on every run.
+     - s11_bias_spread at all five corners with IBIAS at 90 and 110 % and no void run. ``trim_slope`` from 0.56 (ss_cold) to 0.68 (ff_cold_lowrc), and the codes picked run from 3 (ff_cold_lowrc) to 11 (ss_cold) at nominal IBIAS and from 2 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Between codes 1 and 14 the slope stays between 0.51 and 0.72 at every corner (the same sweeps). tests/test_trim.py recovers the exponent of a power-law sweep (0.3, 0.5 and 1.0) and refuses a slope at an end code.
+   * - F2
+     - The noise figure at ss_hot was 5.87 dB against 5.5 dB.
+     - RD1 is gone, and the drain and interstage tanks are tuned so that the common-gate stage presents 50 ohm at a higher transconductance (19.58 mS, ``make trim-target`` on the extracted core). The contributions at tt and ss_hot are in the design notes below.
+     - noise_figure at every corner: 4.29 dB at tt and 5.26 dB at ss_hot (sign-off run, extracted core).
+   * - F3
+     - S21 ran from 10.2 to 14.1 dB in band at tt and fell to 8.7 dB at the low band edge at ss_hot.
+     - The passband was centred again on the extracted core (LD1 4.0 nH, LG 5.3 nH, LS1 4.0 nH). The ripple at tt is still 5.9 dB (10.5 to 16.4 dB, peak at 4.19 GHz), not the plan's 2 dB, after three recorded attempts (doc/failures.rst). It stands in signoff/pending.
+     - s21 at every corner (lowest 9.19 dB at ss_hot) and core_s21 on the extracted core at tt, ss_hot and ff_cold (sign-off runs, extracted core).
+   * - F4
+     - Ideal elements in the core (the strap resistor in trim_dac, the p-well junction in cg_input, and the wire, bottom-plate and poly estimates in every block) cannot be drawn, and LVS refuses them.
+     - They are gone from the core's schematic. The extracted netlist carries the drawn wiring and plates. What extraction lacks is listed in the design notes.
+     - lvs of signoff/breadthband_core.toml, and the planted layout fault tests/faults/vb2_pair_strap_to_vss.patch, which that check catches.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - case
+     - fix
+     - test or run that covers it
+   * - P1
+     - The schematic carries no well diode. The body of M1 and its replica is decoupled by a 1.6 pF MIM pair, and the trim target is set on the extracted core.
+     - lvs of signoff/breadthband_core.toml. ``make trim-target`` on the extracted core at tt gives 19.58 mS at code 6.08, the value of ``TARGET_GM`` in breadthband/trim.py.
+   * - P2
+     - The S21 and noise budgets are checked at ss, 85 C, 1.62 V with high passives, and mu and mu' at ff_cold_lowrc.
+     - doc/crossings.rst (``make crossings``, extracted core), and mu and mu_prime at ff_cold_lowrc (1.0063 and 1.0168, sign-off run, extracted core). At the crossing S21 is 8.05 dB and the noise figure 5.56 dB, which misses 5.5 dB and stands as the project's row noise_figure_hot_highrc in signoff/pending.
+   * - P3
+     - M1 is sized from its own simulated current at the trimmed code, and the budgets at 1.62 V carry the supply term.
+     - The trim figures of every bench (code, gm and slope), and s21 and noise_figure at ss_hot and ss_cold (sign-off run, extracted core).
+   * - p1
+     - The design notes state the resistor-body capacitance that extraction leaves out.
+     - Design notes below.
+   * - p2
+     - The inductor model's 40 fF per nH at each terminal also stands for the lead from the core's edge.
+     - ip/inductor.sp.
+   * - p3
+     - M1 runs at 15.6 uA/um at tt after trim, under the 25 uA/um of the plan.
+     - Trim sweep of the sparam bench (1.62 mA in 104 um at code 6, tt, extracted core).
+   * - p4
+     - The supply current is 7 to 9 mA in all, with M2 near 5 mA for the input P1dB at the fast corners, and the power runs from 8.5 to 13.5 mW.
+     - power at every corner (sign-off run, extracted core).
 
 Design notes
 ------------
 
-Gate resistance of M1 is estimated from the poly sheet resistance of about 48 ohm per square: a 2 um finger of 0.15 um length contacted at both ends gives about 48 x (2 / 0.15) / 12 = 53 ohm a finger, or 2.2 ohm for 24 fingers in parallel. Against a source of 50 ohm that adds about 0.04 to the noise factor, which the schematic does not show.
+Noise
+~~~~~
 
-The noise contributions at tt from the noise bench are in doc/failures.rst with the noise figure that they give.
+The noise bench gives the contributions at 4 GHz by device. On the extracted core every finger of M1 and M2 is a device of its own, so the shares below are summed over the fingers of each device (noise bench at tt and ss_hot, extracted core, 290 K source).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source of noise
+     - share at tt (4.29 dB)
+     - share at ss_hot (5.26 dB)
+   * - source resistance
+     - 38.0 %
+     - 34.4 %
+   * - M1, of which the kit's flicker term
+     - 42.7 %, 5.1 %
+     - 46.6 %, 3.6 %
+   * - LD1, DC resistance and loss
+     - 8.6 %
+     - 8.0 %
+   * - M2
+     - 4.0 %
+     - 4.8 %
+   * - LG
+     - 3.4 %
+     - 3.0 %
+   * - LS1
+     - 2.4 %
+     - 2.0 %
+   * - RD2
+     - 0.8 %
+     - 1.0 %
+
+At a given transconductance the noise factor of the common-gate stage falls as the transconductance rises, while the trim sets the transconductance at which the input presents 50 ohm. The drain and interstage tuning therefore moves the noise figure twice, once through its own loss and once through the matched transconductance. Every tuning step was judged with the trim target set again on the extracted core.
+
+What extraction leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core's schematic carries no ideal element. The extracted netlist has the drawn devices, the MIM plates and the wiring capacitance, and leaves out the following.
+
+- Resistor bodies. Magic extracts no capacitance under a poly resistor. RD2 (res_generic_po, 20 by 24 um) has about 51 fF to the substrate, half of it on p2, where LD2 and Cout of 2 pF make it small. The legs of the supply filter carry about 0.5 pF, on rails decoupled by 172 and 69 pF. The high-poly resistors of the bias filters are under 1 fF each.
+- Well junctions. The deep n-well under M1 and its replica is extracted as linear capacitance, with no diode, and the body is held at RF ground by a 1.6 pF MIM pair.
+- Gate resistance. The kit's nfet has none and extraction adds none. With the poly at about 48 ohm per square, a 2 um finger of 0.15 um contacted at both ends gives about 48 x (2 / 0.15) / 12 = 53 ohm, or about 1 ohm for M1's 52 fingers in parallel. Against a source of 50 ohm that adds about 0.02 to the noise factor.
+- The leads to the four spirals, which the inductor model's terminal capacitance stands for.

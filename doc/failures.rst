@@ -26,7 +26,7 @@ A ``meas ... when transfer = worst`` that located the worst frequency found noth
 Passband centred too high
 -------------------------
 
-With LD1 and LG at 4.2 nH the response peaked near 4.4 GHz and S21 was 6 dB at 3.17 GHz (sparam bench at tt, schematic, with a stand-in DAC while the DAC was built). LD1 is now 4.5 nH, LG 5 nH and CD1 a 3 um MIM, which gives 10.2 dB at the low edge at tt (sparam bench, schematic).
+With LD1 and LG at 4.2 nH the response peaked near 4.4 GHz and S21 was 6 dB at 3.17 GHz (sparam bench at tt, schematic, with a stand-in DAC while the DAC was built). LD1 went to 4.5 nH, LG to 5 nH and CD1 to a 3 um MIM, which gave 10.2 dB at the low edge at tt (sparam bench, schematic). The tanks were tuned again on the extracted core (below).
 
 Trim target centred at the wrong code
 -------------------------------------
@@ -36,7 +36,7 @@ With IBIAS at 60 uA the input presented 50 ohm near code 3 (trim_target bench at
 Trim range at the slow corners
 ------------------------------
 
-At ss_cold the transconductance at code 15 was short of the 17.6 mS target, so the trim refused and those runs were void. ss_hot trimmed at code 13, where the noise figure was 5.87 dB and S21 8.7 dB (noise and sparam benches in the sign-off run of the first cut, schematic). M1 ran at 58 uA/um in velocity saturation, where gm rose only as ID to the power 0.29, while its spread over process stayed large. M1 now has 52 fingers of 2 um and runs near 13 uA/um with gm/ID near 13 per volt at tt, and its replica has 8 fingers at L = 0.15 um. The corners then asked for codes 4 to 10 at nominal IBIAS (sparam bench at every corner, extracted core).
+At ss_cold the transconductance at code 15 was short of the 17.6 mS target, so the trim refused and those runs were void. ss_hot trimmed at code 13, where the noise figure was 5.87 dB and S21 8.7 dB (noise and sparam benches in the sign-off run of the first cut, schematic). M1 ran at 58 uA/um in velocity saturation, where gm rose only as ID to the power 0.29, while its spread over process stayed large. M1 now has 52 fingers of 2 um and runs near 16 uA/um with gm/ID near 12 per volt at tt, and its replica has 8 fingers at L = 0.15 um. The corners now ask for codes 3 (ff_cold_lowrc) to 11 (ss_cold) at nominal IBIAS (sparam bench at every corner, extracted core).
 
 Scratch runs without the sign-off settings
 ------------------------------------------
@@ -46,7 +46,7 @@ A plain ngspice run of the input stage gave M1 about 20 % less current than the 
 LS1's resistance in the trim range
 ----------------------------------
 
-With ten fixed DAC units, the code picked at ff_cold_lowrc with IBIAS 10 % high came within one code of the end of the range. LS1's DC resistance is the kit's metal5, which moves by 20 % between the resistor corners, and through the source degeneration that moves M1's current at a given code by about 9 %. Added to DIBL's share (M1 carries more than the finger ratio times the replica's current, and that excess moves with process) and to IBIAS's 10 %, the spread needed a wider range. The DAC now has seven fixed units, so code 7 is 14 units against 10 before and the range runs from 50 to 157 % of nominal.
+With ten fixed DAC units, the code picked at ff_cold_lowrc with IBIAS 10 % high came within one code of the end of the range. LS1's DC resistance is the kit's metal5, which moves by 20 % between the resistor corners, and through the source degeneration that moves M1's current at a given code by about 9 %. Added to DIBL's share (M1 carries more than the finger ratio times the replica's current, and that excess moves with process) and to IBIAS's 10 %, the spread needed a wider range. The code range was first widened with seven fixed units in place of ten. Once the trim target was set on the extracted core (see below), two more fixed units centred the range again. With nine fixed units code 7 is 16 units, and the range runs from 56 to 150 % of that current.
 
 A longer channel for M1
 -----------------------
@@ -61,7 +61,7 @@ With RD1 (high-poly, 11 kohm) across LD1 the noise figure at ss_hot was 5.71 dB 
 Input P1dB at the fast corners
 ------------------------------
 
-Without RD1 the first stage has more gain, and the input P1dB at ff_cold fell to -22.3 dBm against -22 dBm (compression bench, schematic). M2's gate swing sets the compression. M2's mirror leg now has 14 DAC units instead of 10, so M2 runs near 6.7 mA, and the input P1dB at ff_cold is -21.9 dBm (compression bench, schematic).
+Without RD1 the first stage has more gain, and the input P1dB at ff_cold fell to -22.3 dBm against -22 dBm (compression bench, schematic). M2's gate swing sets the compression. M2's mirror leg now has 14 DAC units instead of 10, so M2 runs near 5 mA instead of about 3.6 mA, and the input P1dB at ff_cold is -21.9 dBm (compression bench, schematic).
 
 Passband after extraction
 -------------------------
@@ -71,7 +71,11 @@ The first extraction of the drawn core moved the passband down, because the wiri
 Trim target on the extracted core
 ---------------------------------
 
-On the extracted core the input presents 50 ohm at 17.77 mS instead of 18.68 mS (``make trim-target``, tt), because the wiring at rfin and the coupling from d1 to rfin change the input admittance. Trimmed to that lower transconductance, the noise figure at ss_hot was 5.54 dB (noise bench, extracted core). The gate decoupling of 1.6 pF (25 ohm at 4 GHz) let the gate follow part of the source swing through Cgs, which costs transconductance and noise. Two stacked pairs of 30 um MIMs (7.2 pF) recover 0.19 dB at ss_hot (noise bench, schematic), and the VB1 filter resistor is 5.6 kohm so that the filter still settles in 40 ns.
+On the extracted core the input presented 50 ohm at 17.77 mS instead of 18.68 mS (``make trim-target``, tt), because the wiring at rfin and the coupling from d1 to rfin change the input admittance. Trimmed to that lower transconductance, the noise figure at ss_hot was 5.54 dB (noise bench, extracted core).
+
+Larger gate decoupling (two stacked pairs of 30 um MIMs, 7.2 pF in place of 1.6 pF) was tried first. It lowers the noise figure at a fixed transconductance, but the input then presents 50 ohm at only 16.28 mS, and trimmed there the noise figure at ss_hot was 5.68 dB (noise bench, extracted core). The change was taken out again.
+
+The cure is in the tanks. The input resistance of the common-gate stage rises with the impedance at its drain, so the matched transconductance, and with it the noise figure, follows the tuning of LD1 and LG. With LS1 at 4.0 nH and LG at 5.3 nH the input presents 50 ohm at 19.58 mS (``make trim-target``, extracted core, tt), and the noise figure at ss_hot is 5.26 dB (noise bench, extracted core). Each candidate was judged with its own trim target, set first on the extracted core at tt, because a fixed target hides this effect.
 
 MIM bottom-plate spacing in the core
 ------------------------------------
@@ -81,27 +85,16 @@ The output stage passed DRC alone but failed cap2m.2b in the core. In the supply
 In-band ripple (open)
 ---------------------
 
-The plan asks for at most 2 dB of in-band ripple at tt. The response rises from the low band edge to a peak near 4.2 GHz, set by the interstage tank (LG with M2's gate), and the ripple is about 5 dB at tt (sparam bench, extracted core). Three attempts were recorded, each on the sparam bench at tt, schematic: Cc from 8 to 12 um and CD1 from 3 to 8 um, with and without RD1 (best 3.8 dB, with RD1 at 5.6 kohm, which costs 0.35 dB of noise figure); LD2 at 1.5 and 2.5 nH and LG at 4.5 and 5.5 nH (LD2 moves the gain and not its slope, LG moves the peak); and a grid of CD1, LG and Cc together (no point under 4.4 dB). Flattening the pair needs a lower Q at d1 or g2, and any resistor that lowers it costs noise figure, which has no margin at ss_hot. The rows that the locked limits hold (S21 of at least 8 dB at every corner) are met, so the ripple is left as a plan target that is not met.
+The plan asks for at most 2 dB of in-band ripple at tt. The response rises from the low band edge to a peak near 4.2 GHz, set by the interstage tank (LG with M2's gate), and the ripple at tt is 5.9 dB, from 10.5 to 16.4 dB (sparam bench in the sign-off run, extracted core). Three attempts were recorded, each on the sparam bench at tt, schematic: Cc from 8 to 12 um and CD1 from 3 to 8 um, with and without RD1 (best 3.8 dB, with RD1 at 5.6 kohm, which costs 0.35 dB of noise figure); LD2 at 1.5 and 2.5 nH and LG at 4.5 and 5.5 nH (LD2 moves the gain and not its slope, LG moves the peak); and a grid of CD1, LG and Cc together (no point under 4.4 dB). Flattening the pair needs a lower Q at d1 or g2, and any resistor that lowers it costs noise figure, which has 0.24 dB of margin at ss_hot and misses at the crossing with high passives. The rows that the locked limits hold (S21 of at least 8 dB at every corner) are met, so the ripple is left as a plan target that is not met.
 
-Noise contributions at tt
--------------------------
+Noise figure at ss, 85 C, 1.62 V with high passives (open)
+----------------------------------------------------------
 
-The noise bench prints the largest contributions to the output noise at 4 GHz. At tt after trim (schematic, 290 K source) the noise figure is 5.00 dB and the shares are:
+At this crossing of the specification's ranges the inductors' DC resistance is at its highest, their Q at 4 GHz falls to 6.3, and the noise figure is 5.56 dB against 5.5 dB (``make crossings``, extracted core). The case is kept as the project's row noise_figure_hot_highrc and stands in signoff/pending. Three attempts were recorded at this crossing:
 
-.. list-table::
-   :header-rows: 1
+- Tank retunes on the schematic with the 50 ohm target (LD1 at 5.2 nH without CD1, LG at 5.5 nH with Cc of 9 um, LS1 at 4.3 nH): 5.65 to 5.78 dB (noise bench, schematic).
+- The trim target 10 % above the 50 ohm value: 5.50 dB, with S11 at ss_hot still -11.9 dB (noise and sparam benches, schematic). It was not taken, because the target is defined as the transconductance that presents 50 ohm.
+- The tanks retuned on the extracted core, with the target set again for each candidate (LS1 4.0 nH, LG 5.3 nH): 5.56 dB (``make crossings``, extracted core).
 
-   * - device
-     - share of output noise power
-   * - M1 (channel, including the kit's flicker term at 4 GHz)
-     - 41.7 %
-   * - source resistance
-     - 32.4 %
-   * - M2
-     - 6.2 %
-   * - LD1, DC resistance
-     - 4.6 %
-   * - RD1
-     - 3.8 %
+The inductors' loss is the cause. LD1 and LG give 11 % of the output noise at ss_hot with Q of 8.2, and at Q of 6.3 their loss at 4 GHz is 30 % higher.
 
-M1's share is the largest cause of the miss of the 4.5 dB stretch row. About a fifth of it is the kit's flicker term, which the model still gives at 4 GHz.

@@ -2,7 +2,7 @@
 
 .subckt cs_bias vddl vss ibias vb2
 
-* mirror leg, 14 dac units from the reference gate: 175 uA, about 6.7 mA in m2 for the input p1db at ff_cold
+* mirror leg, 14 dac units from the reference gate: 175 uA, about 5 mA in m2, for the input p1db at ff_cold
 xmp vb2r ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=224 nf=56 ad=32.48 as=33.64 pd=260.12 ps=269.22
 
 * replica: 2 of m2's 48 fingers, diode connected

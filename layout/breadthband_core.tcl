@@ -21,13 +21,6 @@ proc core_region {name} {
     load breadthband_core
 }
 
-proc core_vias {kinds x1 y1 x2 y2} {
-    foreach kind $kinds {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        sky130::${kind}_draw
-    }
-}
-
 # a label on a region's own pin, repeated in the top cell
 proc core_pin {name layer region x1 y1 x2 y2} {
     global origin
@@ -57,19 +50,19 @@ proc draw_breadthband_core {} {
     wire metal5 231.0 178.0 242.0 182.0
     wire metal3 40.0 178.0 44.0 186.5
     wire metal4 39.5 182.0 44.5 187.0
-    core_vias via3 40.3 182.7 43.7 186.2
-    core_vias via4 40.6 182.4 43.7 187.0
+    contacts via3 40.3 182.7 43.7 186.2
+    contacts via4 40.6 182.4 43.7 187.0
     wire metal5 200.0 0.0 206.0 182.0
     wire metal4 188.8 37.5 194.8 45.0
     wire metal4 188.8 40.0 206.0 45.0
-    core_vias via4 200.6 40.6 205.4 44.4
+    contacts via4 200.6 40.6 205.4 44.4
 
     # vss from the filter's bottom pin to the output stage and down to the input stage
     wire metal4 186.0 180.5 228.0 189.5
     wire metal4 218.0 178.0 228.0 180.5
     wire metal4 200.0 189.5 212.0 190.0
     wire metal4 186.0 54.0 192.0 180.5
-    core_vias via4 186.4 54.4 191.6 60.6
+    contacts via4 186.4 54.4 191.6 60.6
     wire metal5 177.0 54.0 192.0 61.0
     wire metal5 177.0 37.5 184.0 54.0
 
@@ -77,7 +70,7 @@ proc draw_breadthband_core {} {
     wire metal4 0.0 180.5 18.5 189.5
     wire metal4 0.0 189.5 3.0 192.0
     wire metal3 14.0 178.0 18.0 187.0
-    core_vias via3 14.4 181.0 17.6 186.6
+    contacts via3 14.4 181.0 17.6 186.6
 
     # ibias from the dac's right edge to the mirror
     wire metal3 182.2 143.84 199.0 144.84

@@ -23,3 +23,28 @@ proc start_cell {cell} {
     load $cell
     box values 0 0 0 0
 }
+
+# a box given by any two corners
+proc rect {layer x1 y1 x2 y2} {
+    wire $layer [format %.3f [expr {min($x1, $x2)}]] [format %.3f [expr {min($y1, $y2)}]] \
+        [format %.3f [expr {max($x1, $x2)}]] [format %.3f [expr {max($y1, $y2)}]]
+}
+
+# kit contact helpers stacked over one box, lowest first
+proc contacts {kinds x1 y1 x2 y2} {
+    foreach kind $kinds {
+        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+        sky130::${kind}_draw
+    }
+}
+
+# a kit device moved so that its bounding box starts exactly at x y, mirrored if flip is set
+proc put {cell device instance x y flip args} {
+    place $cell $device $instance $x $y {*}$args
+    select cell $instance
+    if {$flip} {
+        sideways
+    }
+    move to [format %.3fum $x] [format %.3fum $y]
+    select clear
+}

@@ -1,19 +1,6 @@
-# drain trim cap, still being tuned, with room left for half or twice the value
+# drain trim cap, with room left for half or twice the value
 set input_stage_cd1_width 3.0
 set input_stage_cd1_length 3.0
-
-proc input_stage_box {layer x1 y1 x2 y2} {
-    wire $layer [format %.3f [expr {min($x1, $x2)}]] [format %.3f [expr {min($y1, $y2)}]] \
-        [format %.3f [expr {max($x1, $x2)}]] [format %.3f [expr {max($y1, $y2)}]]
-}
-
-# kit contact helpers stacked over one box, lowest first
-proc input_stage_contacts {kinds x1 y1 x2 y2} {
-    foreach kind $kinds {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        sky130::${kind}_draw
-    }
-}
 
 # kit device with its own origin at x y, mirrored left to right if flip is set
 proc input_stage_device {cell device instance x y flip args} {
@@ -30,11 +17,11 @@ proc input_stage_device {cell device instance x y flip args} {
 
 # gate contact on the end that the generator leaves bare (sign 1 top, -1 bottom)
 proc input_stage_gate_contact {x yc sign} {
-    input_stage_box poly [expr {$x - 0.075}] [expr {$yc + $sign * 1.0}] [expr {$x + 0.075}] [expr {$yc + $sign * 1.7}]
-    input_stage_box poly [expr {$x - 0.165}] [expr {$yc + $sign * 1.66}] [expr {$x + 0.165}] [expr {$yc + $sign * 1.99}]
-    input_stage_box pc [expr {$x - 0.085}] [expr {$yc + $sign * 1.74}] [expr {$x + 0.085}] [expr {$yc + $sign * 1.91}]
-    input_stage_box li [expr {$x - 0.165}] [expr {$yc + $sign * 1.74}] [expr {$x + 0.165}] [expr {$yc + $sign * 1.91}]
-    input_stage_box mcon [expr {$x - 0.085}] [expr {$yc + $sign * 1.74}] [expr {$x + 0.085}] [expr {$yc + $sign * 1.91}]
+    rect poly [expr {$x - 0.075}] [expr {$yc + $sign * 1.0}] [expr {$x + 0.075}] [expr {$yc + $sign * 1.7}]
+    rect poly [expr {$x - 0.165}] [expr {$yc + $sign * 1.66}] [expr {$x + 0.165}] [expr {$yc + $sign * 1.99}]
+    rect pc [expr {$x - 0.085}] [expr {$yc + $sign * 1.74}] [expr {$x + 0.085}] [expr {$yc + $sign * 1.91}]
+    rect li [expr {$x - 0.165}] [expr {$yc + $sign * 1.74}] [expr {$x + 0.165}] [expr {$yc + $sign * 1.91}]
+    rect mcon [expr {$x - 0.085}] [expr {$yc + $sign * 1.74}] [expr {$x + 0.085}] [expr {$yc + $sign * 1.91}]
 }
 
 # The generator contacts l=0.15 gates at alternate ends only, so every finger gets a second
@@ -46,13 +33,13 @@ proc input_stage_gates {xc yc nf} {
         input_stage_gate_contact $x $yc [expr {$k % 2 == 0 ? 1 : -1}]
     }
     foreach sign {1 -1} {
-        input_stage_box metal1 [expr {$xc - $half - 0.145}] [expr {$yc + $sign * 1.16}] \
+        rect metal1 [expr {$xc - $half - 0.145}] [expr {$yc + $sign * 1.16}] \
             [expr {$xc + $half + 0.145}] [expr {$yc + $sign * 1.98}]
     }
 }
 
 proc input_stage_dummy {x yc} {
-    input_stage_box poly [expr {$x - 0.075}] [expr {$yc - 1.13}] [expr {$x + 0.075}] [expr {$yc + 1.13}]
+    rect poly [expr {$x - 0.075}] [expr {$yc - 1.13}] [expr {$x + 0.075}] [expr {$yc + 1.13}]
 }
 
 # replica group of four fingers, side -1 at the left end of the row and 1 at the right
@@ -64,17 +51,17 @@ proc input_stage_replica {cell name xc yc side} {
     for {set j 0} {$j <= 4} {incr j} {
         set x [expr {$xc + ($j - 2) * 0.48}]
         if {$j % 2 == 0} {
-            input_stage_contacts via1 [expr {$x - 0.13}] [expr {$yc + 0.2}] [expr {$x + 0.13}] [expr {$yc + 0.8}]
+            contacts via1 [expr {$x - 0.13}] [expr {$yc + 0.2}] [expr {$x + 0.13}] [expr {$yc + 0.8}]
         } else {
-            input_stage_contacts via1 [expr {$x - 0.13}] [expr {$yc - 0.8}] [expr {$x + 0.13}] [expr {$yc - 0.2}]
+            contacts via1 [expr {$x - 0.13}] [expr {$yc - 0.8}] [expr {$x + 0.13}] [expr {$yc - 0.2}]
             foreach sign {1 -1} {
-                input_stage_box metal1 [expr {$x - 0.115}] [expr {$yc + $sign * 0.95}] \
+                rect metal1 [expr {$x - 0.115}] [expr {$yc + $sign * 0.95}] \
                     [expr {$x + 0.115}] [expr {$yc + $sign * 1.2}]
             }
         }
     }
-    input_stage_box metal2 [expr {$xc - 1.09}] [expr {$yc + 0.1}] [expr {$xc + 1.09}] [expr {$yc + 0.9}]
-    input_stage_box metal2 [expr {$xc - $side * 0.61}] [expr {$yc - 0.9}] [expr {$xc + $side * 0.82}] [expr {$yc - 0.1}]
+    rect metal2 [expr {$xc - 1.09}] [expr {$yc + 0.1}] [expr {$xc + 1.09}] [expr {$yc + 0.9}]
+    rect metal2 [expr {$xc - $side * 0.61}] [expr {$yc - 0.9}] [expr {$xc + $side * 0.82}] [expr {$yc - 0.1}]
 }
 
 proc draw_input_stage {} {
@@ -111,28 +98,28 @@ proc draw_input_stage {} {
     for {set j 0} {$j <= 52} {incr j} {
         set x [expr {$xm + ($j - 26) * $pitch}]
         set sign [expr {$j % 2 == 0 ? 1 : -1}]
-        input_stage_contacts via1 [expr {$x - 0.13}] [expr {$yc + $sign * 0.45}] [expr {$x + 0.13}] [expr {$yc + $sign * 0.85}]
+        contacts via1 [expr {$x - 0.13}] [expr {$yc + $sign * 0.45}] [expr {$x + 0.13}] [expr {$yc + $sign * 0.85}]
     }
 
     # The two buses keep to the outer halves of the fingers to cut drain to source coupling.
     foreach sign {1 -1} {
-        input_stage_box metal2 [expr {$xm - 12.61}] [expr {$yc + $sign * 0.4}] [expr {$xm + 12.61}] [expr {$yc + $sign * 0.9}]
-        input_stage_box metal3 [expr {$xm - 12.61}] [expr {$yc + $sign * 0.45}] [expr {$xm + 12.61}] [expr {$yc + $sign * 0.9}]
-        input_stage_contacts {via2 via3} [expr {$xm - 12.45}] [expr {$yc + $sign * 0.5}] \
+        rect metal2 [expr {$xm - 12.61}] [expr {$yc + $sign * 0.4}] [expr {$xm + 12.61}] [expr {$yc + $sign * 0.9}]
+        rect metal3 [expr {$xm - 12.61}] [expr {$yc + $sign * 0.45}] [expr {$xm + 12.61}] [expr {$yc + $sign * 0.9}]
+        contacts {via2 via3} [expr {$xm - 12.45}] [expr {$yc + $sign * 0.5}] \
             [expr {$xm + 12.45}] [expr {$yc + $sign * 0.82}]
     }
 
     # vb1 gate bands over both straps, joined at the row ends
-    input_stage_contacts via1 [expr {$xm - 12.2}] [expr {$yc + 1.4}] [expr {$xm + 12.2}] [expr {$yc + 1.72}]
-    input_stage_contacts via1 [expr {$xm - 12.2}] [expr {$yc - 1.72}] [expr {$xm + 12.2}] [expr {$yc - 1.4}]
+    contacts via1 [expr {$xm - 12.2}] [expr {$yc + 1.4}] [expr {$xm + 12.2}] [expr {$yc + 1.72}]
+    contacts via1 [expr {$xm - 12.2}] [expr {$yc - 1.72}] [expr {$xm + 12.2}] [expr {$yc - 1.4}]
     foreach sign {1 -1} {
-        input_stage_box metal2 [expr {$xm - 17.2}] [expr {$yc + $sign * 1.2}] [expr {$xm + 17.2}] [expr {$yc + $sign * 2.0}]
+        rect metal2 [expr {$xm - 17.2}] [expr {$yc + $sign * 1.2}] [expr {$xm + 17.2}] [expr {$yc + $sign * 2.0}]
     }
     foreach side {-1 1} {
         set x [expr {$xm + $side * 16.9}]
-        input_stage_box metal3 [expr {$x - 0.3}] [expr {$yc - 2.0}] [expr {$x + 0.3}] [expr {$yc + 2.0}]
+        rect metal3 [expr {$x - 0.3}] [expr {$yc - 2.0}] [expr {$x + 0.3}] [expr {$yc + 2.0}]
         foreach sign {1 -1} {
-            input_stage_contacts via2 [expr {$x - 0.2}] [expr {$yc + $sign * 1.4}] [expr {$x + 0.2}] [expr {$yc + $sign * 1.8}]
+            contacts via2 [expr {$x - 0.2}] [expr {$yc + $sign * 1.4}] [expr {$x + 0.2}] [expr {$yc + $sign * 1.8}]
         }
     }
 
@@ -156,37 +143,37 @@ proc draw_input_stage {} {
     foreach side {-1 1} {
         set x [expr {$xm + $side * 13.55}]
         set top [expr {$side < 0 ? $yc + 0.75 : $ycap - 9.7}]
-        input_stage_box metal3 [expr {$x - 0.3}] [expr {$yc - 3.3}] [expr {$x + 0.3}] $top
-        input_stage_contacts via2 [expr {$x - 0.2}] [expr {$yc + 0.3}] [expr {$x + 0.2}] [expr {$yc + 0.7}]
+        rect metal3 [expr {$x - 0.3}] [expr {$yc - 3.3}] [expr {$x + 0.3}] $top
+        contacts via2 [expr {$x - 0.2}] [expr {$yc + 0.3}] [expr {$x + 0.2}] [expr {$yc + 0.7}]
     }
-    input_stage_box metal3 [expr {$xm - 13.85}] [expr {$yc - 3.3}] [expr {$xm + 13.85}] [expr {$yc - 2.7}]
+    rect metal3 [expr {$xm - 13.85}] [expr {$yc - 3.3}] [expr {$xm + 13.85}] [expr {$yc - 2.7}]
 
     # replica vb1r verticals up to the channel line
     foreach side {-1 1} {
         set x [expr {$xm + $side * 14.55}]
-        input_stage_box metal3 [expr {$x - 0.3}] [expr {$yc - 0.75}] [expr {$x + 0.3}] $channel_high
-        input_stage_contacts via2 [expr {$x - 0.2}] [expr {$yc - 0.7}] [expr {$x + 0.2}] [expr {$yc - 0.3}]
-        input_stage_contacts via2 [expr {$x - 0.2}] [expr {$channel_low + 0.1}] [expr {$x + 0.2}] [expr {$channel_high - 0.1}]
+        rect metal3 [expr {$x - 0.3}] [expr {$yc - 0.75}] [expr {$x + 0.3}] $channel_high
+        contacts via2 [expr {$x - 0.2}] [expr {$yc - 0.7}] [expr {$x + 0.2}] [expr {$yc - 0.3}]
+        contacts via2 [expr {$x - 0.2}] [expr {$channel_low + 0.1}] [expr {$x + 0.2}] [expr {$channel_high - 0.1}]
     }
-    input_stage_box metal2 [expr {$xm - 14.85}] $channel_low [expr {$xm + 14.85}] $channel_high
+    rect metal2 [expr {$xm - 14.85}] $channel_low [expr {$xm + 14.85}] $channel_high
 
     # vb1 fed from the middle of the top band up to the gate caps
-    input_stage_box metal3 [expr {$xm - 0.3}] [expr {$yc + 1.25}] [expr {$xm + 0.3}] $channel_high
-    input_stage_contacts via2 [expr {$xm - 0.2}] [expr {$yc + 1.4}] [expr {$xm + 0.2}] [expr {$yc + 1.8}]
-    input_stage_contacts via3 [expr {$xm - 0.2}] [expr {$channel_low + 0.1}] [expr {$xm + 0.2}] [expr {$channel_high - 0.1}]
-    input_stage_box metal4 [expr {$xm - 0.3}] $channel_low [expr {$xm + 0.3}] [expr {$ycap - 9.7}]
+    rect metal3 [expr {$xm - 0.3}] [expr {$yc + 1.25}] [expr {$xm + 0.3}] $channel_high
+    contacts via2 [expr {$xm - 0.2}] [expr {$yc + 1.4}] [expr {$xm + 0.2}] [expr {$yc + 1.8}]
+    contacts via3 [expr {$xm - 0.2}] [expr {$channel_low + 0.1}] [expr {$xm + 0.2}] [expr {$channel_high - 0.1}]
+    rect metal4 [expr {$xm - 0.3}] $channel_low [expr {$xm + 0.3}] [expr {$ycap - 9.7}]
 
     # body from the top of the tap ring up to the body caps
     set xb [expr {$xm + 15.6}]
     set yb [expr {$yc + 2.505}]
-    input_stage_contacts mcon [expr {$xb - 0.15}] [expr {$yb - 0.085}] [expr {$xb + 0.15}] [expr {$yb + 0.085}]
-    input_stage_contacts via1 [expr {$xb - 0.13}] [expr {$yb - 0.13}] [expr {$xb + 0.13}] [expr {$yb + 0.13}]
-    input_stage_contacts via2 [expr {$xb - 0.14}] [expr {$yb - 0.14}] [expr {$xb + 0.14}] [expr {$yb + 0.14}]
-    input_stage_box metal3 [expr {$xb - 0.3}] [expr {$yb - 0.2}] [expr {$xb + 0.3}] $channel_high
-    input_stage_contacts via3 [expr {$xb - 0.2}] [expr {$channel_low + 0.1}] [expr {$xb + 0.2}] [expr {$channel_high - 0.1}]
+    contacts mcon [expr {$xb - 0.15}] [expr {$yb - 0.085}] [expr {$xb + 0.15}] [expr {$yb + 0.085}]
+    contacts via1 [expr {$xb - 0.13}] [expr {$yb - 0.13}] [expr {$xb + 0.13}] [expr {$yb + 0.13}]
+    contacts via2 [expr {$xb - 0.14}] [expr {$yb - 0.14}] [expr {$xb + 0.14}] [expr {$yb + 0.14}]
+    rect metal3 [expr {$xb - 0.3}] [expr {$yb - 0.2}] [expr {$xb + 0.3}] $channel_high
+    contacts via3 [expr {$xb - 0.2}] [expr {$channel_low + 0.1}] [expr {$xb + 0.2}] [expr {$channel_high - 0.1}]
     set xbody [expr {$cb - 8.4}]
-    input_stage_box metal4 [expr {$xb - 0.3}] $channel_low [expr {$xbody + 0.5}] $channel_high
-    input_stage_box metal4 [expr {$xbody - 0.5}] $channel_low [expr {$xbody + 0.5}] [expr {$ycap - 9.7}]
+    rect metal4 [expr {$xb - 0.3}] $channel_low [expr {$xbody + 0.5}] $channel_high
+    rect metal4 [expr {$xbody - 0.5}] $channel_low [expr {$xbody + 0.5}] [expr {$ycap - 9.7}]
 
     # gate decoupling with its vb1 plates out to the left, body decoupling mirrored
     # The upper cap is mirrored and shifted so its metal4 plate clears the lower cap's via3 strip.
@@ -196,18 +183,18 @@ proc draw_input_stage {} {
     input_stage_device $cell sky130_fd_pr__cap_mim_m3_2 xcb2 [expr {$cb + $stack_shift}] $ycap 0 w 20 l 20
 
     # vss between the pairs: bottom plates, plate islands and top plates tied together
-    input_stage_box metal3 [expr {$cg + 10.9}] [expr {$ycap - 10.2}] [expr {$cb - 10.9}] [expr {$ycap + 10.2}]
-    input_stage_box metal4 [expr {$cg + 10.43}] [expr {$ycap - 10.14}] [expr {$cb - 10.43}] [expr {$ycap + 10.14}]
-    input_stage_box metal5 [expr {$cg + 8.9}] [expr {$ycap - 2.0}] [expr {$cb - 8.9}] [expr {$ycap + 2.0}]
+    rect metal3 [expr {$cg + 10.9}] [expr {$ycap - 10.2}] [expr {$cb - 10.9}] [expr {$ycap + 10.2}]
+    rect metal4 [expr {$cg + 10.43}] [expr {$ycap - 10.14}] [expr {$cb - 10.43}] [expr {$ycap + 10.14}]
+    rect metal5 [expr {$cg + 8.9}] [expr {$ycap - 2.0}] [expr {$cb - 8.9}] [expr {$ycap + 2.0}]
     set xtie [expr {($cg + $cb) / 2.0}]
-    input_stage_contacts {via3 via4} [expr {$xtie - 0.6}] [expr {$ycap - 0.6}] [expr {$xtie + 0.6}] [expr {$ycap + 0.6}]
+    contacts {via3 via4} [expr {$xtie - 0.6}] [expr {$ycap - 0.6}] [expr {$xtie + 0.6}] [expr {$ycap + 0.6}]
 
     # substrate tap under the vss bridge
     set ytap [expr {$ycap - 8.8}]
     box values [format %.3fum [expr {$xtie - 0.5}]] [format %.3fum [expr {$ytap - 0.2}]] \
         [format %.3fum [expr {$xtie + 0.5}]] [format %.3fum [expr {$ytap + 0.2}]]
     sky130::subconn_draw
-    input_stage_contacts {mcon via1 via2} [expr {$xtie - 0.4}] [expr {$ytap - 0.2}] [expr {$xtie + 0.4}] [expr {$ytap + 0.2}]
+    contacts {mcon via1 via2} [expr {$xtie - 0.4}] [expr {$ytap - 0.2}] [expr {$xtie + 0.4}] [expr {$ytap + 0.2}]
 
     # vb1 filter and test resistors in the left column
     set rtx 1.34
@@ -217,52 +204,52 @@ proc draw_input_stage {} {
     input_stage_device $cell sky130_fd_pr__res_high_po_0p35 xrt $rtx $rty 0 l 10
     input_stage_device $cell sky130_fd_pr__res_high_po_0p35 xrf $rfx $rfy 0 l 20
     set foot [expr {$rty - 5.0}]
-    input_stage_box metal1 [expr {$rtx - 0.125}] [expr {$foot - 1.5}] [expr {$rfx + 0.125}] [expr {$foot - 1.2}]
-    input_stage_contacts {via1 via2 via3} [expr {$rfx - 0.16}] [expr {$foot - 1.6}] [expr {$rfx + 0.16}] [expr {$foot - 0.3}]
-    input_stage_box metal4 [expr {$rfx - 0.21}] [expr {$foot - 1.6}] [expr {$cg - 13.5}] [expr {$foot - 0.3}]
+    rect metal1 [expr {$rtx - 0.125}] [expr {$foot - 1.5}] [expr {$rfx + 0.125}] [expr {$foot - 1.2}]
+    contacts {via1 via2 via3} [expr {$rfx - 0.16}] [expr {$foot - 1.6}] [expr {$rfx + 0.16}] [expr {$foot - 0.3}]
+    rect metal4 [expr {$rfx - 0.21}] [expr {$foot - 1.6}] [expr {$cg - 13.5}] [expr {$foot - 0.3}]
 
     set rf_top [expr {$rfy + 11.0}]
-    input_stage_contacts via1 [expr {$rfx - 0.13}] [expr {$rf_top - 0.65}] [expr {$rfx + 0.13}] [expr {$rf_top + 0.65}]
-    input_stage_box metal2 [expr {$rfx - 0.13}] [expr {$rf_top - 0.7}] 6.0 [expr {$rf_top + 0.7}]
-    input_stage_box metal2 5.4 $channel_low 6.4 $height
+    contacts via1 [expr {$rfx - 0.13}] [expr {$rf_top - 0.65}] [expr {$rfx + 0.13}] [expr {$rf_top + 0.65}]
+    rect metal2 [expr {$rfx - 0.13}] [expr {$rf_top - 0.7}] 6.0 [expr {$rf_top + 0.7}]
+    rect metal2 5.4 $channel_low 6.4 $height
 
     set rt_top [expr {$rty + 6.0}]
-    input_stage_contacts via1 [expr {$rtx - 0.13}] [expr {$rt_top - 0.65}] [expr {$rtx + 0.13}] [expr {$rt_top + 0.65}]
-    input_stage_box metal2 0 [expr {$rt_top - 0.7}] [expr {$rtx + 0.13}] [expr {$rt_top + 0.7}]
+    contacts via1 [expr {$rtx - 0.13}] [expr {$rt_top - 0.65}] [expr {$rtx + 0.13}] [expr {$rt_top + 0.65}]
+    rect metal2 0 [expr {$rt_top - 0.7}] [expr {$rtx + 0.13}] [expr {$rt_top + 0.7}]
 
     # body resistor under the body caps' plate extension
     set rbx 60.0
     set rby 22.6
     input_stage_device $cell sky130_fd_pr__res_high_po_0p35 xrb $rbx $rby 0 l 10
-    input_stage_contacts {via1 via2 via3} [expr {$rbx - 0.16}] [expr {$rby + 5.25}] [expr {$rbx + 0.16}] [expr {$rby + 6.75}]
-    input_stage_contacts {via1 via2} [expr {$rbx - 0.16}] [expr {$rby - 6.75}] [expr {$rbx + 0.16}] [expr {$rby - 5.25}]
-    input_stage_box metal3 [expr {$cb + 10.4}] [expr {$rby - 6.75}] [expr {$rbx + 0.21}] [expr {$rby - 5.25}]
+    contacts {via1 via2 via3} [expr {$rbx - 0.16}] [expr {$rby + 5.25}] [expr {$rbx + 0.16}] [expr {$rby + 6.75}]
+    contacts {via1 via2} [expr {$rbx - 0.16}] [expr {$rby - 6.75}] [expr {$rbx + 0.16}] [expr {$rby - 5.25}]
+    rect metal3 [expr {$cb + 10.4}] [expr {$rby - 6.75}] [expr {$rbx + 0.21}] [expr {$rby - 5.25}]
 
     # cd1 from the d1 sheet to the vddl rail
     set column 60.8
     set cdx 44.0
     set cdy 8.0
     input_stage_device $cell sky130_fd_pr__cap_mim_m3_1 xcd1 $cdx $cdy 0 w $cd1_width l $cd1_length
-    input_stage_box metal4 [expr {$cdx - $cd1_width / 2.0 - 0.4}] [expr {$yc - 1.0}] \
+    rect metal4 [expr {$cdx - $cd1_width / 2.0 - 0.4}] [expr {$yc - 1.0}] \
         [expr {$cdx - $cd1_width / 2.0 + 0.6}] $cdy
     set island [expr {$cdx + $cd1_width / 2.0 + 0.43}]
-    input_stage_box metal4 $island [expr {$cdy - 1.2}] [expr {$column + 0.5}] [expr {$cdy + 1.2}]
+    rect metal4 $island [expr {$cdy - 1.2}] [expr {$column + 0.5}] [expr {$cdy + 1.2}]
 
     # deep n-well ring tap onto the cd1 bottom plate
     set xw [expr {$xm + 17.77}]
-    input_stage_contacts mcon [expr {$xw - 0.085}] [expr {$yc + 2.4}] [expr {$xw + 0.085}] [expr {$yc + 3.9}]
-    input_stage_contacts via1 [expr {$xw - 0.13}] [expr {$yc + 2.4}] [expr {$xw + 0.13}] [expr {$yc + 3.9}]
-    input_stage_contacts via2 [expr {$xw - 0.14}] [expr {$yc + 2.4}] [expr {$xw + 0.14}] [expr {$yc + 3.9}]
-    input_stage_box metal3 [expr {$xw - 0.19}] [expr {$yc + 2.4}] [expr {$cdx - $cd1_width / 2.0}] [expr {$yc + 3.9}]
+    contacts mcon [expr {$xw - 0.085}] [expr {$yc + 2.4}] [expr {$xw + 0.085}] [expr {$yc + 3.9}]
+    contacts via1 [expr {$xw - 0.13}] [expr {$yc + 2.4}] [expr {$xw + 0.13}] [expr {$yc + 3.9}]
+    contacts via2 [expr {$xw - 0.14}] [expr {$yc + 2.4}] [expr {$xw + 0.14}] [expr {$yc + 3.9}]
+    rect metal3 [expr {$xw - 0.19}] [expr {$yc + 2.4}] [expr {$cdx - $cd1_width / 2.0}] [expr {$yc + 3.9}]
 
     # rfin and d1 sheets over the row
-    input_stage_box metal4 0 [expr {$yc + 0.45}] [expr {$xm + 12.7}] 9.3
-    input_stage_box metal4 0 0.5 5.4 [expr {$yc + 0.45}]
-    input_stage_box metal4 [expr {$xm - 12.7}] 0 $width [expr {$yc - 0.45}]
+    rect metal4 0 [expr {$yc + 0.45}] [expr {$xm + 12.7}] 9.3
+    rect metal4 0 0.5 5.4 [expr {$yc + 0.45}]
+    rect metal4 [expr {$xm - 12.7}] 0 $width [expr {$yc - 0.45}]
 
     # rails
-    input_stage_box metal4 $column 5.6 [expr {$column + 6.0}] $height
-    input_stage_box metal5 49.0 [expr {$ycap + 9.0}] 56.0 $height
+    rect metal4 $column 5.6 [expr {$column + 6.0}] $height
+    rect metal5 49.0 [expr {$ycap + 9.0}] 56.0 $height
 
     # pins on the outline
     pin rfin metal4 0 0.5 1.0 9.3

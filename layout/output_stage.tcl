@@ -1,32 +1,9 @@
-# passives still being tuned, in um
+# passive sizes, in um
 # The MIM generator clamps each side to 30 um, and a larger cout needs a third cap in the array.
 set output_stage_cc_size 10.0
 set output_stage_cout_size 22.0
 set output_stage_rd2_width 20.0
 set output_stage_rd2_length 24.0
-
-proc output_stage_box {layer x1 y1 x2 y2} {
-    wire $layer [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-}
-
-# stacked kit contacts over one box, lowest first
-proc output_stage_vias {kinds x1 y1 x2 y2} {
-    foreach kind $kinds {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        sky130::${kind}_draw
-    }
-}
-
-# kit device with the lower-left corner of its bounding box at x y
-proc output_stage_put {cell device instance x y flip args} {
-    place $cell $device $instance $x $y {*}$args
-    select cell $instance
-    if {$flip} {
-        sideways
-    }
-    move to [format %.3fum $x] [format %.3fum $y]
-    select clear
-}
 
 # mirror unit of the same drawing as the dac's, drains joined along the row
 proc output_stage_mirror_unit {cell name cx cy} {
@@ -34,46 +11,46 @@ proc output_stage_mirror_unit {cell name cx cy} {
         [format %.3f [expr {$cy - 2.83}]] w 4 l 2 nf 4
 
     # gate strap over the top contacts
-    output_stage_box metal1 [expr {$cx - 5.4}] [expr {$cy + 2.205}] [expr {$cx + 5.4}] [expr {$cy + 2.435}]
+    rect metal1 [expr {$cx - 5.4}] [expr {$cy + 2.205}] [expr {$cx + 5.4}] [expr {$cy + 2.435}]
     foreach dx {-3.435 3.435} {
         set x [expr {$cx + $dx}]
-        output_stage_vias via1 [expr {$x - 0.13}] [expr {$cy + 2.19}] [expr {$x + 0.13}] [expr {$cy + 2.45}]
+        contacts via1 [expr {$x - 0.13}] [expr {$cy + 2.19}] [expr {$x + 0.13}] [expr {$cy + 2.45}]
     }
 
     # sources and n-well tap
     foreach dx {-4.58 0 4.58} {
         set x [expr {$cx + $dx}]
-        output_stage_vias via1 [expr {$x - 0.13}] [expr {$cy + 0.7}] [expr {$x + 0.13}] [expr {$cy + 1.7}]
+        contacts via1 [expr {$x - 0.13}] [expr {$cy + 0.7}] [expr {$x + 0.13}] [expr {$cy + 1.7}]
     }
-    output_stage_vias mcon [expr {$cx - 5.235}] [expr {$cy + 0.7}] [expr {$cx - 5.065}] [expr {$cy + 1.7}]
-    output_stage_vias via1 [expr {$cx - 5.28}] [expr {$cy + 0.75}] [expr {$cx - 5.02}] [expr {$cy + 1.65}]
+    contacts mcon [expr {$cx - 5.235}] [expr {$cy + 0.7}] [expr {$cx - 5.065}] [expr {$cy + 1.7}]
+    contacts via1 [expr {$cx - 5.28}] [expr {$cy + 0.75}] [expr {$cx - 5.02}] [expr {$cy + 1.65}]
 
     # drains
     foreach dx {-2.29 2.29} {
         set x [expr {$cx + $dx}]
-        output_stage_vias via1 [expr {$x - 0.13}] [expr {$cy - 1.7}] [expr {$x + 0.13}] [expr {$cy - 0.7}]
+        contacts via1 [expr {$x - 0.13}] [expr {$cy - 1.7}] [expr {$x + 0.13}] [expr {$cy - 0.7}]
     }
 }
 
 # replica finger, diode connected on its outer strip (side -1 at the row's left end, 1 at its right)
 proc output_stage_replica {cell name rx yc side} {
-    output_stage_put $cell sky130_fd_pr__nfet_01v8 $name [expr {$rx - 0.365}] [expr {$yc - 1.44}] 0 \
+    put $cell sky130_fd_pr__nfet_01v8 $name [expr {$rx - 0.365}] [expr {$yc - 1.44}] 0 \
         w 2 l 0.15 nf 1 guard 0
     set outer [expr {$rx + $side * 0.22}]
     set inner [expr {$rx - $side * 0.22}]
 
     # drain to the top gate pad, then out to a via1 beyond the finger
-    output_stage_box metal1 [expr {$outer - 0.115}] [expr {$yc + 0.9}] [expr {$outer + 0.115}] [expr {$yc + 1.39}]
+    rect metal1 [expr {$outer - 0.115}] [expr {$yc + 0.9}] [expr {$outer + 0.115}] [expr {$yc + 1.39}]
     set x_via [expr {$rx + $side * 1.22}]
-    output_stage_box metal1 [expr {min($rx - $side * 0.145, $x_via + $side * 0.18)}] [expr {$yc + 1.16}] \
+    rect metal1 [expr {min($rx - $side * 0.145, $x_via + $side * 0.18)}] [expr {$yc + 1.16}] \
         [expr {max($rx - $side * 0.145, $x_via + $side * 0.18)}] [expr {$yc + 1.7}]
-    output_stage_vias via1 [expr {$x_via - 0.13}] [expr {$yc + 1.3}] [expr {$x_via + 0.13}] [expr {$yc + 1.56}]
+    contacts via1 [expr {$x_via - 0.13}] [expr {$yc + 1.3}] [expr {$x_via + 0.13}] [expr {$yc + 1.56}]
 
     # enlarge the lone bottom pad, which is under metal1's minimum area
-    output_stage_box metal1 [expr {$rx - 0.145}] [expr {$yc - 1.6}] [expr {$rx + 0.145}] [expr {$yc - 1.16}]
+    rect metal1 [expr {$rx - 0.145}] [expr {$yc - 1.6}] [expr {$rx + 0.145}] [expr {$yc - 1.16}]
 
     # source onto the vss bus
-    output_stage_vias via1 [expr {$inner - 0.13}] [expr {$yc + 0.15}] [expr {$inner + 0.13}] [expr {$yc + 0.9}]
+    contacts via1 [expr {$inner - 0.13}] [expr {$yc + 0.15}] [expr {$inner + 0.13}] [expr {$yc + 0.9}]
     return $x_via
 }
 
@@ -97,7 +74,7 @@ proc draw_output_stage {} {
     set s_last [expr {$s0 + $nf * $pitch}]
     set right_replica [expr {$s_last + 1.4}]
     set x_m2 [expr {($s0 + $s_last) / 2.0}]
-    output_stage_put $cell sky130_fd_pr__nfet_01v8 xm2 [expr {$x_m2 - $nf * $pitch / 2.0 - 0.145}] \
+    put $cell sky130_fd_pr__nfet_01v8 xm2 [expr {$x_m2 - $nf * $pitch / 2.0 - 0.145}] \
         [expr {$yc - 1.44}] 0 w 2 l 0.15 nf $nf guard 0
     set via_left [output_stage_replica $cell xmr_0 $left_replica $yc -1]
     set via_right [output_stage_replica $cell xmr_1 $right_replica $yc 1]
@@ -105,29 +82,29 @@ proc draw_output_stage {} {
     # gate straps, joined in the gaps between m2 and the replicas
     set link_left [expr {$left_replica + 0.81}]
     set link_right [expr {$right_replica - 0.81}]
-    output_stage_box metal1 [expr {$link_left - 0.13}] [expr {$yc + 1.16}] [expr {$link_right + 0.13}] [expr {$yc + 1.7}]
-    output_stage_box metal1 [expr {$link_left - 0.13}] [expr {$yc - 1.7}] [expr {$link_right + 0.13}] [expr {$yc - 1.16}]
+    rect metal1 [expr {$link_left - 0.13}] [expr {$yc + 1.16}] [expr {$link_right + 0.13}] [expr {$yc + 1.7}]
+    rect metal1 [expr {$link_left - 0.13}] [expr {$yc - 1.7}] [expr {$link_right + 0.13}] [expr {$yc - 1.16}]
     foreach x [list $link_left $link_right] {
-        output_stage_box metal1 [expr {$x - 0.13}] [expr {$yc - 1.7}] [expr {$x + 0.13}] [expr {$yc + 1.7}]
+        rect metal1 [expr {$x - 0.13}] [expr {$yc - 1.7}] [expr {$x + 0.13}] [expr {$yc + 1.7}]
     }
 
     # sources up, drains down
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$s0 + $i * $pitch}]
         if {$i % 2 == 0} {
-            output_stage_vias via1 [expr {$x - 0.13}] [expr {$yc + 0.15}] [expr {$x + 0.13}] [expr {$yc + 0.9}]
+            contacts via1 [expr {$x - 0.13}] [expr {$yc + 0.15}] [expr {$x + 0.13}] [expr {$yc + 0.9}]
         } else {
-            output_stage_vias via1 [expr {$x - 0.13}] [expr {$yc - 0.9}] [expr {$x + 0.13}] [expr {$yc - 0.15}]
+            contacts via1 [expr {$x - 0.13}] [expr {$yc - 0.9}] [expr {$x + 0.13}] [expr {$yc - 0.15}]
         }
     }
-    output_stage_box metal2 [expr {$left_replica + 0.09}] [expr {$yc + 0.1}] [expr {$right_replica - 0.09}] [expr {$yc + 3.0}]
-    output_stage_box metal2 [expr {$s0 + $pitch - 0.13}] [expr {$yc - 2.5}] [expr {$s_last - $pitch + 0.13}] [expr {$yc - 0.1}]
-    output_stage_vias via2 [expr {$left_replica + 0.3}] [expr {$yc + 1.2}] [expr {$right_replica - 0.3}] [expr {$yc + 2.2}]
-    output_stage_vias via2 [expr {$s0 + 0.5}] [expr {$yc - 2.3}] [expr {$s_last - 0.5}] [expr {$yc - 1.2}]
-    output_stage_box metal3 $left_replica [expr {$yc + 0.9}] $right_replica [expr {$yc + 5.0}]
-    output_stage_box metal3 $s0 [expr {$yc - 5.0}] $s_last [expr {$yc - 0.9}]
-    output_stage_vias via3 [expr {$left_replica + 0.5}] [expr {$yc + 1.3}] [expr {$right_replica - 0.5}] [expr {$yc + 4.6}]
-    output_stage_vias via3 [expr {$s0 + 0.3}] [expr {$yc - 4.7}] [expr {$s_last - 0.3}] [expr {$yc - 1.2}]
+    rect metal2 [expr {$left_replica + 0.09}] [expr {$yc + 0.1}] [expr {$right_replica - 0.09}] [expr {$yc + 3.0}]
+    rect metal2 [expr {$s0 + $pitch - 0.13}] [expr {$yc - 2.5}] [expr {$s_last - $pitch + 0.13}] [expr {$yc - 0.1}]
+    contacts via2 [expr {$left_replica + 0.3}] [expr {$yc + 1.2}] [expr {$right_replica - 0.3}] [expr {$yc + 2.2}]
+    contacts via2 [expr {$s0 + 0.5}] [expr {$yc - 2.3}] [expr {$s_last - 0.5}] [expr {$yc - 1.2}]
+    rect metal3 $left_replica [expr {$yc + 0.9}] $right_replica [expr {$yc + 5.0}]
+    rect metal3 $s0 [expr {$yc - 5.0}] $s_last [expr {$yc - 0.9}]
+    contacts via3 [expr {$left_replica + 0.5}] [expr {$yc + 1.3}] [expr {$right_replica - 0.5}] [expr {$yc + 4.6}]
+    contacts via3 [expr {$s0 + 0.3}] [expr {$yc - 4.7}] [expr {$s_last - 0.3}] [expr {$yc - 1.2}]
 
     # substrate ring around the row, tied to the vss bus along the top
     set ring_left [expr {$left_replica - 2.8}]
@@ -137,83 +114,83 @@ proc draw_output_stage {} {
         $ring_left [expr {$yc - 2.7}] $ring_right [expr {$yc - 2.4}] \
         $ring_left [expr {$yc - 2.7}] [expr {$ring_left + 0.3}] [expr {$yc + 2.7}] \
         [expr {$ring_right - 0.3}] [expr {$yc - 2.7}] $ring_right [expr {$yc + 2.7}]] {
-        output_stage_vias subconn $x1 $y1 $x2 $y2
+        contacts subconn $x1 $y1 $x2 $y2
     }
-    output_stage_vias mcon [expr {$ring_left + 0.7}] [expr {$yc + 2.465}] [expr {$ring_right - 0.7}] [expr {$yc + 2.635}]
-    output_stage_box metal1 [expr {$ring_left + 0.6}] [expr {$yc + 2.3}] [expr {$ring_right - 0.6}] [expr {$yc + 2.8}]
-    output_stage_vias via1 [expr {$left_replica + 0.3}] [expr {$yc + 2.42}] [expr {$right_replica - 0.3}] [expr {$yc + 2.68}]
+    contacts mcon [expr {$ring_left + 0.7}] [expr {$yc + 2.465}] [expr {$ring_right - 0.7}] [expr {$yc + 2.635}]
+    rect metal1 [expr {$ring_left + 0.6}] [expr {$yc + 2.3}] [expr {$ring_right - 0.6}] [expr {$yc + 2.8}]
+    contacts via1 [expr {$left_replica + 0.3}] [expr {$yc + 2.42}] [expr {$right_replica - 0.3}] [expr {$yc + 2.68}]
 
     # cc with d1 on its top plate and g2 on its bottom plate
     set cc_right 29.0
     set cc_left [expr {$cc_right - $cc}]
-    output_stage_put $cell sky130_fd_pr__cap_mim_m3_1 xcc [expr {$cc_left - 0.2}] [expr {$yc - $cc / 2.0 - 0.2}] 0 \
+    put $cell sky130_fd_pr__cap_mim_m3_1 xcc [expr {$cc_left - 0.2}] [expr {$yc - $cc / 2.0 - 0.2}] 0 \
         w $cc l $cc
-    output_stage_box metal4 0 [expr {$yc - 3.0}] [expr {$cc_left + 1.0}] [expr {$yc + 3.0}]
+    rect metal4 0 [expr {$yc - 3.0}] [expr {$cc_left + 1.0}] [expr {$yc + 3.0}]
     set g2_left [expr {$cc_right + 1.16}]
-    output_stage_box metal4 $g2_left 0 [expr {$g2_left + 5.84}] [expr {$yc + $cc / 2.0 + 0.14}]
+    rect metal4 $g2_left 0 [expr {$g2_left + 5.84}] [expr {$yc + $cc / 2.0 + 0.14}]
     set x_hop [expr {$left_replica - 3.3}]
-    output_stage_box metal3 [expr {$cc_right + 1.6}] [expr {$yc - 1.0}] [expr {$x_hop + 0.3}] [expr {$yc + 1.0}]
-    output_stage_vias via2 [expr {$x_hop - 0.2}] [expr {$yc - 0.8}] [expr {$x_hop + 0.2}] [expr {$yc - 0.25}]
-    output_stage_box metal2 [expr {$x_hop - 0.25}] [expr {$yc - 0.95}] [expr {$link_left + 0.13}] [expr {$yc - 0.1}]
-    output_stage_vias via1 [expr {$link_left - 0.13}] [expr {$yc - 0.9}] [expr {$link_left + 0.13}] [expr {$yc - 0.15}]
+    rect metal3 [expr {$cc_right + 1.6}] [expr {$yc - 1.0}] [expr {$x_hop + 0.3}] [expr {$yc + 1.0}]
+    contacts via2 [expr {$x_hop - 0.2}] [expr {$yc - 0.8}] [expr {$x_hop + 0.2}] [expr {$yc - 0.25}]
+    rect metal2 [expr {$x_hop - 0.25}] [expr {$yc - 0.95}] [expr {$link_left + 0.13}] [expr {$yc - 0.1}]
+    contacts via1 [expr {$link_left - 0.13}] [expr {$yc - 0.9}] [expr {$link_left + 0.13}] [expr {$yc - 0.15}]
 
     # cout as one array of two, fed on the left from the drain plate
     set cout_left 74.0
     set cout_bottom 2.0
     set cout_top [expr {$cout_bottom + 2.0 * $cout + 3.2}]
-    output_stage_put $cell sky130_fd_pr__cap_mim_m3_1 xco [expr {$cout_left - 0.2}] $cout_bottom 0 \
+    put $cell sky130_fd_pr__cap_mim_m3_1 xco [expr {$cout_left - 0.2}] $cout_bottom 0 \
         w $cout l $cout ny 2 tconnect 1 bconnect 1
     set d2_bar [expr {$cout_left + 1.2}]
-    output_stage_box metal4 $s0 8.0 $d2_bar [expr {$yc - 1.0}]
-    output_stage_box metal4 70.0 [expr {$cout_bottom + 0.6}] $d2_bar [expr {$cout_top - 0.6}]
-    output_stage_box metal4 56.0 0 66.0 8.0
+    rect metal4 $s0 8.0 $d2_bar [expr {$yc - 1.0}]
+    rect metal4 70.0 [expr {$cout_bottom + 0.6}] $d2_bar [expr {$cout_top - 0.6}]
+    rect metal4 56.0 0 66.0 8.0
 
     # rd2 beside cout, heads stacked up to metal5
     set strip [expr {$cout_left + $cout + 1.14}]
     set rd2_x [expr {$strip + 6.5}]
     set rd2_bottom 3.0
     set rd2_top [expr {$rd2_bottom + $rd2_l + 4.3}]
-    output_stage_put $cell sky130_fd_pr__res_generic_po xrd2 $rd2_x $rd2_bottom 0 w $rd2_w l $rd2_l guard 0
-    output_stage_vias {via1 via2 via3 via4} [expr {$rd2_x + 0.2}] [expr {$rd2_bottom + 0.2}] \
+    put $cell sky130_fd_pr__res_generic_po xrd2 $rd2_x $rd2_bottom 0 w $rd2_w l $rd2_l guard 0
+    contacts {via1 via2 via3 via4} [expr {$rd2_x + 0.2}] [expr {$rd2_bottom + 0.2}] \
         [expr {$rd2_x + $rd2_w - 0.2}] [expr {$rd2_bottom + 1.9}]
-    output_stage_vias {via1 via2 via3 via4} [expr {$rd2_x + 0.2}] [expr {$rd2_top - 1.9}] \
+    contacts {via1 via2 via3 via4} [expr {$rd2_x + 0.2}] [expr {$rd2_top - 1.9}] \
         [expr {$rd2_x + $rd2_w - 0.2}] [expr {$rd2_top - 0.2}]
-    output_stage_box metal5 [expr {$rd2_x + 1.0}] 0 [expr {$rd2_x + $rd2_w - 1.0}] [expr {$rd2_bottom + 1.0}]
+    rect metal5 [expr {$rd2_x + 1.0}] 0 [expr {$rd2_x + $rd2_w - 1.0}] [expr {$rd2_bottom + 1.0}]
     set vddo_right [expr {$rd2_x + 1.0 + min($rd2_w - 2.0, 16.0)}]
-    output_stage_box metal5 [expr {$rd2_x + 1.0}] [expr {$rd2_top - 1.0}] $vddo_right $height
+    rect metal5 [expr {$rd2_x + 1.0}] [expr {$rd2_top - 1.0}] $vddo_right $height
 
     # rfout from the bottom plates, over rd2 to the right edge
     set rfout_bottom [expr {$rd2_top + 4.0}]
     set rfout_top [expr {$rfout_bottom + 8.0}]
-    output_stage_box metal4 $strip [expr {$cout_bottom + 0.6}] [expr {$strip + 3.4}] $rfout_top
-    output_stage_box metal4 $strip $rfout_bottom $width $rfout_top
+    rect metal4 $strip [expr {$cout_bottom + 0.6}] [expr {$strip + 3.4}] $rfout_top
+    rect metal4 $strip $rfout_bottom $width $rfout_top
 
     # vb2 decoupling pair
     # The upper cap is mirrored and moved west, so its metal4 clears the lower cap's via3 strip.
     set xc 16.0
     set yv 50.0
-    output_stage_put $cell sky130_fd_pr__cap_mim_m3_1 xcv1 [expr {$xc - 10.2}] [expr {$yv - 10.2}] 0 w 20 l 20
-    output_stage_put $cell sky130_fd_pr__cap_mim_m3_2 xcv2 [expr {$xc - 13.4}] [expr {$yv - 10.405}] 1 w 20 l 20
-    output_stage_box metal3 [expr {$xc - 10.2}] [expr {$yv + 10.2}] [expr {$xc + 10.2}] [expr {$yv + 14.7}]
+    put $cell sky130_fd_pr__cap_mim_m3_1 xcv1 [expr {$xc - 10.2}] [expr {$yv - 10.2}] 0 w 20 l 20
+    put $cell sky130_fd_pr__cap_mim_m3_2 xcv2 [expr {$xc - 13.4}] [expr {$yv - 10.405}] 1 w 20 l 20
+    rect metal3 [expr {$xc - 10.2}] [expr {$yv + 10.2}] [expr {$xc + 10.2}] [expr {$yv + 14.7}]
     # the tie sits 1.4 um above the vb2 plate, because in the core vss is a mim bottom plate too
-    output_stage_box metal4 [expr {$xc - 7.2}] [expr {$yv + 11.8}] [expr {$xc + 7.2}] [expr {$yv + 14.6}]
-    output_stage_vias {via3 via4} [expr {$xc - 7.0}] [expr {$yv + 11.9}] [expr {$xc + 7.0}] [expr {$yv + 14.5}]
-    output_stage_box metal5 [expr {$xc - 10.12}] [expr {$yv + 9.92}] [expr {$xc + 9.72}] [expr {$yv + 14.6}]
+    rect metal4 [expr {$xc - 7.2}] [expr {$yv + 11.8}] [expr {$xc + 7.2}] [expr {$yv + 14.6}]
+    contacts {via3 via4} [expr {$xc - 7.0}] [expr {$yv + 11.9}] [expr {$xc + 7.0}] [expr {$yv + 14.5}]
+    rect metal5 [expr {$xc - 10.12}] [expr {$yv + 9.92}] [expr {$xc + 9.72}] [expr {$yv + 14.6}]
 
     # rf between the replicas' vb2r and vb2
     set x_rf 33.0
     set y_rf 36.0
-    output_stage_put $cell sky130_fd_pr__res_high_po_0p35 xrf [expr {$x_rf - 0.175}] [expr {$y_rf - 7.08}] 0 \
+    put $cell sky130_fd_pr__res_high_po_0p35 xrf [expr {$x_rf - 0.175}] [expr {$y_rf - 7.08}] 0 \
         l 10 guard 0
-    output_stage_vias via1 [expr {$x_rf - 0.13}] [expr {$y_rf - 6.9}] [expr {$x_rf + 0.13}] [expr {$y_rf - 5.1}]
-    output_stage_box metal2 [expr {$x_rf - 0.13}] [expr {$y_rf - 6.95}] [expr {$x_rf + 2.1}] [expr {$y_rf - 5.05}]
-    output_stage_vias {via2 via3 via4} [expr {$x_rf + 0.4}] [expr {$y_rf - 6.8}] [expr {$x_rf + 1.9}] [expr {$y_rf - 5.2}]
-    output_stage_vias via1 [expr {$x_rf - 0.13}] [expr {$y_rf + 5.1}] [expr {$x_rf + 0.13}] [expr {$y_rf + 6.9}]
+    contacts via1 [expr {$x_rf - 0.13}] [expr {$y_rf - 6.9}] [expr {$x_rf + 0.13}] [expr {$y_rf - 5.1}]
+    rect metal2 [expr {$x_rf - 0.13}] [expr {$y_rf - 6.95}] [expr {$x_rf + 2.1}] [expr {$y_rf - 5.05}]
+    contacts {via2 via3 via4} [expr {$x_rf + 0.4}] [expr {$y_rf - 6.8}] [expr {$x_rf + 1.9}] [expr {$y_rf - 5.2}]
+    contacts via1 [expr {$x_rf - 0.13}] [expr {$y_rf + 5.1}] [expr {$x_rf + 0.13}] [expr {$y_rf + 6.9}]
 
     # vb2 on metal5, from the rf and the pair's bottom plate down to the pin
-    output_stage_box metal5 1.0 [expr {$y_rf - 8.0}] [expr {$x_rf + 2.0}] [expr {$y_rf - 4.0}]
-    output_stage_box metal5 1.0 0 7.0 [expr {$y_rf - 4.0}]
-    output_stage_box metal5 [expr {$xc - 13.4}] [expr {$y_rf - 5.0}] [expr {$xc - 11.8}] $yv
+    rect metal5 1.0 [expr {$y_rf - 8.0}] [expr {$x_rf + 2.0}] [expr {$y_rf - 4.0}]
+    rect metal5 1.0 0 7.0 [expr {$y_rf - 4.0}]
+    rect metal5 [expr {$xc - 13.4}] [expr {$y_rf - 5.0}] [expr {$xc - 11.8}] $yv
 
     # vb2r: replicas, rf and the mirror's drains
     set mirror_y 165.0
@@ -221,37 +198,37 @@ proc draw_output_stage {} {
     set mirror_pitch 10.8
     set units 14
     set x_last [expr {$x_first + ($units - 1) * $mirror_pitch}]
-    output_stage_box metal2 [expr {$via_left - 0.18}] [expr {$yc + 1.25}] [expr {$via_left + 0.42}] [expr {$mirror_y - 1.2}]
-    output_stage_box metal2 [expr {$via_right - 0.18}] [expr {$yc + 1.25}] [expr {$via_right + 0.18}] [expr {$yc + 3.9}]
-    output_stage_box metal2 [expr {$via_left - 0.18}] [expr {$yc + 3.5}] [expr {$via_right + 0.18}] [expr {$yc + 3.9}]
-    output_stage_box metal2 [expr {$x_rf - 0.13}] [expr {$y_rf + 5.5}] [expr {$via_left + 0.42}] [expr {$y_rf + 6.5}]
+    rect metal2 [expr {$via_left - 0.18}] [expr {$yc + 1.25}] [expr {$via_left + 0.42}] [expr {$mirror_y - 1.2}]
+    rect metal2 [expr {$via_right - 0.18}] [expr {$yc + 1.25}] [expr {$via_right + 0.18}] [expr {$yc + 3.9}]
+    rect metal2 [expr {$via_left - 0.18}] [expr {$yc + 3.5}] [expr {$via_right + 0.18}] [expr {$yc + 3.9}]
+    rect metal2 [expr {$x_rf - 0.13}] [expr {$y_rf + 5.5}] [expr {$via_left + 0.42}] [expr {$y_rf + 6.5}]
 
     # mirror row
     for {set i 0} {$i < $units} {incr i} {
         output_stage_mirror_unit $cell xmp_$i [expr {$x_first + $i * $mirror_pitch}] $mirror_y
     }
-    output_stage_box nwell [expr {$x_first - 5.6}] [expr {$mirror_y - 3.3}] [expr {$x_last + 5.6}] [expr {$mirror_y + 3.3}]
-    output_stage_box metal2 [expr {$x_first - 2.47}] [expr {$mirror_y - 1.8}] [expr {$x_last + 2.47}] [expr {$mirror_y - 0.6}]
-    output_stage_box metal2 [expr {$x_first - 7.1}] [expr {$mirror_y + 0.6}] [expr {$x_last + 5.6}] [expr {$mirror_y + 1.8}]
-    output_stage_box metal2 [expr {$x_first - 3.8}] [expr {$mirror_y + 2.14}] [expr {$x_last + 3.8}] [expr {$mirror_y + 2.54}]
+    rect nwell [expr {$x_first - 5.6}] [expr {$mirror_y - 3.3}] [expr {$x_last + 5.6}] [expr {$mirror_y + 3.3}]
+    rect metal2 [expr {$x_first - 2.47}] [expr {$mirror_y - 1.8}] [expr {$x_last + 2.47}] [expr {$mirror_y - 0.6}]
+    rect metal2 [expr {$x_first - 7.1}] [expr {$mirror_y + 0.6}] [expr {$x_last + 5.6}] [expr {$mirror_y + 1.8}]
+    rect metal2 [expr {$x_first - 3.8}] [expr {$mirror_y + 2.14}] [expr {$x_last + 3.8}] [expr {$mirror_y + 2.54}]
 
     # ibias from the left edge onto the gate line
     set y_ibias [expr {$mirror_y + 2.34}]
     set x_drop [expr {$x_first - 3.5}]
-    output_stage_vias via2 [expr {$x_drop - 0.14}] [expr {$y_ibias - 0.14}] [expr {$x_drop + 0.14}] [expr {$y_ibias + 0.14}]
-    output_stage_box metal3 0 [expr {$y_ibias - 0.5}] [expr {$x_drop + 0.19}] [expr {$y_ibias + 0.5}]
+    contacts via2 [expr {$x_drop - 0.14}] [expr {$y_ibias - 0.14}] [expr {$x_drop + 0.14}] [expr {$y_ibias + 0.14}]
+    rect metal3 0 [expr {$y_ibias - 0.5}] [expr {$x_drop + 0.19}] [expr {$y_ibias + 0.5}]
 
     # vddl strap from the source bus up to the pin
-    output_stage_box metal2 [expr {$x_first - 7.1}] [expr {$mirror_y + 0.6}] [expr {$x_first - 5.6}] 179.0
-    output_stage_box metal2 [expr {$x_first - 8.8}] 173.2 [expr {$x_first + 1.8}] 179.0
-    output_stage_vias {via2 via3 via4} [expr {$x_first - 8.5}] 173.5 [expr {$x_first + 1.5}] 178.5
-    output_stage_box metal5 [expr {$x_first - 9.0}] 173.0 [expr {$x_first + 2.0}] $height
+    rect metal2 [expr {$x_first - 7.1}] [expr {$mirror_y + 0.6}] [expr {$x_first - 5.6}] 179.0
+    rect metal2 [expr {$x_first - 8.8}] 173.2 [expr {$x_first + 1.8}] 179.0
+    contacts {via2 via3 via4} [expr {$x_first - 8.5}] 173.5 [expr {$x_first + 1.5}] 178.5
+    rect metal5 [expr {$x_first - 9.0}] 173.0 [expr {$x_first + 2.0}] $height
 
     # vss trunk from m2's source plate and the pair's tie
-    output_stage_box metal4 $left_replica [expr {$yc + 1.0}] $right_replica [expr {$yc + 5.0}]
-    output_stage_box metal4 44.0 [expr {$yc + 5.0}] 62.0 72.0
-    output_stage_box metal4 8.0 66.0 62.0 72.0
-    output_stage_box metal4 8.0 [expr {$yv + 11.8}] 18.0 $height
+    rect metal4 $left_replica [expr {$yc + 1.0}] $right_replica [expr {$yc + 5.0}]
+    rect metal4 44.0 [expr {$yc + 5.0}] 62.0 72.0
+    rect metal4 8.0 66.0 62.0 72.0
+    rect metal4 8.0 [expr {$yv + 11.8}] 18.0 $height
 
     # pins on the outline
     pin d1 metal4 0 [expr {$yc - 3.0}] 1.0 [expr {$yc + 3.0}]

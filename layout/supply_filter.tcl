@@ -1,26 +1,3 @@
-proc supply_filter_rect {layer x1 y1 x2 y2} {
-    wire $layer [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-}
-
-# stacked contacts over one box, lowest first
-proc supply_filter_vias {kinds x1 y1 x2 y2} {
-    foreach kind $kinds {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        sky130::${kind}_draw
-    }
-}
-
-# a kit device moved so that its bounding box starts exactly at x y
-proc supply_filter_put {cell device instance x y flip args} {
-    place $cell $device $instance $x $y {*}$args
-    select cell $instance
-    if {$flip} {
-        sideways
-    }
-    move to [format %.3fum $x] [format %.3fum $y]
-    select clear
-}
-
 proc draw_supply_filter {} {
     set cell supply_filter
     start_cell $cell
@@ -43,9 +20,9 @@ proc draw_supply_filter {} {
         set xc [expr {$x0 + $c * $pitch_x}]
         for {set r 0} {$r < $rows} {incr r} {
             set yc [expr {$y0 + $r * $pitch_y}]
-            supply_filter_put $cell sky130_fd_pr__cap_mim_m3_1 xcap1_${c}_$r \
+            put $cell sky130_fd_pr__cap_mim_m3_1 xcap1_${c}_$r \
                 [expr {$xc - 15.2}] [expr {$yc - 15.2}] 0 w 30 l 30
-            supply_filter_put $cell sky130_fd_pr__cap_mim_m3_2 xcap2_${c}_$r \
+            put $cell sky130_fd_pr__cap_mim_m3_2 xcap2_${c}_$r \
                 [expr {$xc - 18.4}] [expr {$yc - 15.405}] 1 w 30 l 30
         }
     }
@@ -56,13 +33,13 @@ proc draw_supply_filter {} {
         for {set r 0} {$r < $rows - 1} {incr r} {
             set yc [expr {$y0 + $r * $pitch_y}]
             set yn [expr {$yc + $pitch_y}]
-            supply_filter_rect m4 [expr {$xc - 18.29}] [expr {$yc + 15.4}] [expr {$xc + 15.2}] [expr {$yn - 15.4}]
-            supply_filter_rect m5 [expr {$xc - 18.4}] [expr {$yc + 15.405}] [expr {$xc - 16.8}] [expr {$yn - 15.405}]
+            rect m4 [expr {$xc - 18.29}] [expr {$yc + 15.4}] [expr {$xc + 15.2}] [expr {$yn - 15.4}]
+            rect m5 [expr {$xc - 18.4}] [expr {$yc + 15.405}] [expr {$xc - 16.8}] [expr {$yn - 15.405}]
             if {$c == 7 && $r == 4} {
                 continue
             }
-            supply_filter_rect m3 [expr {$xc - 15.2}] [expr {$yc + 15.2}] [expr {$xc + 16.66}] [expr {$yn - 15.2}]
-            supply_filter_rect m5 [expr {$xc - 15.12}] [expr {$yc + 14.92}] [expr {$xc + 14.72}] [expr {$yn - 14.92}]
+            rect m3 [expr {$xc - 15.2}] [expr {$yc + 15.2}] [expr {$xc + 16.66}] [expr {$yn - 15.2}]
+            rect m5 [expr {$xc - 15.12}] [expr {$yc + 14.92}] [expr {$xc + 14.72}] [expr {$yn - 14.92}]
         }
     }
 
@@ -71,7 +48,7 @@ proc draw_supply_filter {} {
     set east [expr {$x0 + ($columns - 1) * $pitch_x + 15.2}]
     for {set r 0} {$r < $rows - 1} {incr r} {
         set yc [expr {$y0 + $r * $pitch_y}]
-        supply_filter_rect m4 $west [expr {$yc + 15.54}] $east [expr {$yc + $pitch_y - 15.54}]
+        rect m4 $west [expr {$yc + 15.54}] $east [expr {$yc + $pitch_y - 15.54}]
     }
 
     # metal3 to metal5 ties at both ends of each column
@@ -80,13 +57,13 @@ proc draw_supply_filter {} {
         foreach {yc sign} [list $y0 -1 $top_row 1] {
             set inner [expr {$yc + $sign * 15.2}]
             set outer [expr {$yc + $sign * 19.7}]
-            supply_filter_rect m3 [expr {$xc - 15.2}] [expr {min($inner, $outer)}] [expr {$xc + 15.2}] [expr {max($inner, $outer)}]
+            rect m3 [expr {$xc - 15.2}] [expr {min($inner, $outer)}] [expr {$xc + 15.2}] [expr {max($inner, $outer)}]
             set island_a [expr {$yc + $sign * 16.4}]
             set island_b [expr {$yc + $sign * 19.6}]
-            supply_filter_rect m4 [expr {$xc - 12.2}] [expr {min($island_a, $island_b)}] [expr {$xc + 12.2}] [expr {max($island_a, $island_b)}]
+            rect m4 [expr {$xc - 12.2}] [expr {min($island_a, $island_b)}] [expr {$xc + 12.2}] [expr {max($island_a, $island_b)}]
             set via_a [expr {$yc + $sign * 16.5}]
             set via_b [expr {$yc + $sign * 19.5}]
-            supply_filter_vias {via3 via4} [expr {$xc - 12.0}] [expr {min($via_a, $via_b)}] [expr {$xc + 12.0}] [expr {max($via_a, $via_b)}]
+            contacts {via3 via4} [expr {$xc - 12.0}] [expr {min($via_a, $via_b)}] [expr {$xc + 12.0}] [expr {max($via_a, $via_b)}]
         }
     }
 
@@ -97,59 +74,59 @@ proc draw_supply_filter {} {
     set bus_top_b [expr {$bus_top_a + 12.0}]
     for {set c 0} {$c < $columns} {incr c} {
         set xc [expr {$x0 + $c * $pitch_x}]
-        supply_filter_rect m5 [expr {$xc - 15.12}] $bus_bottom_b [expr {$xc + 14.72}] [expr {$y0 - 14.92}]
-        supply_filter_rect m5 [expr {$xc - 15.12}] [expr {$top_row + 14.92}] [expr {$xc + 14.72}] $bus_top_a
+        rect m5 [expr {$xc - 15.12}] $bus_bottom_b [expr {$xc + 14.72}] [expr {$y0 - 14.92}]
+        rect m5 [expr {$xc - 15.12}] [expr {$top_row + 14.92}] [expr {$xc + 14.72}] $bus_top_a
     }
     set x_col [list]
     for {set c 0} {$c < $columns} {incr c} {
         lappend x_col [expr {$x0 + $c * $pitch_x}]
     }
-    supply_filter_rect m5 [expr {[lindex $x_col 0] - 15.12}] $bus_bottom_a [expr {[lindex $x_col 7] + 14.72}] $bus_bottom_b
-    supply_filter_rect m5 [expr {[lindex $x_col 8] - 15.12}] $bus_bottom_a [expr {[lindex $x_col 10] + 14.72}] $bus_bottom_b
-    supply_filter_rect m5 [expr {[lindex $x_col 0] - 15.12}] $bus_top_a [expr {[lindex $x_col 6] + 14.72}] $bus_top_b
-    supply_filter_rect m5 [expr {[lindex $x_col 7] - 15.12}] $bus_top_a [expr {[lindex $x_col 10] + 14.72}] $bus_top_b
+    rect m5 [expr {[lindex $x_col 0] - 15.12}] $bus_bottom_a [expr {[lindex $x_col 7] + 14.72}] $bus_bottom_b
+    rect m5 [expr {[lindex $x_col 8] - 15.12}] $bus_bottom_a [expr {[lindex $x_col 10] + 14.72}] $bus_bottom_b
+    rect m5 [expr {[lindex $x_col 0] - 15.12}] $bus_top_a [expr {[lindex $x_col 6] + 14.72}] $bus_top_b
+    rect m5 [expr {[lindex $x_col 7] - 15.12}] $bus_top_a [expr {[lindex $x_col 10] + 14.72}] $bus_top_b
 
     # vss bus, metal4, with drops from the bottom row beside each tie
     set vss_top 13.8
-    supply_filter_rect m4 2.0 2.0 [expr {$width - 2.0}] $vss_top
+    rect m4 2.0 2.0 [expr {$width - 2.0}] $vss_top
     foreach xc $x_col {
-        supply_filter_rect m4 [expr {$xc - 18.29}] $vss_top [expr {$xc - 12.6}] [expr {$y0 - 15.0}]
-        supply_filter_rect m4 [expr {$xc + 12.6}] $vss_top [expr {$xc + 15.2}] [expr {$y0 - 15.0}]
+        rect m4 [expr {$xc - 18.29}] $vss_top [expr {$xc - 12.6}] [expr {$y0 - 15.0}]
+        rect m4 [expr {$xc + 12.6}] $vss_top [expr {$xc + 15.2}] [expr {$y0 - 15.0}]
     }
 
     # substrate taps under the vss bus
     for {set x 12} {$x < $width - 12} {incr x 40} {
         box values [format %.3fum $x] 5.5um [format %.3fum [expr {$x + 4.0}]] 6.5um
         sky130::subconn_draw
-        supply_filter_vias {mcon via1 via2 via3} $x 5.5 [expr {$x + 4.0}] 6.5
+        contacts {mcon via1 via2 via3} $x 5.5 [expr {$x + 4.0}] 6.5
     }
 
     # first section, eight legs from the vdd bus down to the vddl bus
     set leg1_y [expr {$bus_top_b + 15.93}]
     for {set i 0} {$i < 8} {incr i} {
         set xl [expr {16.0 + 17.5 * $i}]
-        supply_filter_put $cell sky130_fd_pr__res_generic_po xres1_$i [expr {$xl - 8.0}] [expr {$leg1_y - 18.025}] 0 \
+        put $cell sky130_fd_pr__res_generic_po xres1_$i [expr {$xl - 8.0}] [expr {$leg1_y - 18.025}] 0 \
             w 16 l 31.75 guard 0
-        supply_filter_vias {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$leg1_y - 17.8}] [expr {$xl + 7.8}] [expr {$leg1_y - 16.1}]
-        supply_filter_vias {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$leg1_y + 16.1}] [expr {$xl + 7.8}] [expr {$leg1_y + 17.8}]
+        contacts {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$leg1_y - 17.8}] [expr {$xl + 7.8}] [expr {$leg1_y - 16.1}]
+        contacts {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$leg1_y + 16.1}] [expr {$xl + 7.8}] [expr {$leg1_y + 17.8}]
     }
     set vdd_a [expr {$leg1_y + 15.97}]
     set vdd_b [expr {$vdd_a + 12.0}]
-    supply_filter_rect m5 8.0 $vdd_a 146.5 $vdd_b
+    rect m5 8.0 $vdd_a 146.5 $vdd_b
 
     # second section, five legs from the vddl bus up to a strap onto the vddo bus
     set leg2_y [expr {$bus_top_b + 4.19}]
     for {set i 0} {$i < 5} {incr i} {
         set xl [expr {163.0 + 17.5 * $i}]
-        supply_filter_put $cell sky130_fd_pr__res_generic_po xres2_$i [expr {$xl - 8.0}] [expr {$leg2_y - 6.285}] 0 \
+        put $cell sky130_fd_pr__res_generic_po xres2_$i [expr {$xl - 8.0}] [expr {$leg2_y - 6.285}] 0 \
             w 16 l 8.27 guard 0
-        supply_filter_vias {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$leg2_y - 6.06}] [expr {$xl + 7.8}] [expr {$leg2_y - 4.36}]
-        supply_filter_vias {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$leg2_y + 4.36}] [expr {$xl + 7.8}] [expr {$leg2_y + 6.06}]
+        contacts {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$leg2_y - 6.06}] [expr {$xl + 7.8}] [expr {$leg2_y - 4.36}]
+        contacts {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$leg2_y + 4.36}] [expr {$xl + 7.8}] [expr {$leg2_y + 6.06}]
     }
     set strap_a [expr {$leg2_y + 4.24}]
     set strap_b [expr {$strap_a + 10.0}]
-    supply_filter_rect m5 155.0 $strap_a 270.0 $strap_b
-    supply_filter_rect m5 260.0 $bus_top_b 270.0 $strap_a
+    rect m5 155.0 $strap_a 270.0 $strap_b
+    rect m5 260.0 $bus_top_b 270.0 $strap_a
 
     # pins on the outline
     pin vdd m5 70.0 [expr {$vdd_b - 1.0}] 82.0 $height

@@ -4,25 +4,16 @@ set trim_dac_rows {61.0 40.5 20.0}
 set trim_dac_height 78.5
 
 # top row first; R reference, F fixed, 0 to 3 switched units of that bit, X dummy
+# nine fixed units cannot sit symmetrically, so the odd one is in the middle row
 set trim_dac_map {
     {X X 3 F 3 F R F 1 F 3 2 X}
-    {X X X 3 2 R 0 R 2 3 X X X}
+    {X X F 3 2 R 0 R 2 3 X X X}
     {X 2 3 F 1 F R F 3 F 3 X X}
-}
-
-proc trim_dac_box {layer x1 y1 x2 y2} {
-    wire $layer [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-}
-
-# kit contact helper (mcon, via1, via2, subconn) over a box in um
-proc trim_dac_contact {type x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    sky130::${type}_draw
 }
 
 # via2 onto a metal3 line at x, with the tap's metal2 ending there
 proc trim_dac_drop {x y} {
-    trim_dac_contact via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    contacts via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # generator cell centred at cx cy; half_width and half_height are half its FIXED_BBOX
@@ -37,44 +28,44 @@ proc trim_dac_unit {cell name cx cy kind} {
 
     # gate strap over the top contacts, joined along the row
     if {$kind eq "dummy"} {
-        trim_dac_box metal1 [expr {$cx - 4.415}] [expr {$cy + 2.205}] [expr {$cx + 4.415}] [expr {$cy + 2.435}]
+        rect metal1 [expr {$cx - 4.415}] [expr {$cy + 2.205}] [expr {$cx + 4.415}] [expr {$cy + 2.435}]
     } else {
-        trim_dac_box metal1 [expr {$cx - 5.4}] [expr {$cy + 2.205}] [expr {$cx + 5.4}] [expr {$cy + 2.435}]
+        rect metal1 [expr {$cx - 5.4}] [expr {$cy + 2.205}] [expr {$cx + 5.4}] [expr {$cy + 2.435}]
         foreach dx {-3.435 3.435} {
             set x [expr {$cx + $dx}]
-            trim_dac_contact via1 [expr {$x - 0.13}] [expr {$cy + 2.19}] [expr {$x + 0.13}] [expr {$cy + 2.45}]
+            contacts via1 [expr {$x - 0.13}] [expr {$cy + 2.19}] [expr {$x + 0.13}] [expr {$cy + 2.45}]
         }
     }
 
     # sources to the vddl bus
     foreach dx {-4.58 0 4.58} {
         set x [expr {$cx + $dx}]
-        trim_dac_contact via1 [expr {$x - 0.13}] [expr {$cy + 0.7}] [expr {$x + 0.13}] [expr {$cy + 1.7}]
+        contacts via1 [expr {$x - 0.13}] [expr {$cy + 0.7}] [expr {$x + 0.13}] [expr {$cy + 1.7}]
     }
 
     # n-well tap on the left side of the guard ring
-    trim_dac_contact mcon [expr {$cx - 5.235}] [expr {$cy + 0.7}] [expr {$cx - 5.065}] [expr {$cy + 1.7}]
-    trim_dac_contact via1 [expr {$cx - 5.28}] [expr {$cy + 0.75}] [expr {$cx - 5.02}] [expr {$cy + 1.65}]
+    contacts mcon [expr {$cx - 5.235}] [expr {$cy + 0.7}] [expr {$cx - 5.065}] [expr {$cy + 1.7}]
+    contacts via1 [expr {$cx - 5.28}] [expr {$cy + 0.75}] [expr {$cx - 5.02}] [expr {$cy + 1.65}]
 
     # drains
     switch $kind {
         unit {
             foreach dx {-2.29 2.29} {
                 set x [expr {$cx + $dx}]
-                trim_dac_contact via1 [expr {$x - 0.13}] [expr {$cy - 1.7}] [expr {$x + 0.13}] [expr {$cy - 0.7}]
+                contacts via1 [expr {$x - 0.13}] [expr {$cy - 1.7}] [expr {$x + 0.13}] [expr {$cy - 0.7}]
             }
-            trim_dac_box metal2 [expr {$cx - 2.47}] [expr {$cy - 1.8}] [expr {$cx + 2.47}] [expr {$cy - 0.6}]
+            rect metal2 [expr {$cx - 2.47}] [expr {$cy - 1.8}] [expr {$cx + 2.47}] [expr {$cy - 0.6}]
         }
         diode {
             foreach dx {-2.29 2.29} {
                 set x [expr {$cx + $dx}]
-                trim_dac_box metal1 [expr {$x - 0.115}] [expr {$cy + 1.9}] [expr {$x + 0.115}] [expr {$cy + 2.3}]
+                rect metal1 [expr {$x - 0.115}] [expr {$cy + 1.9}] [expr {$x + 0.115}] [expr {$cy + 2.3}]
             }
         }
         dummy {
             foreach dx {-2.29 0 2.29} {
                 set x [expr {$cx + $dx}]
-                trim_dac_box metal1 [expr {$x - 0.115}] [expr {$cy + 1.9}] [expr {$x + 0.115}] [expr {$cy + 2.3}]
+                rect metal1 [expr {$x - 0.115}] [expr {$cy + 1.9}] [expr {$x + 0.115}] [expr {$cy + 2.3}]
             }
         }
     }
@@ -94,8 +85,8 @@ proc trim_dac_row {cell prefix row cy x_first left right} {
         incr column
     }
     set x_last [expr {$x_first + ($column - 1) * $::trim_dac_pitch}]
-    trim_dac_box metal2 $left [expr {$cy + 0.6}] $right [expr {$cy + 1.8}]
-    trim_dac_box metal2 [expr {$x_first - 3.8}] [expr {$cy + 2.14}] [expr {$x_last + 3.8}] [expr {$cy + 2.54}]
+    rect metal2 $left [expr {$cy + 0.6}] $right [expr {$cy + 1.8}]
+    rect metal2 [expr {$x_first - 3.8}] [expr {$cy + 2.14}] [expr {$x_last + 3.8}] [expr {$cy + 2.54}]
     return $x_last
 }
 
@@ -105,24 +96,24 @@ proc trim_dac_switch {cell name xs ys} {
 
     foreach dx {-0.48 0.48} {
         set x [expr {$xs + $dx}]
-        trim_dac_contact via1 [expr {$x - 0.13}] [expr {$ys + 0.3}] [expr {$x + 0.13}] [expr {$ys + 0.8}]
+        contacts via1 [expr {$x - 0.13}] [expr {$ys + 0.3}] [expr {$x + 0.13}] [expr {$ys + 0.8}]
     }
-    trim_dac_box metal2 [expr {$xs - 0.66}] [expr {$ys + 0.25}] [expr {$xs + 0.66}] [expr {$ys + 0.85}]
-    trim_dac_contact via1 [expr {$xs - 0.13}] [expr {$ys - 0.8}] [expr {$xs + 0.13}] [expr {$ys - 0.3}]
+    rect metal2 [expr {$xs - 0.66}] [expr {$ys + 0.25}] [expr {$xs + 0.66}] [expr {$ys + 0.85}]
+    contacts via1 [expr {$xs - 0.13}] [expr {$ys - 0.8}] [expr {$xs + 0.13}] [expr {$ys - 0.3}]
 
     # short fingers get their gate contacts on alternate sides, so both are strapped on the right
-    trim_dac_box metal1 [expr {$xs + 0.095}] [expr {$ys + 1.205}] [expr {$xs + 0.99}] [expr {$ys + 1.435}]
-    trim_dac_box metal1 [expr {$xs - 0.385}] [expr {$ys - 1.435}] [expr {$xs + 0.99}] [expr {$ys - 1.205}]
-    trim_dac_box metal1 [expr {$xs + 0.82}] [expr {$ys - 2.65}] [expr {$xs + 0.99}] [expr {$ys + 1.435}]
-    trim_dac_contact via1 [expr {$xs + 0.775}] [expr {$ys - 2.65}] [expr {$xs + 1.035}] [expr {$ys - 2.39}]
+    rect metal1 [expr {$xs + 0.095}] [expr {$ys + 1.205}] [expr {$xs + 0.99}] [expr {$ys + 1.435}]
+    rect metal1 [expr {$xs - 0.385}] [expr {$ys - 1.435}] [expr {$xs + 0.99}] [expr {$ys - 1.205}]
+    rect metal1 [expr {$xs + 0.82}] [expr {$ys - 2.65}] [expr {$xs + 0.99}] [expr {$ys + 1.435}]
+    contacts via1 [expr {$xs + 0.775}] [expr {$ys - 2.65}] [expr {$xs + 1.035}] [expr {$ys - 2.39}]
 }
 
 # metal2 taps from a switch down to its channel lines
 proc trim_dac_switch_taps {xs ys drain_y gate_y} {
-    trim_dac_box metal2 [expr {$xs - 0.2}] [expr {$drain_y - 0.19}] [expr {$xs + 0.2}] [expr {$ys - 0.3}]
+    rect metal2 [expr {$xs - 0.2}] [expr {$drain_y - 0.19}] [expr {$xs + 0.2}] [expr {$ys - 0.3}]
     trim_dac_drop $xs $drain_y
     set xg [expr {$xs + 0.905}]
-    trim_dac_box metal2 [expr {$xg - 0.13}] [expr {$gate_y - 0.19}] [expr {$xg + 0.13}] [expr {$ys - 2.39}]
+    rect metal2 [expr {$xg - 0.13}] [expr {$gate_y - 0.19}] [expr {$xg + 0.13}] [expr {$ys - 2.39}]
     trim_dac_drop $xg $gate_y
 }
 
@@ -134,17 +125,17 @@ proc trim_dac_driver {cell name xc yn yp input_y} {
         w 1 l 0.15 nf 1 topc 0 viagt 100
 
     # gate
-    trim_dac_box metal1 [expr {$xc - 0.145}] [expr {$yn + 0.33}] [expr {$xc + 0.145}] [expr {$yp - 0.525}]
-    trim_dac_box metal1 [expr {$xc - 1.06}] [expr {$input_y - 0.13}] [expr {$xc - 0.145}] [expr {$input_y + 0.13}]
-    trim_dac_contact via1 [expr {$xc - 1.06}] [expr {$input_y - 0.13}] [expr {$xc - 0.8}] [expr {$input_y + 0.13}]
+    rect metal1 [expr {$xc - 0.145}] [expr {$yn + 0.33}] [expr {$xc + 0.145}] [expr {$yp - 0.525}]
+    rect metal1 [expr {$xc - 1.06}] [expr {$input_y - 0.13}] [expr {$xc - 0.145}] [expr {$input_y + 0.13}]
+    contacts via1 [expr {$xc - 1.06}] [expr {$input_y - 0.13}] [expr {$xc - 0.8}] [expr {$input_y + 0.13}]
 
     # sources into the ring straps and rails
-    trim_dac_box metal1 [expr {$xc - 0.335}] [expr {$yn - 0.9}] [expr {$xc - 0.105}] [expr {$yn - 0.4}]
-    trim_dac_box metal1 [expr {$xc - 0.335}] [expr {$yp + 0.6}] [expr {$xc - 0.105}] [expr {$yp + 1.1}]
+    rect metal1 [expr {$xc - 0.335}] [expr {$yn - 0.9}] [expr {$xc - 0.105}] [expr {$yn - 0.4}]
+    rect metal1 [expr {$xc - 0.335}] [expr {$yp + 0.6}] [expr {$xc - 0.105}] [expr {$yp + 1.1}]
 
     # drains
-    trim_dac_contact via1 [expr {$xc + 0.09}] [expr {$yn - 0.29}] [expr {$xc + 0.35}] [expr {$yn - 0.03}]
-    trim_dac_contact via1 [expr {$xc + 0.09}] [expr {$yp - 0.1}] [expr {$xc + 0.35}] [expr {$yp + 0.4}]
+    contacts via1 [expr {$xc + 0.09}] [expr {$yn - 0.29}] [expr {$xc + 0.35}] [expr {$yn - 0.03}]
+    contacts via1 [expr {$xc + 0.09}] [expr {$yp - 0.1}] [expr {$xc + 0.35}] [expr {$yp + 0.4}]
 }
 
 proc draw_trim_dac {} {
@@ -182,22 +173,22 @@ proc draw_trim_dac {} {
         # trim input on metal3 from the left edge
         set xv [expr {$x_inverter - 0.93}]
         trim_dac_drop $xv $input_y
-        trim_dac_box metal3 0 [expr {$input_y - 0.2}] [expr {$xv + 0.19}] [expr {$input_y + 0.2}]
+        rect metal3 0 [expr {$input_y - 0.2}] [expr {$xv + 0.19}] [expr {$input_y + 0.2}]
         pin trim$bit metal3 0 [format %.3f [expr {$input_y - 0.5}]] 1.5 [format %.3f [expr {$input_y + 0.5}]]
 
         # inverter output into the buffer's gate
-        trim_dac_box metal2 [expr {$x_inverter + 0.09}] [expr {$buffer_y - 0.15}] \
+        rect metal2 [expr {$x_inverter + 0.09}] [expr {$buffer_y - 0.15}] \
             [expr {$x_buffer - 0.8}] [expr {$buffer_y + 0.15}]
     }
-    trim_dac_box nwell 5.7 [expr {$yp - 1.42}] 29.3 [expr {$yp + 1.42}]
-    trim_dac_box metal1 4.6 [expr {$yn - 1.9}] [expr {$vss_x + 1.5}] [expr {$yn - 0.9}]
-    trim_dac_box metal1 5.5 [expr {$yp + 1.1}] [expr {$strap_left + 1.5}] [expr {$yp + 2.1}]
-    trim_dac_contact via1 [expr {$vss_x + 0.1}] [expr {$yn - 1.8}] [expr {$vss_x + 1.4}] [expr {$yn - 1.0}]
-    trim_dac_contact via1 [expr {$strap_left + 0.1}] [expr {$yp + 1.2}] [expr {$strap_left + 1.4}] [expr {$yp + 2.0}]
+    rect nwell 5.7 [expr {$yp - 1.42}] 29.3 [expr {$yp + 1.42}]
+    rect metal1 4.6 [expr {$yn - 1.9}] [expr {$vss_x + 1.5}] [expr {$yn - 0.9}]
+    rect metal1 5.5 [expr {$yp + 1.1}] [expr {$strap_left + 1.5}] [expr {$yp + 2.1}]
+    contacts via1 [expr {$vss_x + 0.1}] [expr {$yn - 1.8}] [expr {$vss_x + 1.4}] [expr {$yn - 1.0}]
+    contacts via1 [expr {$strap_left + 0.1}] [expr {$yp + 1.2}] [expr {$strap_left + 1.4}] [expr {$yp + 2.0}]
 
     # substrate tap under the vss rail
-    trim_dac_contact subconn 4.8 [expr {$yn - 1.65}] 5.4 [expr {$yn - 1.15}]
-    trim_dac_contact mcon 4.9 [expr {$yn - 1.55}] 5.3 [expr {$yn - 1.25}]
+    contacts subconn 4.8 [expr {$yn - 1.65}] 5.4 [expr {$yn - 1.15}]
+    contacts mcon 4.9 [expr {$yn - 1.55}] 5.3 [expr {$yn - 1.25}]
 
     # unit rows, switches and channels
     set lowest(0b) $top_row
@@ -228,9 +219,9 @@ proc draw_trim_dac {} {
             set cx [expr {$x_first + $column * $pitch}]
             if {$kind eq "F" || [string is digit $kind]} {
                 # unit drain down to the switch sources
-                trim_dac_box metal2 [expr {$cx - 0.3}] [expr {$ys + 0.25}] [expr {$cx + 0.3}] [expr {$cy - 0.6}]
+                rect metal2 [expr {$cx - 0.3}] [expr {$ys + 0.25}] [expr {$cx + 0.3}] [expr {$cy - 0.6}]
                 set x_join [expr {$kind eq "F" ? $cx + 0.3 : $cx + 2.66}]
-                trim_dac_box metal2 [expr {$cx - 2.66}] [expr {$ys + 0.25}] $x_join [expr {$ys + 0.85}]
+                rect metal2 [expr {$cx - 2.66}] [expr {$ys + 0.25}] $x_join [expr {$ys + 0.85}]
                 set x_out [expr {$cx - 2.0}]
                 trim_dac_switch $cell row${index}_c${column}_out $x_out $ys
                 if {$kind eq "F"} {
@@ -246,15 +237,15 @@ proc draw_trim_dac {} {
         }
 
         set x_end [expr {$x_last + 3.5}]
-        trim_dac_box metal3 $iout_x [expr {$line(iout) - 0.5}] $x_end [expr {$line(iout) + 0.5}]
-        trim_dac_contact via2 [expr {$iout_x + 0.2}] [expr {$line(iout) - 0.35}] [expr {$iout_x + 1.3}] [expr {$line(iout) + 0.35}]
-        trim_dac_box metal3 $vss_x [expr {$line(vss) - 0.5}] $x_end [expr {$line(vss) + 0.5}]
-        trim_dac_contact via2 [expr {$vss_x + 0.2}] [expr {$line(vss) - 0.35}] [expr {$vss_x + 1.3}] [expr {$line(vss) + 0.35}]
+        rect metal3 $iout_x [expr {$line(iout) - 0.5}] $x_end [expr {$line(iout) + 0.5}]
+        contacts via2 [expr {$iout_x + 0.2}] [expr {$line(iout) - 0.35}] [expr {$iout_x + 1.3}] [expr {$line(iout) + 0.35}]
+        rect metal3 $vss_x [expr {$line(vss) - 0.5}] $x_end [expr {$line(vss) + 0.5}]
+        contacts via2 [expr {$vss_x + 0.2}] [expr {$line(vss) - 0.35}] [expr {$vss_x + 1.3}] [expr {$line(vss) + 0.35}]
         foreach bit $bits {
             foreach suffix {b buf} {
                 set y $line($bit$suffix)
                 set x $trunk($bit$suffix)
-                trim_dac_box metal3 [expr {$x - 0.19}] [expr {$y - 0.25}] $x_end [expr {$y + 0.25}]
+                rect metal3 [expr {$x - 0.19}] [expr {$y - 0.25}] $x_end [expr {$y + 0.25}]
                 trim_dac_drop $x $y
             }
         }
@@ -263,45 +254,45 @@ proc draw_trim_dac {} {
         set y_ibias [expr {$cy + 2.34}]
         set x_hop [expr {$x_first - 3.5}]
         trim_dac_drop $x_hop $y_ibias
-        trim_dac_box metal3 $ibias_x [expr {$y_ibias - 0.5}] [expr {$x_hop + 0.19}] [expr {$y_ibias + 0.5}]
-        trim_dac_contact via2 [expr {$ibias_x + 0.2}] [expr {$y_ibias - 0.35}] [expr {$ibias_x + 0.8}] [expr {$y_ibias + 0.35}]
+        rect metal3 $ibias_x [expr {$y_ibias - 0.5}] [expr {$x_hop + 0.19}] [expr {$y_ibias + 0.5}]
+        contacts via2 [expr {$ibias_x + 0.2}] [expr {$y_ibias - 0.35}] [expr {$ibias_x + 0.8}] [expr {$y_ibias + 0.35}]
         if {$index == 1} {
             pin ibias metal3 0 [format %.3f [expr {$y_ibias - 0.5}]] [expr {$ibias_x + 0.5}] [format %.3f [expr {$y_ibias + 0.5}]]
             set x_hop [expr {$x_last + 3.5}]
             trim_dac_drop $x_hop $y_ibias
-            trim_dac_box metal3 [expr {$x_hop - 0.19}] [expr {$y_ibias - 0.5}] $width [expr {$y_ibias + 0.5}]
+            rect metal3 [expr {$x_hop - 0.19}] [expr {$y_ibias - 0.5}] $width [expr {$y_ibias + 0.5}]
             pin ibias metal3 [format %.3f [expr {$width - 1.5}]] [format %.3f [expr {$y_ibias - 0.5}]] \
                 [format %.3f $width] [format %.3f [expr {$y_ibias + 0.5}]]
         }
     }
 
     # one n-well over every pfet of the array
-    trim_dac_box nwell [expr {$x_first - 5.6}] [expr {$bottom_row - 8.3}] \
+    rect nwell [expr {$x_first - 5.6}] [expr {$bottom_row - 8.3}] \
         [expr {$x_last + 5.6}] [expr {$top_row + 3.3}]
 
     # driver trunks
     foreach name [array names trunk] {
         set x $trunk($name)
-        trim_dac_box metal2 [expr {$x - 0.13}] [expr {$lowest($name) - 0.19}] [expr {$x + 0.13}] [expr {$yp + 0.45}]
+        rect metal2 [expr {$x - 0.13}] [expr {$lowest($name) - 0.19}] [expr {$x + 0.13}] [expr {$yp + 0.45}]
     }
 
     # ibias, vss and iout trunks
-    trim_dac_box metal2 $ibias_x [expr {$bottom_row + 1.84}] [expr {$ibias_x + 1.0}] [expr {$top_row + 2.84}]
-    trim_dac_box metal2 $vss_x [expr {$bottom_row - 11.4}] [expr {$vss_x + 1.5}] [expr {$height - 1.5}]
-    trim_dac_box metal2 $iout_x 0 [expr {$iout_x + 1.5}] [expr {$top_row - 9.0}]
+    rect metal2 $ibias_x [expr {$bottom_row + 1.84}] [expr {$ibias_x + 1.0}] [expr {$top_row + 2.84}]
+    rect metal2 $vss_x [expr {$bottom_row - 11.4}] [expr {$vss_x + 1.5}] [expr {$height - 1.5}]
+    rect metal2 $iout_x 0 [expr {$iout_x + 1.5}] [expr {$top_row - 9.0}]
     pin iout metal2 $iout_x 0 [expr {$iout_x + 1.5}] 1.5
 
     # vddl straps at both ends of the rows, up to the top rail
     foreach x [list $strap_left $strap_right] {
-        trim_dac_box metal2 $x [expr {$bottom_row + 0.6}] [expr {$x + 1.5}] [expr {$height - 1.5}]
-        trim_dac_contact via2 [expr {$x + 0.1}] [expr {$rail_y + 0.2}] [expr {$x + 1.4}] [expr {$height - 1.7}]
+        rect metal2 $x [expr {$bottom_row + 0.6}] [expr {$x + 1.5}] [expr {$height - 1.5}]
+        contacts via2 [expr {$x + 0.1}] [expr {$rail_y + 0.2}] [expr {$x + 1.4}] [expr {$height - 1.7}]
     }
 
     # top rails and supply pins
-    trim_dac_box metal3 4.6 $rail_y [expr {$vss_x + 1.5}] [expr {$height - 1.5}]
-    trim_dac_contact via2 [expr {$vss_x + 0.1}] [expr {$rail_y + 0.2}] [expr {$vss_x + 1.4}] [expr {$height - 1.7}]
+    rect metal3 4.6 $rail_y [expr {$vss_x + 1.5}] [expr {$height - 1.5}]
+    contacts via2 [expr {$vss_x + 0.1}] [expr {$rail_y + 0.2}] [expr {$vss_x + 1.4}] [expr {$height - 1.7}]
     pin vss metal3 14.0 [expr {$height - 1.5}] 18.0 $height
-    trim_dac_box metal3 [expr {$iout_x + 1.0}] $rail_y [expr {$strap_right + 1.5}] [expr {$height - 1.5}]
+    rect metal3 [expr {$iout_x + 1.0}] $rail_y [expr {$strap_right + 1.5}] [expr {$height - 1.5}]
     pin vddl metal3 40.0 [expr {$height - 1.5}] 44.0 $height
 
     # the property is read in lambda (0.01 um), which magic doubles onto its internal grid

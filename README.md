@@ -13,7 +13,7 @@ The input is a common-gate stage whose transconductance sets the input resistanc
  TRIM3..0 -----^                                               |
                           VDDL                                 |          VDDO
                            |                                   |           |
-                          LD1   RD1 || CD1                    gate        RD2 + LD2
+                          LD1 || CD1                          gate        RD2 + LD2
                            |                                   |           |
  RFIN ---+--- source [M1 common gate, DNW] drain --+-- Cc --+-- gate [M2] drain -- Cout -- RFOUT
          |                                                  |
@@ -28,11 +28,11 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 |---|---|---|
 | breadthband | ip/breadthband.sp | the macro: the core and its four inductors |
 | breadthband_core | ip/breadthband_core.sp | the core, instantiating the six blocks below |
-| cg_input | ip/cg_input.sp | M1 in an isolated p-well, drain RD1 and CD1, gate and body decoupling |
-| cg_bias | ip/cg_bias.sp | replica of M1 (2 of its 24 fingers), VB1 filter, VB1_TEST resistor, body resistor |
-| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 10 fixed and 15 switched unit sources, steering switches and drivers |
+| cg_input | ip/cg_input.sp | M1 (52 fingers) in an isolated p-well, drain trim CD1, gate and body decoupling |
+| cg_bias | ip/cg_bias.sp | replica of M1 (8 fingers), VB1 filter, VB1_TEST resistor, body resistor |
+| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 8 fixed and 15 switched unit sources, steering switches and drivers |
 | cs_output | ip/cs_output.sp | Cc, M2, RD2 and the output blocking capacitor Cout (2 pF) |
-| cs_bias | ip/cs_bias.sp | mirror leg from the reference, replica of M2, VB2 filter and decoupling |
+| cs_bias | ip/cs_bias.sp | mirror leg of 14 units from the reference, replica of M2, VB2 filter and decoupling |
 | supply_filter | ip/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO (supply_filter block bench, schematic, tt) |
 | inductor | ip/inductor.sp | L, metal5 DC resistance, loss for Q = 8 at 4 GHz, 40 fF per nH to VSS a side, 10 fF across |
 
@@ -51,48 +51,56 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 
 ## Trim
 
-The DAC gives I_unit x (10 + code), so code 7 is nominal and the range is 59 to 147 %. The tester trims at 27 C and 1.8 V. For each code it reads the current into VSS_IN, the voltage at VB1_TEST and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step between the adjacent codes. `python3 -m breadthband.trim SWEEP.csv --script OUT` picks the code nearest the target and writes an ngspice control script. It refuses a truncated sweep, a missing or repeated code, a VB1 that does not rise with code, a NaN and a pick at either end of the range, with a non-zero exit and a script line beginning "Error:".
+The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. The tester trims at 27 C and 1.8 V. For each code it reads the current into VSS_IN, the voltage at VB1_TEST and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step between the adjacent codes. `python3 -m breadthband.trim SWEEP.csv --script OUT` picks the code nearest the target, prints `trim_code`, `trim_gm_ms` and `trim_slope`, and writes an ngspice control script. `trim_slope` is d(ln gm)/d(ln I) from the step below the pick to the step above it, and tells how well the pick is conditioned (0.5 or more in moderate inversion). The procedure refuses a truncated sweep, a missing or repeated code, a VB1 that does not rise with code, a NaN and a pick at either end of the range, with a non-zero exit and a script line beginning "Error:".
 
-The target is 17.6 mS. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` (schematic, tt; the crossing falls at code 7.14).
+The target is 19.58 mS. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` on the extracted core (tt, the crossing falls at code 6.08). The corners pick codes 3 (ff_cold_lowrc) to 11 (ss_cold) at nominal IBIAS, and 2 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core).
 
-## Results at the typical corner
+## Results
 
-Every figure below is from the schematic at tt (1.8 V, 27 C, typical passives), after trim inside the same run, from `signoff run signoff/breadthband.toml`. Noise figure is from small-signal .noise against a 290 K source.
+Every figure below is the worst over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_lowrc), from `signoff run signoff/breadthband.toml` on the extracted core with the inductors reattached, after trim inside each run. Noise figure is from small-signal .noise against a 290 K source.
 
-| row | limit | figure | bench |
-|---|---|---|---|
-| function_typical, gain of a 4 GHz tone after power-up | at least 8 dB | 12.7 dB | function |
-| power at 1.8 V, 27 C | at most 22 mW | 12.7 mW | function |
-| S21, lowest in band | at least 8 dB | 10.2 dB | sparam |
-| S11, highest in band | -8 dB or below | -14.7 dB | sparam |
-| S11 before trim, at code 7 (stretch) | -8 dB or below | -14.7 dB | sparam |
-| mu, lowest from 0.1 to 15 GHz | above 1 | 1.009 | sparam |
-| mu', lowest from 0.1 to 15 GHz | above 1 | 1.025 | sparam |
-| noise figure at 4 GHz | 5.5 dB or less | 5.00 dB | noise |
-| noise figure at 4 GHz (stretch) | 4.5 dB or less | 5.00 dB, missed | noise |
-| VDD to RFOUT, 10 MHz to 1 GHz | -20 dB or below | -33.4 dB | supply |
-| input P1dB at 4 GHz | at least -22 dBm | -16.8 dBm | compression |
-| S11 over 10 mismatch samples | -8 dB or below | -14.6 dB worst | sparam |
-| S21 over 10 mismatch samples | at least 8 dB | 9.7 dB worst | sparam |
+| row | limit | worst figure | where | bench |
+|---|---|---|---|---|
+| function_typical, gain of a 4 GHz tone after power-up | at least 8 dB | 15.5 dB | tt | function |
+| function, the same at every corner | at least 8 dB | 14.0 dB | ss_hot | function |
+| power at 1.8 V, 27 C | at most 22 mW | 12.7 mW | tt | function |
+| S21, lowest in band | at least 8 dB | 9.19 dB | ss_hot | sparam |
+| S11, highest in band | -8 dB or below | -11.1 dB | ss_hot | sparam |
+| S11 before trim, at code 7 (stretch) | -8 dB or below | -11.0 dB | ss_hot | sparam |
+| mu, lowest from 0.1 to 15 GHz | above 1 | 1.0063 | ff_cold_lowrc | sparam |
+| mu', lowest from 0.1 to 15 GHz | above 1 | 1.0168 | ff_cold_lowrc | sparam |
+| noise figure at 4 GHz | 5.5 dB or less | 5.26 dB | ss_hot | noise |
+| noise figure at 4 GHz (stretch) | 4.5 dB or less | 5.26 dB, missed | ss_hot | noise |
+| VDD to RFOUT, 10 MHz to 1 GHz | -20 dB or below | -32.1 dB | ff_cold_lowrc | supply |
+| input P1dB at 4 GHz | at least -22 dBm | -21.6 dBm | ff_cold | compression |
+| S11 over 10 mismatch samples | -8 dB or below | -11.9 dB | tt | sparam |
+| S21 over 10 mismatch samples | at least 8 dB | 10.5 dB | tt | sparam |
+| s11_bias_spread (project), IBIAS at 90 and 110 % | -8 dB or below | -11.0 dB | ss_hot | sparam |
+| noise_figure_hot_highrc (project), ss, 85 C, 1.62 V, high passives | 5.5 dB or less | 5.56 dB, missed | that crossing | noise |
+| core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 9.19 dB | ss_hot | sparam |
 
-The trim picked code 7 at tt. The rows at the other corners, the model rows and the parts not built yet are listed with their figures in `signoff/pending`, which CI prints. The largest open items are the trim range at ss_cold, where the target transconductance needs more current than code 15 gives, and the noise figure at ss_hot (5.87 dB against 5.5 dB, same sign-off run, schematic).
+At tt the noise figure is 4.29 dB, S21 runs from 10.5 to 16.4 dB in band and the power is 12.7 mW. The model rows (model_agreement, and iip3 as a stretch) wait for the Verilog-A model. Every open item is listed with its figure and reason in `signoff/pending`, which CI prints: the model and its fault, the noise figure at the crossing with high passives, and the in-band ripple of 5.9 dB at tt against the plan's 2 dB. `doc/crossings.rst` has every bench at the crossings that the locked corners leave out.
+
+## Layout
+
+`layout/breadthband_core.tcl` draws the core in Magic from the kit's device generators, with one script a region: the supply filter's MIM array across the top, the trim DAC, the input stage (M1 and its replica in one deep n-well, the replica's fingers at both ends of M1's row) and the output stage (M2 with its replica at the row's ends, Cc, Cout, RD2, the mirror and the VB2 filter). Every pin and inductor terminal is labelled on metal at the core's edge. The core is 400 by 464 um and passes DRC and LVS (`signoff run signoff/breadthband_core.toml`, SIGNOFF PASS).
+
+![drawn core](doc/layout.png)
+
+`doc/layout.png` is made by `make layout-png` from `build/layout/breadthband_core.gds`.
 
 ## Set-up and use
 
-Two commands set up a fresh machine of this project's kind (ngspice, the sky130A kit under `$PDK_ROOT` and `signoff` come with it):
-
-```
-apt-get update && apt-get install -y make patch
-make setup
-```
-
-`make setup` installs the `breadthband` Python package with numpy, scipy, scikit-rf and pytest.
+On a fresh machine of this project's kind (ngspice, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with it), two commands do all the set-up and run the work. `make typical` and `make test` each install what they need first (`make setup`: patch from Debian if it is missing, and the `breadthband` Python package with numpy, scipy, scikit-rf and pytest), then build the layout.
 
 | command | what it does |
 |---|---|
 | `make typical` | the main job at typical: power-up, trim and a 4 GHz tone through the whole macro |
 | `make test` | the test command: pytest, then `signoff run` in full on each configuration in `signoff/`, then prints `signoff/pending` |
-| `make trim-target` | input resistance and transconductance at every code, from which the trim target is set |
+| `make layout` | draws the core and its regions in Magic into `build/layout/` (`make layout-REGION` for one region) |
+| `make trim-target` | input resistance and transconductance at every code on the extracted core, from which the trim target is set |
+| `make crossings` | every bench once at the six crossings outside the locked corners, into `doc/crossings.rst` |
+| `make layout-png` | the picture of the drawn core, `doc/layout.png` |
 | `make block-trim_dac`, `make block-supply_filter` | one block's own bench in plain ngspice (`CORNER=ss` and so on) |
 | `make block-trim_dac-mismatch` | the DAC's code sweep over ten fixed mismatch seeds |
 
@@ -118,4 +126,5 @@ The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`)
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each case with its fix and the test or run that covers it.
-- `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/failures.rst`: design failures met on the way, with cause and fix, and the open items with their attempts.
+- `doc/crossings.rst`: the benches at the crossings outside the locked corners, generated by `make crossings`.
