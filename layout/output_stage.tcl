@@ -5,33 +5,6 @@ set output_stage_cout_size 22.0
 set output_stage_rd2_width 20.0
 set output_stage_rd2_length 24.0
 
-# mirror unit of the same drawing as the dac's, drains joined along the row
-proc output_stage_mirror_unit {cell name cx cy} {
-    place $cell sky130_fd_pr__pfet_01v8 $name [format %.3f [expr {$cx - 5.15}]] \
-        [format %.3f [expr {$cy - 2.83}]] w 4 l 2 nf 4
-
-    # gate strap over the top contacts
-    rect metal1 [expr {$cx - 5.4}] [expr {$cy + 2.205}] [expr {$cx + 5.4}] [expr {$cy + 2.435}]
-    foreach dx {-3.435 3.435} {
-        set x [expr {$cx + $dx}]
-        contacts via1 [expr {$x - 0.13}] [expr {$cy + 2.19}] [expr {$x + 0.13}] [expr {$cy + 2.45}]
-    }
-
-    # sources and n-well tap
-    foreach dx {-4.58 0 4.58} {
-        set x [expr {$cx + $dx}]
-        contacts via1 [expr {$x - 0.13}] [expr {$cy + 0.7}] [expr {$x + 0.13}] [expr {$cy + 1.7}]
-    }
-    contacts mcon [expr {$cx - 5.235}] [expr {$cy + 0.7}] [expr {$cx - 5.065}] [expr {$cy + 1.7}]
-    contacts via1 [expr {$cx - 5.28}] [expr {$cy + 0.75}] [expr {$cx - 5.02}] [expr {$cy + 1.65}]
-
-    # drains
-    foreach dx {-2.29 2.29} {
-        set x [expr {$cx + $dx}]
-        contacts via1 [expr {$x - 0.13}] [expr {$cy - 1.7}] [expr {$x + 0.13}] [expr {$cy - 0.7}]
-    }
-}
-
 # replica finger, diode connected on its outer strip (side -1 at the row's left end, 1 at its right)
 proc output_stage_replica {cell name rx yc side} {
     put $cell sky130_fd_pr__nfet_01v8 $name [expr {$rx - 0.365}] [expr {$yc - 1.44}] 0 \
@@ -205,7 +178,7 @@ proc draw_output_stage {} {
 
     # mirror row
     for {set i 0} {$i < $units} {incr i} {
-        output_stage_mirror_unit $cell xmp_$i [expr {$x_first + $i * $mirror_pitch}] $mirror_y
+        pfet_unit $cell xmp_$i [expr {$x_first + $i * $mirror_pitch}] $mirror_y unit
     }
     rect nwell [expr {$x_first - 5.6}] [expr {$mirror_y - 3.3}] [expr {$x_last + 5.6}] [expr {$mirror_y + 3.3}]
     rect metal2 [expr {$x_first - 2.47}] [expr {$mirror_y - 1.8}] [expr {$x_last + 2.47}] [expr {$mirror_y - 0.6}]

@@ -22,55 +22,6 @@ proc trim_dac_device {cell device name cx cy half_width half_height args} {
         [format %.3f [expr {$cy - $half_height}]] {*}$args
 }
 
-# one l=2 unit; kind is unit (drain to its own bus), diode (drain to gate) or dummy
-proc trim_dac_unit {cell name cx cy kind} {
-    trim_dac_device $cell sky130_fd_pr__pfet_01v8 $name $cx $cy 5.15 2.83 w 4 l 2 nf 4
-
-    # gate strap over the top contacts, joined along the row
-    if {$kind eq "dummy"} {
-        rect metal1 [expr {$cx - 4.415}] [expr {$cy + 2.205}] [expr {$cx + 4.415}] [expr {$cy + 2.435}]
-    } else {
-        rect metal1 [expr {$cx - 5.4}] [expr {$cy + 2.205}] [expr {$cx + 5.4}] [expr {$cy + 2.435}]
-        foreach dx {-3.435 3.435} {
-            set x [expr {$cx + $dx}]
-            contacts via1 [expr {$x - 0.13}] [expr {$cy + 2.19}] [expr {$x + 0.13}] [expr {$cy + 2.45}]
-        }
-    }
-
-    # sources to the vddl bus
-    foreach dx {-4.58 0 4.58} {
-        set x [expr {$cx + $dx}]
-        contacts via1 [expr {$x - 0.13}] [expr {$cy + 0.7}] [expr {$x + 0.13}] [expr {$cy + 1.7}]
-    }
-
-    # n-well tap on the left side of the guard ring
-    contacts mcon [expr {$cx - 5.235}] [expr {$cy + 0.7}] [expr {$cx - 5.065}] [expr {$cy + 1.7}]
-    contacts via1 [expr {$cx - 5.28}] [expr {$cy + 0.75}] [expr {$cx - 5.02}] [expr {$cy + 1.65}]
-
-    # drains
-    switch $kind {
-        unit {
-            foreach dx {-2.29 2.29} {
-                set x [expr {$cx + $dx}]
-                contacts via1 [expr {$x - 0.13}] [expr {$cy - 1.7}] [expr {$x + 0.13}] [expr {$cy - 0.7}]
-            }
-            rect metal2 [expr {$cx - 2.47}] [expr {$cy - 1.8}] [expr {$cx + 2.47}] [expr {$cy - 0.6}]
-        }
-        diode {
-            foreach dx {-2.29 2.29} {
-                set x [expr {$cx + $dx}]
-                rect metal1 [expr {$x - 0.115}] [expr {$cy + 1.9}] [expr {$x + 0.115}] [expr {$cy + 2.3}]
-            }
-        }
-        dummy {
-            foreach dx {-2.29 0 2.29} {
-                set x [expr {$cx + $dx}]
-                rect metal1 [expr {$x - 0.115}] [expr {$cy + 1.9}] [expr {$x + 0.115}] [expr {$cy + 2.3}]
-            }
-        }
-    }
-}
-
 # unit row: vddl bus between the straps and the ibias line over the units
 proc trim_dac_row {cell prefix row cy x_first left right} {
     set column 0
@@ -78,9 +29,9 @@ proc trim_dac_row {cell prefix row cy x_first left right} {
         set cx [expr {$x_first + $column * $::trim_dac_pitch}]
         set name ${prefix}_c$column
         switch $kind {
-            X {trim_dac_unit $cell $name $cx $cy dummy}
-            R {trim_dac_unit $cell $name $cx $cy diode}
-            default {trim_dac_unit $cell $name $cx $cy unit}
+            X {pfet_unit $cell $name $cx $cy dummy}
+            R {pfet_unit $cell $name $cx $cy diode}
+            default {pfet_unit $cell $name $cx $cy unit}
         }
         incr column
     }
