@@ -159,7 +159,7 @@ Review of the revised plan
      - Trim sweep of the sparam bench (1.62 mA in 104 um at code 6, tt, extracted core).
    * - p4
      - The supply current is 7 to 9 mA in all, with M2 near 5 mA for the input P1dB at the fast corners, and the power runs from 8.5 to 13.5 mW.
-     - power at every corner (sign-off run, extracted core).
+     - power_mw of the function bench at every corner, from 8.5 mW at ss_cold to 13.5 mW at ff_cold_lowrc (function bench, extracted core). The power row itself is judged at tt only, 12.7 mW (sign-off run).
 
 Design notes
 ------------
@@ -167,7 +167,7 @@ Design notes
 Noise
 ~~~~~
 
-The noise bench gives the contributions at 4 GHz by device. On the extracted core every finger of M1 and M2 is a device of its own, so the shares below are summed over the fingers of each device (noise bench at tt and ss_hot, extracted core, 290 K source).
+The noise bench gives the contributions at 4 GHz by device. On the extracted core every finger of M1 and M2 is a device of its own, so the shares below were summed over the fingers of each device from the bench's own output, noise.txt (noise bench at tt and ss_hot, extracted core, 290 K source).
 
 .. list-table::
    :header-rows: 1

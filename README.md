@@ -30,7 +30,7 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 | breadthband_core | ip/breadthband_core.sp | the core, instantiating the six blocks below |
 | cg_input | ip/cg_input.sp | M1 (52 fingers) in an isolated p-well, drain trim CD1, gate and body decoupling |
 | cg_bias | ip/cg_bias.sp | replica of M1 (8 fingers), VB1 filter, VB1_TEST resistor, body resistor |
-| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 8 fixed and 15 switched unit sources, steering switches and drivers |
+| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 9 fixed and 15 switched unit sources, steering switches and drivers |
 | cs_output | ip/cs_output.sp | Cc, M2, RD2 and the output blocking capacitor Cout (2 pF) |
 | cs_bias | ip/cs_bias.sp | mirror leg of 14 units from the reference, replica of M2, VB2 filter and decoupling |
 | supply_filter | ip/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO (supply_filter block bench, schematic, tt) |
