@@ -67,6 +67,14 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/build.tcl
 layout-png: build/layout/breadthband_core.gds layout/render.py
 	python3 layout/render.py $< doc/layout.png --width 700
 
+# behavioural model, compiled for ngspice
+.PHONY: model
+model: build/model/breadthband.osdi
+
+build/model/breadthband.osdi: model/breadthband.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup test typical trim-target crossings
@@ -76,7 +84,7 @@ setup:
 	python3 -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 # the main job at typical: power-up, trim and a 4 GHz tone through the whole macro
-typical: setup layout
+typical: setup layout model
 	signoff sim signoff/breadthband.toml function --corner tt
 
 # input resistance and transconductance at every code, from which the trim target is set
@@ -87,8 +95,24 @@ trim-target: layout
 crossings: layout
 	python3 -m breadthband.crossings
 
+# the model's two-tone sweep and group delay at every corner, into doc/model_records.rst
+.PHONY: records
+records: layout model
+	python3 -m breadthband.records
+
+# what an integrator takes: extracted netlist, Touchstone files after trim, compiled model
+.PHONY: views
+views: layout model
+	python3 -m breadthband.views
+
+# tables and curves of doc/datasheet.rst from the last sign-off run of signoff/breadthband.toml
+.PHONY: datasheet
+datasheet: setup
+	test -f build/signoff/breadthband/spec/values.csv || { echo "no sign-off run in build/signoff/breadthband: run make test first"; exit 1; }
+	python3 -m breadthband.datasheet
+
 # unit tests, then every sign-off configuration in full, then what is still open
-test: setup layout
+test: setup layout model
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending, figures and parts not met yet:"

@@ -1,4 +1,4 @@
-noise bench: trim, then small-signal .noise at 4 GHz
+noise bench: trim, then small-signal .noise across the band, 4 GHz among the points
 .include ../ip/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
@@ -15,7 +15,10 @@ rload rfout 0 50 noisy=0
 set num_threads=1
 source $ROOT/benches/trim.ctl
 
-noise v(rfout) vin lin 1 4e9 4e9 1
+noise v(rfout) vin lin 33 2.8e9 5.2e9 1
+
+* the spectral densities, not the integrated totals that follow them
+setplot previous
 set wr_vecnames
 set wr_singlescale
 wrdata noise.txt all

@@ -19,5 +19,8 @@ ac dec 40 10meg 1g
 let transfer = db(v(rfout))
 let worst = vecmax(transfer)
 echo "ripple_gain_max_db = $&worst"
+set wr_vecnames
+set wr_singlescale
+wrdata supply.txt transfer
 .endc
 .end

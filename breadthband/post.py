@@ -63,21 +63,28 @@ def noise(folder, args):
         raise PostError(f"temperature {temp_c!r} is not a number") from None
 
     table = read_wrdata(folder / "noise.txt")
+    figures = [("nf_4g_db", noise_figure(table, temp_c, "noise.txt"))]
+    for device, share in rf.noise_contributions(table, 5, _center_row(table, "noise.txt")):
+        figures.append((f"contribution_{rf.figure_name(device)}_pct", 100 * share))
+    return figures
+
+
+def noise_figure(table, temp_c, label):
+    """Noise figure at the center frequency against a 290 K source, from a .noise table."""
     source_vector = f"onoise_{SOURCE_DEVICE}"
     for name in ("frequency", "onoise_spectrum", source_vector):
         if name not in table:
-            raise PostError(f"noise.txt has no vector {name}")
+            raise PostError(f"{label} has no vector {name}")
+    row = _center_row(table, label)
+    return rf.noise_figure_db(table["onoise_spectrum"][row], table[source_vector][row], temp_c)
 
+
+def _center_row(table, label):
     freq = table["frequency"]
     row = int(np.argmin(np.abs(freq - CENTER_HZ)))
     if abs(freq[row] - CENTER_HZ) > NOISE_ROW_TOLERANCE * CENTER_HZ:
-        raise PostError(f"noise.txt has no row near {CENTER_HZ:g} Hz (nearest {freq[row]:g} Hz)")
-
-    figures = [("nf_4g_db", rf.noise_figure_db(
-        table["onoise_spectrum"][row], table[source_vector][row], temp_c))]
-    for device, share in rf.noise_contributions(table, 5, row):
-        figures.append((f"contribution_{rf.figure_name(device)}_pct", 100 * share))
-    return figures
+        raise PostError(f"{label} has no row near {CENTER_HZ:g} Hz (nearest {freq[row]:g} Hz)")
+    return row
 
 
 # compression
@@ -205,9 +212,14 @@ def main(argv=None):
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
 
+    return print_figures(args.bench, figures)
+
+
+def print_figures(bench, figures):
+    """Print 'name = number' lines, or nothing and status 1 if any figure is not finite."""
     for name, value in figures:
         if not math.isfinite(value):
-            print(f"{args.bench}: {name} is {value}", file=sys.stderr)
+            print(f"{bench}: {name} is {value}", file=sys.stderr)
             return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")

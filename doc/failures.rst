@@ -82,6 +82,21 @@ MIM bottom-plate spacing in the core
 
 The output stage passed DRC alone but failed cap2m.2b in the core. In the supply filter the shared metal4 plate of every site is VSS, so in the core every VSS metal4 shape counts as a MIM bottom plate. The VSS tie above the VB2 pair sat 1.0 um from that pair's VB2 plate, which the rule holds to 1.2 um. The tie is now 1.4 um away.
 
+Input network fit with 1/L at zero
+----------------------------------
+
+The first fit of the model's input network returned an inductance past 1e33 H, and the fit refused it (model bench at tt). The admittance's imaginary part was solved by least squares on the columns w and -1/w, which differ by twenty decades, so the solver's cut-off dropped the 1/L column. The columns are now scaled to the middle of the band, and the fit returns 2.9 nH and 0.57 pF at tt.
+
+A coupled pair that the fit could not pin down
+----------------------------------------------
+
+The first model had two resonators with their own centre and Q, six parameters for a response that has four poles and a gain. The coupling then traded against the gain and the Qs, the fit settled on couplings from 0.02 to 0.5 with the same residual, and S21 at 4 GHz came out 0.27 to 0.54 dB low at every corner (model bench, extracted core). The model now has two equal tanks, with one centre frequency, one Q and the coupling, fitted from 3.0 to 5.0 GHz, and S21 at 4 GHz agrees within 0.11 dB at every corner (model bench in the sign-off run, extracted core).
+
+Noise bench over frequency
+--------------------------
+
+When the noise bench went from one frequency to a sweep across the band, for the datasheet's curve, ``wrdata noise.txt all`` wrote the integrated totals, because ngspice makes that plot current after a sweep and not after a single point. The post refused the table. The bench now returns to the plot of spectral densities with ``setplot previous`` before it writes, and the noise figure at 4 GHz is unchanged at 4.29 dB at tt (noise bench, extracted core).
+
 In-band ripple (open)
 ---------------------
 

@@ -1,0 +1,19 @@
+model bench, model: s-parameters over the span it was fitted on
+.include model_paths.inc
+.include model.params
+
+.control
+pre_osdi @OSDI@
+.endc
+
+nlna rfin rfout 0 breadthband_fit
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+sp lin 201 2e9 6e9
+let Rbase = 50
+wrs2p model.s2p
+.endc
+.end

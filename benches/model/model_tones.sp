@@ -1,0 +1,36 @@
+model bench, model: two tones 50 MHz apart about 4 GHz
+.include model_paths.inc
+.include model.params
+
+.control
+pre_osdi @OSDI@
+.endc
+
+nlna rfin rfout 0 breadthband_fit
+vlow src mid dc 0 sin(0 10m 3.975g)
+vhigh mid 0 dc 0 sin(0 10m 4.025g)
+rsource src rfin 50
+rload rfout 0 50
+
+.control
+set num_threads=1
+echo "index,vsource_peak" > model_levels.csv
+save v(rfout)
+set wr_vecnames
+set wr_singlescale
+let index = 0
+foreach available_dbm @LEVELS@
+  let peak = sqrt(8*50*1e-3*exp($available_dbm*ln(10)/10))
+  set peak_text = "$&peak"
+  set index_text = "$&index"
+  alter @vlow[sin] = [ 0 $&peak 3.975g ]
+  alter @vhigh[sin] = [ 0 $&peak 4.025g ]
+  tran 2p 50n 0 2p
+  linearize v(rfout)
+  wrdata model_tones_{$index_text}.txt v(rfout)
+  echo "$index_text,$peak_text" >> model_levels.csv
+  destroy all
+  let index = index + 1
+end
+.endc
+.end

@@ -1,0 +1,231 @@
+"""Model bench: simulate the core, fit the Verilog-A model, and run the model.
+
+Run by signoff as a command bench, once a corner, from the project's root.
+Every figure it prints names its source: _core_ for the trimmed core that
+the model was fitted to, _model_ for the compiled model in ngspice.
+"""
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from breadthband import model, rf, trim
+from breadthband.post import PostError, _read_levels, noise_figure, print_figures
+from breadthband.spice import SpiceOutputError, read_touchstone, read_wrdata
+
+# signoff starts a command bench in the project's root, which under a planted
+# fault is a patched copy, so paths are taken from the working folder and not
+# from this file
+DECKS = Path("benches") / "model"
+OSDI = Path("build") / "model" / "breadthband.osdi"
+CENTER_HZ = 4e9
+BAND_HZ = model.BAND_HZ
+
+# single-tone levels on the core, available power in dBm, the last near the lowest P1dB
+SWEEP_DBM = (-36, -30, -24, -21)
+SWEEP_NS = 25
+SWEEP_PERIODS = 8
+
+# two tones 50 MHz apart on the model, per-tone available power in dBm
+TONE_HZ = (3.975e9, 4.025e9)
+PRODUCT_HZ = (3.925e9, 4.075e9)
+TONE_WINDOW_S = 40e-9
+TONES_DBM = (-30,)
+
+
+class BenchError(RuntimeError):
+    """A simulation of the bench failed or left no usable output."""
+
+
+def run_deck(folder, name, replacements):
+    try:
+        text = (DECKS.resolve() / f"{name}.sp").read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the deck {name}.sp ({error})") from None
+    for token, value in replacements.items():
+        text = text.replace(token, value)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+
+    log = folder / f"{name}.log"
+    with log.open("w") as stream:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, check=False).returncode
+    lines = log.read_text().splitlines()
+    errors = [line for line in lines if line.startswith("Error") or "rror:" in line]
+    if status != 0 or errors:
+        tail = "\n".join((errors or lines)[-10:])
+        raise BenchError(f"{name}.sp: ngspice exit status {status}\n{tail}")
+
+
+# core
+
+def simulate_core_decks(folder, header, netlist):
+    (folder / "paths.inc").write_text(
+        f'.include "{header}"\n.include "{netlist}"\n.include "{Path.cwd()}/ip/breadthband.sp"\n')
+    replacements = {
+        "@ROOT@": str(Path.cwd()),
+        "@LEVELS@": " ".join(str(level) for level in SWEEP_DBM),
+        "@STEP_NS@": str(SWEEP_NS),
+    }
+    for name in ("core_sparam", "core_noise", "core_sweep"):
+        run_deck(folder, name, replacements)
+
+
+def read_core(folder, temp_c):
+    network = read_touchstone(folder / "core.s2p")
+    rf.check_forward(network, CENTER_HZ)
+    nf_db = noise_figure(read_wrdata(folder / "core_noise.txt"), temp_c, "core_noise.txt")
+
+    levels = _read_levels(folder / "core_levels.csv")
+    if len(levels) != len(SWEEP_DBM):
+        raise PostError(f"core_levels.csv holds {len(levels)} levels where the sweep has {len(SWEEP_DBM)}")
+    pin, vin, vout = [], [], []
+    for index, emf in levels:
+        record = read_wrdata(folder / f"core_tran_{index}.txt")
+        for vector in ("time", "v(rfin)", "v(rfout)"):
+            if vector not in record:
+                raise PostError(f"core_tran_{index}.txt has no vector {vector}")
+        pin.append(float(rf.available_power_dbm(emf)))
+        vin.append(rf.tone_amplitude(record["time"], record["v(rfin)"], CENTER_HZ, SWEEP_PERIODS))
+        vout.append(rf.tone_amplitude(record["time"], record["v(rfout)"], CENTER_HZ, SWEEP_PERIODS))
+
+    trim_code, _ = trim.pick(trim.read_sweep(folder / "sweep.csv"))
+    return network, nf_db, np.array(pin), np.array(vin), np.array(vout), trim_code
+
+
+# model
+
+def simulate_model(folder, parameters):
+    (folder / "model.params").write_text(
+        "* fitted by python3 -m breadthband.model_bench, generated\n" + parameters.model_card() + "\n")
+    osdi = OSDI.resolve()
+    if not osdi.is_file():
+        raise BenchError(f"{osdi} is missing, run make model")
+    replacements = {"@LEVELS@": " ".join(str(level) for level in TONES_DBM), "@OSDI@": str(osdi)}
+    for name in ("model_sparam", "model_noise", "model_tones"):
+        run_deck(folder, name, replacements)
+
+
+def band_error_db(core, fitted):
+    """Largest |S21| difference in the band between the model's run and the core's."""
+    if core.f.shape != fitted.f.shape or not np.allclose(core.f, fitted.f, rtol=1e-9):
+        raise PostError("the model's and the core's S-parameters are on different frequency grids")
+    band = (core.f >= BAND_HZ[0]) & (core.f <= BAND_HZ[1])
+    if np.count_nonzero(band) < 8:
+        raise PostError(f"{np.count_nonzero(band)} frequency points in the band, at least 8 needed")
+    error = rf.db20(fitted.s[band, 1, 0]) - rf.db20(core.s[band, 1, 0])
+    return float(np.max(np.abs(error)))
+
+
+def two_tone(folder, expected=len(TONES_DBM)):
+    levels = _read_levels(folder / "model_levels.csv")
+    if len(levels) != expected:
+        raise PostError(f"model_levels.csv holds {len(levels)} levels where the run has {expected}")
+    results = []
+    for index, emf in levels:
+        record = read_wrdata(folder / f"model_tones_{index}.txt")
+        if "time" not in record or "v(rfout)" not in record:
+            raise PostError(f"model_tones_{index}.txt needs vectors time and v(rfout)")
+        tones = [_line(record, freq) for freq in TONE_HZ]
+        products = [_line(record, freq) for freq in PRODUCT_HZ]
+        results.append((float(rf.available_power_dbm(emf)), tones, products))
+    return results
+
+
+def _line(record, freq):
+    cycles = round(freq * TONE_WINDOW_S)
+    return rf.tone_amplitude(record["time"], record["v(rfout)"], freq, cycles)
+
+
+def iip3_dbm(pin_dbm, tones, products):
+    """Input intercept from one two-tone level, both products averaged in power."""
+    tone = rf.load_power_dbm(np.sqrt(np.mean(np.square(tones))))
+    product = rf.load_power_dbm(np.sqrt(np.mean(np.square(products))))
+    if not product < tone:
+        raise PostError(f"third-order products at {product:.2f} dBm are not below the tones at {tone:.2f} dBm")
+    return float(pin_dbm + (tone - product) / 2)
+
+
+# bench
+
+def run(folder, header, netlist, temp_c, simulate_core=True):
+    if simulate_core:
+        simulate_core_decks(folder, header, netlist)
+    network, nf_core, pin, vin, vout, trim_code = read_core(folder, temp_c)
+
+    parameters, rms_db = model.fit(network.f, network.s[:, 0, 0], network.s[:, 1, 0], network.s[:, 1, 1],
+                                   nf_core, vin, vout)
+    (folder / "model.json").write_text(json.dumps(parameters.as_dict(), indent=1) + "\n")
+    (folder / "model_paths.inc").write_text(f'.include "{header}"\n')
+    simulate_model(folder, parameters)
+
+    fitted = read_touchstone(folder / "model.s2p")
+    rf.check_forward(fitted, CENTER_HZ)
+    nf_model = noise_figure(read_wrdata(folder / "model_noise.txt"), temp_c, "model_noise.txt")
+    s21_core = rf.value_at(network.f, rf.db20(network.s[:, 1, 0]), CENTER_HZ)
+    s21_model = rf.value_at(fitted.f, rf.db20(fitted.s[:, 1, 0]), CENTER_HZ)
+    band_error = band_error_db(network, fitted)
+    intercepts = [iip3_dbm(*level) for level in two_tone(folder)]
+
+    return [
+        ("trim_code", trim_code),
+        ("s21_4g_core_db", s21_core),
+        ("s21_4g_model_db", s21_model),
+        ("s21_delta_db", s21_model - s21_core),
+        ("s21_band_error_db", band_error),
+        ("s21_fit_rms_db", rms_db),
+        ("s11_4g_core_db", rf.value_at(network.f, rf.db20(network.s[:, 0, 0]), CENTER_HZ)),
+        ("s11_4g_model_db", rf.value_at(fitted.f, rf.db20(fitted.s[:, 0, 0]), CENTER_HZ)),
+        ("nf_4g_core_db", nf_core),
+        ("nf_4g_model_db", nf_model),
+        ("iip3_dbm", intercepts[-1]),
+        ("fit_r_in_ohm", parameters.r_in),
+        ("fit_c_in_pf", 1e12 * parameters.c_in),
+        ("fit_l_in_nh", 1e9 * parameters.l_in),
+        ("fit_f_centre_ghz", 1e-9 * parameters.f_centre),
+        ("fit_q_tank", parameters.q_tank),
+        ("fit_coupling", parameters.coupling),
+        ("fit_gm_ms", 1e3 * parameters.gm),
+        ("fit_c3_per_v2", parameters.c3),
+        ("fit_r_out_ohm", parameters.r_out),
+        ("fit_c_out_pf", 1e12 * parameters.c_out),
+        ("fit_noise_current_pa_rthz", 1e12 * parameters.noise_current),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m breadthband.model_bench",
+        description="Fit the Verilog-A model to the trimmed core and print both sides' figures.")
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    try:
+        folder = Path(args.dir or _environment("SIGNOFF_DIR"))
+        header = _environment("SIGNOFF_HEADER")
+        netlist = _environment("SIGNOFF_NETLIST")
+        temp_c = float(_environment("SIGNOFF_TEMP"))
+        figures = run(folder, header, netlist, temp_c)
+    except (BenchError, PostError, SpiceOutputError, rf.MeasurementError, trim.TrimError,
+            model.FitError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    return print_figures("model", figures)
+
+
+def _environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise BenchError(f"${name} is not set")
+    return value
+
+
+if __name__ == "__main__":
+    sys.exit(main())

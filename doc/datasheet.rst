@@ -1,0 +1,187 @@
+breadthband datasheet
+=====================
+
+breadthband is a wideband low-noise amplifier for the receiver of an impulse-radio UWB ranging chip, delivered as a hard macro in SKY130. It gives at least 8 dB of gain with its input matched to 50 ohm across the lower EU UWB sub-band, 3.168 to 4.752 GHz, from a 1.8 V supply that it shares with the chip's baseband logic. Its input match is set by a bias trim that the production tester adjusts from DC readings.
+
+The input stage is a common-gate nfet_01v8 (M1) in an isolated p-well, whose transconductance sets the input resistance. Its source choke LS1 resonates the pad, Cgs and Csb near mid-band. The drain tank (LD1 with CD1) and the interstage tank (LG) are coupled by a MIM capacitor Cc into an over-coupled pair, which feeds a common-source stage (M2) with a shunt-peaking load (RD2 and LD2) and a 2 pF MIM output blocking capacitor. VB1 comes from a replica of M1 fed by a 4-bit binary current DAC, and VB2 from a pfet mirror into a replica of M2. Both bias lines carry RC filters. The core runs from a local rail VDDL behind a res_generic_po resistor and 172 pF of MIM decoupling, and the output stage's load from a second RC section (VDDO). The bias reference IBIAS is proportional to absolute temperature, which holds M1's transconductance after a 27 C trim.
+
+Block diagram
+-------------
+
+::
+
+    VDD --[R 12 ohm, 172 pF]-- VDDL --[R 5 ohm, 69 pF]-- VDDO
+
+    IBIAS --[trim DAC, TRIM3..0]--> replica of M1 --[RC]-- VB1 ---+    VB1_TEST <-- 11 kohm -- VB1
+                                                                  |
+                            VDDL                                 gate          VDDO
+                             |                                    |              |
+                          LD1 || CD1                              |          RD2 + LD2
+                             |                                    |              |
+    RFIN ---+--- source [M1, common gate] drain ---+--- Cc ---+--- gate [M2] drain --- Cout --- RFOUT
+            |                                                 |
+           LS1                                               LG
+            |                                                 |
+          VSS_IN                                  VB2 [replica of M2, RC, MIM]
+
+LS1, LD1, LG and LD2 are lumped inductor models (L, the metal5 trace's DC resistance, a loss branch for Q = 8 at 4 GHz, 40 fF per nH to VSS at each end and 10 fF across). They are not part of the drawn core, ``breadthband_core``, and the integrator draws the spirals beside it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - type
+     - function
+   * - RFIN
+     - analog in
+     - 50 ohm input, DC path to VSS_IN through LS1
+   * - RFOUT
+     - analog out
+     - output into a 50 ohm load, AC coupled inside the macro
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V, shared with the baseband logic
+   * - VSS
+     - ground
+     - core ground
+   * - VSS_IN
+     - ground
+     - return of LS1, where the tester reads M1's current, tied to VSS in use
+   * - IBIAS
+     - bias
+     - 50 uA at 27 C sunk by the chip's bias generator, proportional to absolute temperature
+   * - TRIM0 to TRIM3
+     - digital in
+     - binary trim code, 1.8 V CMOS levels, TRIM3 the most significant bit, static in use
+   * - VB1_TEST
+     - analog out
+     - VB1 through 11 kohm, for a DC voltmeter only
+
+The core's pins, and the terminals of the four inductors (VDDL, D1, G2, VB2, P2 and D2), are labelled on metal at the edge of the drawn core.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply VDD
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 85 C
+   * - source and load
+     - 50 ohm each, the source AC coupled
+   * - IBIAS
+     - 50 uA at 27 C, proportional to absolute temperature, within 10 % of nominal
+   * - trim
+     - at 27 C and 1.8 V on the tester, code held static afterwards
+
+Electrical characteristics
+--------------------------
+
+Each row holds after trim. The typical figure is at tt (1.8 V, 27 C) and the worst is over the five corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_cold_lowrc (1.98 V, -40 C, low passives), with the ten mismatch samples at tt where a row names them. Noise figures come from small-signal .noise against a 290 K source. The source column says whether a figure comes from the extracted core with its inductors reattached or from the Verilog-A model fitted to it. Stretch rows gate nothing.
+
+.. include:: datasheet/characteristics.rst
+
+The drawn core alone, with the inductors reattached, in its own configuration of DRC, LVS and one row:
+
+.. include:: datasheet/core.rst
+
+Two figures are still open and are listed in ``signoff/pending`` with their attempts: the noise figure at ss, 85 C, 1.62 V with high passives (5.56 dB against 5.5 dB, ``make crossings``, extracted core), a crossing that no locked corner holds, and the in-band ripple at tt of 5.9 dB against the plan's 2 dB. The crossings outside the locked corners are in ``doc/crossings.rst``.
+
+Trim procedure
+--------------
+
+The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. The tester trims at 27 C and 1.8 V. For each code from 0 to 15 it sets the TRIM pins and reads three DC values: the current into VSS_IN, the voltage at VB1_TEST, and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step (the VB1 step less the RFIN step) between the adjacent codes, central where both exist. The procedure picks the code whose transconductance is nearest 19.58 mS, the value at which the input presents 50 ohm at 4 GHz at the typical corner, and writes it to the TRIM pins' source.
+
+.. code-block:: text
+
+    python3 -m breadthband.trim SWEEP.csv --script OUT
+
+The sweep is a CSV with the header ``code,i_vss_in,v_vb1_test,v_rfin``, one row a code. The procedure prints ``trim_code``, ``trim_gm_ms`` and ``trim_slope``. ``trim_slope`` is d(ln gm)/d(ln I) from the step below the pick to the step above it and tells how well the pick is conditioned, 0.5 or more in moderate inversion (0.62 at tt). Without an RFIN reading, LS1's DC resistance of 10 ohm is used.
+
+The procedure refuses, with a message and a non-zero exit, a sweep that
+
+- is empty, truncated or has an unreadable number, a NaN, or a missing or repeated code,
+- has a VB1 that does not rise with code, or a gate-source step that does not rise,
+- picks code 0 or 15, the ends of the range, where the DAC cannot move further.
+
+The tester's readings at tt in the sign-off run, with the transconductance between codes:
+
+.. include:: datasheet/tester.rst
+
+Over the corners the picks run from code 3 (ff_cold_lowrc) to 11 (ss_cold) at nominal IBIAS, and from 2 to 13 with IBIAS at 90 and 110 %.
+
+Main curves
+-----------
+
+Each curve is after trim, on the extracted core with the inductors reattached, from the sign-off run named under it. The shaded span is the band.
+
+.. image:: datasheet/sparameters.png
+
+.. image:: datasheet/noise_figure.png
+
+.. image:: datasheet/compression.png
+
+.. image:: datasheet/supply.png
+
+.. image:: datasheet/trim.png
+
+Behavioural model
+-----------------
+
+``model/breadthband.va`` is a two-port (``rfin``, ``rfout``, ``gnd``) compiled by OpenVAF for ngspice. The input is a parallel R, C and L to ground fitted to S11 in the band. A cubic transconductance of the input pin's voltage, with a clamp past its peak, drives a pair of equal resonators coupled by a capacitance. The second resonator drives the output, a parallel R and C. An input-referred white noise current at the input pin gives the noise figure at 4 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - meaning
+   * - r_in, c_in, l_in
+     - ohm, F, H
+     - input network, fitted to S11 in the band
+   * - f_centre
+     - Hz
+     - resonance of each tank alone
+   * - q_tank
+     - 
+     - loaded Q of each tank
+   * - coupling
+     - 
+     - coupling capacitance over tank capacitance
+   * - gm
+     - S
+     - small-signal transconductance from the second tank to the output, per volt of drive
+   * - c3
+     - 1/V^2
+     - third-order coefficient, drive = v - c3 v^3 of the input pin's voltage v, clamped at its peak
+   * - r_out, c_out
+     - ohm, F
+     - output network, fitted to S22 in the band
+   * - noise_current
+     - A/sqrt(Hz)
+     - input-referred noise current at the input pin
+
+The model bench fits the parameters at each corner from the trimmed, extracted core (S-parameters from 2 to 6 GHz, .noise at 4 GHz, and a single tone at -36, -30, -24 and -21 dBm), runs the compiled model in ngspice, and compares. The resonators, coupling and gain are fitted to |S21| from 3.0 to 5.0 GHz. Its figures are in the table above (model_agreement, model_band_agreement and iip3). The two-tone sweep from -40 to -10 dBm and the group delay are in ``doc/model_records.rst`` (``make records``).
+
+Use the model for system simulation in the band. It has no reverse transmission, no supply or bias pins and no trim, and the clamp makes its compression harder than the transistors' past P1dB.
+
+Layout
+------
+
+The drawn core is 400 by 464 um. It passes DRC and LVS (``signoff run signoff/breadthband_core.toml``). Every pin and inductor terminal is labelled on metal at the core's edge.
+
+.. image:: layout.png
+
+Views
+-----
+
+``make views`` writes into ``build/views/`` what an integrator takes from the macro: the extracted core netlist with the inductor models and the macro around it (``breadthband_extracted.spice``, capacitance only, without the kit's device models), a Touchstone file after trim at each of the five corners (``breadthband_CORNER.s2p``), the compiled model (``breadthband.osdi``) with its source, and the model's parameters fitted at each corner (``breadthband_CORNER.model``). It runs the sparam and model benches at the five corners first, so it takes a few minutes. These files are not committed.
+
+The tables and curves above are made by ``make datasheet`` from the last sign-off run's ``spec/values.csv`` and run folders, with its generator ``breadthband/datasheet.py``.

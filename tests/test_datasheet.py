@@ -1,0 +1,50 @@
+import pytest
+
+from breadthband import datasheet
+
+SPEC_MIN = {"name": "s21", "figure": "sparam.s21_min_db", "min": 8, "unit": "dB"}
+SPEC_MAX = {"name": "s11", "figure": "sparam.s11_max_db", "max": -8, "unit": "dB"}
+SPEC_BOTH = {"name": "model_agreement", "figure": "model.s21_delta_db", "min": -1, "max": 1}
+
+
+def entries(*pairs):
+    return [{"row": "x", "where": where, "value": str(value), "unit": "dB", "netlist": "configured"}
+            for where, value in pairs]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_lower_limit_is_the_lowest(order):
+    rows = entries(("tt", 10.5), ("ss_hot", 9.19), ("ff_cold", 12.6))[::order]
+    assert datasheet.worst(SPEC_MIN, rows)["where"] == "ss_hot"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_an_upper_limit_is_the_highest(order):
+    rows = entries(("tt", -11.9), ("ss_hot", -11.1), ("ff_cold", -12.5))[::order]
+    assert datasheet.worst(SPEC_MAX, rows)["where"] == "ss_hot"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_two_sided_limit_is_nearest_either_end(order):
+    rows = entries(("tt", -0.06), ("ss_hot", 0.7), ("ss_cold", -0.8))[::order]
+    assert datasheet.worst(SPEC_BOTH, rows)["where"] == "ss_cold"
+
+
+def test_values_file_must_exist(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_values_file_must_have_its_columns(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\ns21,10.5\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+
+
+def test_limits_follow_the_include(tmp_path, monkeypatch):
+    (tmp_path / "locked.toml").write_text('[[spec]]\nname = "s21"\nfigure = "sparam.s21_min_db"\nmin = 8\n')
+    (tmp_path / "own.toml").write_text(
+        'include = "locked.toml"\n[[spec]]\nname = "own"\nfigure = "sparam.x"\nmax = 1\n')
+    monkeypatch.chdir(tmp_path)
+    assert sorted(datasheet.limits("own.toml")) == ["own", "s21"]

@@ -1,0 +1,52 @@
+import numpy as np
+import pytest
+import skrf
+
+from breadthband import records
+from breadthband.post import PostError
+
+
+def delay_line(delay_s):
+    freq = skrf.Frequency(2, 6, 201, unit="GHz")
+    s = np.zeros((201, 2, 2), dtype=complex)
+    s[:, 1, 0] = 0.5 * np.exp(-2j * np.pi * freq.f * delay_s)
+    return skrf.Network(frequency=freq, s=s)
+
+
+@pytest.mark.parametrize("delay_s", [150e-12, 300e-12])
+def test_group_delay_of_a_delay_line(delay_s):
+    delay = records.group_delay_s(delay_line(delay_s))
+    assert delay.size > 10
+    assert np.allclose(delay, delay_s, rtol=1e-6)
+
+
+def test_group_delay_keeps_its_sign():
+    # a network that leads in phase has a negative group delay, not its magnitude
+    assert np.all(records.group_delay_s(delay_line(-100e-12)) < 0)
+
+
+def levels(product_slope):
+    result = []
+    for pin in range(-40, -9, 2):
+        tone = 10 ** ((pin + 10) / 20)
+        product = 10 ** ((product_slope * pin + 40) / 20)
+        result.append((float(pin), [tone, tone], [product, product]))
+    return result
+
+
+@pytest.mark.parametrize("product_slope", [3.0, 2.0])
+def test_slopes_of_tones_and_products(product_slope):
+    tone_slope, found, *_ = records.slopes(levels(product_slope))
+    assert tone_slope == pytest.approx(1.0, abs=1e-9)
+    assert found == pytest.approx(product_slope, abs=1e-9)
+
+
+def test_slopes_need_levels_in_their_span():
+    with pytest.raises(PostError):
+        records.slopes([level for level in levels(3.0) if level[0] > -20])
+
+
+def test_table_lists_a_failed_corner():
+    text, failures = records.table([{"corner": "ss_hot", "command": "x", "failure": "no fitted model"}])
+    assert failures == ["ss_hot: no fitted model"]
+    assert "failed: no fitted model" in text

@@ -75,11 +75,20 @@ Every figure below is the worst over the five corners (tt, ss_hot, ss_cold, ff_c
 | input P1dB at 4 GHz | at least -22 dBm | -21.6 dBm | ff_cold | compression |
 | S11 over 10 mismatch samples | -8 dB or below | -11.9 dB | tt | sparam |
 | S21 over 10 mismatch samples | at least 8 dB | 10.5 dB | tt | sparam |
+| model_agreement, model S21 less transistor S21 at 4 GHz | within 1 dB | -0.11 dB | ff_cold | model |
+| IIP3 of the model, tones 50 MHz apart at 4 GHz (stretch) | at least -12 dBm | -11.8 dBm | ff_cold_lowrc | model |
 | s11_bias_spread (project), IBIAS at 90 and 110 % | -8 dB or below | -11.0 dB | ss_hot | sparam |
+| model_band_agreement (project), largest in-band difference of model and transistor S21 | at most 1 dB | 0.52 dB | ss_hot | model |
 | noise_figure_hot_highrc (project), ss, 85 C, 1.62 V, high passives | 5.5 dB or less | 5.56 dB, missed | that crossing | noise |
 | core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 9.19 dB | ss_hot | sparam |
 
-At tt the noise figure is 4.29 dB, S21 runs from 10.5 to 16.4 dB in band and the power is 12.7 mW. The model rows (model_agreement, and iip3 as a stretch) wait for the Verilog-A model. Every open item is listed with its figure and reason in `signoff/pending`, which CI prints: the model and its fault, the noise figure at the crossing with high passives, and the in-band ripple of 5.9 dB at tt against the plan's 2 dB. `doc/crossings.rst` has every bench at the crossings that the locked corners leave out.
+The model rows come from the Verilog-A model fitted at each corner to the extracted core, as the model bench does inside the run. At tt the noise figure is 4.29 dB, S21 runs from 10.5 to 16.4 dB in band, the power is 12.7 mW and the model's IIP3 is -8.6 dBm. Every open item is listed with its figure and reason in `signoff/pending`, which CI prints: the noise figure at the crossing with high passives, and the in-band ripple of 5.9 dB at tt against the plan's 2 dB. `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, and `doc/datasheet.rst` the datasheet.
+
+## Model
+
+`model/breadthband.va` is the macro as a two-port, compiled by OpenVAF (`make model`, into `build/model/breadthband.osdi`). A parallel R, C and L at the input is fitted to S11, a cubic transconductance of the input pin's voltage with a clamp past its peak drives two equal resonators coupled by a capacitance, and a parallel R and C sit at the output. A white noise current at the input pin gives the noise figure at 4 GHz. The model bench (`python3 -m breadthband.model_bench`, a command bench of `signoff/breadthband.toml`) trims and simulates the core at the corner (S-parameters, .noise at 4 GHz, a single tone at four levels), fits the parameters with `breadthband.model`, runs the compiled model in ngspice, and prints each figure with `_core_` or `_model_` in its name. The fit's tests recover a second-order bandpass, a coupled pair and a cubic of known coefficients, and refuse a truncated or garbled simulation output.
+
+`make records` runs what is too long for sign-off on the model fitted at each corner: a two-tone sweep from -40 to -10 dBm per tone with its IIP3 and its 3:1 slope, and the group delay in band against the extracted core's. The results are in `doc/model_records.rst`.
 
 ## Layout
 
@@ -91,7 +100,7 @@ At tt the noise figure is 4.29 dB, S21 runs from 10.5 to 16.4 dB in band and the
 
 ## Set-up and use
 
-On a fresh machine of this project's kind (ngspice, Magic, the sky130A kit under `$PDK_ROOT` and `signoff` come with it), two commands do all the set-up and run the work. `make typical` and `make test` each install what they need first (`make setup`: patch from Debian if it is missing, and the `breadthband` Python package with numpy, scipy, scikit-rf and pytest), then build the layout.
+On a fresh machine of this project's kind (ngspice, Magic, OpenVAF, the sky130A kit under `$PDK_ROOT` and `signoff` come with it), two commands do all the set-up and run the work. `make typical` and `make test` each install what they need first (`make setup`: patch from Debian if it is missing, and the `breadthband` Python package with numpy, scipy, scikit-rf, matplotlib and pytest), then build the layout and the model.
 
 | command | what it does |
 |---|---|
@@ -101,6 +110,10 @@ On a fresh machine of this project's kind (ngspice, Magic, the sky130A kit under
 | `make trim-target` | input resistance and transconductance at every code on the extracted core, from which the trim target is set |
 | `make crossings` | every bench once at the six crossings outside the locked corners, into `doc/crossings.rst` |
 | `make layout-png` | the picture of the drawn core, `doc/layout.png` |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/model/` |
+| `make records` | the model's two-tone sweep and group delay at every corner, into `doc/model_records.rst` |
+| `make datasheet` | the tables and curves of `doc/datasheet.rst` from the last sign-off run in `build/signoff/` |
+| `make views` | the extracted netlist with its inductors, a Touchstone file a corner after trim and the compiled model, into `build/views/` |
 | `make block-trim_dac`, `make block-supply_filter` | one block's own bench in plain ngspice (`CORNER=ss` and so on) |
 | `make block-trim_dac-mismatch` | the DAC's code sweep over ten fixed mismatch seeds |
 
@@ -116,10 +129,11 @@ Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the 
 |---|---|---|
 | function | supply ramp from zero, then a -30 dBm 4 GHz tone, 200 ns | gain_db, power_mw |
 | sparam | .sp from 0.1 to 15 GHz after trim, and at code 7 | s21_min_db, s11_max_db, s11_before_trim_max_db, mu_min, mu_prime_min |
-| noise | .noise at 4 GHz, noiseless load, contributions by device | nf_4g_db |
+| noise | .noise from 2.8 to 5.2 GHz, noiseless load, contributions by device at 4 GHz | nf_4g_db |
 | supply | .ac from the VDD pin, 10 MHz to 1 GHz at 40 points a decade | ripple_gain_max_db |
 | compression | 16 transients from -36 to -6 dBm available, 60 ns each | p1db_in_dbm |
 | trim_target | match and transconductance at every code | target_gm_ms |
+| model | command: the core's S-parameters, noise and a short power sweep, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
 
 The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB) and refuse truncated or garbled inputs.
 
@@ -127,4 +141,6 @@ The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`)
 
 - `doc/design_review.rst`: the review of the plan, each case with its fix and the test or run that covers it.
 - `doc/failures.rst`: design failures met on the way, with cause and fix, and the open items with their attempts.
+- `doc/datasheet.rst`: the datasheet, whose tables and curves under `doc/datasheet/` are generated by `make datasheet`.
 - `doc/crossings.rst`: the benches at the crossings outside the locked corners, generated by `make crossings`.
+- `doc/model_records.rst`: the model's two-tone sweep and group delay, generated by `make records`.
