@@ -168,7 +168,7 @@ Behavioural model
      - A/sqrt(Hz)
      - input-referred noise current at the input pin
 
-The model bench fits the parameters at each corner from the trimmed, extracted core (S-parameters from 2 to 6 GHz, .noise at 4 GHz, and a single tone at -36, -30, -24 and -21 dBm), runs the compiled model in ngspice, and compares. The resonators, coupling and gain are fitted to |S21| from 3.0 to 5.0 GHz. Its figures are in the table above (model_agreement, model_band_agreement and iip3). The two-tone sweep from -40 to -10 dBm and the group delay are in ``doc/model_records.rst`` (``make records``).
+The model bench fits the parameters at each corner from the trimmed, extracted core (S-parameters from 2 to 6 GHz, .noise at 4 GHz, and a single tone at -36, -30, -24 and -21 dBm), runs the compiled model in ngspice, and compares. The resonators, coupling and gain are fitted to S21 in dB from 3.0 to 5.0 GHz. Its figures are in the table above (model_agreement, model_band_agreement and iip3). The two-tone sweep from -40 to -10 dBm and the group delay are in ``doc/model_records.rst`` (``make records``).
 
 Use the model for system simulation in the band. It has no reverse transmission, no supply or bias pins and no trim, and the clamp makes its compression harder than the transistors' past P1dB.
 

@@ -48,3 +48,8 @@ def test_limits_follow_the_include(tmp_path, monkeypatch):
         'include = "locked.toml"\n[[spec]]\nname = "own"\nfigure = "sparam.x"\nmax = 1\n')
     monkeypatch.chdir(tmp_path)
     assert sorted(datasheet.limits("own.toml")) == ["own", "s21"]
+
+
+def test_margin_is_negative_past_the_limit():
+    assert datasheet.margin(SPEC_MAX, entries(("x", -7.5))[0]) == pytest.approx(-0.5)
+    assert datasheet.margin(SPEC_MIN, entries(("x", 8.25))[0]) == pytest.approx(0.25)

@@ -57,32 +57,32 @@ The target is 19.58 mS. It is the transconductance at which the input presents 5
 
 ## Results
 
-Every figure below is the worst over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_lowrc), from `signoff run signoff/breadthband.toml` on the extracted core with the inductors reattached, after trim inside each run. Noise figure is from small-signal .noise against a 290 K source.
+Every figure below is the worst over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_lowrc), from the sign-off run `signoff run signoff/breadthband.toml` of 2026-12-23, after trim inside each run. The source says whether a figure comes from the extracted core with its inductors reattached or from the Verilog-A model fitted at the same corner to that core. Noise figure is from small-signal .noise against a 290 K source. `doc/datasheet.rst` has the typical figures beside these.
 
-| row | limit | worst figure | where | bench |
-|---|---|---|---|---|
-| function_typical, gain of a 4 GHz tone after power-up | at least 8 dB | 15.5 dB | tt | function |
-| function, the same at every corner | at least 8 dB | 14.0 dB | ss_hot | function |
-| power at 1.8 V, 27 C | at most 22 mW | 12.7 mW | tt | function |
-| S21, lowest in band | at least 8 dB | 9.19 dB | ss_hot | sparam |
-| S11, highest in band | -8 dB or below | -11.1 dB | ss_hot | sparam |
-| S11 before trim, at code 7 (stretch) | -8 dB or below | -11.0 dB | ss_hot | sparam |
-| mu, lowest from 0.1 to 15 GHz | above 1 | 1.0063 | ff_cold_lowrc | sparam |
-| mu', lowest from 0.1 to 15 GHz | above 1 | 1.0168 | ff_cold_lowrc | sparam |
-| noise figure at 4 GHz | 5.5 dB or less | 5.26 dB | ss_hot | noise |
-| noise figure at 4 GHz (stretch) | 4.5 dB or less | 5.26 dB, missed | ss_hot | noise |
-| VDD to RFOUT, 10 MHz to 1 GHz | -20 dB or below | -32.1 dB | ff_cold_lowrc | supply |
-| input P1dB at 4 GHz | at least -22 dBm | -21.6 dBm | ff_cold | compression |
-| S11 over 10 mismatch samples | -8 dB or below | -11.9 dB | tt | sparam |
-| S21 over 10 mismatch samples | at least 8 dB | 10.5 dB | tt | sparam |
-| model_agreement, model S21 less transistor S21 at 4 GHz | within 1 dB | -0.11 dB | ff_cold | model |
-| IIP3 of the model, tones 50 MHz apart at 4 GHz (stretch) | at least -12 dBm | -11.8 dBm | ff_cold_lowrc | model |
-| s11_bias_spread (project), IBIAS at 90 and 110 % | -8 dB or below | -11.0 dB | ss_hot | sparam |
-| model_band_agreement (project), largest in-band difference of model and transistor S21 | at most 1 dB | 0.52 dB | ss_hot | model |
-| noise_figure_hot_highrc (project), ss, 85 C, 1.62 V, high passives | 5.5 dB or less | 5.56 dB, missed | that crossing | noise |
-| core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 9.19 dB | ss_hot | sparam |
+| row | limit | worst figure | where | source | bench |
+|---|---|---|---|---|---|
+| function_typical, gain of a 4 GHz tone after power-up | at least 8 dB | 15.5 dB | tt | extracted | function |
+| function, the same at every corner | at least 8 dB | 14.0 dB | ss_hot | extracted | function |
+| power at 1.8 V, 27 C | at most 22 mW | 12.7 mW | tt | extracted | function |
+| S21, lowest in band | at least 8 dB | 9.19 dB | ss_hot | extracted | sparam |
+| S11, highest in band | -8 dB or below | -11.1 dB | ss_hot | extracted | sparam |
+| S11 before trim, at code 7 (stretch) | -8 dB or below | -11.0 dB | ss_hot | extracted | sparam |
+| mu, lowest from 0.1 to 15 GHz | above 1 | 1.0063 | ff_cold_lowrc | extracted | sparam |
+| mu', lowest from 0.1 to 15 GHz | above 1 | 1.0168 | ff_cold_lowrc | extracted | sparam |
+| noise figure at 4 GHz | 5.5 dB or less | 5.26 dB | ss_hot | extracted | noise |
+| noise figure at 4 GHz (stretch) | 4.5 dB or less | 5.26 dB, missed | ss_hot | extracted | noise |
+| VDD to RFOUT, 10 MHz to 1 GHz | -20 dB or below | -32.1 dB | ff_cold_lowrc | extracted | supply |
+| input P1dB at 4 GHz | at least -22 dBm | -21.6 dBm | ff_cold | extracted | compression |
+| model_agreement, model S21 less transistor S21 at 4 GHz | within 1 dB | -0.11 dB | ff_cold | model | model |
+| IIP3, tones 50 MHz apart about 4 GHz (stretch) | at least -12 dBm | -11.8 dBm | ff_cold_lowrc | model | model |
+| S11 over 10 mismatch samples | -8 dB or below | -11.9 dB | tt, sample 1 | extracted | sparam |
+| S21 over 10 mismatch samples | at least 8 dB | 10.5 dB | tt, sample 9 | extracted | sparam |
+| s11_bias_spread (project), IBIAS at 90 and 110 % | -8 dB or below | -11.0 dB | ss_hot, 110 % | extracted | sparam |
+| model_band_agreement (project), largest in-band difference of model and transistor S21 | at most 1 dB | 0.52 dB | ss_hot | model | model |
+| noise_figure_hot_highrc (project), ss, 85 C, 1.62 V, high passives | 5.5 dB or less | 5.56 dB, missed | that crossing | extracted | noise |
+| core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 9.19 dB | ss_hot | extracted | sparam |
 
-The model rows come from the Verilog-A model fitted at each corner to the extracted core, as the model bench does inside the run. At tt the noise figure is 4.29 dB, S21 runs from 10.5 to 16.4 dB in band, the power is 12.7 mW and the model's IIP3 is -8.6 dBm. Every open item is listed with its figure and reason in `signoff/pending`, which CI prints: the noise figure at the crossing with high passives, and the in-band ripple of 5.9 dB at tt against the plan's 2 dB. `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, and `doc/datasheet.rst` the datasheet.
+The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. At tt the noise figure is 4.29 dB, S21 runs from 10.5 to 16.4 dB in band, the power is 12.7 mW and the model's IIP3 is -8.6 dBm. Every open item is listed with its figure and reason in `signoff/pending`, which CI prints: the noise figure at the crossing with high passives, and the in-band ripple of 5.9 dB at tt against the plan's 2 dB. `doc/crossings.rst` has every bench at the crossings that the locked corners leave out.
 
 ## Model
 
