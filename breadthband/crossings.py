@@ -7,7 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-CONFIG = "signoff/breadthband.toml"
+from breadthband import CONFIG
+
 BENCHES = ["function", "sparam", "noise", "supply", "compression"]
 
 # name, locked corner, settings over it, what it is

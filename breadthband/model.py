@@ -6,13 +6,14 @@ from dataclasses import asdict, dataclass, fields
 import numpy as np
 from scipy.optimize import least_squares
 
+from breadthband import BAND_HZ
+
 Z0 = 50.0
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
 # the band and the skirts that the bandpass is fitted over
 FIT_HZ = (3.0e9, 5.0e9)
-BAND_HZ = (3.168e9, 4.752e9)
 
 # sweep points whose gain has fallen further than this are past the cubic's reach
 CUBIC_COMPRESSION_DB = 2.0
@@ -196,9 +197,9 @@ def fit_cubic(input_amplitude, output_amplitude, max_compression_db=CUBIC_COMPRE
                        "of the small-signal gain, at least 3 needed")
 
     slope, small_signal = np.polyfit(amplitude[kept] ** 2, gain[kept], 1)
-    c3 = -slope / (0.75 * small_signal)
     if not small_signal > 0:
         raise FitError(f"small-signal gain {small_signal:.4g} is not positive")
+    c3 = -slope / (0.75 * small_signal)
     if c3 < 0:
         raise FitError(f"the gain expands with level (c3 = {c3:.4g} 1/V^2), which the model cannot follow")
     return float(small_signal), float(c3)

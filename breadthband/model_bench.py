@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from breadthband import model, rf, trim
+from breadthband import BAND_HZ, CENTER_HZ, model, rf, trim
 from breadthband.post import PostError, _read_levels, noise_figure, print_figures
 from breadthband.spice import SpiceOutputError, read_touchstone, read_wrdata
 
@@ -23,8 +23,6 @@ from breadthband.spice import SpiceOutputError, read_touchstone, read_wrdata
 # from this file
 DECKS = Path("benches") / "model"
 OSDI = Path("build") / "model" / "breadthband.osdi"
-CENTER_HZ = 4e9
-BAND_HZ = model.BAND_HZ
 
 # single-tone levels on the core, available power in dBm, the last near the lowest P1dB
 SWEEP_DBM = (-36, -30, -24, -21)
@@ -42,17 +40,20 @@ class BenchError(RuntimeError):
     """A simulation of the bench failed or left no usable output."""
 
 
-def run_deck(folder, name, replacements):
+def run_deck(folder, source, replacements):
+    """Write a deck into the run folder with its placeholders filled, and run it."""
     try:
-        text = (DECKS.resolve() / f"{name}.sp").read_text()
+        text = Path(source).resolve().read_text()
     except OSError as error:
-        raise BenchError(f"cannot read the deck {name}.sp ({error})") from None
+        raise BenchError(f"cannot read the deck {source} ({error})") from None
     for token, value in replacements.items():
+        if token not in text:
+            raise BenchError(f"{source} has no {token!r} to replace")
         text = text.replace(token, value)
-    deck = folder / f"{name}.sp"
+    deck = folder / Path(source).name
     deck.write_text(text)
 
-    log = folder / f"{name}.log"
+    log = deck.with_suffix(".log")
     with log.open("w") as stream:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, check=False).returncode
@@ -60,43 +61,52 @@ def run_deck(folder, name, replacements):
     errors = [line for line in lines if line.startswith("Error") or "rror:" in line]
     if status != 0 or errors:
         tail = "\n".join((errors or lines)[-10:])
-        raise BenchError(f"{name}.sp: ngspice exit status {status}\n{tail}")
+        raise BenchError(f"{deck.name}: ngspice exit status {status}\n{tail}")
 
 
 # core
 
 def simulate_core_decks(folder, header, netlist):
+    """The sparam and noise benches' own decks, then a short power sweep, all on the given netlist."""
+    root = Path.cwd()
     (folder / "paths.inc").write_text(
-        f'.include "{header}"\n.include "{netlist}"\n.include "{Path.cwd()}/ip/breadthband.sp"\n')
-    replacements = {
-        "@ROOT@": str(Path.cwd()),
+        f'.include "{header}"\n.include "{netlist}"\n.include "{root}/ip/breadthband.sp"\n')
+
+    # what signoff does to a deck of its own: the netlist in place of the
+    # deck's include, and the project's root for $ROOT
+    signoff_deck = {
+        ".include ../ip/breadthband.sp": ".include paths.inc",
+        ".include harness.inc": f'.include "{root}/benches/harness.inc"',
+        "$ROOT": str(root),
+    }
+    for bench in ("sparam", "noise"):
+        run_deck(folder, Path("benches") / f"{bench}.sp", signoff_deck)
+    run_deck(folder, DECKS / "core_sweep.sp", {
+        "@ROOT@": str(root),
         "@LEVELS@": " ".join(str(level) for level in SWEEP_DBM),
         "@STEP_NS@": str(SWEEP_NS),
-    }
-    for name in ("core_sparam", "core_noise", "core_sweep"):
-        run_deck(folder, name, replacements)
+    })
 
 
 def read_core(folder, temp_c):
-    network = read_touchstone(folder / "core.s2p")
+    network = read_touchstone(folder / "trimmed.s2p")
     rf.check_forward(network, CENTER_HZ)
-    nf_db = noise_figure(read_wrdata(folder / "core_noise.txt"), temp_c, "core_noise.txt")
+    nf_db = noise_figure(read_wrdata(folder / "noise.txt"), temp_c, "noise.txt")
 
     levels = _read_levels(folder / "core_levels.csv")
     if len(levels) != len(SWEEP_DBM):
         raise PostError(f"core_levels.csv holds {len(levels)} levels where the sweep has {len(SWEEP_DBM)}")
-    pin, vin, vout = [], [], []
-    for index, emf in levels:
+    vin, vout = [], []
+    for index, _ in levels:
         record = read_wrdata(folder / f"core_tran_{index}.txt")
         for vector in ("time", "v(rfin)", "v(rfout)"):
             if vector not in record:
                 raise PostError(f"core_tran_{index}.txt has no vector {vector}")
-        pin.append(float(rf.available_power_dbm(emf)))
         vin.append(rf.tone_amplitude(record["time"], record["v(rfin)"], CENTER_HZ, SWEEP_PERIODS))
         vout.append(rf.tone_amplitude(record["time"], record["v(rfout)"], CENTER_HZ, SWEEP_PERIODS))
 
     trim_code, _ = trim.pick(trim.read_sweep(folder / "sweep.csv"))
-    return network, nf_db, np.array(pin), np.array(vin), np.array(vout), trim_code
+    return network, nf_db, np.array(vin), np.array(vout), trim_code
 
 
 # model
@@ -107,9 +117,10 @@ def simulate_model(folder, parameters):
     osdi = OSDI.resolve()
     if not osdi.is_file():
         raise BenchError(f"{osdi} is missing, run make model")
-    replacements = {"@LEVELS@": " ".join(str(level) for level in TONES_DBM), "@OSDI@": str(osdi)}
-    for name in ("model_sparam", "model_noise", "model_tones"):
-        run_deck(folder, name, replacements)
+    for name in ("model_sparam", "model_noise"):
+        run_deck(folder, DECKS / f"{name}.sp", {"@OSDI@": str(osdi)})
+    run_deck(folder, DECKS / "model_tones.sp",
+             {"@OSDI@": str(osdi), "@LEVELS@": " ".join(str(level) for level in TONES_DBM)})
 
 
 def band_error_db(core, fitted):
@@ -143,10 +154,15 @@ def _line(record, freq):
     return rf.tone_amplitude(record["time"], record["v(rfout)"], freq, cycles)
 
 
+def lines_power_dbm(amplitudes):
+    """Mean power of spectral lines into the 50 ohm load, from their peak amplitudes."""
+    return float(rf.load_power_dbm(np.sqrt(np.mean(np.square(amplitudes)))))
+
+
 def iip3_dbm(pin_dbm, tones, products):
     """Input intercept from one two-tone level, both products averaged in power."""
-    tone = rf.load_power_dbm(np.sqrt(np.mean(np.square(tones))))
-    product = rf.load_power_dbm(np.sqrt(np.mean(np.square(products))))
+    tone = lines_power_dbm(tones)
+    product = lines_power_dbm(products)
     if not product < tone:
         raise PostError(f"third-order products at {product:.2f} dBm are not below the tones at {tone:.2f} dBm")
     return float(pin_dbm + (tone - product) / 2)
@@ -157,7 +173,7 @@ def iip3_dbm(pin_dbm, tones, products):
 def run(folder, header, netlist, temp_c, simulate_core=True):
     if simulate_core:
         simulate_core_decks(folder, header, netlist)
-    network, nf_core, pin, vin, vout, trim_code = read_core(folder, temp_c)
+    network, nf_core, vin, vout, trim_code = read_core(folder, temp_c)
 
     parameters, rms_db = model.fit(network.f, network.s[:, 0, 0], network.s[:, 1, 0], network.s[:, 1, 1],
                                    nf_core, vin, vout)
@@ -171,7 +187,7 @@ def run(folder, header, netlist, temp_c, simulate_core=True):
     s21_core = rf.value_at(network.f, rf.db20(network.s[:, 1, 0]), CENTER_HZ)
     s21_model = rf.value_at(fitted.f, rf.db20(fitted.s[:, 1, 0]), CENTER_HZ)
     band_error = band_error_db(network, fitted)
-    intercepts = [iip3_dbm(*level) for level in two_tone(folder)]
+    iip3 = iip3_dbm(*two_tone(folder)[-1])
 
     return [
         ("trim_code", trim_code),
@@ -184,7 +200,7 @@ def run(folder, header, netlist, temp_c, simulate_core=True):
         ("s11_4g_model_db", rf.value_at(fitted.f, rf.db20(fitted.s[:, 0, 0]), CENTER_HZ)),
         ("nf_4g_core_db", nf_core),
         ("nf_4g_model_db", nf_model),
-        ("iip3_dbm", intercepts[-1]),
+        ("iip3_dbm", iip3),
         ("fit_r_in_ohm", parameters.r_in),
         ("fit_c_in_pf", 1e12 * parameters.c_in),
         ("fit_l_in_nh", 1e9 * parameters.l_in),

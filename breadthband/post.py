@@ -8,12 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from breadthband import rf, trim
+from breadthband import BAND_HZ, CENTER_HZ, rf, trim
 from breadthband.spice import SpiceOutputError, _read_lines, read_touchstone, read_wrdata
 
-BAND_HZ = (3.168e9, 4.752e9)
 STABILITY_HZ = (0.1e9, 15e9)
-CENTER_HZ = 4e9
 TONE_PERIODS = 8
 SOURCE_DEVICE = "rsource"
 
@@ -90,18 +88,23 @@ def _center_row(table, label):
 # compression
 
 def compression(folder, args):
-    levels = _read_levels(folder / "levels.csv")
-    pin = []
-    pout = []
-    for index, emf in levels:
-        record = read_wrdata(folder / f"tran_{index}.txt")
-        output = _tone(record, "v(rfout)", f"tran_{index}.txt")
-        pin.append(rf.available_power_dbm(emf))
-        pout.append(rf.load_power_dbm(output))
+    pin, pout = compression_sweep(folder)
     return [
         ("p1db_in_dbm", rf.p1db_input_dbm(pin, pout)),
         ("gain_small_db", rf.small_signal_gain_db(pin, pout)),
     ]
+
+
+def compression_sweep(folder):
+    """Available input power and output power at 4 GHz of each level, in dBm."""
+    pin = []
+    pout = []
+    for index, emf in _read_levels(folder / "levels.csv"):
+        record = read_wrdata(folder / f"tran_{index}.txt")
+        output = _tone(record, "v(rfout)", f"tran_{index}.txt")
+        pin.append(float(rf.available_power_dbm(emf)))
+        pout.append(float(rf.load_power_dbm(output)))
+    return pin, pout
 
 
 def _read_rows(path):

@@ -9,12 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from breadthband import model_bench, rf
+from breadthband import BAND_HZ, CONFIG, CORNERS, model_bench, rf
 from breadthband.post import PostError
 from breadthband.spice import SpiceOutputError, read_touchstone
 
-CONFIG = "signoff/breadthband.toml"
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_cold_lowrc"]
 
 # per-tone available power, and the span on which the slopes are fitted
 SWEEP_DBM = list(range(-40, -9, 2))
@@ -28,7 +26,7 @@ def fit_command(corner):
 
 def group_delay_s(network):
     """Group delay of S21 in the band, from the unwrapped phase."""
-    band = (network.f >= model_bench.BAND_HZ[0]) & (network.f <= model_bench.BAND_HZ[1])
+    band = (network.f >= BAND_HZ[0]) & (network.f <= BAND_HZ[1])
     phase = np.unwrap(np.angle(network.s[:, 1, 0]))
     delay = -np.gradient(phase, 2 * np.pi * network.f)
     return delay[band]
@@ -37,13 +35,13 @@ def group_delay_s(network):
 def slopes(levels):
     """Slopes of the tones and of the third-order products against input power, dB per dB."""
     pin = np.array([level[0] for level in levels])
-    tone = np.array([rf.load_power_dbm(np.sqrt(np.mean(np.square(level[1])))) for level in levels])
-    product = np.array([rf.load_power_dbm(np.sqrt(np.mean(np.square(level[2])))) for level in levels])
+    tone = np.array([model_bench.lines_power_dbm(level[1]) for level in levels])
+    product = np.array([model_bench.lines_power_dbm(level[2]) for level in levels])
     span = (pin >= SLOPE_DBM[0]) & (pin <= SLOPE_DBM[1])
     if np.count_nonzero(span) < 3:
         raise PostError(f"{np.count_nonzero(span)} levels between {SLOPE_DBM[0]} and {SLOPE_DBM[1]} dBm")
     return (float(np.polyfit(pin[span], tone[span], 1)[0]),
-            float(np.polyfit(pin[span], product[span], 1)[0]), pin, tone, product)
+            float(np.polyfit(pin[span], product[span], 1)[0]))
 
 
 def record(corner, root):
@@ -61,14 +59,14 @@ def record(corner, root):
     for name in ("model.params", "model_paths.inc"):
         shutil.copy(folder / name, sweep / name)
     try:
-        model_bench.run_deck(sweep, "model_tones", {
+        model_bench.run_deck(sweep, model_bench.DECKS / "model_tones.sp", {
             "@LEVELS@": " ".join(str(level) for level in SWEEP_DBM),
             "@OSDI@": str(model_bench.OSDI.resolve())})
         levels = model_bench.two_tone(sweep, len(SWEEP_DBM))
-        tone_slope, product_slope, pin, tone, product = slopes(levels)
+        tone_slope, product_slope = slopes(levels)
         intercepts = {round(level[0]): model_bench.iip3_dbm(*level) for level in levels}
         model_delay = group_delay_s(read_touchstone(folder / "model.s2p"))
-        core_delay = group_delay_s(read_touchstone(folder / "core.s2p"))
+        core_delay = group_delay_s(read_touchstone(folder / "trimmed.s2p"))
     except (model_bench.BenchError, PostError, SpiceOutputError, rf.MeasurementError) as error:
         entry["failure"] = str(error).splitlines()[0]
         return entry

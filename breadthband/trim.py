@@ -119,15 +119,18 @@ def _check(sweep, path):
             "the drain current must be logged positive")
 
 
+def gate_source(sweep, ls1_ohm=LS1_OHM):
+    """M1's gate-source voltage at every code, from RFIN or else from LS1's resistance."""
+    if sweep.rfin is not None:
+        return sweep.vb1 - sweep.rfin
+    if not (math.isfinite(ls1_ohm) and ls1_ohm >= 0):
+        raise TrimError(f"LS1 resistance {ls1_ohm} ohm is not usable")
+    return sweep.vb1 - sweep.current * ls1_ohm
+
+
 def transconductance(sweep, ls1_ohm=LS1_OHM):
     """Transconductance at every code, in siemens."""
-    if sweep.rfin is not None:
-        rfin = sweep.rfin
-    else:
-        if not (math.isfinite(ls1_ohm) and ls1_ohm >= 0):
-            raise TrimError(f"LS1 resistance {ls1_ohm} ohm is not usable")
-        rfin = sweep.current * ls1_ohm
-    vgs = sweep.vb1 - rfin
+    vgs = gate_source(sweep, ls1_ohm)
     current = sweep.current
 
     # central steps inside the range, one-sided at both ends
@@ -164,11 +167,7 @@ def slope(sweep, code, ls1_ohm=LS1_OHM):
     """
     if not 0 < code < CODES - 1:
         raise TrimError(f"code {code} has no neighbour on both sides for the slope")
-    if sweep.rfin is not None:
-        rfin = sweep.rfin
-    else:
-        rfin = sweep.current * ls1_ohm
-    vgs = sweep.vb1 - rfin
+    vgs = gate_source(sweep, ls1_ohm)
     current = sweep.current
     steps = []
     for low, high in ((code - 1, code), (code, code + 1)):

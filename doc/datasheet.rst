@@ -168,7 +168,7 @@ Behavioural model
      - A/sqrt(Hz)
      - input-referred noise current at the input pin
 
-The model bench fits the parameters at each corner from the trimmed, extracted core (S-parameters from 2 to 6 GHz, .noise at 4 GHz, and a single tone at -36, -30, -24 and -21 dBm), runs the compiled model in ngspice, and compares. The resonators, coupling and gain are fitted to S21 in dB from 3.0 to 5.0 GHz. Its figures are in the table above (model_agreement, model_band_agreement and iip3). The two-tone sweep from -40 to -10 dBm and the group delay are in ``doc/model_records.rst`` (``make records``).
+The model bench fits the parameters at each corner from the trimmed, extracted core (the sparam and noise benches' own decks, and a single tone at 4 GHz at -36, -30, -24 and -21 dBm), runs the compiled model in ngspice, and compares. The resonators, coupling and gain are fitted to S21 in dB from 3.0 to 5.0 GHz. Its figures are in the table above (model_agreement, model_band_agreement and iip3). The two-tone sweep from -40 to -10 dBm and the group delay are in ``doc/model_records.rst`` (``make records``).
 
 Use the model for system simulation in the band. It has no reverse transmission, no supply or bias pins and no trim, and the clamp makes its compression harder than the transistors' past P1dB.
 
@@ -182,6 +182,6 @@ The drawn core is 400 by 464 um. It passes DRC and LVS (``signoff run signoff/br
 Views
 -----
 
-``make views`` writes into ``build/views/`` what an integrator takes from the macro: the extracted core netlist with the inductor models and the macro around it (``breadthband_extracted.spice``, capacitance only, without the kit's device models), a Touchstone file after trim at each of the five corners (``breadthband_CORNER.s2p``), the compiled model (``breadthband.osdi``) with its source, and the model's parameters fitted at each corner (``breadthband_CORNER.model``). It runs the sparam and model benches at the five corners first, so it takes a few minutes. These files are not committed.
+``make views`` writes into ``build/views/`` what an integrator takes from the macro: the extracted core netlist with the inductor models and the macro around it (``breadthband_extracted.spice``, capacitance only, without the kit's device models), a Touchstone file after trim at each of the five corners (``breadthband_CORNER.s2p``), the compiled model (``breadthband.osdi``) with its source, and the model's parameters fitted at each corner (``breadthband_CORNER.model``). It runs the model bench at the five corners first, which runs the sparam bench's deck inside it, so it takes a few minutes. These files are not committed.
 
 The tables and curves above are made by ``make datasheet`` from the last sign-off run's ``spec/values.csv`` and run folders, with its generator ``breadthband/datasheet.py``.

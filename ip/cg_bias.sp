@@ -2,7 +2,7 @@
 
 .subckt cg_bias vss vb1r vb1 vb1_test body
 
-* replica: 2 of m1's 24 fingers, in m1's p-well, diode connected on the dac current
+* replica: 8 of m1's 52 fingers, in m1's p-well, diode connected on the dac current
 xmr vb1r vb1r vss body sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * vb1 filter, 22 kohm with the 1.6 pF gate decoupling in cg_input: 35 ns

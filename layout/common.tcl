@@ -49,6 +49,9 @@ proc put {cell device instance x y flip args} {
     select clear
 }
 
+# pitch of the l=2 pfet units in a row
+set pfet_unit_pitch 10.8
+
 # one l=2 pfet unit of the dac and the m2 mirror, centred at cx cy; kind is unit (drain to its own bus), diode (drain to gate) or dummy
 proc pfet_unit {cell name cx cy kind} {
     place $cell sky130_fd_pr__pfet_01v8 $name [format %.3f [expr {$cx - 5.15}]] \

@@ -168,9 +168,8 @@ proc draw_output_stage {} {
     # vb2r: replicas, rf and the mirror's drains
     set mirror_y 165.0
     set x_first 30.0
-    set mirror_pitch 10.8
     set units 14
-    set x_last [expr {$x_first + ($units - 1) * $mirror_pitch}]
+    set x_last [expr {$x_first + ($units - 1) * $::pfet_unit_pitch}]
     rect metal2 [expr {$via_left - 0.18}] [expr {$yc + 1.25}] [expr {$via_left + 0.42}] [expr {$mirror_y - 1.2}]
     rect metal2 [expr {$via_right - 0.18}] [expr {$yc + 1.25}] [expr {$via_right + 0.18}] [expr {$yc + 3.9}]
     rect metal2 [expr {$via_left - 0.18}] [expr {$yc + 3.5}] [expr {$via_right + 0.18}] [expr {$yc + 3.9}]
@@ -178,7 +177,7 @@ proc draw_output_stage {} {
 
     # mirror row
     for {set i 0} {$i < $units} {incr i} {
-        pfet_unit $cell xmp_$i [expr {$x_first + $i * $mirror_pitch}] $mirror_y unit
+        pfet_unit $cell xmp_$i [expr {$x_first + $i * $::pfet_unit_pitch}] $mirror_y unit
     }
     rect nwell [expr {$x_first - 5.6}] [expr {$mirror_y - 3.3}] [expr {$x_last + 5.6}] [expr {$mirror_y + 3.3}]
     rect metal2 [expr {$x_first - 2.47}] [expr {$mirror_y - 1.8}] [expr {$x_last + 2.47}] [expr {$mirror_y - 0.6}]

@@ -10,7 +10,6 @@ proc draw_supply_filter {} {
     set pitch_y 32.5
     set x0 21.0
     set y0 34.0
-    set bottom [expr {$y0 - 15.0}]
     set top_row [expr {$y0 + ($rows - 1) * $pitch_y}]
 
     # decoupling sites, 47 on vddl then 19 on vddo
@@ -103,26 +102,14 @@ proc draw_supply_filter {} {
 
     # first section, eight legs from the vdd bus down to the vddl bus
     set leg1_y [expr {$bus_top_b + 15.93}]
-    for {set i 0} {$i < 8} {incr i} {
-        set xl [expr {16.0 + 17.5 * $i}]
-        put $cell sky130_fd_pr__res_generic_po xres1_$i [expr {$xl - 8.0}] [expr {$leg1_y - 18.025}] 0 \
-            w 16 l 31.75 guard 0
-        contacts {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$leg1_y - 17.8}] [expr {$xl + 7.8}] [expr {$leg1_y - 16.1}]
-        contacts {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$leg1_y + 16.1}] [expr {$xl + 7.8}] [expr {$leg1_y + 17.8}]
-    }
+    resistor_legs $cell xres1 8 16.0 $leg1_y 31.75
     set vdd_a [expr {$leg1_y + 15.97}]
     set vdd_b [expr {$vdd_a + 12.0}]
     rect m5 8.0 $vdd_a 146.5 $vdd_b
 
     # second section, five legs from the vddl bus up to a strap onto the vddo bus
     set leg2_y [expr {$bus_top_b + 4.19}]
-    for {set i 0} {$i < 5} {incr i} {
-        set xl [expr {163.0 + 17.5 * $i}]
-        put $cell sky130_fd_pr__res_generic_po xres2_$i [expr {$xl - 8.0}] [expr {$leg2_y - 6.285}] 0 \
-            w 16 l 8.27 guard 0
-        contacts {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$leg2_y - 6.06}] [expr {$xl + 7.8}] [expr {$leg2_y - 4.36}]
-        contacts {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$leg2_y + 4.36}] [expr {$xl + 7.8}] [expr {$leg2_y + 6.06}]
-    }
+    resistor_legs $cell xres2 5 163.0 $leg2_y 8.27
     set strap_a [expr {$leg2_y + 4.24}]
     set strap_b [expr {$strap_a + 10.0}]
     rect m5 155.0 $strap_a 270.0 $strap_b
@@ -136,4 +123,17 @@ proc draw_supply_filter {} {
     pin vss m4 0.0 2.0 3.0 $vss_top
     pin vss m4 [expr {$width - 3.0}] 2.0 $width $vss_top
     port makeall
+}
+
+# a row of 16 um res_generic_po legs on a 17.5 um pitch, centred on y, each end
+# strapped up to metal5
+proc resistor_legs {cell name count x0 y length} {
+    set half [expr {$length / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set xl [expr {$x0 + 17.5 * $i}]
+        put $cell sky130_fd_pr__res_generic_po ${name}_$i [expr {$xl - 8.0}] [expr {$y - $half - 2.15}] 0 \
+            w 16 l $length guard 0
+        contacts {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$y - $half - 1.925}] [expr {$xl + 7.8}] [expr {$y - $half - 0.225}]
+        contacts {via1 via2 via3 via4} [expr {$xl - 7.8}] [expr {$y + $half + 0.225}] [expr {$xl + 7.8}] [expr {$y + $half + 1.925}]
+    }
 }

@@ -1,5 +1,3 @@
-# unit rows shared with cs_mirror, so that both arrays line up when placed side by side
-set trim_dac_pitch 10.8
 set trim_dac_rows {61.0 40.5 20.0}
 set trim_dac_height 78.5
 
@@ -26,7 +24,7 @@ proc trim_dac_device {cell device name cx cy half_width half_height args} {
 proc trim_dac_row {cell prefix row cy x_first left right} {
     set column 0
     foreach kind $row {
-        set cx [expr {$x_first + $column * $::trim_dac_pitch}]
+        set cx [expr {$x_first + $column * $::pfet_unit_pitch}]
         set name ${prefix}_c$column
         switch $kind {
             X {pfet_unit $cell $name $cx $cy dummy}
@@ -35,7 +33,7 @@ proc trim_dac_row {cell prefix row cy x_first left right} {
         }
         incr column
     }
-    set x_last [expr {$x_first + ($column - 1) * $::trim_dac_pitch}]
+    set x_last [expr {$x_first + ($column - 1) * $::pfet_unit_pitch}]
     rect metal2 $left [expr {$cy + 0.6}] $right [expr {$cy + 1.8}]
     rect metal2 [expr {$x_first - 3.8}] [expr {$cy + 2.14}] [expr {$x_last + 3.8}] [expr {$cy + 2.54}]
     return $x_last
@@ -93,7 +91,7 @@ proc draw_trim_dac {} {
     set cell trim_dac
     start_cell $cell
 
-    set pitch $::trim_dac_pitch
+    set pitch $::pfet_unit_pitch
     set height $::trim_dac_height
     set ibias_x 2.5
     set vss_x 30.5

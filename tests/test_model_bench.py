@@ -39,8 +39,8 @@ def core_from_model(folder, temp_c=27):
     header.write_text(f".temp {temp_c}\n")
     (folder / "model_paths.inc").write_text(f'.include "{header}"\n')
     model_bench.simulate_model(folder, KNOWN)
-    (folder / "model.s2p").rename(folder / "core.s2p")
-    (folder / "model_noise.txt").rename(folder / "core_noise.txt")
+    (folder / "model.s2p").rename(folder / "trimmed.s2p")
+    (folder / "model_noise.txt").rename(folder / "noise.txt")
 
     levels = ["index,vsource_peak"]
     for index, dbm in enumerate(model_bench.SWEEP_DBM):
@@ -55,7 +55,7 @@ def core_from_model(folder, temp_c=27):
 def test_compiled_model_follows_its_equations(project, tmp_path):
     core_from_model(tmp_path)
     from breadthband.spice import read_touchstone
-    network = read_touchstone(tmp_path / "core.s2p")
+    network = read_touchstone(tmp_path / "trimmed.s2p")
     s11, s21, s22 = model.s_parameters(network.f, KNOWN)
     assert np.allclose(network.s[:, 0, 0], s11, atol=1e-6)
     assert np.allclose(network.s[:, 1, 0], s21, atol=1e-6)
@@ -84,8 +84,8 @@ def test_bench_recovers_a_known_model(project, tmp_path):
 
 def test_bench_refuses_a_truncated_core_file(project, tmp_path):
     core_from_model(tmp_path)
-    text = (tmp_path / "core.s2p").read_text()
-    (tmp_path / "core.s2p").write_text(text[: len(text) // 2])
+    text = (tmp_path / "trimmed.s2p").read_text()
+    (tmp_path / "trimmed.s2p").write_text(text[: len(text) // 2])
     with pytest.raises(model_bench.SpiceOutputError):
         model_bench.run(tmp_path, tmp_path / "header.spice", "unused", 27, simulate_core=False)
 
@@ -115,3 +115,8 @@ def test_failed_ngspice_run_is_an_error(project, tmp_path):
     (tmp_path / "model_paths.inc").write_text('.include "/nonexistent/header.spice"\n')
     with pytest.raises(model_bench.BenchError):
         model_bench.simulate_model(tmp_path, KNOWN)
+
+
+def test_deck_without_its_placeholder_is_an_error(project, tmp_path):
+    with pytest.raises(model_bench.BenchError, match="@LEVELS@"):
+        model_bench.run_deck(tmp_path, model_bench.DECKS / "model_sparam.sp", {"@LEVELS@": "-30"})

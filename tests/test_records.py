@@ -36,7 +36,7 @@ def levels(product_slope):
 
 @pytest.mark.parametrize("product_slope", [3.0, 2.0])
 def test_slopes_of_tones_and_products(product_slope):
-    tone_slope, found, *_ = records.slopes(levels(product_slope))
+    tone_slope, found = records.slopes(levels(product_slope))
     assert tone_slope == pytest.approx(1.0, abs=1e-9)
     assert found == pytest.approx(product_slope, abs=1e-9)
 

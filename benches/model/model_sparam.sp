@@ -1,4 +1,4 @@
-model bench, model: s-parameters over the span it was fitted on
+model bench, model: s-parameters on the sparam bench's grid
 .include model_paths.inc
 .include model.params
 
@@ -12,7 +12,7 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
-sp lin 201 2e9 6e9
+sp lin 300 0.1e9 15e9
 let Rbase = 50
 wrs2p model.s2p
 .endc

@@ -86,7 +86,7 @@ The locked P1dB row names a schematic transient. The core is drawn, so the compr
 
 ## Model
 
-`model/breadthband.va` is the macro as a two-port, compiled by OpenVAF (`make model`, into `build/model/breadthband.osdi`). A parallel R, C and L at the input is fitted to S11, a cubic transconductance of the input pin's voltage with a clamp past its peak drives two equal resonators coupled by a capacitance, and a parallel R and C sit at the output. A white noise current at the input pin gives the noise figure at 4 GHz. The model bench (`python3 -m breadthband.model_bench`, a command bench of `signoff/breadthband.toml`) trims and simulates the core at the corner (S-parameters, .noise at 4 GHz, a single tone at four levels), fits the parameters with `breadthband.model`, runs the compiled model in ngspice, and prints each figure with `_core_` or `_model_` in its name. The fit's tests recover a second-order bandpass, a coupled pair and a cubic of known coefficients, and refuse a truncated or garbled simulation output.
+`model/breadthband.va` is the macro as a two-port, compiled by OpenVAF (`make model`, into `build/model/breadthband.osdi`). A parallel R, C and L at the input is fitted to S11, a cubic transconductance of the input pin's voltage with a clamp past its peak drives two equal resonators coupled by a capacitance, and a parallel R and C sit at the output. A white noise current at the input pin gives the noise figure at 4 GHz. The model bench (`python3 -m breadthband.model_bench`, a command bench of `signoff/breadthband.toml`) runs the sparam and noise benches' own decks on the core at the corner, then a single tone at four levels, fits the parameters with `breadthband.model`, runs the compiled model in ngspice, and prints each figure with `_core_` or `_model_` in its name (the fitted parameters start with `fit_`). The fit's tests recover a second-order bandpass, a coupled pair and a cubic of known coefficients, and refuse a truncated or garbled simulation output.
 
 `make records` runs what is too long for sign-off on the model fitted at each corner: a two-tone sweep from -40 to -10 dBm per tone with its IIP3 and its 3:1 slope, and the group delay in band against the extracted core's. The results are in `doc/model_records.rst`.
 
@@ -133,7 +133,7 @@ Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the 
 | supply | .ac from the VDD pin, 10 MHz to 1 GHz at 40 points a decade | ripple_gain_max_db |
 | compression | 16 transients from -36 to -6 dBm available, 60 ns each | p1db_in_dbm |
 | trim_target | match and transconductance at every code | target_gm_ms |
-| model | command: the core's S-parameters, noise and a short power sweep, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
+| model | command: the sparam and noise decks and a short power sweep on the core, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
 
 The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB) and refuse truncated or garbled inputs.
 
