@@ -92,18 +92,18 @@ The drawn core alone, with the inductors reattached, in its own configuration of
 
 .. include:: datasheet/core.rst
 
-Two figures are still open and are listed in ``signoff/pending`` with their attempts: the noise figure at ss, 85 C, 1.62 V with high passives (5.56 dB against 5.5 dB, ``make crossings``, extracted core), a crossing that no locked corner holds, and the in-band ripple at tt of 5.9 dB against the plan's 2 dB. The crossings outside the locked corners are in ``doc/crossings.rst``.
+Two figures are still open and are listed in ``signoff/pending`` with their attempts: the noise figure at ss, 85 C, 1.62 V with high passives (5.56 dB against 5.5 dB, ``make crossings``, extracted core), a crossing that no locked corner holds, and the in-band ripple at tt of 5.9 dB against the plan's 2 dB (sparam bench in the sign-off run, extracted core). The crossings outside the locked corners are in ``doc/crossings.rst``.
 
 Trim procedure
 --------------
 
-The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. The tester trims at 27 C and 1.8 V. For each code from 0 to 15 it sets the TRIM pins and reads three DC values: the current into VSS_IN, the voltage at VB1_TEST, and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step (the VB1 step less the RFIN step) between the adjacent codes, central where both exist. The procedure picks the code whose transconductance is nearest 19.58 mS, the value at which the input presents 50 ohm at 4 GHz at the typical corner, and writes it to the TRIM pins' source.
+The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. The tester trims at 27 C and 1.8 V. For each code from 0 to 15 it sets the TRIM pins and reads three DC values: the current into VSS_IN, the voltage at VB1_TEST, and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step (the VB1 step less the RFIN step) between the adjacent codes, central where both exist. The procedure picks the code whose transconductance is nearest 19.58 mS, the value at which the input presents 50 ohm at 4 GHz at the typical corner (``make trim-target``, extracted core, tt), and writes it to the TRIM pins' source.
 
 .. code-block:: text
 
     python3 -m breadthband.trim SWEEP.csv --script OUT
 
-The sweep is a CSV with the header ``code,i_vss_in,v_vb1_test,v_rfin``, one row a code. The procedure prints ``trim_code``, ``trim_gm_ms`` and ``trim_slope``. ``trim_slope`` is d(ln gm)/d(ln I) from the step below the pick to the step above it and tells how well the pick is conditioned, 0.5 or more in moderate inversion (0.62 at tt). Without an RFIN reading, LS1's DC resistance of 10 ohm is used.
+The sweep is a CSV with the header ``code,i_vss_in,v_vb1_test,v_rfin``, one row a code. The procedure prints ``trim_code``, ``trim_gm_ms`` and ``trim_slope``. ``trim_slope`` is d(ln gm)/d(ln I) from the step below the pick to the step above it and tells how well the pick is conditioned, 0.5 or more in moderate inversion (0.62 at tt in the sign-off run, extracted core). Without an RFIN reading, LS1's DC resistance of 10 ohm is used.
 
 The procedure refuses, with a message and a non-zero exit, a sweep that
 
@@ -115,7 +115,7 @@ The tester's readings at tt in the sign-off run, with the transconductance betwe
 
 .. include:: datasheet/tester.rst
 
-Over the corners the picks run from code 3 (ff_cold_lowrc) to 11 (ss_cold) at nominal IBIAS, and from 2 to 13 with IBIAS at 90 and 110 %.
+Over the corners the picks run from code 3 (ff_cold_lowrc) to 11 (ss_cold) at nominal IBIAS, and from 2 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core).
 
 Main curves
 -----------

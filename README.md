@@ -78,11 +78,11 @@ Every figure below is the worst over the five corners (tt, ss_hot, ss_cold, ff_c
 | S11 over 10 mismatch samples | -8 dB or below | -11.9 dB | tt, sample 1 | extracted | sparam |
 | S21 over 10 mismatch samples | at least 8 dB | 10.5 dB | tt, sample 9 | extracted | sparam |
 | s11_bias_spread (project), IBIAS at 90 and 110 % | -8 dB or below | -11.0 dB | ss_hot, 110 % | extracted | sparam |
-| model_band_agreement (project), largest in-band difference of model and transistor S21 | at most 1 dB | 0.52 dB | ss_hot | model | model |
+| model_band_agreement (project), largest in-band difference of model and transistor S21 | at most 1 dB | 0.38 dB | ss_hot | model | model |
 | noise_figure_hot_highrc (project), ss, 85 C, 1.62 V, high passives | 5.5 dB or less | 5.56 dB, missed | that crossing | extracted | noise |
 | core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 9.19 dB | ss_hot | extracted | sparam |
 
-The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. At tt the noise figure is 4.29 dB, S21 runs from 10.5 to 16.4 dB in band, the power is 12.7 mW and the model's IIP3 is -8.6 dBm. Every open item is listed with its figure and reason in `signoff/pending`, which CI prints: the noise figure at the crossing with high passives, and the in-band ripple of 5.9 dB at tt against the plan's 2 dB. `doc/crossings.rst` has every bench at the crossings that the locked corners leave out.
+The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.29 dB, S21 runs from 10.5 to 16.4 dB in band and the power is 12.7 mW (extracted), and the model's IIP3 is -8.6 dBm. Every open item is listed with its figure and reason in `signoff/pending`, which CI prints: the noise figure at the crossing with high passives, and the in-band ripple of 5.9 dB at tt against the plan's 2 dB. `doc/crossings.rst` has every bench at the crossings that the locked corners leave out.
 
 ## Model
 
