@@ -18,6 +18,11 @@ sp lin 300 0.1e9 15e9
 let Rbase = 50
 wrs2p trimmed.s2p
 
+* ibias pin after trim, at the corner
+op
+let ibias_pin_v = v(ibias)
+echo "ibias_pin_v = $&ibias_pin_v"
+
 alterparam trim_code=7
 reset
 sp lin 300 0.1e9 15e9

@@ -1,25 +1,27 @@
 .subckt trim_dac vddl vss ibias trim0 trim1 trim2 trim3 iout
 
 * reference diode, four units so each unit carries ibias/4
-* unit: l=2 for output resistance at 0.45 V of headroom, w/l=8 for a vdsat of
-* 0.16 to 0.25 V, and 32 um2 of gate for a current sigma under 1 %
-xref1 ibias ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xref2 ibias ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xref3 ibias ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xref4 ibias ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* unit: lvt, so the pin sits at least 0.6 V above vss at ss, -40 C and 1.62 V, where
+* pfet_01v8 left it at 0.26 V and the chip's cascoded sink needs 0.4 to 0.5 V. l=4
+* because lvt at l=2 gave a current sigma of 1.1 %, against 0.56 % at l=4. w/l=4 keeps
+* vdsat at 0.37 V or less, with 0.45 V or more across each unit at the slow corners.
+xref1 ibias ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xref2 ibias ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xref3 ibias ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xref4 ibias ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * fixed units
 * each goes through an always-on switch, sized as the steering pfets below, so every
 * unit sees the same drain voltage
-xfixed1 fixed1 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xfixed2 fixed2 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xfixed3 fixed3 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xfixed4 fixed4 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xfixed5 fixed5 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xfixed6 fixed6 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xfixed7 fixed7 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xfixed8 fixed8 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xfixed9 fixed9 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xfixed1 fixed1 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xfixed2 fixed2 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xfixed3 fixed3 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xfixed4 fixed4 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xfixed5 fixed5 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xfixed6 fixed6 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xfixed7 fixed7 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xfixed8 fixed8 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xfixed9 fixed9 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xfixed_switch1 iout vss fixed1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xfixed_switch2 iout vss fixed2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xfixed_switch3 iout vss fixed3 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -56,23 +58,23 @@ xbuf3_p trim3_buf trim3_b vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0
 * dumped unit stays saturated and close to its output operating point.
 
 * bit 0, 1 unit
-xbit0_unit1 bit0_1 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xbit0_unit1 bit0_1 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xbit0_out1 iout trim0_b bit0_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xbit0_dump1 vss trim0_buf bit0_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * bit 1, 2 units
-xbit1_unit1 bit1_1 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xbit1_unit2 bit1_2 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xbit1_unit1 bit1_1 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbit1_unit2 bit1_2 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xbit1_out1 iout trim1_b bit1_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xbit1_dump1 vss trim1_buf bit1_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xbit1_out2 iout trim1_b bit1_2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xbit1_dump2 vss trim1_buf bit1_2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * bit 2, 4 units
-xbit2_unit1 bit2_1 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xbit2_unit2 bit2_2 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xbit2_unit3 bit2_3 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xbit2_unit4 bit2_4 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xbit2_unit1 bit2_1 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbit2_unit2 bit2_2 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbit2_unit3 bit2_3 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbit2_unit4 bit2_4 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xbit2_out1 iout trim2_b bit2_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xbit2_dump1 vss trim2_buf bit2_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xbit2_out2 iout trim2_b bit2_2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -83,14 +85,14 @@ xbit2_out4 iout trim2_b bit2_4 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0
 xbit2_dump4 vss trim2_buf bit2_4 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * bit 3, 8 units
-xbit3_unit1 bit3_1 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xbit3_unit2 bit3_2 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xbit3_unit3 bit3_3 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xbit3_unit4 bit3_4 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xbit3_unit5 bit3_5 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xbit3_unit6 bit3_6 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xbit3_unit7 bit3_7 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xbit3_unit8 bit3_8 ibias vddl vddl sky130_fd_pr__pfet_01v8 l=2 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xbit3_unit1 bit3_1 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbit3_unit2 bit3_2 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbit3_unit3 bit3_3 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbit3_unit4 bit3_4 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbit3_unit5 bit3_5 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbit3_unit6 bit3_6 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbit3_unit7 bit3_7 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbit3_unit8 bit3_8 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xbit3_out1 iout trim3_b bit3_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xbit3_dump1 vss trim3_buf bit3_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xbit3_out2 iout trim3_b bit3_2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

@@ -7,7 +7,7 @@ set core_width 400.0
 set core_height 464.0
 array set origin {
     supply_filter {0 190}
-    trim_dac {0 101.5}
+    trim_dac {0 89.5}
     input_stage {128 0}
     output_stage {210 0}
 }
@@ -73,12 +73,12 @@ proc draw_breadthband_core {} {
     contacts via3 14.4 181.0 17.6 186.6
 
     # ibias from the dac's right edge to the mirror
-    wire metal3 182.2 143.84 199.0 144.84
-    wire metal3 198.0 143.84 199.0 167.84
+    wire metal3 182.2 139.84 199.0 140.84
+    wire metal3 198.0 139.84 199.0 167.84
     wire metal3 198.0 166.84 210.0 167.84
 
     # iout from the dac down to the replica
-    wire metal2 33.5 60.0 35.0 101.5
+    wire metal2 33.5 60.0 35.0 89.5
     wire metal2 33.5 60.0 134.4 61.4
     wire metal2 133.4 37.5 134.4 61.4
 
@@ -94,11 +94,11 @@ proc draw_breadthband_core {} {
     # pins on the core's edge
     core_pin vdd metal5 supply_filter 70 271.4 82 274
     core_pin vss metal4 supply_filter 0 2 3 13.8
-    core_pin ibias metal3 trim_dac 0 42.34 3 43.34
-    core_pin trim0 metal3 trim_dac 0 66.4 1.5 67.4
-    core_pin trim1 metal3 trim_dac 0 67.8 1.5 68.8
-    core_pin trim2 metal3 trim_dac 0 69.2 1.5 70.2
-    core_pin trim3 metal3 trim_dac 0 70.6 1.5 71.6
+    core_pin ibias metal3 trim_dac 0 54.34 3 55.34
+    core_pin trim0 metal3 trim_dac 0 78.4 1.5 79.4
+    core_pin trim1 metal3 trim_dac 0 79.8 1.5 80.8
+    core_pin trim2 metal3 trim_dac 0 81.2 1.5 82.2
+    core_pin trim3 metal3 trim_dac 0 82.6 1.5 83.6
     pin vddl metal5 200.0 0.0 206.0 1.0
     pin rfin metal4 124.0 0.0 128.0 1.0
     pin vb1_test metal2 0.0 24.145 1.0 25.545

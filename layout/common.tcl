@@ -49,13 +49,16 @@ proc put {cell device instance x y flip args} {
     select clear
 }
 
-# pitch of the l=2 pfet units in a row
+# pitch of the pfet units in a row
 set pfet_unit_pitch 10.8
 
-# one l=2 pfet unit of the dac and the m2 mirror, centred at cx cy; kind is unit (drain to its own bus), diode (drain to gate) or dummy
+# one lvt pfet unit of the dac and the m2 mirror (l 4, two 8 um fingers); kind is unit (drain to its
+# own bus), diode (drain to gate) or dummy
+# The fingers run from cy - 6 to cy + 2, so the gate strap and the taps sit at the top and the
+# unit grows downwards only.
 proc pfet_unit {cell name cx cy kind} {
-    place $cell sky130_fd_pr__pfet_01v8 $name [format %.3f [expr {$cx - 5.15}]] \
-        [format %.3f [expr {$cy - 2.83}]] w 4 l 2 nf 4
+    place $cell sky130_fd_pr__pfet_01v8_lvt $name [format %.3f [expr {$cx - 4.86}]] \
+        [format %.3f [expr {$cy - 6.83}]] w 8 l 4 nf 2
 
     # gate strap over the top contacts, joined along the row
     if {$kind eq "dummy"} {
@@ -68,33 +71,27 @@ proc pfet_unit {cell name cx cy kind} {
         }
     }
 
-    # sources to the vddl bus
-    foreach dx {-4.58 0 4.58} {
+    # outer strips are the sources, to the vddl bus
+    foreach dx {-4.29 4.29} {
         set x [expr {$cx + $dx}]
         contacts via1 [expr {$x - 0.13}] [expr {$cy + 0.7}] [expr {$x + 0.13}] [expr {$cy + 1.7}]
     }
 
     # n-well tap on the left side of the guard ring
-    contacts mcon [expr {$cx - 5.235}] [expr {$cy + 0.7}] [expr {$cx - 5.065}] [expr {$cy + 1.7}]
-    contacts via1 [expr {$cx - 5.28}] [expr {$cy + 0.75}] [expr {$cx - 5.02}] [expr {$cy + 1.65}]
+    contacts mcon [expr {$cx - 4.945}] [expr {$cy + 0.7}] [expr {$cx - 4.775}] [expr {$cy + 1.7}]
+    contacts via1 [expr {$cx - 4.99}] [expr {$cy + 0.75}] [expr {$cx - 4.73}] [expr {$cy + 1.65}]
 
-    # drains
+    # middle strip is the drain
     switch $kind {
         unit {
-            foreach dx {-2.29 2.29} {
-                set x [expr {$cx + $dx}]
-                contacts via1 [expr {$x - 0.13}] [expr {$cy - 1.7}] [expr {$x + 0.13}] [expr {$cy - 0.7}]
-            }
+            contacts via1 [expr {$cx - 0.13}] [expr {$cy - 1.7}] [expr {$cx + 0.13}] [expr {$cy - 0.7}]
             rect metal2 [expr {$cx - 2.47}] [expr {$cy - 1.8}] [expr {$cx + 2.47}] [expr {$cy - 0.6}]
         }
         diode {
-            foreach dx {-2.29 2.29} {
-                set x [expr {$cx + $dx}]
-                rect metal1 [expr {$x - 0.115}] [expr {$cy + 1.9}] [expr {$x + 0.115}] [expr {$cy + 2.3}]
-            }
+            rect metal1 [expr {$cx - 0.115}] [expr {$cy + 1.9}] [expr {$cx + 0.115}] [expr {$cy + 2.3}]
         }
         dummy {
-            foreach dx {-2.29 0 2.29} {
+            foreach dx {-4.29 0 4.29} {
                 set x [expr {$cx + $dx}]
                 rect metal1 [expr {$x - 0.115}] [expr {$cy + 1.9}] [expr {$x + 0.115}] [expr {$cy + 2.3}]
             }

@@ -179,7 +179,7 @@ proc draw_output_stage {} {
     for {set i 0} {$i < $units} {incr i} {
         pfet_unit $cell xmp_$i [expr {$x_first + $i * $::pfet_unit_pitch}] $mirror_y unit
     }
-    rect nwell [expr {$x_first - 5.6}] [expr {$mirror_y - 3.3}] [expr {$x_last + 5.6}] [expr {$mirror_y + 3.3}]
+    rect nwell [expr {$x_first - 5.6}] [expr {$mirror_y - 7.3}] [expr {$x_last + 5.6}] [expr {$mirror_y + 3.3}]
     rect metal2 [expr {$x_first - 2.47}] [expr {$mirror_y - 1.8}] [expr {$x_last + 2.47}] [expr {$mirror_y - 0.6}]
     rect metal2 [expr {$x_first - 7.1}] [expr {$mirror_y + 0.6}] [expr {$x_last + 5.6}] [expr {$mirror_y + 1.8}]
     rect metal2 [expr {$x_first - 3.8}] [expr {$mirror_y + 2.14}] [expr {$x_last + 3.8}] [expr {$mirror_y + 2.54}]

@@ -1,5 +1,8 @@
-set trim_dac_rows {61.0 40.5 20.0}
-set trim_dac_height 78.5
+set trim_dac_rows {73.0 48.5 24.0}
+set trim_dac_height 90.5
+
+# ibias pin on the left edge, tapped off the trunk between the middle and top rows
+set trim_dac_ibias_pin_y 54.84
 
 # top row first; R reference, F fixed, 0 to 3 switched units of that bit, X dummy
 # nine fixed units cannot sit symmetrically, so the odd one is in the middle row
@@ -151,18 +154,18 @@ proc draw_trim_dac {} {
             if {[string is digit $kind] && [lsearch $bits $kind] < 0} {lappend bits $kind}
         }
         set bits [lsort $bits]
-        set line(iout) [expr {$cy - 9.5}]
-        set line(vss) [expr {$cy - 10.9}]
+        set line(iout) [expr {$cy - 13.5}]
+        set line(vss) [expr {$cy - 14.9}]
         set position 0
         foreach bit $bits {
             foreach suffix {b buf} {
-                set line($bit$suffix) [expr {$cy - 12.05 - 0.9 * $position}]
+                set line($bit$suffix) [expr {$cy - 16.05 - 0.9 * $position}]
                 set lowest($bit$suffix) $line($bit$suffix)
                 incr position
             }
         }
 
-        set ys [expr {$cy - 6.0}]
+        set ys [expr {$cy - 10.0}]
         set column 0
         foreach kind $row {
             set cx [expr {$x_first + $column * $pitch}]
@@ -206,7 +209,6 @@ proc draw_trim_dac {} {
         rect metal3 $ibias_x [expr {$y_ibias - 0.5}] [expr {$x_hop + 0.19}] [expr {$y_ibias + 0.5}]
         contacts via2 [expr {$ibias_x + 0.2}] [expr {$y_ibias - 0.35}] [expr {$ibias_x + 0.8}] [expr {$y_ibias + 0.35}]
         if {$index == 1} {
-            pin ibias metal3 0 [format %.3f [expr {$y_ibias - 0.5}]] [expr {$ibias_x + 0.5}] [format %.3f [expr {$y_ibias + 0.5}]]
             set x_hop [expr {$x_last + 3.5}]
             trim_dac_drop $x_hop $y_ibias
             rect metal3 [expr {$x_hop - 0.19}] [expr {$y_ibias - 0.5}] $width [expr {$y_ibias + 0.5}]
@@ -216,7 +218,7 @@ proc draw_trim_dac {} {
     }
 
     # one n-well over every pfet of the array
-    rect nwell [expr {$x_first - 5.6}] [expr {$bottom_row - 8.3}] \
+    rect nwell [expr {$x_first - 5.6}] [expr {$bottom_row - 12.3}] \
         [expr {$x_last + 5.6}] [expr {$top_row + 3.3}]
 
     # driver trunks
@@ -227,8 +229,12 @@ proc draw_trim_dac {} {
 
     # ibias, vss and iout trunks
     rect metal2 $ibias_x [expr {$bottom_row + 1.84}] [expr {$ibias_x + 1.0}] [expr {$top_row + 2.84}]
-    rect metal2 $vss_x [expr {$bottom_row - 11.4}] [expr {$vss_x + 1.5}] [expr {$height - 1.5}]
-    rect metal2 $iout_x 0 [expr {$iout_x + 1.5}] [expr {$top_row - 9.0}]
+    set y_pin $::trim_dac_ibias_pin_y
+    rect metal3 0 [expr {$y_pin - 0.5}] [expr {$ibias_x + 1.0}] [expr {$y_pin + 0.5}]
+    contacts via2 [expr {$ibias_x + 0.2}] [expr {$y_pin - 0.35}] [expr {$ibias_x + 0.8}] [expr {$y_pin + 0.35}]
+    pin ibias metal3 0 [format %.3f [expr {$y_pin - 0.5}]] [expr {$ibias_x + 0.5}] [format %.3f [expr {$y_pin + 0.5}]]
+    rect metal2 $vss_x [expr {$bottom_row - 15.4}] [expr {$vss_x + 1.5}] [expr {$height - 1.5}]
+    rect metal2 $iout_x 0 [expr {$iout_x + 1.5}] [expr {$top_row - 13.0}]
     pin iout metal2 $iout_x 0 [expr {$iout_x + 1.5}] 1.5
 
     # vddl straps at both ends of the rows, up to the top rail
