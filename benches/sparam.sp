@@ -1,4 +1,4 @@
-sparam bench: trim, then s-parameters after trim and at the mid code
+sparam bench: trim, then s-parameters after trim and at the mid code, wide and across the band
 .include ../ip/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
@@ -18,6 +18,11 @@ sp lin 300 0.1e9 15e9
 let Rbase = 50
 wrs2p trimmed.s2p
 
+* the band alone, 4 MHz steps with both edges and 4 GHz as points
+sp lin 397 3.168e9 4.752e9
+let Rbase = 50
+wrs2p band.s2p
+
 * ibias pin after trim, at the corner
 op
 let ibias_pin_v = v(ibias)
@@ -25,8 +30,8 @@ echo "ibias_pin_v = $&ibias_pin_v"
 
 alterparam trim_code=7
 reset
-sp lin 300 0.1e9 15e9
+sp lin 397 3.168e9 4.752e9
 let Rbase = 50
-wrs2p untrimmed.s2p
+wrs2p band_untrimmed.s2p
 .endc
 .end

@@ -13,8 +13,8 @@ BENCHES = ["function", "sparam", "noise", "supply", "compression"]
 
 # name, locked corner, settings over it, what it is
 CROSSINGS = [
-    ("ss_hot_highrc", "ss_cold", ["temp=85"], "ss, 85 C, 1.62 V, high passives"),
-    ("ss_cold_lowrc", "ss_hot", ["temp=-40"], "ss, -40 C, 1.62 V, low passives"),
+    ("ss_hot_lowrc", "ss_cold", ["temp=85"], "ss, 85 C, 1.62 V, low passives"),
+    ("ss_cold_highrc", "ss_hot", ["temp=-40"], "ss, -40 C, 1.62 V, high passives"),
     ("ff_hot_highrc", "ff_cold", ["temp=85"], "ff, 85 C, 1.98 V, high passives"),
     ("ff_hot_lowrc", "ff_cold_lowrc", ["temp=85"], "ff, 85 C, 1.98 V, low passives"),
     ("ff_hot_highrc_low_supply", "ff_cold", ["temp=85", "vdd=1.62"],

@@ -91,6 +91,8 @@ def simulate_core_decks(folder, header, netlist):
 def read_core(folder, temp_c):
     network = read_touchstone(folder / "trimmed.s2p")
     rf.check_forward(network, CENTER_HZ)
+    band = read_touchstone(folder / "band.s2p")
+    rf.check_forward(band, CENTER_HZ)
     nf_db = noise_figure(read_wrdata(folder / "noise.txt"), temp_c, "noise.txt")
 
     levels = _read_levels(folder / "core_levels.csv")
@@ -106,7 +108,7 @@ def read_core(folder, temp_c):
         vout.append(rf.tone_amplitude(record["time"], record["v(rfout)"], CENTER_HZ, SWEEP_PERIODS))
 
     trim_code, _ = trim.pick(trim.read_sweep(folder / "sweep.csv"))
-    return network, nf_db, np.array(vin), np.array(vout), trim_code
+    return network, band, nf_db, np.array(vin), np.array(vout), trim_code
 
 
 # model
@@ -127,11 +129,10 @@ def band_error_db(core, fitted):
     """Largest |S21| difference in the band between the model's run and the core's."""
     if core.f.shape != fitted.f.shape or not np.allclose(core.f, fitted.f, rtol=1e-9):
         raise PostError("the model's and the core's S-parameters are on different frequency grids")
-    band = (core.f >= BAND_HZ[0]) & (core.f <= BAND_HZ[1])
-    if np.count_nonzero(band) < 8:
-        raise PostError(f"{np.count_nonzero(band)} frequency points in the band, at least 8 needed")
-    error = rf.db20(fitted.s[band, 1, 0]) - rf.db20(core.s[band, 1, 0])
-    return float(np.max(np.abs(error)))
+    error = rf.db20(fitted.s[:, 1, 0]) - rf.db20(core.s[:, 1, 0])
+    worst = rf.band_worst(core.f, error, *BAND_HZ, "max")[0]
+    best = rf.band_worst(core.f, error, *BAND_HZ, "min")[0]
+    return float(max(abs(worst), abs(best)))
 
 
 def two_tone(folder, expected=len(TONES_DBM)):
@@ -173,7 +174,7 @@ def iip3_dbm(pin_dbm, tones, products):
 def run(folder, header, netlist, temp_c, simulate_core=True):
     if simulate_core:
         simulate_core_decks(folder, header, netlist)
-    network, nf_core, vin, vout, trim_code = read_core(folder, temp_c)
+    network, band, nf_core, vin, vout, trim_code = read_core(folder, temp_c)
 
     parameters, rms_db = model.fit(network.f, network.s[:, 0, 0], network.s[:, 1, 0], network.s[:, 1, 1],
                                    nf_core, vin, vout)
@@ -181,12 +182,12 @@ def run(folder, header, netlist, temp_c, simulate_core=True):
     (folder / "model_paths.inc").write_text(f'.include "{header}"\n')
     simulate_model(folder, parameters)
 
-    fitted = read_touchstone(folder / "model.s2p")
+    fitted = read_touchstone(folder / "model_band.s2p")
     rf.check_forward(fitted, CENTER_HZ)
     nf_model = noise_figure(read_wrdata(folder / "model_noise.txt"), temp_c, "model_noise.txt")
-    s21_core = rf.value_at(network.f, rf.db20(network.s[:, 1, 0]), CENTER_HZ)
+    s21_core = rf.value_at(band.f, rf.db20(band.s[:, 1, 0]), CENTER_HZ)
     s21_model = rf.value_at(fitted.f, rf.db20(fitted.s[:, 1, 0]), CENTER_HZ)
-    band_error = band_error_db(network, fitted)
+    band_error = band_error_db(band, fitted)
     iip3 = iip3_dbm(*two_tone(folder)[-1])
 
     return [
@@ -196,7 +197,7 @@ def run(folder, header, netlist, temp_c, simulate_core=True):
         ("s21_delta_db", s21_model - s21_core),
         ("s21_band_error_db", band_error),
         ("s21_fit_rms_db", rms_db),
-        ("s11_4g_core_db", rf.value_at(network.f, rf.db20(network.s[:, 0, 0]), CENTER_HZ)),
+        ("s11_4g_core_db", rf.value_at(band.f, rf.db20(band.s[:, 0, 0]), CENTER_HZ)),
         ("s11_4g_model_db", rf.value_at(fitted.f, rf.db20(fitted.s[:, 0, 0]), CENTER_HZ)),
         ("nf_4g_core_db", nf_core),
         ("nf_4g_model_db", nf_model),

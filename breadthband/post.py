@@ -26,26 +26,30 @@ class PostError(ValueError):
 # s-parameters
 
 def sparam(folder, args):
-    trimmed = read_touchstone(folder / "trimmed.s2p")
-    untrimmed = read_touchstone(folder / "untrimmed.s2p")
-    for network in (trimmed, untrimmed):
+    networks = {name: read_touchstone(folder / f"{name}.s2p")
+                for name in ("trimmed", "band", "band_untrimmed")}
+    for name, network in networks.items():
         rf.check_forward(network, CENTER_HZ)
-        rf.covers(network.f, *STABILITY_HZ)
+        rf.covers(network.f, *(BAND_HZ if name.startswith("band") else STABILITY_HZ))
 
-    freq = trimmed.f
-    s11 = rf.db20(trimmed.s[:, 0, 0])
-    s21 = rf.db20(trimmed.s[:, 1, 0])
-    s22 = rf.db20(trimmed.s[:, 1, 1])
-    s11_before = rf.db20(untrimmed.s[:, 0, 0])
+    wide = networks["trimmed"]
+    band = networks["band"]
+    before = networks["band_untrimmed"]
+    s21 = rf.db20(band.s[:, 1, 0])
+    s11 = rf.db20(band.s[:, 0, 0])
+    s22 = rf.db20(band.s[:, 1, 1])
+    s11_before = rf.db20(before.s[:, 0, 0])
 
     return [
-        ("s21_min_db", rf.band_worst(freq, s21, *BAND_HZ, "min")[0]),
-        ("s11_max_db", rf.band_worst(freq, s11, *BAND_HZ, "max")[0]),
-        ("s11_before_trim_max_db", rf.band_worst(untrimmed.f, s11_before, *BAND_HZ, "max")[0]),
-        ("mu_min", rf.band_worst(freq, rf.mu(trimmed.s), *STABILITY_HZ, "min")[0]),
-        ("mu_prime_min", rf.band_worst(freq, rf.mu_prime(trimmed.s), *STABILITY_HZ, "min")[0]),
-        ("s21_4g_db", rf.value_at(freq, s21, CENTER_HZ)),
-        ("s22_max_db", rf.band_worst(freq, s22, *BAND_HZ, "max")[0]),
+        ("s21_min_db", rf.band_worst(band.f, s21, *BAND_HZ, "min")[0]),
+        ("s21_max_db", rf.band_worst(band.f, s21, *BAND_HZ, "max")[0]),
+        ("s21_ripple_db", rf.band_spread(band.f, s21, *BAND_HZ)),
+        ("s11_max_db", rf.band_worst(band.f, s11, *BAND_HZ, "max")[0]),
+        ("s11_before_trim_max_db", rf.band_worst(before.f, s11_before, *BAND_HZ, "max")[0]),
+        ("mu_min", rf.band_worst(wide.f, rf.mu(wide.s), *STABILITY_HZ, "min")[0]),
+        ("mu_prime_min", rf.band_worst(wide.f, rf.mu_prime(wide.s), *STABILITY_HZ, "min")[0]),
+        ("s21_4g_db", rf.value_at(band.f, s21, CENTER_HZ)),
+        ("s22_max_db", rf.band_worst(band.f, s22, *BAND_HZ, "max")[0]),
     ]
 
 

@@ -45,8 +45,16 @@ def mu_prime(s):
 
 # band search
 
+# a band edge counts as a sweep point within this share of its frequency
+EDGE_TOLERANCE = 1e-6
+
+
 def band_worst(freq, values, fmin, fmax, kind):
-    """Worst value within fmin <= f <= fmax, as (value, frequency)."""
+    """Worst value within fmin <= f <= fmax, as (value, frequency).
+
+    Both edges must be points of the sweep, because a response that falls
+    towards an edge is worst at the edge itself.
+    """
     freq = np.asarray(freq, dtype=float)
     values = np.asarray(values, dtype=float)
     if freq.shape != values.shape:
@@ -54,15 +62,31 @@ def band_worst(freq, values, fmin, fmax, kind):
     if kind not in ("min", "max"):
         raise MeasurementError(f"kind must be 'min' or 'max', not {kind!r}")
 
-    inside = np.flatnonzero((freq >= fmin) & (freq <= fmax))
-    if inside.size == 0:
-        raise MeasurementError(f"no point between {fmin:g} and {fmax:g} Hz")
+    inside = band_points(freq, fmin, fmax)
     if not np.all(np.isfinite(values[inside])):
         raise MeasurementError(f"non-finite value between {fmin:g} and {fmax:g} Hz")
 
     pick = np.argmin(values[inside]) if kind == "min" else np.argmax(values[inside])
     index = inside[pick]
     return float(values[index]), float(freq[index])
+
+
+def band_points(freq, fmin, fmax):
+    """Indices of the sweep points from fmin to fmax, both of which must be points."""
+    freq = np.asarray(freq, dtype=float)
+    low, high = fmin * (1 - EDGE_TOLERANCE), fmax * (1 + EDGE_TOLERANCE)
+    inside = np.flatnonzero((freq >= low) & (freq <= high))
+    if inside.size == 0:
+        raise MeasurementError(f"no point between {fmin:g} and {fmax:g} Hz")
+    for edge in (fmin, fmax):
+        if not np.any(np.abs(freq[inside] - edge) <= EDGE_TOLERANCE * edge):
+            raise MeasurementError(f"the sweep has no point at the band edge {edge:g} Hz")
+    return inside
+
+
+def band_spread(freq, values, fmin, fmax):
+    """Highest less lowest value within fmin <= f <= fmax, edges held as points."""
+    return band_worst(freq, values, fmin, fmax, "max")[0] - band_worst(freq, values, fmin, fmax, "min")[0]
 
 
 def covers(freq, fmin, fmax):

@@ -40,6 +40,7 @@ def core_from_model(folder, temp_c=27):
     (folder / "model_paths.inc").write_text(f'.include "{header}"\n')
     model_bench.simulate_model(folder, KNOWN)
     (folder / "model.s2p").rename(folder / "trimmed.s2p")
+    (folder / "model_band.s2p").rename(folder / "band.s2p")
     (folder / "model_noise.txt").rename(folder / "noise.txt")
 
     levels = ["index,vsource_peak"]

@@ -110,8 +110,9 @@ def test_noise_refuses_the_truncated_case(tmp_path, capsys):
 
 # s-parameters
 
-def amplifier_s(gm, rin, rout=45.0, rfb=2000.0):
-    y = np.array([[1 / rin + 1 / rfb, -1 / rfb], [gm - 1 / rfb, 1 / rout + 1 / rfb]])
+def amplifier_s(gm, rin, rout=45.0, rfb=2000.0, cout=0.0, freq=4e9):
+    y_out = 1 / rout + 1 / rfb + 2j * np.pi * freq * cout
+    y = np.array([[1 / rin + 1 / rfb, -1 / rfb], [gm - 1 / rfb, y_out]])
     return skrf.network.y2s(y[np.newaxis], z0=50)[0]
 
 
@@ -131,6 +132,35 @@ def test_sparam_of_a_resistive_amplifier(tmp_path, capsys):
     assert figures["mu_min"] == pytest.approx(rf.mu(trimmed)[0], rel=1e-4)
     assert figures["mu_prime_min"] == pytest.approx(rf.mu_prime(trimmed)[0], rel=1e-4)
     assert figures["mu_min"] != pytest.approx(figures["mu_prime_min"], rel=0.1)
+    assert figures["s21_ripple_db"] == pytest.approx(0, abs=1e-6)
+
+
+def test_sparam_reads_s21_at_the_upper_band_edge(tmp_path, capsys):
+    # 2 pF across the output puts a pole near 2 GHz, so S21 falls all across
+    # the band and is lowest at 4.752 GHz, where the wide sweep has no point
+    deck = (CASES / "amp_sparam.sp").read_text().replace("cout=0", "cout=2p")
+    (tmp_path / "edge_sparam.sp").write_text(deck)
+    run_ngspice(tmp_path / "edge_sparam.sp", tmp_path)
+    status, figures, error = run_post(capsys, "sparam", "--dir", tmp_path)
+    assert status == 0, error
+
+    db = lambda freq: 20 * np.log10(abs(amplifier_s(0.2, 60.0, cout=2e-12, freq=freq)[1, 0]))
+    assert figures["s21_min_db"] == pytest.approx(db(4.752e9), abs=1e-3)
+    assert figures["s21_max_db"] == pytest.approx(db(3.168e9), abs=1e-3)
+    assert figures["s21_ripple_db"] == pytest.approx(db(3.168e9) - db(4.752e9), abs=2e-3)
+    # the last in-band point of the 300-point wide sweep, 4.7345 GHz, reads higher
+    last_wide_point = 0.1e9 + 93 * (15e9 - 0.1e9) / 299
+    assert figures["s21_min_db"] < db(last_wide_point) - 0.015
+    assert figures["s21_4g_db"] == pytest.approx(db(4e9), abs=1e-3)
+
+
+def test_sparam_refuses_a_band_sweep_without_its_edges(tmp_path, capsys):
+    deck = (CASES / "amp_sparam.sp").read_text().replace("sp lin 397 3.168e9 4.752e9", "sp lin 33 3.15e9 4.75e9")
+    (tmp_path / "grid_sparam.sp").write_text(deck)
+    run_ngspice(tmp_path / "grid_sparam.sp", tmp_path)
+    status, figures, error = run_post(capsys, "sparam", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+    assert "does not cover" in error or "band edge" in error
 
 
 def swap_ports(path):
@@ -144,7 +174,7 @@ def swap_ports(path):
     path.write_text("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("name", ["trimmed.s2p", "untrimmed.s2p"])
+@pytest.mark.parametrize("name", ["trimmed.s2p", "band.s2p", "band_untrimmed.s2p"])
 def test_sparam_catches_swapped_ports(tmp_path, capsys, name):
     run_ngspice("amp_sparam.sp", tmp_path)
     swap_ports(tmp_path / name)
@@ -165,10 +195,10 @@ def test_sparam_refuses_a_short_sweep(tmp_path, capsys):
 
 def test_sparam_refuses_a_missing_file(tmp_path, capsys):
     run_ngspice("amp_sparam.sp", tmp_path)
-    (tmp_path / "untrimmed.s2p").unlink()
+    (tmp_path / "band_untrimmed.s2p").unlink()
     status, _, error = run_post(capsys, "sparam", "--dir", tmp_path)
     assert status != 0
-    assert "untrimmed.s2p" in error
+    assert "band_untrimmed.s2p" in error
 
 
 # compression and function

@@ -2,13 +2,13 @@ import numpy as np
 import pytest
 import skrf
 
-from breadthband import records
+from breadthband import records, rf
 from breadthband.post import PostError
 
 
-def delay_line(delay_s):
-    freq = skrf.Frequency(2, 6, 201, unit="GHz")
-    s = np.zeros((201, 2, 2), dtype=complex)
+def delay_line(delay_s, start=3.168, stop=4.752, points=397):
+    freq = skrf.Frequency(start, stop, points, unit="GHz")
+    s = np.zeros((points, 2, 2), dtype=complex)
     s[:, 1, 0] = 0.5 * np.exp(-2j * np.pi * freq.f * delay_s)
     return skrf.Network(frequency=freq, s=s)
 
@@ -18,6 +18,11 @@ def test_group_delay_of_a_delay_line(delay_s):
     delay = records.group_delay_s(delay_line(delay_s))
     assert delay.size > 10
     assert np.allclose(delay, delay_s, rtol=1e-6)
+
+
+def test_group_delay_needs_the_band_edges():
+    with pytest.raises(rf.MeasurementError, match="band edge"):
+        records.group_delay_s(delay_line(150e-12, 2, 6, 201))
 
 
 def test_group_delay_keeps_its_sign():

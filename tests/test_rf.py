@@ -79,10 +79,11 @@ def test_check_forward_outside_the_sweep():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_band_worst_either_order(order):
-    freq = np.array([1e9, 3.2e9, 3.6e9, 4.0e9, 4.4e9, 4.75e9, 6e9])[::order]
+    freq = np.array([1e9, 3.168e9, 3.6e9, 4.0e9, 4.4e9, 4.752e9, 6e9])[::order]
     values = np.array([-30.0, -12.0, -20.0, -18.0, -25.0, -9.0, 5.0])[::order]
-    assert rf.band_worst(freq, values, 3.168e9, 4.752e9, "max") == (-9.0, 4.75e9)
+    assert rf.band_worst(freq, values, 3.168e9, 4.752e9, "max") == (-9.0, 4.752e9)
     assert rf.band_worst(freq, values, 3.168e9, 4.752e9, "min") == (-25.0, 4.4e9)
+    assert rf.band_spread(freq, values, 3.168e9, 4.752e9) == pytest.approx(16.0)
 
 
 def test_band_worst_edges_are_inside():
@@ -90,6 +91,26 @@ def test_band_worst_edges_are_inside():
     values = np.array([5.0, 1.0, 7.0])
     assert rf.band_worst(freq, values, 1e9, 3e9, "max") == (7.0, 3e9)
     assert rf.band_worst(freq, values, 1e9, 1e9, "min") == (5.0, 1e9)
+
+
+def test_band_worst_reads_a_response_that_falls_at_the_edge():
+    # a single pole at 4 GHz: the gain falls all across the band and is lowest at 4.752 GHz
+    freq = np.linspace(3.168e9, 4.752e9, 397)
+    gain = -10 * np.log10(1 + (freq / 4e9) ** 2)
+    edge = -10 * np.log10(1 + (4.752 / 4) ** 2)
+    assert rf.band_worst(freq, gain, 3.168e9, 4.752e9, "min") == (pytest.approx(edge, abs=1e-12), 4.752e9)
+    assert rf.band_worst(freq, -gain, 3.168e9, 4.752e9, "max")[0] == pytest.approx(-edge, abs=1e-12)
+
+
+@pytest.mark.parametrize("edges", [(3.168e9, 4.8e9), (3.15e9, 4.752e9)])
+def test_band_worst_refuses_a_sweep_without_an_edge(edges):
+    # a grid of 50 MHz steps from 0.1 GHz has points at 3.15 and 4.75 GHz, not at the edges
+    freq = np.linspace(0.1e9, 15e9, 299)
+    values = np.zeros_like(freq)
+    with pytest.raises(rf.MeasurementError, match="band edge"):
+        rf.band_worst(freq, values, 3.168e9, 4.752e9, "min")
+    with pytest.raises(rf.MeasurementError, match="band edge"):
+        rf.band_worst(np.array([1e9, *edges, 6e9]), np.zeros(4), 3.168e9, 4.752e9, "max")
 
 
 def test_band_worst_refuses_an_empty_band():

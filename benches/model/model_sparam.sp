@@ -1,4 +1,4 @@
-model bench, model: s-parameters on the sparam bench's grid
+model bench, model: s-parameters on the sparam bench's grids
 .include model_paths.inc
 .include model.params
 
@@ -15,5 +15,8 @@ set num_threads=1
 sp lin 300 0.1e9 15e9
 let Rbase = 50
 wrs2p model.s2p
+sp lin 397 3.168e9 4.752e9
+let Rbase = 50
+wrs2p model_band.s2p
 .endc
 .end
