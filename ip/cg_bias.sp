@@ -2,8 +2,8 @@
 
 .subckt cg_bias vss vb1r vb1 vb1_test body
 
-* replica: 8 of m1's 52 fingers, in m1's p-well, diode connected on the dac current
-xmr vb1r vb1r vss body sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* replica: 6 of m1's 52 fingers, in m1's p-well, diode connected on the dac current
+xmr vb1r vb1r vss body sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * vb1 filter, 22 kohm with the 1.6 pF gate decoupling in cg_input: 35 ns
 xrf vb1r vb1 vss sky130_fd_pr__res_high_po w=0.35 l=20

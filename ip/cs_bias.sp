@@ -2,9 +2,9 @@
 
 .subckt cs_bias vddl vss ibias vb2
 
-* mirror leg, 14 dac units from the reference gate: 178 uA, about 5 mA in m2, for the input p1db at ff_cold
+* mirror leg, 16 dac units from the reference gate: about 200 uA, about 5.7 mA in m2, for the input p1db at ff_cold
 * the same lvt unit as the reference, so that the two match
-xmp vb2r ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=224 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
+xmp vb2r ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=256 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
 
 * replica: 2 of m2's 48 fingers, diode connected
 xmr vb2r vb2r vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

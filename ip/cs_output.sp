@@ -5,7 +5,7 @@
 * interstage coupling between the drain and gate tanks, sized for the flattest band
 xcc d1 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* 48 fingers of 2 um, about 4.8 mA
+* 48 fingers of 2 um, about 5.7 mA
 xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=48 ad=13.92 as=14.21 pd=121.92 ps=123.86
 
 * shunt-peaking load, rd2 from vddo to the ld2 terminal p2

@@ -21,7 +21,6 @@ xfixed5 fixed5 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32
 xfixed6 fixed6 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xfixed7 fixed7 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xfixed8 fixed8 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xfixed9 fixed9 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xfixed_switch1 iout vss fixed1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xfixed_switch2 iout vss fixed2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xfixed_switch3 iout vss fixed3 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -30,7 +29,6 @@ xfixed_switch5 iout vss fixed5 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0
 xfixed_switch6 iout vss fixed6 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xfixed_switch7 iout vss fixed7 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xfixed_switch8 iout vss fixed8 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xfixed_switch9 iout vss fixed9 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * bit inverters, minimum size since the code is static
 * trim high may sit 0.1 V above vddl, which only turns the input pfet off harder.

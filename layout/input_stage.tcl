@@ -42,14 +42,19 @@ proc input_stage_dummy {x yc} {
     rect poly [expr {$x - 0.075}] [expr {$yc - 1.13}] [expr {$x + 0.075}] [expr {$yc + 1.13}]
 }
 
-# replica group of four fingers, side -1 at the left end of the row and 1 at the right
+# replica group of three fingers, side -1 at the left end of the row and 1 at the right
+# With three fingers the strip at the group's outer end is a drain and lies beyond the gate
+# straps, so the straps are widened over it.
 proc input_stage_replica {cell name xc yc side} {
-    input_stage_device $cell sky130_fd_pr__nfet_01v8 $name $xc $yc 0 w 2 l 0.15 nf 4 guard 0
-    input_stage_gates $xc $yc 4
+    input_stage_device $cell sky130_fd_pr__nfet_01v8 $name $xc $yc 0 w 2 l 0.15 nf 3 guard 0
+    input_stage_gates $xc $yc 3
+    foreach sign {1 -1} {
+        rect metal1 $xc [expr {$yc + $sign * 1.16}] [expr {$xc + $side * 0.835}] [expr {$yc + $sign * 1.98}]
+    }
 
     # sources up to the vss bus, drains down to the vb1r bus and onto both gate straps
-    for {set j 0} {$j <= 4} {incr j} {
-        set x [expr {$xc + ($j - 2) * 0.48}]
+    for {set j 0} {$j <= 3} {incr j} {
+        set x [expr {$xc + $side * ($j - 1.5) * 0.48}]
         if {$j % 2 == 0} {
             contacts via1 [expr {$x - 0.13}] [expr {$yc + 0.2}] [expr {$x + 0.13}] [expr {$yc + 0.8}]
         } else {
@@ -60,8 +65,8 @@ proc input_stage_replica {cell name xc yc side} {
             }
         }
     }
-    rect metal2 [expr {$xc - 1.09}] [expr {$yc + 0.1}] [expr {$xc + 1.09}] [expr {$yc + 0.9}]
-    rect metal2 [expr {$xc - $side * 0.61}] [expr {$yc - 0.9}] [expr {$xc + $side * 0.82}] [expr {$yc - 0.1}]
+    rect metal2 [expr {$xc - $side * 0.85}] [expr {$yc + 0.1}] [expr {$xc + $side * 0.37}] [expr {$yc + 0.9}]
+    rect metal2 [expr {$xc - $side * 0.37}] [expr {$yc - 0.9}] [expr {$xc + $side * 1.06}] [expr {$yc - 0.1}]
 }
 
 proc draw_input_stage {} {
@@ -73,7 +78,7 @@ proc draw_input_stage {} {
     set xm 19.14
     set yc 5.0
     set pitch 0.48
-    set replica 14.03
+    set replica 13.79
     # Metal3 in the channel stays 1.34 um below the cap plates (capm.11), so vb1 and body
     # reach the caps on metal4.
     set channel_low 10.0
@@ -90,7 +95,7 @@ proc draw_input_stage {} {
     input_stage_gates $xm $yc 52
     input_stage_replica $cell xmr_left [expr {$xm - $replica}] $yc -1
     input_stage_replica $cell xmr_right [expr {$xm + $replica}] $yc 1
-    foreach dx {-15.285 -12.775 12.775 15.285} {
+    foreach dx {-14.805 -12.775 12.775 14.805} {
         input_stage_dummy [expr {$xm + $dx}] $yc
     }
 

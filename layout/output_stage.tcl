@@ -167,8 +167,8 @@ proc draw_output_stage {} {
 
     # vb2r: replicas, rf and the mirror's drains
     set mirror_y 165.0
-    set x_first 30.0
-    set units 14
+    set x_first 18.0
+    set units 16
     set x_last [expr {$x_first + ($units - 1) * $::pfet_unit_pitch}]
     rect metal2 [expr {$via_left - 0.18}] [expr {$yc + 1.25}] [expr {$via_left + 0.42}] [expr {$mirror_y - 1.2}]
     rect metal2 [expr {$via_right - 0.18}] [expr {$yc + 1.25}] [expr {$via_right + 0.18}] [expr {$yc + 3.9}]
@@ -190,11 +190,13 @@ proc draw_output_stage {} {
     contacts via2 [expr {$x_drop - 0.14}] [expr {$y_ibias - 0.14}] [expr {$x_drop + 0.14}] [expr {$y_ibias + 0.14}]
     rect metal3 0 [expr {$y_ibias - 0.5}] [expr {$x_drop + 0.19}] [expr {$y_ibias + 0.5}]
 
-    # vddl strap from the source bus up to the pin
+    # vddl strap from the source bus over to the pin
+    # The stack is kept east of the vss trunk, whose metal4 it would otherwise meet.
+    set vddl_x 21.0
     rect metal2 [expr {$x_first - 7.1}] [expr {$mirror_y + 0.6}] [expr {$x_first - 5.6}] 179.0
-    rect metal2 [expr {$x_first - 8.8}] 173.2 [expr {$x_first + 1.8}] 179.0
-    contacts {via2 via3 via4} [expr {$x_first - 8.5}] 173.5 [expr {$x_first + 1.5}] 178.5
-    rect metal5 [expr {$x_first - 9.0}] 173.0 [expr {$x_first + 2.0}] $height
+    rect metal2 [expr {$x_first - 7.1}] 173.2 [expr {$vddl_x + 10.8}] 179.0
+    contacts {via2 via3 via4} [expr {$vddl_x + 0.5}] 173.5 [expr {$vddl_x + 10.5}] 178.5
+    rect metal5 $vddl_x 173.0 [expr {$vddl_x + 11.0}] $height
 
     # vss trunk from m2's source plate and the pair's tie
     rect metal4 $left_replica [expr {$yc + 1.0}] $right_replica [expr {$yc + 5.0}]
@@ -206,7 +208,7 @@ proc draw_output_stage {} {
     pin d1 metal4 0 [expr {$yc - 3.0}] 1.0 [expr {$yc + 3.0}]
     pin ibias metal3 0 [format %.3f [expr {$y_ibias - 0.5}]] 1.5 [format %.3f [expr {$y_ibias + 0.5}]]
     pin vss metal4 8.0 [expr {$height - 1.0}] 18.0 $height
-    pin vddl metal5 [expr {$x_first - 9.0}] [expr {$height - 1.0}] [expr {$x_first + 2.0}] $height
+    pin vddl metal5 $vddl_x [expr {$height - 1.0}] [expr {$vddl_x + 11.0}] $height
     pin vddo metal5 [expr {$rd2_x + 1.0}] [expr {$height - 1.0}] $vddo_right $height
     pin rfout metal4 [expr {$width - 1.0}] $rfout_bottom $width $rfout_top
     pin vb2 metal5 1.0 0 7.0 1.0

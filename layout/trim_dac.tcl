@@ -5,10 +5,10 @@ set trim_dac_height 90.5
 set trim_dac_ibias_pin_y 54.84
 
 # top row first; R reference, F fixed, 0 to 3 switched units of that bit, X dummy
-# nine fixed units cannot sit symmetrically, so the odd one is in the middle row
+# the eight fixed units sit four to each outer row, about the reference column
 set trim_dac_map {
     {X X 3 F 3 F R F 1 F 3 2 X}
-    {X X F 3 2 R 0 R 2 3 X X X}
+    {X X X 3 2 R 0 R 2 3 X X X}
     {X 2 3 F 1 F R F 3 F 3 X X}
 }
 
