@@ -143,13 +143,42 @@ def _tone(record, name, label):
 
 # function
 
+# supply current within this share of its operating-point value
+STARTUP_TOLERANCE = 0.01
+
+
 def function(folder, args):
     record = read_wrdata(folder / "function.txt")
     output = _tone(record, "v(rfout)", "function.txt")
     emf = _tone(record, "v(src)", "function.txt")
     if not emf > 0:
         raise PostError("function.txt: source tone has zero amplitude")
-    return [("gain_db", float(rf.db20(2 * output / emf)))]
+    settled = _read_value(folder / "supply_op.txt")
+    return [("gain_db", float(rf.db20(2 * output / emf))),
+            ("startup_ns", 1e9 * startup_time(record, emf, settled, "function.txt"))]
+
+
+def startup_time(record, emf, settled, label):
+    """Time from the start of the record until the supply current settles, before the tone starts."""
+    if "i(vvdd)" not in record:
+        raise PostError(f"{label} has no vector i(vvdd)")
+    time = record["time"]
+    tone_start = time[np.flatnonzero(np.abs(record["v(src)"]) > 0.01 * emf)[0]]
+    try:
+        return rf.settling_time(time, -record["i(vvdd)"], settled, STARTUP_TOLERANCE, tone_start) - time[0]
+    except rf.MeasurementError as error:
+        raise PostError(f"{label}: the supply current has not settled when the tone starts: {error}") from None
+
+
+def _read_value(path):
+    lines = _read_rows(path)
+    try:
+        value = float(lines[0]) if len(lines) == 1 else math.nan
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise PostError(f"{path}: expected one number")
+    return value
 
 
 # trim target

@@ -210,6 +210,26 @@ def tone_amplitude(time, values, freq, cycles):
     return float(abs(phasor))
 
 
+def settling_time(time, values, final, tolerance, until):
+    """First time from which values stay within tolerance of final, up to until."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise MeasurementError("time and values must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(values)) and math.isfinite(final) and final != 0 and tolerance > 0):
+        raise MeasurementError("settling needs finite samples, a non-zero final value and a positive tolerance")
+    window = np.flatnonzero(time <= until)
+    if window.size < 2:
+        raise MeasurementError(f"no samples before {until:g} s")
+    outside = np.abs(values[window] - final) > tolerance * abs(final)
+    if outside[-1]:
+        raise MeasurementError(
+            f"not within {100 * tolerance:g} % of {final:.4g} by {until:g} s ({values[window[-1]]:.4g})")
+    if not np.any(outside):
+        return float(time[window[0]])
+    return float(time[window[np.flatnonzero(outside)[-1] + 1]])
+
+
 def available_power_dbm(vpeak_emf, rs=50.0):
     return 10 * np.log10(np.asarray(vpeak_emf, dtype=float) ** 2 / (8 * rs) / 1e-3)
 

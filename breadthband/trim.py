@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 # presents 50 ohm at 4 GHz at the typical corner (make trim-target)
-TARGET_GM = 0.01958
+TARGET_GM = 0.02182
 
 LS1_OHM = 10.0
 CODES = 16

@@ -249,15 +249,42 @@ def test_compression_refuses_a_garbled_level(tmp_path, capsys):
     assert "levels.csv" in error
 
 
-def test_function_gain(tmp_path, capsys):
-    freq = 4e9
-    time = jittered_time(freq, 20, 100, seed=1)
-    emf = 0.02 * np.sin(2 * np.pi * freq * time)
-    output = 0.05 * np.sin(2 * np.pi * freq * time + 2.0) + 0.9
-    write_table(tmp_path / "function.txt", {"time": time, "v(rfout)": output, "v(src)": emf})
+def write_function(folder, tau, tone_start=520e-9, stop=600e-9, freq=4e9):
+    # supply current rising as 1 - exp(-t/tau) to 8 mA, tone from tone_start
+    time = np.concatenate((np.linspace(0, tone_start, 2000, endpoint=False),
+                           tone_start + jittered_time(freq, round((stop - tone_start) * freq), 100, seed=1)))
+    on = time >= tone_start
+    emf = np.where(on, 0.02 * np.sin(2 * np.pi * freq * (time - tone_start)), 0.0)
+    output = np.where(on, 0.05 * np.sin(2 * np.pi * freq * (time - tone_start) + 2.0), 0.0) + 0.9
+    current = -8e-3 * (1 - np.exp(-time / tau))
+    write_table(folder / "function.txt", {"time": time, "v(rfout)": output, "v(src)": emf, "i(vvdd)": current})
+    (folder / "supply_op.txt").write_text("8e-3\n")
+
+
+@pytest.mark.parametrize("tau", [30e-9, 90e-9])
+def test_function_gain_and_startup(tmp_path, capsys, tau):
+    write_function(tmp_path, tau)
     status, figures, error = run_post(capsys, "function", "--dir", tmp_path)
     assert status == 0, error
     assert figures["gain_db"] == pytest.approx(20 * np.log10(2 * 0.05 / 0.02), abs=0.01)
+    # within 1 % of the operating point's 8 mA after tau times ln(100)
+    assert figures["startup_ns"] == pytest.approx(1e9 * tau * np.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("text", ["", "8e-3\n9e-3\n", "nan\n", "eight\n"])
+def test_function_refuses_a_garbled_operating_point(tmp_path, capsys, text):
+    write_function(tmp_path, 30e-9)
+    (tmp_path / "supply_op.txt").write_text(text)
+    status, figures, error = run_post(capsys, "function", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+    assert "supply_op.txt" in error
+
+
+def test_function_refuses_a_supply_still_settling_at_the_tone(tmp_path, capsys):
+    write_function(tmp_path, 150e-9)
+    status, figures, error = run_post(capsys, "function", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+    assert "not settled" in error
 
 
 def test_function_refuses_the_truncated_case(tmp_path, capsys):

@@ -245,3 +245,19 @@ def test_p1db_refuses():
         rf.p1db_input_dbm([-30, -10, -20], [-20, 0, -12])
     with pytest.raises(rf.MeasurementError, match="at least 3"):
         rf.p1db_input_dbm([-30, -10], [-20, -2])
+
+
+def test_settling_time_of_a_step_with_overshoot():
+    time = np.linspace(0, 100e-9, 1001)
+    values = 1 + 0.2 * np.exp(-time / 10e-9) * np.cos(2 * np.pi * time / 20e-9)
+    found = rf.settling_time(time, values, 1.0, 0.01, 90e-9)
+    envelope = 10e-9 * np.log(20)
+    assert envelope - 10e-9 < found <= envelope + 1e-10
+
+
+def test_settling_time_refuses_an_unsettled_record():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(rf.MeasurementError, match="not within"):
+        rf.settling_time(time, 1 - np.exp(-time / 50e-9), 1.0, 0.01, 90e-9)
+    with pytest.raises(rf.MeasurementError):
+        rf.settling_time(time, np.ones(101), 0.0, 0.01, 90e-9)
