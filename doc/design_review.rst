@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reviewers who had no part in it and were given only the requirements and the plan. Each case below is a failing case that they worked through by hand, with its fix and the test or run that covers it. A second reading of the plan added case C1.
+The plan was reviewed before circuit work by reviewers who had no part in it and were given only the requirements and the plan. Each case below is a failing case that they worked through by hand, with its fix and the test or run that covers it. A second reading of the plan added case C1, and a review of the landed design cases E1 to E5 and V3.
 
 Serious cases
 -------------
@@ -24,11 +24,11 @@ Serious cases
      - Supply transfer peaks where the rail's low-pass meets the output's high-pass, and a 5 pF Cout with 116 pF of decoupling fails -20 dB near 200 MHz at ff_cold.
      - serious
      - Cout of 2 pF resonated with LD2, a second RC section for the output load, 172 pF and 69 pF of decoupling.
-     - supply bench, 10 MHz to 1 GHz at 40 points a decade, at every corner (sign-off run, extracted core: -33.8 dB at tt, -32.1 dB at ff_cold_lowrc).
+     - supply bench, 10 MHz to 1 GHz at 40 points a decade, at every corner (sign-off run, extracted core: -34.0 dB at tt, -31.5 dB at ss_cold).
    * - R3
      - Pairing the passives with the wrong process corners hid the worst gain and noise case and the worst stability case.
      - serious
-     - ss_hot with low passives, ff_cold with high passives, ff_cold_lowrc for supply transfer.
+     - ss_hot with low passives, ff_cold with high passives, ff_cold_lowrc for supply transfer. That pairing still left ss with high passives at 85 C outside the corners (E1), and the lock now pairs ss_hot with high passives and ss_cold with low.
      - Every row at the five locked corners, and the crossings outside CI in doc/crossings.rst (``make crossings``).
    * - R4
      - A fixed ideal series resistance in the inductor ignores metal5's temperature coefficient and corner, so Q at 85 C is overstated.
@@ -58,8 +58,8 @@ Serious cases
    * - C1
      - End codes are refused, so a slow part that needs more current, with IBIAS 10 % low, asks the DAC for more than code 15.
      - serious
-     - The DAC has fixed units under the 15 switched ones, so code 7 is nominal, and the sign-off configuration adds the row s11_bias_spread, which trims at every corner with IBIAS at 90 and 110 %. With M1 in moderate inversion (F1) the DAC has 9 fixed units, and the range runs from 56 to 150 % of the current at code 7.
-     - s11_bias_spread, met at all five corners with no void run (sign-off run, extracted core).
+     - The DAC has fixed units under the 15 switched ones, so code 7 is nominal, and the sign-off configuration adds the row s11_bias_spread, which trims at every corner with IBIAS at 90 and 110 %. With M1 in moderate inversion (F1) the DAC has 8 fixed units, and the range runs from 53 to 153 % of the current at code 7.
+     - s11_bias_spread and s21_bias_spread, met at all five corners with no void run (sign-off run, extracted core).
 
 Minor cases
 -----------
@@ -85,7 +85,7 @@ Minor cases
      - The stacked MIM is sky130_fd_pr__cap_mim_m3_2.
    * - m5
      - LD1's own capacitance left the drain node short of budget.
-     - CD1 is small (a 3 um MIM), since LD1, M1 and Cc nearly fill the node. LD1 is 4.0 nH, set on the extracted core.
+     - CD1 is small (a 3 um MIM), since LD1, M1 and Cc nearly fill the node. LD1 is 4.04 nH, set on the extracted core.
    * - m6
      - The DAC range was not related to IBIAS's accuracy.
      - IBIAS within 10 % at 27 C, and the range covers it with process spread (C1 and F1).
@@ -94,10 +94,10 @@ Minor cases
      - Only the source is AC coupled.
    * - m8
      - A P1dB target of -16 dBm asks for more overdrive in M2 than its current gives.
-     - -18 dBm target at tt; -18.0 dBm is reached at tt and -21.6 dBm at ff_cold (compression bench, sign-off run, extracted core).
+     - -18 dBm target at tt; -17.9 dBm is reached at tt and -21.45 dBm at ff_cold_lowrc, the worst corner (compression bench, sign-off run, extracted core).
    * - m9
      - mu tends to 1/abs(S22) at 0.1 GHz with a 2 pF Cout.
-     - Above 1 everywhere; 1.0096 at tt and 1.0063 at ff_cold_lowrc (sparam bench, sign-off run, extracted core).
+     - Above 1 everywhere; 1.0097 at tt and 1.0063 at ff_cold_lowrc (sparam bench, sign-off run, extracted core).
 
 Repairs of the first cut
 ------------------------
@@ -114,16 +114,16 @@ The sign-off run of the first transistor-level cut (schematic) gave four cases, 
      - covered by
    * - F1
      - The trim ran out of range at both ends. M1 ran at 58 uA/um with gm/ID of 6.3 per volt, so gm rose only as ID to the power 0.29 over the codes, while the corners spread from 15.9 to 19.8 mS at code 7.
-     - M1 has 52 fingers of 2 um at L = 0.15 um and runs at 15.6 uA/um (1.62 mA) with gm/ID of 12.1 per volt at tt after trim. The replica has 8 fingers at L = 0.15 um, split between both ends of M1's row. A longer channel would have cut the replica's DIBL error but raised the channel noise (doc/failures.rst), so the spread of that error, of LS1's resistance and of IBIAS is budgeted in the DAC, which has 9 fixed units (56 to 150 % of the current at code 7). The trim procedure prints ``trim_slope``, d(ln gm)/d(ln ID) from the code below the pick to the code above it, on every run.
-     - s11_bias_spread at all five corners with IBIAS at 90 and 110 % and no void run. ``trim_slope`` from 0.56 (ss_cold) to 0.68 (ff_cold_lowrc), and the codes picked run from 3 (ff_cold_lowrc) to 11 (ss_cold) at nominal IBIAS and from 2 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Between codes 1 and 14 the slope stays between 0.51 and 0.72 at every corner (the same sweeps). tests/test_trim.py recovers the exponent of a power-law sweep (0.3, 0.5 and 1.0) and refuses a slope at an end code.
+     - M1 has 52 fingers of 2 um at L = 0.15 um and runs at 19.1 uA/um (1.99 mA) with gm/ID of 11.0 per volt at tt after trim. The replica has 6 fingers at L = 0.15 um, split between both ends of M1's row. A longer channel would have cut the replica's DIBL error but raised the channel noise (doc/failures.rst), so the spread of that error, of LS1's resistance and of IBIAS is budgeted in the DAC, which has 8 fixed units (53 to 153 % of the current at code 7). The trim procedure prints ``trim_slope``, d(ln gm)/d(ln ID) from the code below the pick to the code above it, on every run.
+     - s11_bias_spread at all five corners with IBIAS at 90 and 110 % and no void run. ``trim_slope`` at the picked code from 0.51 (ss_hot) to 0.64 (ff_cold_lowrc), and the codes picked run from 3 (ff_cold_lowrc) to 12 (ss_hot) at nominal IBIAS and from 2 to 14 with IBIAS at 90 and 110 % (sign-off run, extracted core). Between codes 1 and 14 the slope runs from 0.48 to 0.69 over the corners and IBIAS settings (the same sweeps). It falls under 0.5 only at the top codes of the slow corners, which no pick reaches. tests/test_trim.py recovers the exponent of a power-law sweep (0.3, 0.5 and 1.0) and refuses a slope at an end code.
    * - F2
      - The noise figure at ss_hot was 5.87 dB against 5.5 dB.
-     - RD1 is gone, and the drain and interstage tanks are tuned so that the common-gate stage presents 50 ohm at a higher transconductance (19.58 mS, ``make trim-target`` on the extracted core). The contributions at tt and ss_hot are in the design notes below.
-     - noise_figure at every corner: 4.29 dB at tt and 5.26 dB at ss_hot (sign-off run, extracted core).
+     - RD1 is gone, and LS1, LD1 and LD2 are tuned so that the common-gate stage presents 50 ohm at a higher transconductance (21.82 mS, ``make trim-target`` on the extracted core). The contributions at tt and ss_hot are in the design notes below.
+     - noise_figure at every corner: 4.03 dB at tt and 5.26 dB at ss_hot, with ss_hot at high passives (sign-off run, extracted core).
    * - F3
      - S21 ran from 10.2 to 14.1 dB in band at tt and fell to 8.7 dB at the low band edge at ss_hot.
-     - The passband was centred again on the extracted core (LD1 4.0 nH, LG 5.3 nH, LS1 4.0 nH). The ripple at tt is still 5.9 dB (10.5 to 16.4 dB, peak at 4.19 GHz), not the plan's 2 dB, after three recorded attempts (doc/failures.rst). It stands in signoff/pending.
-     - s21 at every corner (lowest 9.19 dB at ss_hot) and core_s21 on the extracted core at tt, ss_hot and ff_cold (sign-off runs, extracted core).
+     - The passband was centred again on the extracted core (LS1 4.4 nH, LD1 4.04 nH, LG 5.3 nH, LD2 3.0 nH). The ripple at tt is 6.4 dB, not the plan's 2 dB, after six recorded attempts (doc/failures.rst). It stands in signoff/pending.
+     - s21 at every corner, with the band edges as points (lowest 8.85 dB at ss_hot) and core_s21 on the extracted core at tt, ss_hot and ff_cold (sign-off runs, extracted core).
    * - F4
      - Ideal elements in the core (the strap resistor in trim_dac, the p-well junction in cg_input, and the wire, bottom-plate and poly estimates in every block) cannot be drawn, and LVS refuses them.
      - They are gone from the core's schematic. The extracted netlist carries the drawn wiring and plates. What extraction lacks is listed in the design notes.
@@ -141,10 +141,10 @@ Review of the revised plan
      - test or run that covers it
    * - P1
      - The schematic carries no well diode. The body of M1 and its replica is decoupled by a 1.6 pF MIM pair, and the trim target is set on the extracted core.
-     - lvs of signoff/breadthband_core.toml. ``make trim-target`` on the extracted core at tt gives 19.58 mS at code 6.08, the value of ``TARGET_GM`` in breadthband/trim.py.
+     - lvs of signoff/breadthband_core.toml. ``make trim-target`` on the extracted core at tt gives 21.82 mS at code 6.72, the value of ``TARGET_GM`` in breadthband/trim.py.
    * - P2
      - The S21 and noise budgets are checked at ss, 85 C, 1.62 V with high passives, and mu and mu' at ff_cold_lowrc.
-     - doc/crossings.rst (``make crossings``, extracted core), and mu and mu_prime at ff_cold_lowrc (1.0063 and 1.0168, sign-off run, extracted core). At the crossing S21 is 8.05 dB and the noise figure 5.56 dB, which misses 5.5 dB and stands as the project's row noise_figure_hot_highrc in signoff/pending.
+     - The locked corner ss_hot now has high passives (E1), so every row is judged there, and mu and mu_prime at ff_cold_lowrc (1.0063 and 1.0181, sign-off run, extracted core). The other crossings are in doc/crossings.rst (``make crossings``, extracted core).
    * - P3
      - M1 is sized from its own simulated current at the trimmed code, and the budgets at 1.62 V carry the supply term.
      - The trim figures of every bench (code, gm and slope), and s21 and noise_figure at ss_hot and ss_cold (sign-off run, extracted core).
@@ -155,11 +155,56 @@ Review of the revised plan
      - The inductor model's 40 fF per nH at each terminal also stands for the lead from the core's edge.
      - ip/inductor.sp.
    * - p3
-     - M1 runs at 15.6 uA/um at tt after trim, under the 25 uA/um of the plan.
-     - Trim sweep of the sparam bench (1.62 mA in 104 um at code 6, tt, extracted core).
+     - M1 runs at 19.1 uA/um at tt after trim, under the 25 uA/um of the plan.
+     - Trim sweep of the sparam bench (1.99 mA in 104 um at code 7, tt, extracted core).
    * - p4
-     - The supply current is 7 to 9 mA in all, with M2 near 5 mA for the input P1dB at the fast corners, and the power runs from 8.5 to 13.5 mW.
-     - power_mw of the function bench at every corner, from 8.5 mW at ss_cold to 13.5 mW at ff_cold_lowrc (function bench, extracted core). The power row itself is judged at tt only, 12.7 mW (sign-off run).
+     - The supply current is 6.5 to 8.2 mA in all, with M2 near 5.7 mA for the input P1dB at the fast corners, and the power runs from 10.6 to 15.2 mW.
+     - power_mw of the function bench at every corner, from 10.6 mW at ss_cold to 15.2 mW at ff_cold_lowrc (function bench, extracted core). The power row itself is judged at tt only, 14.8 mW (sign-off run).
+
+Review of the landed design
+---------------------------
+
+The drawn core as it first met every row was read again as a design review reads a landed design: netlists, benches, layout, sign-off figures, crossings and Touchstone files. The lock then paired ss_hot with high passives and ss_cold with low, and drew the mismatch samples at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - ss, 85 C, 1.62 V with high passives (inductor Q of 6.3) stood only as a crossing. There the noise figure was 5.56 dB, S21 8.05 dB and 7.90 dB with IBIAS at 90 %, and mismatch samples fell under 8 dB.
+     - serious
+     - The locked ss_hot is that case. LS1, LD1 and LD2 are retuned so that the input presents 50 ohm at 21.82 mS, the replica has 6 fingers and the DAC 8 fixed units for the higher current (doc/failures.rst).
+     - noise_figure, s21 and s21_mismatch at ss_hot: 5.26 dB, 8.85 dB and 8.76 dB over the ten samples, against the plan's 5.3 and 8.3 dB (sign-off run, extracted core).
+   * - E2
+     - The in-band ripple at tt was 5.9 dB and the edges set the S21 row while the peak bought nothing.
+     - minor
+     - Six attempts at a flatter pair (doc/failures.rst). Each lowered the matched transconductance and took the noise figure at ss_hot past 5.5 dB, so the ripple is left open.
+     - ``s21_ripple_db`` of the sparam bench at every corner (6.4 dB at tt, sign-off run, extracted core), and the row ripple_tt in signoff/pending.
+   * - E3
+     - The input P1dB at ff_cold was 0.4 dB from the limit, and gain added for E1 takes it first.
+     - serious
+     - M2's mirror leg has 16 DAC units in place of 14, about 5.7 mA in M2.
+     - p1db at every corner: -21.45 dBm at ff_cold_lowrc and -21.41 dBm at ff_cold, against the plan's -21.5 dBm (sign-off run, extracted core).
+   * - E4
+     - s11_bias_spread reads S11 only, so S21 with IBIAS at 90 % had no row.
+     - serious
+     - The project row s21_bias_spread.
+     - s21_bias_spread at every corner, lowest 8.74 dB at ss_hot with IBIAS at 90 % (sign-off run, extracted core).
+   * - E5
+     - The wide sweep has no point at 3.168 or 4.752 GHz, and the in-band figures read grid points only. Interpolated at 4.752 GHz S21 was 0.2 dB under the figure.
+     - serious
+     - The sparam bench sweeps the band alone in 4 MHz steps, with both edges and 4 GHz as points, and every in-band figure (S21, S11 before and after trim, S22, the ripple, the model's band agreement and its group delay) comes from it. The band search refuses a sweep without its edges.
+     - tests/test_rf.py (a single pole read at 4.752 GHz, and a 50 MHz grid refused), tests/test_post.py (S21 of an amplifier with an output pole read at its upper edge, under the value at the wide sweep's last in-band point), tests/test_records.py.
+   * - V3
+     - The IBIAS pin sat 0.25 V above VSS at ss, -40 C, 1.62 V, where the chip's cascoded sink is in triode, while the bench's ideal source hid it.
+     - serious
+     - The reference, the DAC's units and the M2 mirror are lvt pfets at L = 4 um, and every bench draws IBIAS through a transistor-level cascoded nfet sink fed by the PTAT current, within 1 % of its current from 0.41 V up.
+     - ``ibias_pin_v`` of the sparam bench at every corner and the project row ibias_headroom: at least 0.60 V with IBIAS at 110 %, at ss_cold (sign-off run, extracted core).
 
 Design notes
 ------------
@@ -173,31 +218,31 @@ The noise bench gives the contributions at 4 GHz by device. On the extracted cor
    :header-rows: 1
 
    * - source of noise
-     - share at tt (4.29 dB)
+     - share at tt (4.03 dB)
      - share at ss_hot (5.26 dB)
    * - source resistance
-     - 38.0 %
+     - 40.4 %
      - 34.4 %
    * - M1, of which the kit's flicker term
-     - 42.7 %, 5.1 %
-     - 46.6 %, 3.6 %
+     - 41.7 %, 5.7 %
+     - 43.0 %, 3.6 %
    * - LD1, DC resistance and loss
-     - 8.6 %
      - 8.0 %
+     - 9.2 %
    * - M2
-     - 4.0 %
-     - 4.8 %
+     - 3.5 %
+     - 4.9 %
    * - LG
-     - 3.4 %
-     - 3.0 %
+     - 3.5 %
+     - 5.1 %
    * - LS1
-     - 2.4 %
-     - 2.0 %
+     - 2.3 %
+     - 2.5 %
    * - RD2
-     - 0.8 %
-     - 1.0 %
+     - 0.4 %
+     - 0.7 %
 
-At a given transconductance the noise factor of the common-gate stage falls as the transconductance rises, while the trim sets the transconductance at which the input presents 50 ohm. The drain and interstage tuning therefore moves the noise figure twice, once through its own loss and once through the matched transconductance. Every tuning step was judged with the trim target set again on the extracted core.
+In a fixed circuit the noise figure of the common-gate stage falls as its transconductance rises, by about 0.14 dB a mS at ss_hot, while the trim sets the transconductance at which the input presents 50 ohm. That point depends as much on the drain impedance, through M1's output resistance, as on the transconductance itself. The drain and interstage tuning therefore moves the noise figure twice, once through its own loss and once through the matched transconductance. Every tuning step was judged with the trim target set again on the extracted core.
 
 What extraction leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

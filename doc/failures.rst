@@ -97,19 +97,49 @@ Noise bench over frequency
 
 When the noise bench went from one frequency to a sweep across the band, for the datasheet's curve, ``wrdata noise.txt all`` wrote the integrated totals, because ngspice makes that plot current after a sweep and not after a single point. The post refused the table. The bench now returns to the plot of spectral densities with ``setplot previous`` before it writes, and the noise figure at 4 GHz is unchanged at 4.29 dB at tt (noise bench, extracted core).
 
+IBIAS pin below the generator's compliance
+------------------------------------------
+
+At ss, -40 C, 1.62 V the IBIAS pin sat 0.26 V above VSS with IBIAS at 110 % (sparam bench, extracted core), because the reference diode was a pfet_01v8 whose source-gate voltage reached 1.3 V there. The chip's cascoded sink needs 0.4 to 0.5 V, and the bench's ideal source had hidden the squeeze. The reference, the DAC's units and the M2 mirror are now pfet_01v8_lvt at L = 4 um (a unit is w=16 nf=2). At L = 2 um the lvt unit's current sigma was 1.1 %, over the 1 % of the unit, and a narrower unit at L = 4 um left only 0.05 V of margin. The pin now sits at least 0.60 V above VSS at every corner with IBIAS at 110 %, and the benches draw IBIAS through a cascoded nfet sink that loses current below 0.41 V (sign-off run, extracted core).
+
+S21 at ss_hot one trim step from the limit
+------------------------------------------
+
+With the lvt reference the pin sits 0.39 V higher, so the 1 Mohm across it draws more, and the DAC gives about 0.9 % more current a code. At ss_hot the trim then picked code 10 in place of 11, and S21 fell from 8.05 to 7.97 dB (sparam bench, extracted core), while code 11 gave 8.07 dB. The row's margin was smaller than one trim step, and the core as it stood also missed it with IBIAS at 98 or 101 %. The margin came back with the retune below, not from the DAC.
+
+Noise figure at ss_hot
+----------------------
+
+Once ss_hot carried high passives (inductor Q of 6.3 at 4 GHz), the noise figure there was 5.56 dB against 5.5 dB and the plan's 5.3 dB, with S21 at 7.88 dB at the upper band edge (noise and sparam benches, extracted core). Three levers were tried, each judged with its own trim target set again at tt.
+
+- More gate decoupling on VB1 (2 and 5 pF added to the 1.6 pF). The input then presents 50 ohm at a lower transconductance (17.9 and 17.3 mS against 19.6 mS), and the noise figure at ss_hot rose to 5.73 and 5.77 dB (noise bench, extracted core with ideal capacitors added, outside the project). The common-gate stage's input resistance is set as much by its drain impedance through the channel's output resistance as by its transconductance, and the trim lands on a lower current.
+- Damping at G2, by a resistor to VB2 (1 and 2 kohm) or by shunt feedback from D2 to G2 (0.3 to 2 kohm). Both flatten the band and raise the matched transconductance, but their own noise wins: 5.62 dB at 2 kohm, and at 1 kohm or less the trim ran out of range (same runs).
+- A higher matched transconductance from the tuning. The noise figure at ss_hot falls by about 0.14 dB for each mS of transconductance at a fixed circuit (5.76, 5.56 and 5.40 dB at 18.4, 19.8 and 21.0 mS, sparam and noise benches, extracted core), and the input match barely moves. LS1 at 4.4 nH, LD1 at 4.04 nH and LD2 at 3.0 nH raise the transconductance at which the input presents 50 ohm to 21.82 mS (``make trim-target``, extracted core, tt), which also lifts S21.
+
+The third lever was taken. The DAC had no range for the higher current, so the replica of M1 has 6 fingers in place of 8 (M1 carries 52/6 of its current) and the DAC 8 fixed units in place of 9. The noise figure at ss_hot is 5.26 dB, S21 8.85 dB with its band edges, and the picks run from code 2 to 14 over the corners with IBIAS at 90 and 110 % (sign-off run, extracted core).
+
+Trim range after the replica change
+-----------------------------------
+
+With the 6-finger replica and the earlier tuning the trim refused at ff_cold_lowrc, because the nearest code was 0 at nominal IBIAS and at 110 % (sparam bench, extracted core, target 19.58 mS). The replica ratio moves M1's current a code by a third, and the range only comes right with the higher trim target of the retuned tanks, where ff_cold_lowrc picks code 3 and code 2 with IBIAS at 110 %.
+
+Input P1dB with the higher gain
+-------------------------------
+
+The retune raised the gain at ff_cold, and the input P1dB there fell from -21.6 to -21.7 dBm (compression bench, extracted core, outside the project) against the plan's -21.5 dBm. M2's current sets the compression, so its mirror leg has 16 DAC units in place of 14, about 5.7 mA in M2. The input P1dB is now -21.41 dBm at ff_cold and -21.45 dBm at ff_cold_lowrc (sign-off run, extracted core).
+
+Power-up with the longer reference line
+---------------------------------------
+
+The function bench started its tone 150 ns after the supply ramp and took the power from 180 to 200 ns. With the lvt units at L = 4 um the reference line carries about 24 pF of gate, which IBIAS alone pulls down from VDDL, so the supply current was still rising there (11.4 mW at tt against 14.2 mW settled). The bench now runs an operating point after the trim, starts the tone at 600 ns and takes the power from 640 to 660 ns. Its post prints ``startup_ns``, the time after which the supply current stays within 1 % of the operating point's, and refuses a run that has not settled when the tone starts. The first version of that check took the settled current from the end of the run, under the tone, and at -40 C the -30 dBm tone raises the mean supply current by 1.6 %, so it never passed. The start-up time is 368 to 417 ns over the corners (sign-off run, extracted core).
+
 In-band ripple (open)
 ---------------------
 
-The plan asks for at most 2 dB of in-band ripple at tt. The response rises from the low band edge to a peak near 4.2 GHz, set by the interstage tank (LG with M2's gate), and the ripple at tt is 5.9 dB, from 10.5 to 16.4 dB (sparam bench in the sign-off run, extracted core). Three attempts were recorded, each on the sparam bench at tt, schematic: Cc from 8 to 12 um and CD1 from 3 to 8 um, with and without RD1 (best 3.8 dB, with RD1 at 5.6 kohm, which costs 0.35 dB of noise figure); LD2 at 1.5 and 2.5 nH and LG at 4.5 and 5.5 nH (LD2 moves the gain and not its slope, LG moves the peak); and a grid of CD1, LG and Cc together (no point under 4.4 dB). Flattening the pair needs a lower Q at d1 or g2, and any resistor that lowers it costs noise figure, which has 0.24 dB of margin at ss_hot and misses at the crossing with high passives. The rows that the locked limits hold (S21 of at least 8 dB at every corner) are met, so the ripple is left as a plan target that is not met.
+The plan asks for at most 2 dB of in-band ripple at tt. The drain and interstage tanks form a pair whose upper mode, near 4.3 GHz, is set by the drain tank and is stronger than the lower mode near 3.0 GHz, because the capacitive coupling grows with frequency. The ripple at tt is 6.4 dB with the band edges as points of the sweep (sparam bench in the sign-off run, extracted core). Three attempts were recorded before the core was drawn, each on the sparam bench at tt, schematic: Cc from 8 to 12 um and CD1 from 3 to 8 um, with and without RD1 (best 3.8 dB, with RD1 at 5.6 kohm, which costs 0.35 dB of noise figure); LD2 at 1.5 and 2.5 nH and LG at 4.5 and 5.5 nH; and a grid of CD1, LG and Cc together (no point under 4.4 dB). Three more were recorded on the extracted core at tt, each with its own trim target, outside the project:
 
-Noise figure at ss, 85 C, 1.62 V with high passives (open)
-----------------------------------------------------------
+- A search over LD1, LG, Cc and CD1 with S21 held at 11 dB or more: 4.1 dB at best.
+- The same with LD2, or with a resistor from G2 to VB2: 3.8 and 4.4 dB.
+- The same with shunt feedback from D2 to G2: 3.8 dB.
 
-At this crossing of the specification's ranges the inductors' DC resistance is at its highest, their Q at 4 GHz falls to 6.3, and the noise figure is 5.56 dB against 5.5 dB (``make crossings``, extracted core). The case is kept as the project's row noise_figure_hot_highrc and stands in signoff/pending. Three attempts were recorded at this crossing:
-
-- Tank retunes on the schematic with the 50 ohm target (LD1 at 5.2 nH without CD1, LG at 5.5 nH with Cc of 9 um, LS1 at 4.3 nH): 5.65 to 5.78 dB (noise bench, schematic).
-- The trim target 10 % above the 50 ohm value: 5.50 dB, with S11 at ss_hot still -11.9 dB (noise and sparam benches, schematic). It was not taken, because the target is defined as the transconductance that presents 50 ohm.
-- The tanks retuned on the extracted core, with the target set again for each candidate (LS1 4.0 nH, LG 5.3 nH): 5.56 dB (``make crossings``, extracted core).
-
-The inductors' loss is the cause. LD1 and LG give 11 % of the output noise at ss_hot with Q of 8.2, and at Q of 6.3 their loss at 4 GHz is 30 % higher.
-
+Each flatter pair lowers the drain impedance at 4 GHz, where the trim target is set, so the input presents 50 ohm at 18 to 19 mS, and the noise figure at ss_hot rose to 5.9 to 6.0 dB against the limit of 5.5 dB. A flat band and the noise figure at ss_hot pull the same tuning in opposite directions in this stage, and the noise figure is a limit of the specification while the ripple is a target of the plan. The ripple stays open in signoff/pending with its best figure.
