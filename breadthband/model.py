@@ -4,7 +4,7 @@ import math
 from dataclasses import asdict, dataclass, fields
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, lsq_linear
 
 from breadthband import BAND_HZ
 
@@ -17,6 +17,10 @@ FIT_HZ = (3.0e9, 5.0e9)
 
 # sweep points whose gain has fallen further than this are past the cubic's reach
 CUBIC_COMPRESSION_DB = 2.0
+
+# largest parallel inductance of the input network: 100 nH is 2.5 kohm at 4 GHz, under
+# 2 % of the source's conductance, so an input with no resonance in the band is fitted there
+L_IN_MAX = 100e-9
 
 
 class FitError(ValueError):
@@ -92,7 +96,8 @@ def fit_input_network(freq, s11):
     """Parallel R, C and L to ground, least squares on the input admittance.
 
     The admittance 1/R + jwC + 1/(jwL) is linear in 1/R, C and 1/L, so the
-    fit is a linear solve, with the real and imaginary parts separate.
+    fit is a linear solve, with the real and imaginary parts separate. L is
+    held at L_IN_MAX or below, and a negative C is refused.
     """
     freq, s11 = _checked(freq, s11, "S11")
     admittance = admittance_from_reflection(s11)
@@ -103,7 +108,8 @@ def fit_input_network(freq, s11):
     # columns scaled to the band's middle, since w and 1/w differ by twenty decades
     middle = math.sqrt(omega[0] * omega[-1])
     basis = np.column_stack([omega / middle, -middle / omega])
-    (susceptance_c, susceptance_l), *_ = np.linalg.lstsq(basis, admittance.imag, rcond=None)
+    lower = [-np.inf, 1 / (L_IN_MAX * middle)]
+    susceptance_c, susceptance_l = lsq_linear(basis, admittance.imag, bounds=(lower, np.inf)).x
     capacitance = float(susceptance_c / middle)
     inverse_inductance = float(susceptance_l * middle)
     if not (conductance > 0 and capacitance > 0 and inverse_inductance > 0):

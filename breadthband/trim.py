@@ -12,7 +12,8 @@ import numpy as np
 # presents 50 ohm at 4 GHz at the typical corner (make trim-target)
 TARGET_GM = 0.02182
 
-LS1_OHM = 10.0
+# LS1's DC resistance at 4.4 nH, nominal metal5 and 27 C, for a sweep without RFIN
+LS1_OHM = 9.2
 CODES = 16
 HEADER = ["code", "i_vss_in", "v_vb1_test", "v_rfin"]
 

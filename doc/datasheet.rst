@@ -52,7 +52,7 @@ Pins
      - return of LS1, where the tester reads M1's current, tied to VSS in use
    * - IBIAS
      - bias
-     - 50 uA at 27 C sunk by the chip's bias generator, proportional to absolute temperature
+     - 50 uA at 27 C sunk by the chip's bias generator, proportional to absolute temperature. The pin sits 0.87 V above VSS at tt and at least 0.60 V at every corner with IBIAS at 110 %, so a cascoded sink that needs 0.45 V keeps its current (see below)
    * - TRIM0 to TRIM3
      - digital in
      - binary trim code, 1.8 V CMOS levels, TRIM3 the most significant bit, static in use
@@ -84,7 +84,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Each row holds after trim. The typical figure is at tt (1.8 V, 27 C) and the worst is over the five corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_cold_lowrc (1.98 V, -40 C, low passives), with the ten mismatch samples at tt where a row names them. Noise figures come from small-signal .noise against a 290 K source. The source column says whether a figure comes from the extracted core with its inductors reattached or from the Verilog-A model fitted to it. Stretch rows gate nothing.
+Each row holds after trim. The typical figure is at tt (1.8 V, 27 C) and the worst is over the five corners tt, ss_hot (1.62 V, 85 C, high passives), ss_cold (1.62 V, -40 C, low passives), ff_cold (1.98 V, -40 C, high passives) and ff_cold_lowrc (1.98 V, -40 C, low passives), with the ten mismatch samples at ss_hot where a row names them. Every in-band figure comes from a sweep of the band alone in 4 MHz steps, which holds 3.168 and 4.752 GHz as points. Noise figures come from small-signal .noise against a 290 K source. The source column says whether a figure comes from the extracted core with its inductors reattached or from the Verilog-A model fitted to it. Stretch rows gate nothing.
 
 .. include:: datasheet/characteristics.rst
 
@@ -92,18 +92,25 @@ The drawn core alone, with the inductors reattached, in its own configuration of
 
 .. include:: datasheet/core.rst
 
-Two figures are still open and are listed in ``signoff/pending`` with their attempts: the noise figure at ss, 85 C, 1.62 V with high passives (5.56 dB against 5.5 dB, ``make crossings``, extracted core), a crossing that no locked corner holds, and the in-band ripple at tt of 5.9 dB against the plan's 2 dB (sparam bench in the sign-off run, extracted core). The crossings outside the locked corners are in ``doc/crossings.rst``.
+One figure of the plan is still open and is listed in ``signoff/pending`` with its attempts: the in-band ripple at tt, 6.4 dB against the plan's 2 dB (sparam bench in the sign-off run, extracted core). A flatter pair lowers the transconductance at which the input presents 50 ohm, and with it the noise figure's margin at ss_hot. The crossings outside the locked corners are in ``doc/crossings.rst``, where every row of the specification is met and only the stretch noise figure is missed.
+
+Bias pin and power-up
+---------------------
+
+.. include:: datasheet/bias.rst
+
+The IBIAS pin's voltage is taken at the sparam bench's operating point after trim, with the bias generator modelled as a cascoded nfet sink whose current holds within 1 % from 0.41 V up. The start-up time runs from the start of the supply ramp (0 to VDD in 20 ns) until the supply current stays within 1 % of its operating-point value. It is set by the reference line, about 24 pF of the DAC's and the mirror's gates, which only IBIAS pulls down from VDDL.
 
 Trim procedure
 --------------
 
-The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. The tester trims at 27 C and 1.8 V. For each code from 0 to 15 it sets the TRIM pins and reads three DC values: the current into VSS_IN, the voltage at VB1_TEST, and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step (the VB1 step less the RFIN step) between the adjacent codes, central where both exist. The procedure picks the code whose transconductance is nearest 19.58 mS, the value at which the input presents 50 ohm at 4 GHz at the typical corner (``make trim-target``, extracted core, tt), and writes it to the TRIM pins' source.
+The DAC gives I_unit x (8 + code), with I_unit a quarter of IBIAS, so the range runs from 53 to 153 % of the current at code 7. The tester trims at 27 C and 1.8 V. For each code from 0 to 15 it sets the TRIM pins and reads three DC values: the current into VSS_IN, the voltage at VB1_TEST, and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step (the VB1 step less the RFIN step) between the adjacent codes, central where both exist. The procedure picks the code whose transconductance is nearest 21.82 mS, the value at which the input presents 50 ohm at 4 GHz at the typical corner (``make trim-target``, extracted core, tt), and writes it to the TRIM pins' source.
 
 .. code-block:: text
 
     python3 -m breadthband.trim SWEEP.csv --script OUT
 
-The sweep is a CSV with the header ``code,i_vss_in,v_vb1_test,v_rfin``, one row a code. The procedure prints ``trim_code``, ``trim_gm_ms`` and ``trim_slope``. ``trim_slope`` is d(ln gm)/d(ln I) from the step below the pick to the step above it and tells how well the pick is conditioned, 0.5 or more in moderate inversion (0.62 at tt in the sign-off run, extracted core). Without an RFIN reading, LS1's DC resistance of 10 ohm is used.
+The sweep is a CSV with the header ``code,i_vss_in,v_vb1_test,v_rfin``, one row a code. The procedure prints ``trim_code``, ``trim_gm_ms`` and ``trim_slope``. ``trim_slope`` is d(ln gm)/d(ln I) from the step below the pick to the step above it and tells how well the pick is conditioned, 0.5 or more in moderate inversion (0.58 at tt in the sign-off run, extracted core). Without an RFIN reading, LS1's DC resistance of 9.2 ohm (4.4 nH of metal5 at 27 C) is used.
 
 The procedure refuses, with a message and a non-zero exit, a sweep that
 
@@ -115,7 +122,7 @@ The tester's readings at tt in the sign-off run, with the transconductance betwe
 
 .. include:: datasheet/tester.rst
 
-Over the corners the picks run from code 3 (ff_cold_lowrc) to 11 (ss_cold) at nominal IBIAS, and from 2 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core).
+Over the corners the picks run from code 3 (ff_cold_lowrc) to 12 (ss_hot) at nominal IBIAS, and from 2 to 14 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 14, so a slow part with IBIAS 10 % low and an unlucky draw can ask for more than code 14, which the procedure refuses.
 
 Main curves
 -----------

@@ -257,6 +257,6 @@ The core's schematic carries no ideal element. The extracted netlist has the dra
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 
-The model is fitted in steps, each from the trimmed, extracted core at the same corner. The input network (parallel R, C and L) is a linear least-squares fit of the input admittance in the band, and the output network (parallel R and C) one of the output admittance. With both held, the pair's centre, Q, coupling and gain are fitted to S21 in dB from 3.0 to 5.0 GHz from a fixed grid of starts. The cubic comes from the single-tone sweep, where the fundamental's gain is a straight line in the square of the input pin's amplitude, using only the levels within 2 dB of the small-signal gain. The noise current follows from the noise figure at 4 GHz in closed form, since it sits at the same node as the source's own noise current.
+The model is fitted in steps, each from the trimmed, extracted core at the same corner. The input network (parallel R, C and L, with L held at 100 nH or below) is a linear least-squares fit of the input admittance in the band, and the output network (parallel R and C) one of the output admittance. With both held, the pair's centre, Q, coupling and gain are fitted to S21 in dB from 3.0 to 5.0 GHz from a fixed grid of starts. The cubic comes from the single-tone sweep, where the fundamental's gain is a straight line in the square of the input pin's amplitude, using only the levels within 2 dB of the small-signal gain. The noise current follows from the noise figure at 4 GHz in closed form, since it sits at the same node as the source's own noise current.
 
-The model follows S21 in dB within 0.38 dB across the band at every corner (model_band_agreement, worst at ss_hot), and within 0.11 dB at 4 GHz (model_agreement), both from the model bench in the sign-off run, fitted to the extracted core. It has no phase fit, so its group delay is that of its own four poles and is only close to the core's (``doc/model_records.rst``). A fault that detunes one tank of the pair, such as LG entered as 3.5 nH in place of 5.3 nH, takes the core's response out of the shape of two equal coupled tanks, and the model then misses the core by 1.21 to 4.11 dB in band at the five corners (faults check of the sign-off run, extracted core). The planted fault ``tests/faults/lg_digits_transposed.patch`` is that slip, aimed at model_band_agreement.
+The model follows S21 in dB within 0.38 dB across the band at every corner (model_band_agreement, worst at ss_hot), and within 0.11 dB at 4 GHz (model_agreement), both from the model bench in the sign-off run, fitted to the extracted core. It has no phase fit, so its group delay is that of its own four poles and is only close to the core's (``doc/model_records.rst``). A fault that detunes one tank of the pair, such as LG entered as 3.5 nH in place of 5.3 nH, takes the core's response out of the shape of two equal coupled tanks, and the model then misses the core by 1.16 to 3.75 dB in band at four of the five corners and by 0.78 dB at ss_hot (faults check of the sign-off run, extracted core). The planted fault ``tests/faults/lg_digits_transposed.patch`` is that slip, aimed at model_band_agreement.

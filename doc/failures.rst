@@ -133,6 +133,11 @@ Power-up with the longer reference line
 
 The function bench started its tone 150 ns after the supply ramp and took the power from 180 to 200 ns. With the lvt units at L = 4 um the reference line carries about 24 pF of gate, which IBIAS alone pulls down from VDDL, so the supply current was still rising there (11.4 mW at tt against 14.2 mW settled). The bench now runs an operating point after the trim, starts the tone at 600 ns and takes the power from 640 to 660 ns. Its post prints ``startup_ns``, the time after which the supply current stays within 1 % of the operating point's, and refuses a run that has not settled when the tone starts. The first version of that check took the settled current from the end of the run, under the tone, and at -40 C the -30 dBm tone raises the mean supply current by 1.6 %, so it never passed. The start-up time is 368 to 417 ns over the corners (sign-off run, extracted core).
 
+Model fit under the planted LG fault
+------------------------------------
+
+With LG entered as 3.5 nH in place of 5.3 nH, the retuned core's input at ff_cold looks like a capacitance whose susceptance rises faster than the frequency, and the least-squares fit of the model's input network asked for a negative 1/L. The fit refused it, the model bench gave no value at that corner, and signoff counted the planted fault as not caught (faults check of a sign-off run). The parallel inductance is now held at 100 nH or below by a bounded linear fit, since 100 nH carries under 2 % of the input admittance in the band, while a negative capacitance is still refused. Under the fault the model then misses the core by 1.16 to 3.75 dB in band at four corners and by 0.78 dB at ss_hot (faults check, ``signoff run signoff/breadthband.toml --only faults``, extracted core), and the normal fits keep an inductance near 3 nH.
+
 In-band ripple (open)
 ---------------------
 

@@ -40,6 +40,19 @@ def test_output_network():
     assert c_out == pytest.approx(0.23e-12, rel=1e-9)
 
 
+@pytest.mark.parametrize("c_in", [0.4e-12, 0.9e-12])
+def test_input_network_without_a_resonance_holds_l_at_its_bound(c_in):
+    # a parallel R and C alone: the inductance goes to its largest value, and R and C
+    # come out close, since 100 nH carries under 2 % of the admittance in the band
+    freq = FREQ[band(FREQ)]
+    y = 1 / 47.0 + 2j * np.pi * freq * c_in
+    s11 = (1 - 50 * y) / (1 + 50 * y)
+    r_in, fitted_c, l_in = model.fit_input_network(freq, s11)
+    assert l_in == pytest.approx(model.L_IN_MAX, rel=1e-6)
+    assert r_in == pytest.approx(47.0, rel=1e-6)
+    assert fitted_c == pytest.approx(c_in + 1 / ((2 * np.pi * 3.9e9) ** 2 * model.L_IN_MAX), rel=0.02)
+
+
 def test_input_network_refuses_an_inductive_slope():
     # a series inductor before a resistor has a susceptance that falls with frequency
     omega = 2 * np.pi * FREQ

@@ -29,10 +29,10 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 | breadthband | ip/breadthband.sp | the macro: the core and its four inductors |
 | breadthband_core | ip/breadthband_core.sp | the core, instantiating the six blocks below |
 | cg_input | ip/cg_input.sp | M1 (52 fingers) in an isolated p-well, drain trim CD1, gate and body decoupling |
-| cg_bias | ip/cg_bias.sp | replica of M1 (8 fingers), VB1 filter, VB1_TEST resistor, body resistor |
-| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 9 fixed and 15 switched unit sources, steering switches and drivers |
+| cg_bias | ip/cg_bias.sp | replica of M1 (6 fingers), VB1 filter, VB1_TEST resistor, body resistor |
+| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 8 fixed and 15 switched unit sources (lvt pfets, L = 4 um), steering switches and drivers |
 | cs_output | ip/cs_output.sp | Cc, M2, RD2 and the output blocking capacitor Cout (2 pF) |
-| cs_bias | ip/cs_bias.sp | mirror leg of 14 units from the reference, replica of M2, VB2 filter and decoupling |
+| cs_bias | ip/cs_bias.sp | mirror leg of 16 units from the reference, replica of M2, VB2 filter and decoupling |
 | supply_filter | ip/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO (supply_filter block bench, schematic, tt) |
 | inductor | ip/inductor.sp | L, metal5 DC resistance, loss for Q = 8 at 4 GHz, 40 fF per nH to VSS a side, 10 fF across |
 
@@ -45,15 +45,15 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 | VDD | supply | 1.62 to 1.98 V, shared with the baseband logic |
 | VSS | ground | core ground |
 | VSS_IN | ground | return of LS1, where the tester reads M1's current, tied to VSS in use |
-| IBIAS | bias | 50 uA at 27 C sunk by the chip's bias generator, proportional to absolute temperature, within 10 % of nominal; the pin sits about 1.25 V below VDDL (trim_dac block bench, schematic, tt) |
+| IBIAS | bias | 50 uA at 27 C sunk by the chip's bias generator, proportional to absolute temperature, within 10 % of nominal. The pin sits 0.87 V above VSS at tt and at least 0.60 V at every corner with IBIAS at 110 % (ss_cold), so a cascoded sink that needs 0.45 V keeps its current (sparam bench, sign-off run, extracted core) |
 | TRIM0..TRIM3 | digital in | binary trim code, 1.8 V CMOS levels, TRIM3 the MSB, static in use |
 | VB1_TEST | analog out | VB1 through 11 kohm, for a DC voltmeter only |
 
 ## Trim
 
-The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. The tester trims at 27 C and 1.8 V. For each code it reads the current into VSS_IN, the voltage at VB1_TEST and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step between the adjacent codes. `python3 -m breadthband.trim SWEEP.csv --script OUT` picks the code nearest the target, prints `trim_code`, `trim_gm_ms` and `trim_slope`, and writes an ngspice control script. `trim_slope` is d(ln gm)/d(ln I) from the step below the pick to the step above it, and tells how well the pick is conditioned (0.5 or more in moderate inversion). The procedure refuses a truncated sweep, a missing or repeated code, a VB1 that does not rise with code, a NaN and a pick at either end of the range, with a non-zero exit and a script line beginning "Error:".
+The DAC gives I_unit x (8 + code), with I_unit a quarter of IBIAS, so the range runs from 53 to 153 % of the current at code 7. M1 carries 52/6 of the replica's current, a little more through DIBL. The tester trims at 27 C and 1.8 V. For each code it reads the current into VSS_IN, the voltage at VB1_TEST and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step between the adjacent codes. `python3 -m breadthband.trim SWEEP.csv --script OUT` picks the code nearest the target, prints `trim_code`, `trim_gm_ms` and `trim_slope`, and writes an ngspice control script. `trim_slope` is d(ln gm)/d(ln I) from the step below the pick to the step above it, and tells how well the pick is conditioned (0.5 or more in moderate inversion). The procedure refuses a truncated sweep, a missing or repeated code, a VB1 that does not rise with code, a NaN and a pick at either end of the range, with a non-zero exit and a script line beginning "Error:".
 
-The target is 19.58 mS. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` on the extracted core (tt, the crossing falls at code 6.08). The corners pick codes 3 (ff_cold_lowrc) to 11 (ss_cold) at nominal IBIAS, and 2 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core).
+The target is 21.82 mS. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` on the extracted core (tt, the crossing falls at code 6.72). The corners pick codes 3 (ff_cold_lowrc) to 12 (ss_hot) at nominal IBIAS, and 2 to 14 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 14, so a slow part with IBIAS 10 % low and an unlucky draw can ask for more than code 14 and be refused.
 
 ## Results
 
@@ -88,7 +88,7 @@ The locked P1dB row names a schematic transient. The core is drawn, so the compr
 
 `model/breadthband.va` is the macro as a two-port, compiled by OpenVAF (`make model`, into `build/model/breadthband.osdi`). A parallel R, C and L at the input is fitted to S11, a cubic transconductance of the input pin's voltage with a clamp past its peak drives two equal resonators coupled by a capacitance, and a parallel R and C sit at the output. A white noise current at the input pin gives the noise figure at 4 GHz. The model bench (`python3 -m breadthband.model_bench`, a command bench of `signoff/breadthband.toml`) runs the sparam and noise benches' own decks on the core at the corner, then a single tone at four levels, fits the parameters with `breadthband.model`, runs the compiled model in ngspice, and prints each figure with `_core_` or `_model_` in its name (the fitted parameters start with `fit_`). The fit's tests recover a second-order bandpass, a coupled pair and a cubic of known coefficients, and refuse a truncated or garbled simulation output.
 
-`make records` runs what is too long for sign-off on the model fitted at each corner: a two-tone sweep from -40 to -10 dBm per tone with its IIP3 and its 3:1 slope, and the group delay in band against the extracted core's. The results are in `doc/model_records.rst`.
+`make records` runs what is too long for sign-off on the model fitted at each corner: a two-tone sweep from -40 to -10 dBm per tone with its IIP3 and its 3:1 slope, and the group delay across the band, in 4 MHz steps, against the extracted core's. The results are in `doc/model_records.rst`.
 
 ## Layout
 
@@ -123,19 +123,19 @@ The macro has no synthesised logic. The trim bits are static pins into the DAC's
 
 ## Benches
 
-Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/harness.inc`: the PTAT IBIAS source (with 1 Mohm and 0.5 pF across it), the trim pins through 1 kohm, the 150 fF pad and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
+Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/harness.inc`: the chip's bias generator as a wide-swing cascoded nfet_01v8 sink fed by a PTAT current from its own supply node, which holds its current within 1 % from 0.41 V up and loses it below, with 1 Mohm and 0.5 pF across the pin; the trim pins through 1 kohm; the 150 fF pad; and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
 
 | bench | analysis | figures |
 |---|---|---|
-| function | supply ramp from zero, then a -30 dBm 4 GHz tone, 200 ns | gain_db, power_mw |
-| sparam | .sp from 0.1 to 15 GHz after trim, and at code 7 | s21_min_db, s11_max_db, s11_before_trim_max_db, mu_min, mu_prime_min |
+| function | supply ramp from zero, the supply current checked against the operating point's, then a -30 dBm 4 GHz tone from 600 ns, 660 ns in all | gain_db, power_mw, startup_ns |
+| sparam | .sp from 0.1 to 15 GHz after trim for mu and mu', and across the band alone in 4 MHz steps with both edges as points, after trim and at code 7; the IBIAS pin's operating point | s21_min_db, s21_max_db, s21_ripple_db, s11_max_db, s11_before_trim_max_db, s22_max_db, mu_min, mu_prime_min, ibias_pin_v |
 | noise | .noise from 2.8 to 5.2 GHz, noiseless load, contributions by device at 4 GHz | nf_4g_db |
 | supply | .ac from the VDD pin, 10 MHz to 1 GHz at 40 points a decade | ripple_gain_max_db |
 | compression | 16 transients from -36 to -6 dBm available, 60 ns each | p1db_in_dbm |
 | trim_target | match and transconductance at every code | target_gm_ms |
 | model | command: the sparam and noise decks and a short power sweep on the core, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
 
-The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB) and refuse truncated or garbled inputs.
+The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100) and refuse truncated or garbled inputs and a band sweep without its edges.
 
 ## Documents
 
