@@ -92,7 +92,7 @@ The drawn core alone, with the inductors reattached, in its own configuration of
 
 .. include:: datasheet/core.rst
 
-One figure of the plan is still open and is listed in ``signoff/pending`` with its attempts: the in-band ripple at tt, 6.4 dB against the plan's 2 dB (sparam bench in the sign-off run, extracted core). A flatter pair lowers the transconductance at which the input presents 50 ohm, and with it the noise figure's margin at ss_hot. The crossings outside the locked corners are in ``doc/crossings.rst``, where every row of the specification is met and only the stretch noise figure is missed.
+One figure of the plan is still open and is listed in ``signoff/pending`` with its attempts: the in-band ripple at tt, 6.3 dB against the plan's 2 dB (sparam bench in the sign-off run, extracted core). A flatter pair lowers the transconductance at which the input presents 50 ohm, and with it the noise figure's margin at ss_hot. The crossings outside the locked corners are in ``doc/crossings.rst``, where every row of the specification is met and only the stretch noise figure is missed.
 
 Bias pin and power-up
 ---------------------

@@ -122,7 +122,7 @@ The sign-off run of the first transistor-level cut (schematic) gave four cases, 
      - noise_figure at every corner: 4.03 dB at tt and 5.26 dB at ss_hot, with ss_hot at high passives (sign-off run, extracted core).
    * - F3
      - S21 ran from 10.2 to 14.1 dB in band at tt and fell to 8.7 dB at the low band edge at ss_hot.
-     - The passband was centred again on the extracted core (LS1 4.4 nH, LD1 4.04 nH, LG 5.3 nH, LD2 3.0 nH). The ripple at tt is 6.4 dB, not the plan's 2 dB, after six recorded attempts (doc/failures.rst). It stands in signoff/pending.
+     - The passband was centred again on the extracted core (LS1 4.4 nH, LD1 4.04 nH, LG 5.3 nH, LD2 3.0 nH). The ripple at tt is 6.3 dB, not the plan's 2 dB, after six recorded attempts (doc/failures.rst). It stands in signoff/pending.
      - s21 at every corner, with the band edges as points (lowest 8.85 dB at ss_hot) and core_s21 on the extracted core at tt, ss_hot and ff_cold (sign-off runs, extracted core).
    * - F4
      - Ideal elements in the core (the strap resistor in trim_dac, the p-well junction in cg_input, and the wire, bottom-plate and poly estimates in every block) cannot be drawn, and LVS refuses them.
@@ -184,7 +184,7 @@ The drawn core as it first met every row was read again as a design review reads
      - The in-band ripple at tt was 5.9 dB and the edges set the S21 row while the peak bought nothing.
      - minor
      - Six attempts at a flatter pair (doc/failures.rst). Each lowered the matched transconductance and took the noise figure at ss_hot past 5.5 dB, so the ripple is left open.
-     - ``s21_ripple_db`` of the sparam bench at every corner (6.4 dB at tt, sign-off run, extracted core), and the row ripple_tt in signoff/pending.
+     - ``s21_ripple_db`` of the sparam bench at every corner (6.3 dB at tt, sign-off run, extracted core), and the row ripple_tt in signoff/pending.
    * - E3
      - The input P1dB at ff_cold was 0.4 dB from the limit, and gain added for E1 takes it first.
      - serious
@@ -259,4 +259,4 @@ Behavioural model
 
 The model is fitted in steps, each from the trimmed, extracted core at the same corner. The input network (parallel R, C and L, with L held at 100 nH or below) is a linear least-squares fit of the input admittance in the band, and the output network (parallel R and C) one of the output admittance. With both held, the pair's centre, Q, coupling and gain are fitted to S21 in dB from 3.0 to 5.0 GHz from a fixed grid of starts. The cubic comes from the single-tone sweep, where the fundamental's gain is a straight line in the square of the input pin's amplitude, using only the levels within 2 dB of the small-signal gain. The noise current follows from the noise figure at 4 GHz in closed form, since it sits at the same node as the source's own noise current.
 
-The model follows S21 in dB within 0.38 dB across the band at every corner (model_band_agreement, worst at ss_hot), and within 0.11 dB at 4 GHz (model_agreement), both from the model bench in the sign-off run, fitted to the extracted core. It has no phase fit, so its group delay is that of its own four poles and is only close to the core's (``doc/model_records.rst``). A fault that detunes one tank of the pair, such as LG entered as 3.5 nH in place of 5.3 nH, takes the core's response out of the shape of two equal coupled tanks, and the model then misses the core by 1.16 to 3.75 dB in band at four of the five corners and by 0.78 dB at ss_hot (faults check of the sign-off run, extracted core). The planted fault ``tests/faults/lg_digits_transposed.patch`` is that slip, aimed at model_band_agreement.
+The model follows S21 in dB within 0.31 dB across the band at every corner (model_band_agreement, worst at ss_cold), and within 0.13 dB at 4 GHz (model_agreement, worst at ff_cold), both from the model bench in the sign-off run, fitted to the extracted core. It has no phase fit, so its group delay is that of its own four poles and is only close to the core's (``doc/model_records.rst``). A fault that detunes one tank of the pair, such as LG entered as 3.5 nH in place of 5.3 nH, takes the core's response out of the shape of two equal coupled tanks, and the model then misses the core by 1.16 to 3.75 dB in band at four of the five corners and by 0.78 dB at ss_hot (faults check of the sign-off run, extracted core). The planted fault ``tests/faults/lg_digits_transposed.patch`` is that slip, aimed at model_band_agreement.

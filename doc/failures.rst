@@ -141,7 +141,7 @@ With LG entered as 3.5 nH in place of 5.3 nH, the retuned core's input at ff_col
 In-band ripple (open)
 ---------------------
 
-The plan asks for at most 2 dB of in-band ripple at tt. The drain and interstage tanks form a pair whose upper mode, near 4.3 GHz, is set by the drain tank and is stronger than the lower mode near 3.0 GHz, because the capacitive coupling grows with frequency. The ripple at tt is 6.4 dB with the band edges as points of the sweep (sparam bench in the sign-off run, extracted core). Three attempts were recorded before the core was drawn, each on the sparam bench at tt, schematic: Cc from 8 to 12 um and CD1 from 3 to 8 um, with and without RD1 (best 3.8 dB, with RD1 at 5.6 kohm, which costs 0.35 dB of noise figure); LD2 at 1.5 and 2.5 nH and LG at 4.5 and 5.5 nH; and a grid of CD1, LG and Cc together (no point under 4.4 dB). Three more were recorded on the extracted core at tt, each with its own trim target, outside the project:
+The plan asks for at most 2 dB of in-band ripple at tt. The drain and interstage tanks form a pair whose upper mode, near 4.3 GHz, is set by the drain tank and is stronger than the lower mode near 3.0 GHz, because the capacitive coupling grows with frequency. The ripple at tt is 6.3 dB with the band edges as points of the sweep (sparam bench in the sign-off run, extracted core). Three attempts were recorded before the core was drawn, each on the sparam bench at tt, schematic: Cc from 8 to 12 um and CD1 from 3 to 8 um, with and without RD1 (best 3.8 dB, with RD1 at 5.6 kohm, which costs 0.35 dB of noise figure); LD2 at 1.5 and 2.5 nH and LG at 4.5 and 5.5 nH; and a grid of CD1, LG and Cc together (no point under 4.4 dB). Three more were recorded on the extracted core at tt, each with its own trim target, outside the project:
 
 - A search over LD1, LG, Cc and CD1 with S21 held at 11 dB or more: 4.1 dB at best.
 - The same with LD2, or with a resistor from G2 to VB2: 3.8 and 4.4 dB.

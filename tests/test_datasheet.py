@@ -53,3 +53,23 @@ def test_limits_follow_the_include(tmp_path, monkeypatch):
 def test_margin_is_negative_past_the_limit():
     assert datasheet.margin(SPEC_MAX, entries(("x", -7.5))[0]) == pytest.approx(-0.5)
     assert datasheet.margin(SPEC_MIN, entries(("x", 8.25))[0]) == pytest.approx(0.25)
+
+
+def test_figures_of_a_run_folder(tmp_path):
+    (tmp_path / "run.log").write_text("Note: no ground\ntrim_code = 7\nibias_pin_v = 0.869723\n")
+    (tmp_path / "post.log").write_text("s21_min_db = 11.3\n")
+    assert datasheet.figures_of(tmp_path) == {"trim_code": 7, "ibias_pin_v": 0.869723, "s21_min_db": 11.3}
+    assert datasheet.figure(tmp_path, "ibias_pin_v") == pytest.approx(0.869723)
+
+
+@pytest.mark.parametrize("text", ["trim_code = 7\n", "ibias_pin_v = nan\n"])
+def test_a_missing_figure_is_an_error(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="ibias_pin_v"):
+        datasheet.figure(tmp_path, "ibias_pin_v")
+
+
+def test_a_garbled_figure_is_an_error(tmp_path):
+    (tmp_path / "post.log").write_text("startup_ns = 3x7\n")
+    with pytest.raises(datasheet.DatasheetError, match="unreadable"):
+        datasheet.figures_of(tmp_path)

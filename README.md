@@ -57,32 +57,33 @@ The target is 21.82 mS. It is the transconductance at which the input presents 5
 
 ## Results
 
-Every figure below is the worst over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_cold_lowrc), from the sign-off run `signoff run signoff/breadthband.toml` of 2026-12-23, after trim inside each run. The source says whether a figure comes from the extracted core with its inductors reattached or from the Verilog-A model fitted at the same corner to that core. Noise figure is from small-signal .noise against a 290 K source. `doc/datasheet.rst` has the typical figures beside these.
+Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C and 1.62 V with high passives; ss_cold, ss at -40 C and 1.62 V with low passives; ff_cold and ff_cold_lowrc, ff at -40 C and 1.98 V with high and low passives), from the sign-off run `signoff run signoff/breadthband.toml` of 2026-12-23, after trim inside each run. The source says whether a figure comes from the extracted core with its inductors reattached or from the Verilog-A model fitted at the same corner to that core. Noise figure is from small-signal .noise against a 290 K source, and every in-band figure from a sweep of the band alone that holds 3.168 and 4.752 GHz as points. `doc/datasheet.rst` has the typical figures beside these.
 
 | row | limit | worst figure | where | source | bench |
 |---|---|---|---|---|---|
-| function_typical, gain of a 4 GHz tone after power-up | at least 8 dB | 15.5 dB | tt | extracted | function |
-| function, the same at every corner | at least 8 dB | 14.0 dB | ss_hot | extracted | function |
-| power at 1.8 V, 27 C | at most 22 mW | 12.7 mW | tt | extracted | function |
-| S21, lowest in band | at least 8 dB | 9.19 dB | ss_hot | extracted | sparam |
-| S11, highest in band | -8 dB or below | -11.1 dB | ss_hot | extracted | sparam |
-| S11 before trim, at code 7 (stretch) | -8 dB or below | -11.0 dB | ss_hot | extracted | sparam |
+| function_typical, gain of a 4 GHz tone after power-up | at least 8 dB | 17.3 dB | tt | extracted | function |
+| function, the same at every corner | at least 8 dB | 14.3 dB | ss_hot | extracted | function |
+| power at 1.8 V, 27 C | at most 22 mW | 14.8 mW | tt | extracted | function |
+| S21, lowest in band, edges included | at least 8 dB | 8.85 dB | ss_hot | extracted | sparam |
+| S11, highest in band | -8 dB or below | -10.2 dB | ss_cold | extracted | sparam |
+| S11 before trim, at code 7 (stretch) | -8 dB or below | -9.87 dB | ff_cold_lowrc | extracted | sparam |
 | mu, lowest from 0.1 to 15 GHz | above 1 | 1.0063 | ff_cold_lowrc | extracted | sparam |
-| mu', lowest from 0.1 to 15 GHz | above 1 | 1.0168 | ff_cold_lowrc | extracted | sparam |
+| mu', lowest from 0.1 to 15 GHz | above 1 | 1.0181 | ff_cold_lowrc | extracted | sparam |
 | noise figure at 4 GHz | 5.5 dB or less | 5.26 dB | ss_hot | extracted | noise |
 | noise figure at 4 GHz (stretch) | 4.5 dB or less | 5.26 dB, missed | ss_hot | extracted | noise |
-| VDD to RFOUT, 10 MHz to 1 GHz | -20 dB or below | -32.1 dB | ff_cold_lowrc | extracted | supply |
-| input P1dB at 4 GHz | at least -22 dBm | -21.6 dBm | ff_cold | extracted | compression |
-| model_agreement, model S21 less transistor S21 at 4 GHz | within 1 dB | -0.11 dB | ff_cold | model | model |
-| IIP3, tones 50 MHz apart about 4 GHz (stretch) | at least -12 dBm | -11.8 dBm | ff_cold_lowrc | model | model |
-| S11 over 10 mismatch samples | -8 dB or below | -11.9 dB | tt, sample 1 | extracted | sparam |
-| S21 over 10 mismatch samples | at least 8 dB | 10.5 dB | tt, sample 9 | extracted | sparam |
-| s11_bias_spread (project), IBIAS at 90 and 110 % | -8 dB or below | -11.0 dB | ss_hot, 110 % | extracted | sparam |
-| model_band_agreement (project), largest in-band difference of model and transistor S21 | at most 1 dB | 0.38 dB | ss_hot | model | model |
-| noise_figure_hot_highrc (project), ss, 85 C, 1.62 V, high passives | 5.5 dB or less | 5.56 dB, missed | that crossing | extracted | noise |
-| core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 9.19 dB | ss_hot | extracted | sparam |
+| VDD to RFOUT, 10 MHz to 1 GHz | -20 dB or below | -31.5 dB | ss_cold | extracted | supply |
+| input P1dB at 4 GHz | at least -22 dBm | -21.45 dBm | ff_cold_lowrc | extracted | compression |
+| model_agreement, model S21 less transistor S21 at 4 GHz | within 1 dB | -0.13 dB | ff_cold | model | model |
+| IIP3, tones 50 MHz apart about 4 GHz (stretch) | at least -12 dBm | -11.2 dBm | ff_cold_lowrc | model | model |
+| S11 over 10 mismatch samples | -8 dB or below | -11.2 dB | ss_hot, sample 5 | extracted | sparam |
+| S21 over 10 mismatch samples | at least 8 dB | 8.76 dB | ss_hot, sample 2 | extracted | sparam |
+| s11_bias_spread (project), IBIAS at 90 and 110 % | -8 dB or below | -10.1 dB | ss_cold, 110 % | extracted | sparam |
+| s21_bias_spread (project), IBIAS at 90 and 110 % | at least 8 dB | 8.74 dB | ss_hot, 90 % | extracted | sparam |
+| ibias_headroom (project), IBIAS pin above VSS with IBIAS at 110 % | at least 0.45 V | 0.599 V | ss_cold | extracted | sparam |
+| model_band_agreement (project), largest in-band difference of model and transistor S21 | at most 1 dB | 0.31 dB | ss_cold | model | model |
+| core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 8.85 dB | ss_hot | extracted | sparam |
 
-The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.29 dB, S21 runs from 10.5 to 16.4 dB in band and the power is 12.7 mW (extracted), and the model's IIP3 is -8.6 dBm. Every open item is listed with its figure and reason in `signoff/pending`, which CI prints: the noise figure at the crossing with high passives, and the in-band ripple of 5.9 dB at tt against the plan's 2 dB. `doc/crossings.rst` has every bench at the crossings that the locked corners leave out.
+The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.03 dB, S21 runs from 11.4 to 17.7 dB in band and the power is 14.8 mW (extracted), and the model's IIP3 is -8.1 dBm. The plan's targets at the worst corners are met: 5.26 dB of noise figure at ss_hot against 5.3 dB, 8.74 dB of S21 with IBIAS at 90 % against 8.3 dB, and -21.45 dBm of input P1dB against -21.5 dBm. The supply current settles within 1 % of its operating point 368 to 417 ns after the supply ramp starts (function bench, same run). The one open item is listed with its figure and reason in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, where every row of the specification is met.
 
 ## Model
 
