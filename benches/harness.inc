@@ -10,19 +10,10 @@
 xdut rfin rfout vdd 0 vss_in ibias trim0 trim1 trim2 trim3 vb1_test breadthband
 
 * bias generator, proportional to absolute temperature, 50 uA at 27 C
-* the ptat current feeds a wide-swing cascoded nfet mirror that sinks the pin, like
-* the chip's generator. Its current is within 1 % of the ptat value with the pin at
-* 0.41 V and above at every corner (0.28 V at -40 C), and falls away below that.
-* Its own supply node keeps the transfer from vdd unchanged, and long channels keep
-* its mismatch near 0.2 %.
+* its own supply node keeps the transfer from vdd unchanged
+.include ibias_sink.inc
 vgenerator generator 0 {vsupply}
-bsink_ref generator sink_ref i={50u*ibias_scale*(temper+273.15)/300.15}
-bsink_bias generator sink_bias i={50u*ibias_scale*(temper+273.15)/300.15}
-xsink_bias sink_bias sink_bias 0 0 sky130_fd_pr__nfet_01v8 l=8 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsink_ref sink_ref_tail sink_ref 0 0 sky130_fd_pr__nfet_01v8 l=8 w=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-xsink_ref_cascode sink_ref sink_bias sink_ref_tail 0 sky130_fd_pr__nfet_01v8 l=2 w=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xsink_out sink_out_tail sink_ref 0 0 sky130_fd_pr__nfet_01v8 l=8 w=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-xsink_out_cascode ibias sink_bias sink_out_tail 0 sky130_fd_pr__nfet_01v8 l=2 w=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xsink ibias generator ibias_sink scale={ibias_scale}
 ribias ibias 0 1meg
 cibias ibias 0 0.5p
 

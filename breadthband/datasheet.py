@@ -192,28 +192,32 @@ def figures_of(folder):
     return figures
 
 
-def figure(folder, name):
-    figures = figures_of(folder)
+def figure(figures, name, folder):
     if name not in figures or not np.isfinite(figures[name]):
         raise DatasheetError(f"{folder} printed no figure {name}")
     return figures[name]
 
 
 def bias_table(run):
-    """Trim code, IBIAS pin, start-up, power and in-band ripple at every corner."""
+    """Trim code, IBIAS pin, start-up, power and in-band S21 at every corner."""
     lines = table_head(["corner", "trim code", "IBIAS pin, V", "IBIAS pin at 110 %, V", "start-up, ns",
                         "power, mW", "S21 in band, dB"])
     for corner in CORNERS:
-        sparam = corner_folder(run, "sparam", corner)
-        function = corner_folder(run, "function", corner)
-        high = corner_folder(run, "sparam", f"{corner}_ibias_scale_1.1")
+        folders = {"sparam": corner_folder(run, "sparam", corner),
+                   "function": corner_folder(run, "function", corner),
+                   "high": corner_folder(run, "sparam", f"{corner}_ibias_scale_1.1")}
+        figures = {key: figures_of(folder) for key, folder in folders.items()}
+
+        def value(key, name):
+            return figure(figures[key], name, folders[key])
+
         lines += [f"   * - {corner}",
-                  f"     - {figure(sparam, 'trim_code'):.0f}",
-                  f"     - {figure(sparam, 'ibias_pin_v'):.3f}",
-                  f"     - {figure(high, 'ibias_pin_v'):.3f}",
-                  f"     - {figure(function, 'startup_ns'):.0f}",
-                  f"     - {figure(function, 'power_mw'):.2f}",
-                  f"     - {figure(sparam, 's21_min_db'):.2f} to {figure(sparam, 's21_max_db'):.2f}"]
+                  f"     - {value('sparam', 'trim_code'):.0f}",
+                  f"     - {value('sparam', 'ibias_pin_v'):.3f}",
+                  f"     - {value('high', 'ibias_pin_v'):.3f}",
+                  f"     - {value('function', 'startup_ns'):.0f}",
+                  f"     - {value('function', 'power_mw'):.2f}",
+                  f"     - {value('sparam', 's21_min_db'):.2f} to {value('sparam', 's21_max_db'):.2f}"]
     return "\n".join(lines) + "\n"
 
 

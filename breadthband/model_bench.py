@@ -129,10 +129,8 @@ def band_error_db(core, fitted):
     """Largest |S21| difference in the band between the model's run and the core's."""
     if core.f.shape != fitted.f.shape or not np.allclose(core.f, fitted.f, rtol=1e-9):
         raise PostError("the model's and the core's S-parameters are on different frequency grids")
-    error = rf.db20(fitted.s[:, 1, 0]) - rf.db20(core.s[:, 1, 0])
-    worst = rf.band_worst(core.f, error, *BAND_HZ, "max")[0]
-    best = rf.band_worst(core.f, error, *BAND_HZ, "min")[0]
-    return float(max(abs(worst), abs(best)))
+    error = np.abs(rf.db20(fitted.s[:, 1, 0]) - rf.db20(core.s[:, 1, 0]))
+    return rf.band_worst(core.f, error, *BAND_HZ, "max")[0]
 
 
 def two_tone(folder, expected=len(TONES_DBM)):

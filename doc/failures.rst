@@ -100,12 +100,12 @@ When the noise bench went from one frequency to a sweep across the band, for the
 IBIAS pin below the generator's compliance
 ------------------------------------------
 
-At ss, -40 C, 1.62 V the IBIAS pin sat 0.26 V above VSS with IBIAS at 110 % (sparam bench, extracted core), because the reference diode was a pfet_01v8 whose source-gate voltage reached 1.3 V there. The chip's cascoded sink needs 0.4 to 0.5 V, and the bench's ideal source had hidden the squeeze. The reference, the DAC's units and the M2 mirror are now pfet_01v8_lvt at L = 4 um (a unit is w=16 nf=2). At L = 2 um the lvt unit's current sigma was 1.1 %, over the 1 % of the unit, and a narrower unit at L = 4 um left only 0.05 V of margin. The pin now sits at least 0.60 V above VSS at every corner with IBIAS at 110 %, and the benches draw IBIAS through a cascoded nfet sink that loses current below 0.41 V (sign-off run, extracted core).
+At ss, -40 C, 1.62 V the IBIAS pin sat 0.26 V above VSS with IBIAS at 110 % (sparam bench, extracted core), because the reference diode was a pfet_01v8 whose source-gate voltage reached 1.3 V there. The chip's cascoded sink needs 0.4 to 0.5 V, and the bench's ideal source had hidden the squeeze. The reference, the DAC's units and the M2 mirror are now pfet_01v8_lvt at L = 4 um (a unit is w=16 nf=2). At L = 2 um the lvt unit's current sigma was 1.1 %, over the 1 % of the unit, and a narrower unit at L = 4 um left only 0.05 V of margin (unit decks over 120 mismatch instances at tt, and operating points at ss, -40 C, outside the project). The pin now sits at least 0.60 V above VSS at every corner with IBIAS at 110 %, and the benches draw IBIAS through a cascoded nfet sink that loses current below 0.41 V (sign-off run, extracted core).
 
 S21 at ss_hot one trim step from the limit
 ------------------------------------------
 
-With the lvt reference the pin sits 0.39 V higher, so the 1 Mohm across it draws more, and the DAC gives about 0.9 % more current a code. At ss_hot the trim then picked code 10 in place of 11, and S21 fell from 8.05 to 7.97 dB (sparam bench, extracted core), while code 11 gave 8.07 dB. The row's margin was smaller than one trim step, and the core as it stood also missed it with IBIAS at 98 or 101 %. The margin came back with the retune below, not from the DAC.
+With the lvt reference the pin sits 0.39 V higher, so the 1 Mohm across it draws more, and the DAC gives about 0.9 % more current a code. At ss_hot the trim then picked code 10 in place of 11, and S21 fell from 8.05 to 7.97 dB (sparam bench, extracted core, outside the project), while code 11 gave 8.07 dB. The row's margin was smaller than one trim step, and the core as it stood also missed it with IBIAS at 98 or 101 %. The margin came back with the retune below, not from the DAC.
 
 Noise figure at ss_hot
 ----------------------
@@ -114,7 +114,7 @@ Once ss_hot carried high passives (inductor Q of 6.3 at 4 GHz), the noise figure
 
 - More gate decoupling on VB1 (2 and 5 pF added to the 1.6 pF). The input then presents 50 ohm at a lower transconductance (17.9 and 17.3 mS against 19.6 mS), and the noise figure at ss_hot rose to 5.73 and 5.77 dB (noise bench, extracted core with ideal capacitors added, outside the project). The common-gate stage's input resistance is set as much by its drain impedance through the channel's output resistance as by its transconductance, and the trim lands on a lower current.
 - Damping at G2, by a resistor to VB2 (1 and 2 kohm) or by shunt feedback from D2 to G2 (0.3 to 2 kohm). Both flatten the band and raise the matched transconductance, but their own noise wins: 5.62 dB at 2 kohm, and at 1 kohm or less the trim ran out of range (same runs).
-- A higher matched transconductance from the tuning. The noise figure at ss_hot falls by about 0.14 dB for each mS of transconductance at a fixed circuit (5.76, 5.56 and 5.40 dB at 18.4, 19.8 and 21.0 mS, sparam and noise benches, extracted core), and the input match barely moves. LS1 at 4.4 nH, LD1 at 4.04 nH and LD2 at 3.0 nH raise the transconductance at which the input presents 50 ohm to 21.82 mS (``make trim-target``, extracted core, tt), which also lifts S21.
+- A higher matched transconductance from the tuning. The noise figure at ss_hot falls by about 0.14 dB for each mS of transconductance at a fixed circuit (5.76, 5.56 and 5.40 dB at 18.4, 19.8 and 21.0 mS, sparam and noise benches with the target forced, extracted core, outside the project), and the input match barely moves. LS1 at 4.4 nH, LD1 at 4.04 nH and LD2 at 3.0 nH raise the transconductance at which the input presents 50 ohm to 21.82 mS (``make trim-target``, extracted core, tt), which also lifts S21.
 
 The third lever was taken. The DAC had no range for the higher current, so the replica of M1 has 6 fingers in place of 8 (M1 carries 52/6 of its current) and the DAC 8 fixed units in place of 9. The noise figure at ss_hot is 5.26 dB, S21 8.85 dB with its band edges, and the picks run from code 2 to 14 over the corners with IBIAS at 90 and 110 % (sign-off run, extracted core).
 

@@ -58,15 +58,16 @@ def test_margin_is_negative_past_the_limit():
 def test_figures_of_a_run_folder(tmp_path):
     (tmp_path / "run.log").write_text("Note: no ground\ntrim_code = 7\nibias_pin_v = 0.869723\n")
     (tmp_path / "post.log").write_text("s21_min_db = 11.3\n")
-    assert datasheet.figures_of(tmp_path) == {"trim_code": 7, "ibias_pin_v": 0.869723, "s21_min_db": 11.3}
-    assert datasheet.figure(tmp_path, "ibias_pin_v") == pytest.approx(0.869723)
+    figures = datasheet.figures_of(tmp_path)
+    assert figures == {"trim_code": 7, "ibias_pin_v": 0.869723, "s21_min_db": 11.3}
+    assert datasheet.figure(figures, "ibias_pin_v", tmp_path) == pytest.approx(0.869723)
 
 
 @pytest.mark.parametrize("text", ["trim_code = 7\n", "ibias_pin_v = nan\n"])
 def test_a_missing_figure_is_an_error(tmp_path, text):
     (tmp_path / "run.log").write_text(text)
     with pytest.raises(datasheet.DatasheetError, match="ibias_pin_v"):
-        datasheet.figure(tmp_path, "ibias_pin_v")
+        datasheet.figure(datasheet.figures_of(tmp_path), "ibias_pin_v", tmp_path)
 
 
 def test_a_garbled_figure_is_an_error(tmp_path):

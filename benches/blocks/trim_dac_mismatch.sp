@@ -9,15 +9,10 @@ trim_dac mismatch bench
 
 xdac vddl 0 ibias trim0 trim1 trim2 trim3 iout trim_dac
 
-* bias generator, ptat, sunk by a wide-swing cascoded nfet mirror as in the harness
+* bias generator, the harness's cascoded ptat sink
+.include ../ibias_sink.inc
 vgenerator generator 0 1.8
-bsink_ref generator sink_ref i={50u*(temper+273.15)/300.15}
-bsink_bias generator sink_bias i={50u*(temper+273.15)/300.15}
-xsink_bias sink_bias sink_bias 0 0 sky130_fd_pr__nfet_01v8 l=8 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsink_ref sink_ref_tail sink_ref 0 0 sky130_fd_pr__nfet_01v8 l=8 w=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-xsink_ref_cascode sink_ref sink_bias sink_ref_tail 0 sky130_fd_pr__nfet_01v8 l=2 w=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xsink_out sink_out_tail sink_ref 0 0 sky130_fd_pr__nfet_01v8 l=8 w=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-xsink_out_cascode ibias sink_bias sink_out_tail 0 sky130_fd_pr__nfet_01v8 l=2 w=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xsink ibias generator ibias_sink
 rbias ibias 0 1meg
 cbias ibias 0 0.5p
 

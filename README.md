@@ -124,7 +124,7 @@ The macro has no synthesised logic. The trim bits are static pins into the DAC's
 
 ## Benches
 
-Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/harness.inc`: the chip's bias generator as a wide-swing cascoded nfet_01v8 sink fed by a PTAT current from its own supply node, which holds its current within 1 % from 0.41 V up and loses it below, with 1 Mohm and 0.5 pF across the pin; the trim pins through 1 kohm; the 150 fF pad; and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
+Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/harness.inc`: the chip's bias generator as a wide-swing cascoded nfet_01v8 sink fed by a PTAT current from its own supply node (`benches/ibias_sink.inc`, which the DAC's block benches use too), which holds its current within 1 % from 0.41 V up and loses it below, with 1 Mohm and 0.5 pF across the pin; the trim pins through 1 kohm; the 150 fF pad; and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
 
 | bench | analysis | figures |
 |---|---|---|
