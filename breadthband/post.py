@@ -181,6 +181,139 @@ def _read_value(path):
     return value
 
 
+# sleep and wake
+
+# the envelope is read over 1 ns windows, four periods of the tone
+ENVELOPE_PERIODS = 4
+WAKE_TOLERANCE_DB = 1.0
+# the level before sleep is taken over this time before en falls
+REFERENCE_SPAN = 40e-9
+# a settled figure must hold this long before the record ends
+HOLD = 50e-9
+# the supply current is averaged over one period of the tone
+CURRENT_STEP = 10e-12
+ENTRY_MARGIN = 10e-6
+# sleep current: mean over the last 100 ns of sleep, against the 100 ns before
+SLEEP_WINDOW = 100e-9
+SLEEP_SETTLED = 0.1e-6
+PINS = ["v(rfin)", "v(rfout)", "v(vdd)", "v(ibias)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)",
+        "v(en)", "v(vb1_test)"]
+
+
+def _vectors(record, names, label):
+    missing = [name for name in ["time", *names] if name not in record]
+    if missing:
+        raise PostError(f"{label} lacks {', '.join(missing)}")
+
+
+def mode_edges(record, label):
+    """Times at which en falls and then rises again through half its high level."""
+    _vectors(record, ["v(ensrc)"], label)
+    time, enable = record["time"], record["v(ensrc)"]
+    half = 0.5 * enable[0]
+    fall = rf.crossing_time(time, enable, half, rising=False)
+    return fall, rf.crossing_time(time, enable, half, rising=True, after=fall)
+
+
+def envelope_db(record, fall):
+    """Envelope of the tone at rfout in dB against its level over the span before en falls."""
+    times, amplitude = rf.tone_envelope(record["time"], record["v(rfout)"], CENTER_HZ, ENVELOPE_PERIODS)
+    before = amplitude[(times > fall - REFERENCE_SPAN) & (times <= fall)]
+    if before.size == 0 or not np.all(before > 0):
+        raise PostError("no tone at rfout before en falls")
+    reference = float(np.mean(before))
+    return times, rf.db20(amplitude / reference), reference
+
+
+def wake_figures(record, fall, rise, label):
+    """Time from en rising until the envelope stays within the tolerance of its level before sleep."""
+    times, level, reference = envelope_db(record, fall)
+    after = times > rise
+    try:
+        settled = rf.settled_from(times[after], np.abs(level[after]) <= WAKE_TOLERANCE_DB, HOLD)
+    except rf.MeasurementError as error:
+        raise PostError(f"{label}: the tone at rfout does not come back: {error}") from None
+    final = float(np.mean(level[times > times[-1] - HOLD]))
+    return 1e9 * (settled - rise), final, reference
+
+
+def wake(folder, args):
+    label = "wake.txt"
+    record = read_wrdata(folder / label)
+    _vectors(record, ["v(rfout)", "i(vvdd)", "i(vibias)", *PINS], label)
+    fall, rise = mode_edges(record, label)
+    wake_ns, final_db, reference = wake_figures(record, fall, rise, label)
+
+    # supply current less the pin's, over one period of the tone
+    time = record["time"]
+    excess_time, excess = rf.moving_mean(time, -record["i(vvdd)"] - record["i(vibias)"],
+                                         1 / CENTER_HZ, CURRENT_STEP)
+    asleep = (excess_time > fall) & (excess_time < rise)
+    try:
+        entered = rf.settled_from(excess_time[asleep], excess[asleep] < ENTRY_MARGIN, HOLD)
+    except rf.MeasurementError as error:
+        raise PostError(f"{label}: the supply current does not fall in sleep: {error}") from None
+    sleep_current = rf.window_mean(time, -record["i(vvdd)"] - record["i(vibias)"], rise - SLEEP_WINDOW, rise)
+    earlier = rf.window_mean(time, -record["i(vvdd)"] - record["i(vibias)"],
+                             rise - 2 * SLEEP_WINDOW, rise - SLEEP_WINDOW)
+    if abs(sleep_current - earlier) > max(SLEEP_SETTLED, 0.1 * abs(sleep_current)):
+        raise PostError(f"{label}: the sleep current has not settled: {1e6 * earlier:.4g} uA, "
+                        f"then {1e6 * sleep_current:.4g} uA")
+    pin_current = rf.window_mean(time, record["i(vibias)"], rise - SLEEP_WINDOW, rise)
+
+    return [("sleep_current_ua", 1e6 * sleep_current),
+            ("sleep_current_before_ua", 1e6 * earlier),
+            ("sleep_ibias_ua", 1e6 * pin_current),
+            ("sleep_entry_ns", 1e9 * (entered - fall)),
+            ("wake_time_ns", wake_ns),
+            ("wake_final_db", final_db),
+            ("rfout_before_sleep_mv", 1e3 * reference),
+            ("pin_min_v", min(float(np.min(record[name])) for name in PINS))]
+
+
+# off: the current is averaged over the last 2 us of 20, against the 2 us before
+OFF_WINDOW = 2e-6
+OFF_SETTLED = 0.05e-6
+
+
+def off(folder, args):
+    on = read_wrdata(folder / "off_on.txt")
+    _vectors(on, ["v(rfout)"], "off_on.txt")
+    times, amplitude = rf.tone_envelope(on["time"], on["v(rfout)"], CENTER_HZ, ENVELOPE_PERIODS)
+    reference = float(np.mean(amplitude[times > times[-1] - REFERENCE_SPAN]))
+
+    label = "off.txt"
+    record = read_wrdata(folder / label)
+    _vectors(record, ["i(vvdd)", "i(vibias)", *PINS], label)
+    time = record["time"]
+    end = time[-1]
+    current = rf.window_mean(time, -record["i(vvdd)"], end - OFF_WINDOW, end)
+    earlier = rf.window_mean(time, -record["i(vvdd)"], end - 2 * OFF_WINDOW, end - OFF_WINDOW)
+    if abs(current - earlier) > max(OFF_SETTLED, 0.2 * abs(current)):
+        raise PostError(f"{label}: the off current has not settled: {1e6 * earlier:.4g} uA, "
+                        f"then {1e6 * current:.4g} uA")
+    pin_current = rf.window_mean(time, record["i(vibias)"], end - OFF_WINDOW, end)
+
+    label = "off_wake.txt"
+    waking = read_wrdata(folder / label)
+    _vectors(waking, ["v(rfout)", "v(ensrc)"], label)
+    rise = rf.crossing_time(waking["time"], waking["v(ensrc)"], 0.5 * np.max(waking["v(ensrc)"]), rising=True)
+    times, amplitude = rf.tone_envelope(waking["time"], waking["v(rfout)"], CENTER_HZ, ENVELOPE_PERIODS)
+    after = times > rise
+    try:
+        settled = rf.settled_from(times[after], np.abs(rf.db20(amplitude[after] / reference)) <= WAKE_TOLERANCE_DB,
+                                  HOLD)
+    except rf.MeasurementError as error:
+        raise PostError(f"{label}: the tone at rfout does not come back: {error}") from None
+
+    return [("off_current_ua", 1e6 * current),
+            ("off_current_before_ua", 1e6 * earlier),
+            ("off_ibias_ua", 1e6 * pin_current),
+            ("off_ibias_pin_v", float(record["v(ibias)"][-1])),
+            ("off_pin_min_v", min(float(np.min(record[name])) for name in PINS)),
+            ("wake_from_off_ns", 1e9 * (settled - rise))]
+
+
 # trim target
 
 MATCH_OHM = 50.0
@@ -229,6 +362,8 @@ BENCHES = {
     "noise": noise,
     "compression": compression,
     "function": function,
+    "wake": wake,
+    "off": off,
 }
 
 

@@ -230,6 +230,89 @@ def settling_time(time, values, final, tolerance, until):
     return float(time[window[np.flatnonzero(outside)[-1] + 1]])
 
 
+def _uniform(time, values, step):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1 or time.size < 2:
+        raise MeasurementError("time and values must be one-dimensional, of equal length and at least two")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("non-finite sample in the transient record")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not rise from sample to sample")
+    grid = time[0] + step * np.arange(int(math.floor((time[-1] - time[0]) / step * (1 + 1e-9))) + 1)
+    return grid, np.interp(grid, time, values)
+
+
+def tone_envelope(time, values, freq, cycles):
+    """Amplitude of the tone at freq over successive windows of whole periods.
+
+    Returns the end time of each window and the amplitude over it.
+    """
+    if freq <= 0 or int(cycles) != cycles or cycles < 1:
+        raise MeasurementError("frequency must be positive and cycles a whole number of at least 1")
+    per_window = 64 * int(cycles)
+    grid, uniform = _uniform(time, values, cycles / freq / per_window)
+    count = (grid.size - 1) // per_window
+    if count < 1:
+        raise MeasurementError(f"record is shorter than {cycles} periods at {freq:g} Hz")
+    windows = uniform[:count * per_window].reshape(count, per_window)
+    phase = np.exp(-2j * np.pi * np.arange(per_window) / 64)
+    amplitude = np.abs(windows @ phase) * 2 / per_window
+    return grid[per_window * np.arange(1, count + 1)], amplitude
+
+
+def moving_mean(time, values, span, step):
+    """Mean over the span that ends at each point of a uniform grid of the given step."""
+    grid, uniform = _uniform(time, values, step)
+    width = int(round(span / step))
+    if width < 1 or width > grid.size:
+        raise MeasurementError(f"span {span:g} s does not fit the record")
+    total = np.concatenate(([0.0], np.cumsum(uniform)))
+    return grid[width - 1:], (total[width:] - total[:-width]) / width
+
+
+def crossing_time(time, values, level, rising, after=None):
+    """First time after `after` at which values cross level upward (rising) or downward."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    if after is not None:
+        edges = edges[time[edges + 1] > after]
+    if edges.size == 0:
+        raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    k = edges[0]
+    return float(time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
+
+
+def settled_from(time, inside, hold):
+    """Start of the last run of samples inside a bound, which must reach the end and last hold."""
+    time = np.asarray(time, dtype=float)
+    inside = np.asarray(inside, dtype=bool)
+    if time.size == 0:
+        raise MeasurementError("no samples to judge settling on")
+    if not inside[-1]:
+        raise MeasurementError(f"outside the bound at the end of the record, {time[-1]:g} s")
+    outside = np.flatnonzero(~inside)
+    start = time[0] if outside.size == 0 else time[outside[-1] + 1]
+    if time[-1] - start < hold:
+        raise MeasurementError(
+            f"inside the bound for {time[-1] - start:.3g} s only, less than the {hold:g} s asked")
+    return float(start)
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values from start to stop."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
+    inner = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inner], [stop]))
+    v = np.interp(t, time, values)
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
 def available_power_dbm(vpeak_emf, rs=50.0):
     return 10 * np.log10(np.asarray(vpeak_emf, dtype=float) ** 2 / (8 * rs) / 1e-3)
 

@@ -7,16 +7,17 @@ trim_dac mismatch bench
 
 .include ../../ip/trim_dac.sp
 
-xdac vddl 0 ibias trim0 trim1 trim2 trim3 iout trim_dac
+xdac vddl 0 ibias trim0 trim1 trim2 trim3 en iout en_b trim_dac
 
 * bias generator, the harness's cascoded ptat sink
 .include ../ibias_sink.inc
 vgenerator generator 0 1.8
-xsink ibias generator ibias_sink
-rbias ibias 0 1meg
+venable enable 0 1
+xsink ibias generator enable ibias_sink
 cbias ibias 0 0.5p
 
 vddl vddl 0 1.8
+ven en 0 1.8
 viout iout 0 0.9
 
 * trim drivers
