@@ -14,12 +14,14 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 set num_threads=1
 source $ROOT/benches/trim.ctl
 
-sp lin 300 0.1e9 15e9
+* 50 MHz steps, with 0.1, 2.45, 5.5 and 15 GHz as points
+sp lin 300 0.05e9 15e9
 let Rbase = 50
 wrs2p trimmed.s2p
 
-* the band alone, 4 MHz steps with both edges and 4 GHz as points
-sp lin 397 3.168e9 4.752e9
+* the band alone in 3.2 MHz steps, with both edges, 4 GHz and the channels'
+* centres and edges as points
+sp lin 496 3.168e9 4.752e9
 let Rbase = 50
 wrs2p band.s2p
 
@@ -30,7 +32,7 @@ echo "ibias_pin_v = $&ibias_pin_v"
 
 alterparam trim_code=7
 reset
-sp lin 397 3.168e9 4.752e9
+sp lin 496 3.168e9 4.752e9
 let Rbase = 50
 wrs2p band_untrimmed.s2p
 .endc

@@ -8,3 +8,7 @@ BAND_HZ = (3.168e9, 4.752e9)
 CENTER_HZ = 4e9
 CONFIG = "signoff/breadthband.toml"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_cold_lowrc")
+
+# UWB channels 1 to 3 by their centres, and the channels' width
+CHANNELS_HZ = (3494.4e6, 3993.6e6, 4492.8e6)
+CHANNEL_WIDTH_HZ = 499.2e6

@@ -8,12 +8,17 @@ from pathlib import Path
 
 import numpy as np
 
-from breadthband import BAND_HZ, CENTER_HZ, rf, trim
+from breadthband import BAND_HZ, CENTER_HZ, CHANNEL_WIDTH_HZ, CHANNELS_HZ, rf, trim
 from breadthband.spice import SpiceOutputError, _read_lines, read_touchstone, read_wrdata
 
+# the rows judge mu and mu' from 0.1 GHz, a point of the wide sweep's 50 MHz grid
+# from 0.05 GHz
 STABILITY_HZ = (0.1e9, 15e9)
 TONE_PERIODS = 8
 SOURCE_DEVICE = "rsource"
+
+# S21 beside the band, at the neighbouring WLAN bands
+WLAN_HZ = (("2g45", 2.45e9), ("5g5", 5.5e9))
 
 # the noise row used must lie this close to the center frequency
 NOISE_ROW_TOLERANCE = 0.05
@@ -40,7 +45,7 @@ def sparam(folder, args):
     s22 = rf.db20(band.s[:, 1, 1])
     s11_before = rf.db20(before.s[:, 0, 0])
 
-    return [
+    figures = [
         ("s21_min_db", rf.band_worst(band.f, s21, *BAND_HZ, "min")[0]),
         ("s21_max_db", rf.band_worst(band.f, s21, *BAND_HZ, "max")[0]),
         ("s21_ripple_db", rf.band_spread(band.f, s21, *BAND_HZ)),
@@ -51,6 +56,16 @@ def sparam(folder, args):
         ("s21_4g_db", rf.value_at(band.f, s21, CENTER_HZ)),
         ("s22_max_db", rf.band_worst(band.f, s22, *BAND_HZ, "max")[0]),
     ]
+
+    s21_wide = rf.db20(wide.s[:, 1, 0])
+    for name, freq in WLAN_HZ:
+        figures.append((f"s21_{name}_db", rf.value_on_grid(wide.f, s21_wide, freq)))
+
+    delay = rf.group_delay_s(band.f, band.s[:, 1, 0])
+    for number, centre in enumerate(CHANNELS_HZ, 1):
+        at_centre, spread = rf.channel_delay(band.f, delay, centre, CHANNEL_WIDTH_HZ)
+        figures += [(f"gd_ch{number}_ps", 1e12 * at_centre), (f"gd_ch{number}_spread_ps", 1e12 * spread)]
+    return figures
 
 
 # noise

@@ -24,12 +24,10 @@ def fit_command(corner):
             "--out", f"build/records/{corner}"]
 
 
-def group_delay_s(network):
-    """Group delay of S21 in the band, from the unwrapped phase of a sweep that holds the edges."""
-    band = rf.band_points(network.f, *BAND_HZ)
-    phase = np.unwrap(np.angle(network.s[:, 1, 0]))
-    delay = -np.gradient(phase, 2 * np.pi * network.f)
-    return delay[band]
+def band_delay_s(network):
+    """Group delay of S21 at the band's points, from a sweep that holds the edges."""
+    delay = rf.group_delay_s(network.f, network.s[:, 1, 0])
+    return delay[rf.band_points(network.f, *BAND_HZ)]
 
 
 def slopes(levels):
@@ -65,8 +63,8 @@ def record(corner, root):
         levels = model_bench.two_tone(sweep, len(SWEEP_DBM))
         tone_slope, product_slope = slopes(levels)
         intercepts = {round(level[0]): model_bench.iip3_dbm(*level) for level in levels}
-        model_delay = group_delay_s(read_touchstone(folder / "model_band.s2p"))
-        core_delay = group_delay_s(read_touchstone(folder / "band.s2p"))
+        model_delay = band_delay_s(read_touchstone(folder / "model_band.s2p"))
+        core_delay = band_delay_s(read_touchstone(folder / "band.s2p"))
     except (model_bench.BenchError, PostError, SpiceOutputError, rf.MeasurementError) as error:
         entry["failure"] = str(error).splitlines()[0]
         return entry
@@ -90,7 +88,7 @@ def table(entries):
         "3.975 and 4.025 GHz, from -40 to -10 dBm per tone in 2 dB steps. IIP3 is taken from",
         "each level's tones and third-order products, and the slopes are fitted from",
         f"{SLOPE_DBM[0]} to {SLOPE_DBM[1]} dBm. Every IIP3 and slope here is the model's. The group",
-        "delay is taken across 3.168 to 4.752 GHz in 4 MHz steps from the phase of S21, on the model and on the",
+        "delay is taken across 3.168 to 4.752 GHz in 3.2 MHz steps from the phase of S21, on the model and on the",
         "extracted core that it was fitted to.",
         "",
         ".. list-table::",

@@ -98,6 +98,26 @@ def covers(freq, fmin, fmax):
             f"sweep spans {low:g} to {high:g} Hz and does not cover {fmin:g} to {fmax:g} Hz")
 
 
+def grid_point(freq, f0):
+    """Index of the sweep point at f0, which must be a point of the sweep."""
+    freq = np.asarray(freq, dtype=float)
+    hits = np.flatnonzero(np.abs(freq - f0) <= EDGE_TOLERANCE * abs(f0))
+    if hits.size == 0:
+        raise MeasurementError(f"the sweep has no point at {f0:g} Hz")
+    return int(hits[0])
+
+
+def value_on_grid(freq, values, f0):
+    """Value at the sweep point f0, never interpolated."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != np.shape(freq):
+        raise MeasurementError(f"{np.size(freq)} frequencies but {values.size} values")
+    value = float(values[grid_point(freq, f0)])
+    if not math.isfinite(value):
+        raise MeasurementError(f"non-finite value at {f0:g} Hz")
+    return value
+
+
 def value_at(freq, values, f0):
     """Linear interpolation of a real quantity at f0, inside the sweep only."""
     freq = np.asarray(freq, dtype=float)
@@ -121,6 +141,50 @@ def check_forward(network, f0):
         raise PortOrderError(
             f"|S21| = {s21:.4g} does not exceed |S12| = {s12:.4g} at {f0:g} Hz, "
             "the ports look swapped")
+
+
+# group delay
+
+# unwrapping needs the phase to move by well under half a turn from point to point
+PHASE_STEP_LIMIT = np.pi / 2
+
+
+def group_delay_s(freq, s21):
+    """Group delay at every point of a sweep, from the unwrapped phase of S21."""
+    freq = np.asarray(freq, dtype=float)
+    s21 = np.asarray(s21, dtype=complex)
+    if freq.shape != s21.shape or freq.ndim != 1:
+        raise MeasurementError("frequencies and S21 must be one-dimensional and of equal length")
+    if freq.size < 3:
+        raise MeasurementError(f"{freq.size} frequencies, at least 3 needed for a group delay")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(s21))):
+        raise MeasurementError("non-finite frequency or S21")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasurementError("frequencies do not rise from point to point")
+    if np.any(s21 == 0):
+        raise MeasurementError("S21 of zero has no phase")
+
+    phase = np.unwrap(np.angle(s21))
+    step = np.abs(np.diff(phase)).max()
+    if step > PHASE_STEP_LIMIT:
+        raise MeasurementError(
+            f"the phase of S21 moves {step:.3g} rad between points, too coarse a sweep to unwrap")
+    return -np.gradient(phase, 2 * np.pi * freq, edge_order=2)
+
+
+def channel_delay(freq, delay, centre, width):
+    """Group delay at a channel's centre and its highest less lowest value across the channel.
+
+    The centre and both edges must be points of the sweep.
+    """
+    delay = np.asarray(delay, dtype=float)
+    if delay.shape != np.shape(freq):
+        raise MeasurementError(f"{np.size(freq)} frequencies but {delay.size} delays")
+    at_centre = value_on_grid(freq, delay, centre)
+    inside = band_points(freq, centre - width / 2, centre + width / 2)
+    if not np.all(np.isfinite(delay[inside])):
+        raise MeasurementError(f"non-finite group delay in the channel about {centre:g} Hz")
+    return at_centre, float(np.ptp(delay[inside]))
 
 
 # noise

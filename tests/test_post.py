@@ -133,6 +133,11 @@ def test_sparam_of_a_resistive_amplifier(tmp_path, capsys):
     assert figures["mu_prime_min"] == pytest.approx(rf.mu_prime(trimmed)[0], rel=1e-4)
     assert figures["mu_min"] != pytest.approx(figures["mu_prime_min"], rel=0.1)
     assert figures["s21_ripple_db"] == pytest.approx(0, abs=1e-6)
+    assert figures["s21_2g45_db"] == pytest.approx(db(trimmed[1, 0]), abs=1e-3)
+    assert figures["s21_5g5_db"] == pytest.approx(db(trimmed[1, 0]), abs=1e-3)
+    for number in (1, 2, 3):
+        assert figures[f"gd_ch{number}_ps"] == pytest.approx(0, abs=1e-3)
+        assert figures[f"gd_ch{number}_spread_ps"] == pytest.approx(0, abs=1e-3)
 
 
 def test_sparam_reads_s21_at_the_upper_band_edge(tmp_path, capsys):
@@ -148,14 +153,56 @@ def test_sparam_reads_s21_at_the_upper_band_edge(tmp_path, capsys):
     assert figures["s21_min_db"] == pytest.approx(db(4.752e9), abs=1e-3)
     assert figures["s21_max_db"] == pytest.approx(db(3.168e9), abs=1e-3)
     assert figures["s21_ripple_db"] == pytest.approx(db(3.168e9) - db(4.752e9), abs=2e-3)
-    # the last in-band point of the 300-point wide sweep, 4.7345 GHz, reads higher
+    # 4.7345 GHz, the last in-band point of a 300-point sweep from 0.1 to 15 GHz, reads higher
     last_wide_point = 0.1e9 + 93 * (15e9 - 0.1e9) / 299
     assert figures["s21_min_db"] < db(last_wide_point) - 0.015
     assert figures["s21_4g_db"] == pytest.approx(db(4e9), abs=1e-3)
 
 
+def amplifier_delay_ps(freq, cout):
+    step = 1e3
+    upper, lower = (amplifier_s(0.2, 60.0, cout=cout, freq=freq + sign * step)[1, 0] for sign in (1, -1))
+    return -1e12 * np.angle(upper / lower) / (2 * np.pi * 2 * step)
+
+
+def test_sparam_group_delay_and_wlan_gain_of_a_pole(tmp_path, capsys):
+    deck = (CASES / "amp_sparam.sp").read_text().replace("cout=0", "cout=2p")
+    (tmp_path / "pole_sparam.sp").write_text(deck)
+    run_ngspice(tmp_path / "pole_sparam.sp", tmp_path)
+    status, figures, error = run_post(capsys, "sparam", "--dir", tmp_path)
+    assert status == 0, error
+
+    db = lambda freq: 20 * np.log10(abs(amplifier_s(0.2, 60.0, cout=2e-12, freq=freq)[1, 0]))
+    assert figures["s21_2g45_db"] == pytest.approx(db(2.45e9), abs=1e-3)
+    assert figures["s21_5g5_db"] == pytest.approx(db(5.5e9), abs=1e-3)
+
+    # the delay falls across each channel, so the spread runs from edge to edge
+    for number, (centre, low, high) in enumerate(
+            [(3494.4e6, 3244.8e6, 3744.0e6), (3993.6e6, 3744.0e6, 4243.2e6), (4492.8e6, 4243.2e6, 4742.4e6)], 1):
+        assert figures[f"gd_ch{number}_ps"] == pytest.approx(amplifier_delay_ps(centre, 2e-12), abs=0.02)
+        spread = amplifier_delay_ps(low, 2e-12) - amplifier_delay_ps(high, 2e-12)
+        assert spread > 0.5
+        assert figures[f"gd_ch{number}_spread_ps"] == pytest.approx(spread, abs=0.05)
+
+
+@pytest.mark.parametrize("sweep, replacement, refused", [
+    # 4 MHz steps hold the band's edges and 4 GHz, but no channel centre
+    ("sp lin 496 3.168e9 4.752e9", "sp lin 397 3.168e9 4.752e9", "no point at 3.4944e+09"),
+    # 300 points from 0.1 to 15 GHz hold 0.1 and 15 GHz, but not 2.45 GHz
+    ("sp lin 300 0.05e9 15e9", "sp lin 300 0.1e9 15e9", "no point at 2.45e+09"),
+])
+def test_sparam_refuses_a_grid_without_its_named_points(tmp_path, capsys, sweep, replacement, refused):
+    deck = (CASES / "amp_sparam.sp").read_text()
+    assert sweep in deck
+    (tmp_path / "grid_sparam.sp").write_text(deck.replace(sweep, replacement, 1))
+    run_ngspice(tmp_path / "grid_sparam.sp", tmp_path)
+    status, figures, error = run_post(capsys, "sparam", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+    assert refused in error
+
+
 def test_sparam_refuses_a_band_sweep_without_its_edges(tmp_path, capsys):
-    deck = (CASES / "amp_sparam.sp").read_text().replace("sp lin 397 3.168e9 4.752e9", "sp lin 33 3.15e9 4.75e9")
+    deck = (CASES / "amp_sparam.sp").read_text().replace("sp lin 496 3.168e9 4.752e9", "sp lin 33 3.15e9 4.75e9")
     (tmp_path / "grid_sparam.sp").write_text(deck)
     run_ngspice(tmp_path / "grid_sparam.sp", tmp_path)
     status, figures, error = run_post(capsys, "sparam", "--dir", tmp_path)

@@ -6,28 +6,22 @@ from breadthband import records, rf
 from breadthband.post import PostError
 
 
-def delay_line(delay_s, start=3.168, stop=4.752, points=397):
+def delay_line(delay_s, start=3.168, stop=4.752, points=496):
     freq = skrf.Frequency(start, stop, points, unit="GHz")
     s = np.zeros((points, 2, 2), dtype=complex)
     s[:, 1, 0] = 0.5 * np.exp(-2j * np.pi * freq.f * delay_s)
     return skrf.Network(frequency=freq, s=s)
 
 
-@pytest.mark.parametrize("delay_s", [150e-12, 300e-12])
-def test_group_delay_of_a_delay_line(delay_s):
-    delay = records.group_delay_s(delay_line(delay_s))
-    assert delay.size > 10
-    assert np.allclose(delay, delay_s, rtol=1e-6)
+def test_band_delay_of_a_delay_line_holds_the_band_alone():
+    delay = records.band_delay_s(delay_line(150e-12, 3.0656, 4.8544, 560))
+    assert delay.size == 496
+    assert np.allclose(delay, 150e-12, rtol=1e-9)
 
 
-def test_group_delay_needs_the_band_edges():
+def test_band_delay_needs_the_band_edges():
     with pytest.raises(rf.MeasurementError, match="band edge"):
-        records.group_delay_s(delay_line(150e-12, 2, 6, 201))
-
-
-def test_group_delay_keeps_its_sign():
-    # a network that leads in phase has a negative group delay, not its magnitude
-    assert np.all(records.group_delay_s(delay_line(-100e-12)) < 0)
+        records.band_delay_s(delay_line(150e-12, 2, 6, 201))
 
 
 def levels(product_slope):

@@ -120,6 +120,102 @@ def test_band_worst_refuses_an_empty_band():
         rf.band_worst([1e9, 2e9], [1.0, 2.0], 0, 4e9, "worst")
 
 
+def test_value_on_grid_reads_the_point_itself():
+    freq = np.linspace(0.05e9, 15e9, 300)
+    values = freq / 1e9
+    assert rf.value_on_grid(freq, values, 2.45e9) == pytest.approx(2.45, rel=1e-9)
+    assert rf.value_on_grid(freq, values, 5.5e9) == pytest.approx(5.5, rel=1e-9)
+
+
+def test_value_on_grid_refuses_a_frequency_between_points():
+    # the 300-point sweep from 0.1 to 15 GHz steps by 49.83 MHz and misses 2.45 GHz
+    freq = np.linspace(0.1e9, 15e9, 300)
+    with pytest.raises(rf.MeasurementError, match="no point at 2.45e"):
+        rf.value_on_grid(freq, np.zeros_like(freq), 2.45e9)
+
+
+# group delay
+
+BAND_GRID = np.linspace(3.168e9, 4.752e9, 496)
+CHANNELS = [(3494.4e6, 3244.8e6, 3744.0e6), (3993.6e6, 3744.0e6, 4243.2e6), (4492.8e6, 4243.2e6, 4742.4e6)]
+
+
+def test_the_band_grid_holds_every_channel_centre_and_edge():
+    for frequencies in CHANNELS:
+        for freq in frequencies:
+            rf.grid_point(BAND_GRID, freq)
+    assert BAND_GRID[1] - BAND_GRID[0] == pytest.approx(3.2e6)
+
+
+@pytest.mark.parametrize("delay_s", [150e-12, 300e-12, -100e-12])
+def test_group_delay_of_a_pure_delay(delay_s):
+    s21 = 0.5 * np.exp(-2j * np.pi * BAND_GRID * delay_s)
+    assert np.allclose(rf.group_delay_s(BAND_GRID, s21), delay_s, rtol=1e-9)
+
+
+def test_group_delay_of_a_single_pole():
+    # 1 / (1 + j f / fp) has a group delay of tau / (1 + (f / fp)^2), tau = 1 / (2 pi fp)
+    pole = 4e9
+    tau = 1 / (2 * np.pi * pole)
+    s21 = 1 / (1 + 1j * BAND_GRID / pole)
+    expected = tau / (1 + (BAND_GRID / pole) ** 2)
+    assert np.allclose(rf.group_delay_s(BAND_GRID, s21), expected, rtol=1e-5)
+    centre, spread = rf.channel_delay(BAND_GRID, rf.group_delay_s(BAND_GRID, s21), *CHANNELS[1][:1], 499.2e6)
+    low, high = tau / (1 + (np.array(CHANNELS[1][1:]) / pole) ** 2)
+    assert centre == pytest.approx(tau / (1 + (3993.6e6 / pole) ** 2), rel=1e-5)
+    assert spread == pytest.approx(low - high, rel=1e-4)
+
+
+def test_group_delay_of_an_inverting_stage_is_zero():
+    # the phase sits at half a turn and wraps between +pi and -pi from point to point
+    s21 = -2.0 + 1e-12j * np.where(np.arange(BAND_GRID.size) % 2, 1, -1)
+    assert np.allclose(rf.group_delay_s(BAND_GRID, s21), 0, atol=1e-18)
+
+
+def test_group_delay_refuses_a_sweep_too_coarse_to_unwrap():
+    freq = np.linspace(3.168e9, 4.752e9, 5)
+    with pytest.raises(rf.MeasurementError, match="too coarse"):
+        rf.group_delay_s(freq, np.exp(-2j * np.pi * freq * 1e-9))
+
+
+@pytest.mark.parametrize("freq, s21", [
+    (BAND_GRID[:2], np.ones(2)),
+    (BAND_GRID[::-1], np.ones(496)),
+    (BAND_GRID, np.ones(495)),
+    (BAND_GRID, np.where(BAND_GRID == BAND_GRID[7], 0, 1)),
+    (BAND_GRID, np.where(BAND_GRID == BAND_GRID[7], np.nan, 1)),
+])
+def test_group_delay_refuses_unusable_input(freq, s21):
+    with pytest.raises(rf.MeasurementError):
+        rf.group_delay_s(freq, s21)
+
+
+def test_channel_delay_reads_the_centre_and_the_spread_inside_the_edges():
+    freq = np.linspace(3.168e9, 4.752e9, 496)
+    delay = np.full(freq.size, 300e-12)
+    first, last = rf.grid_point(freq, 3744.0e6), rf.grid_point(freq, 4243.2e6)
+    delay[first] = 280e-12
+    delay[last] = 330e-12
+    delay[rf.grid_point(freq, 3993.6e6)] = 310e-12
+    # just outside the channel, and so not counted
+    delay[first - 1] = 100e-12
+    delay[last + 1] = 500e-12
+    centre, spread = rf.channel_delay(freq, delay, 3993.6e6, 499.2e6)
+    assert centre == pytest.approx(310e-12)
+    assert spread == pytest.approx(50e-12)
+
+
+@pytest.mark.parametrize("grid", [
+    # 4 MHz steps hold the band's edges and 4 GHz, but no channel centre
+    np.linspace(3.168e9, 4.752e9, 397),
+    # the centre as a point, 7 MHz steps about it, and neither channel edge
+    3993.6e6 + 7e6 * np.arange(-40, 41),
+])
+def test_channel_delay_refuses_a_grid_without_the_centre_or_an_edge(grid):
+    with pytest.raises(rf.MeasurementError, match="no point"):
+        rf.channel_delay(grid, np.zeros_like(grid), 3993.6e6, 499.2e6)
+
+
 # noise figure
 
 def test_noise_figure_at_290_kelvin():

@@ -12,10 +12,10 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
-sp lin 300 0.1e9 15e9
+sp lin 300 0.05e9 15e9
 let Rbase = 50
 wrs2p model.s2p
-sp lin 397 3.168e9 4.752e9
+sp lin 496 3.168e9 4.752e9
 let Rbase = 50
 wrs2p model_band.s2p
 .endc

@@ -11,16 +11,16 @@ cout out 0 {cout}
 rfb in out {rfb}
 .control
 set num_threads=1
-sp lin 31 0.1e9 15e9
+sp lin 300 0.05e9 15e9
 let Rbase=50
 wrs2p trimmed.s2p
-sp lin 397 3.168e9 4.752e9
+sp lin 496 3.168e9 4.752e9
 let Rbase=50
 wrs2p band.s2p
 alterparam gm=0.1
 alterparam rin=40
 reset
-sp lin 397 3.168e9 4.752e9
+sp lin 496 3.168e9 4.752e9
 let Rbase=50
 wrs2p band_untrimmed.s2p
 .endc
