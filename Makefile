@@ -95,6 +95,11 @@ trim-target: layout
 crossings: layout
 	python3 -m breadthband.crossings
 
+# group delay drift with temperature and supply at each process and passive corner, into doc/ranging.rst
+.PHONY: ranging
+ranging: layout
+	python3 -m breadthband.ranging
+
 # the model's two-tone sweep and group delay at every corner, into doc/model_records.rst
 .PHONY: records
 records: layout model

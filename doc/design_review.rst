@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reviewers who had no part in it and were given only the requirements and the plan. Each case below is a failing case that they worked through by hand, with its fix and the test or run that covers it. A second reading of the plan added case C1, and a review of the landed design cases E1 to E5 and V3.
+The plan was reviewed before circuit work by reviewers who had no part in it and were given only the requirements and the plan. Each case below is a failing case that they worked through by hand, with its fix and the test or run that covers it. A second reading of the plan added case C1, and a review of the landed design cases E1 to E5, V3 and V4.
 
 Serious cases
 -------------
@@ -198,13 +198,18 @@ The drawn core as it first met every row was read again as a design review reads
    * - E5
      - The wide sweep has no point at 3.168 or 4.752 GHz, and the in-band figures read grid points only. Interpolated at 4.752 GHz S21 was 0.2 dB under the figure.
      - serious
-     - The sparam bench sweeps the band alone in 4 MHz steps, with both edges and 4 GHz as points, and every in-band figure (S21, S11 before and after trim, S22, the ripple, the model's band agreement and its group delay) comes from it. The band search refuses a sweep without its edges.
+     - The sparam bench sweeps the band alone in 3.2 MHz steps, with both edges, 4 GHz and the centre and edges of channels 1 to 3 as points, and every in-band figure (S21, S11 before and after trim, S22, the ripple, the model's band agreement and its group delay) comes from it. The band search refuses a sweep without its edges.
      - tests/test_rf.py (a single pole read at 4.752 GHz, and a 50 MHz grid refused), tests/test_post.py (S21 of an amplifier with an output pole read at its upper edge, under the value at the wide sweep's last in-band point), tests/test_records.py.
    * - V3
      - The IBIAS pin sat 0.25 V above VSS at ss, -40 C, 1.62 V, where the chip's cascoded sink is in triode, while the bench's ideal source hid it.
      - serious
      - The reference, the DAC's units and the M2 mirror are lvt pfets at L = 4 um, and every bench draws IBIAS through a transistor-level cascoded nfet sink fed by the PTAT current, within 1 % of its current from 0.41 V up.
      - ``ibias_pin_v`` of the sparam bench at every corner and the project row ibias_headroom: at least 0.60 V with IBIAS at 110 %, at ss_cold (sign-off run, extracted core).
+   * - V4
+     - The group delay's spread over the corners mixed process with temperature (ss_hot against ss_cold), while the ranging error after a calibration at 27 C and 1.8 V is the drift with temperature and supply at fixed process and passives.
+     - serious
+     - ``make ranging`` runs the sparam bench on the extracted core at tt and at ss and ff with each passive corner, over -40 to 85 C at 1.8 V and over 1.62 to 1.98 V at 27 C, with the trim at 27 C and 1.8 V inside each run. The largest drift at the channels' centres is the ranging error, and the spread over the corners is given apart.
+     - ``doc/ranging.rst``, tests/test_ranging.py (drift from the calibration run, codes that disagree refused), tests/test_rf.py (a pure delay and a single pole, a grid without a channel's centre or edge refused).
 
 Design notes
 ------------

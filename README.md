@@ -83,13 +83,13 @@ Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C an
 | model_band_agreement (project), largest in-band difference of model and transistor S21 | at most 1 dB | 0.31 dB | ss_cold | model | model |
 | core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 8.85 dB | ss_hot | extracted | sparam |
 
-The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.03 dB, S21 runs from 11.4 to 17.7 dB in band and the power is 14.8 mW (extracted), and the model's IIP3 is -8.1 dBm. The plan's targets at the worst corners are met: 5.26 dB of noise figure at ss_hot against 5.3 dB, 8.74 dB of S21 with IBIAS at 90 % against 8.3 dB, and -21.45 dBm of input P1dB against -21.5 dBm. The supply current settles within 1 % of its operating point 368 to 417 ns after the supply ramp starts (function bench, same run). The one open item is listed with its figure and reason in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, where every row of the specification is met.
+The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.03 dB, S21 runs from 11.4 to 17.7 dB in band and the power is 14.8 mW (extracted), and the model's IIP3 is -8.1 dBm. The plan's targets at the worst corners are met: 5.26 dB of noise figure at ss_hot against 5.3 dB, 8.74 dB of S21 with IBIAS at 90 % against 8.3 dB, and -21.45 dBm of input P1dB against -21.5 dBm. The supply current settles within 1 % of its operating point 368 to 417 ns after the supply ramp starts (function bench, same run). The one open item is listed with its figure and reason in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, where every row of the specification is met. `doc/ranging.rst` has the group delay at the centres of channels 1 to 3 at each process and passive corner, its drift with temperature and supply after a calibration at 27 C and 1.8 V, which is the ranging error, and apart from it the spread over the corners, which the calibration removes (`make ranging`, extracted core).
 
 ## Model
 
 `model/breadthband.va` is the macro as a two-port, compiled by OpenVAF (`make model`, into `build/model/breadthband.osdi`). A parallel R, C and L at the input is fitted to S11, a cubic transconductance of the input pin's voltage with a clamp past its peak drives two equal resonators coupled by a capacitance, and a parallel R and C sit at the output. A white noise current at the input pin gives the noise figure at 4 GHz. The model bench (`python3 -m breadthband.model_bench`, a command bench of `signoff/breadthband.toml`) runs the sparam and noise benches' own decks on the core at the corner, then a single tone at four levels, fits the parameters with `breadthband.model`, runs the compiled model in ngspice, and prints each figure with `_core_` or `_model_` in its name (the fitted parameters start with `fit_`). The fit's tests recover a second-order bandpass, a coupled pair and a cubic of known coefficients, and refuse a truncated or garbled simulation output.
 
-`make records` runs what is too long for sign-off on the model fitted at each corner: a two-tone sweep from -40 to -10 dBm per tone with its IIP3 and its 3:1 slope, and the group delay across the band, in 4 MHz steps, against the extracted core's. The results are in `doc/model_records.rst`.
+`make records` runs what is too long for sign-off on the model fitted at each corner: a two-tone sweep from -40 to -10 dBm per tone with its IIP3 and its 3:1 slope, and the group delay across the band, in 3.2 MHz steps, against the extracted core's. The results are in `doc/model_records.rst`.
 
 ## Layout
 
@@ -113,6 +113,7 @@ On a fresh machine of this project's kind (ngspice, Magic, OpenVAF, the sky130A 
 | `make layout-png` | the picture of the drawn core, `doc/layout.png` |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/` |
 | `make records` | the model's two-tone sweep and group delay at every corner, into `doc/model_records.rst` |
+| `make ranging` | the group delay's drift with temperature and supply at each process and passive corner, into `doc/ranging.rst` |
 | `make datasheet` | the tables and curves of `doc/datasheet.rst` from the last sign-off run in `build/signoff/` |
 | `make views` | the extracted netlist with its inductors, a Touchstone file a corner after trim and the compiled model, into `build/views/` |
 | `make block-trim_dac`, `make block-supply_filter` | one block's own bench in plain ngspice (`CORNER=ss` and so on) |
@@ -129,14 +130,14 @@ Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the 
 | bench | analysis | figures |
 |---|---|---|
 | function | supply ramp from zero, the supply current checked against the operating point's, then a -30 dBm 4 GHz tone from 600 ns, 660 ns in all | gain_db, power_mw, startup_ns |
-| sparam | .sp from 0.1 to 15 GHz after trim for mu and mu', and across the band alone in 4 MHz steps with both edges as points, after trim and at code 7; the IBIAS pin's operating point | s21_min_db, s21_max_db, s21_ripple_db, s11_max_db, s11_before_trim_max_db, s22_max_db, mu_min, mu_prime_min, ibias_pin_v |
+| sparam | .sp from 0.05 to 15 GHz in 50 MHz steps after trim, for mu and mu' from 0.1 to 15 GHz and S21 at 2.45 and 5.5 GHz, and across the band alone in 3.2 MHz steps after trim and at code 7 (both edges, 4 GHz and the centre and edges of channels 1 to 3 are points), then the IBIAS pin's operating point | s21_min_db, s21_max_db, s21_ripple_db, s11_max_db, s11_before_trim_max_db, s22_max_db, mu_min, mu_prime_min, s21_2g45_db, s21_5g5_db, gd_ch1_ps to gd_ch3_ps, gd_ch1_spread_ps to gd_ch3_spread_ps, ibias_pin_v |
 | noise | .noise from 2.8 to 5.2 GHz, noiseless load, contributions by device at 4 GHz | nf_4g_db |
 | supply | .ac from the VDD pin, 10 MHz to 1 GHz at 40 points a decade | ripple_gain_max_db |
 | compression | 16 transients from -36 to -6 dBm available, 60 ns each | p1db_in_dbm |
 | trim_target | match and transconductance at every code | target_gm_ms |
 | model | command: the sparam and noise decks and a short power sweep on the core, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
 
-The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100) and refuse truncated or garbled inputs and a band sweep without its edges.
+The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, and a wide sweep without 2.45 or 5.5 GHz.
 
 ## Documents
 
@@ -145,3 +146,4 @@ The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`)
 - `doc/datasheet.rst`: the datasheet, whose tables and curves under `doc/datasheet/` are generated by `make datasheet`.
 - `doc/crossings.rst`: the benches at the crossings outside the locked corners, generated by `make crossings`.
 - `doc/model_records.rst`: the model's two-tone sweep and group delay, generated by `make records`.
+- `doc/ranging.rst`: the group delay at the channels' centres, its drift after a calibration at 27 C and 1.8 V and its spread over the corners, generated by `make ranging`.
