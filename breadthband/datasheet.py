@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from breadthband import BAND_HZ, CONFIG, CORNERS, rf, trim  # noqa: E402
-from breadthband.post import PostError, compression_sweep  # noqa: E402
+from breadthband.post import PostError, compression_sweep, envelope_db, mode_edges  # noqa: E402
 from breadthband.spice import SpiceOutputError, read_touchstone, read_wrdata  # noqa: E402
 
 CONFIGS = {"breadthband": CONFIG, "breadthband_core": "signoff/breadthband_core.toml"}
@@ -225,6 +225,49 @@ def bias_table(run, run_label):
     return "\n".join(lines) + "\n"
 
 
+def modes_table(run, run_label):
+    """Sleep and off figures at every corner, from the wake and off benches."""
+    lines = table_head(["corner", "sleep, uA", "IBIAS in sleep, uA", "sleep entry, ns", "wake, ns",
+                        "off, uA", "lowest pin in off, V", "wake from off, ns"],
+                       f"{run_label}, extracted core")
+    for corner in CORNERS:
+        folders = {bench: corner_folder(run, bench, corner) for bench in ("wake", "off")}
+        figures = {bench: figures_of(folder) for bench, folder in folders.items()}
+
+        def value(bench, name):
+            return figure(figures[bench], name, folders[bench])
+
+        lines += [f"   * - {corner}",
+                  f"     - {value('wake', 'sleep_current_ua'):.3f}",
+                  f"     - {value('wake', 'sleep_ibias_ua'):.1f}",
+                  f"     - {value('wake', 'sleep_entry_ns'):.0f}",
+                  f"     - {value('wake', 'wake_time_ns'):.0f}",
+                  f"     - {value('off', 'off_current_ua'):.3f}",
+                  f"     - {value('off', 'off_pin_min_v'):.3f}",
+                  f"     - {value('off', 'wake_from_off_ns'):.0f}"]
+    return "\n".join(lines) + "\n"
+
+
+def wlan_table(run, run_label):
+    """S21 at the WLAN bands and the gain that a WLAN blocker takes from a 4 GHz tone."""
+    lines = table_head(["corner", "S21 at 2.45 GHz, dB", "S21 at 5.5 GHz, dB",
+                        "loss with -20 dBm at 2.45 GHz, dB", "loss with -25 dBm at 5.5 GHz, dB"],
+                       f"{run_label}, extracted core")
+    for corner in CORNERS:
+        folders = {bench: corner_folder(run, bench, corner) for bench in ("sparam", "blocker")}
+        figures = {bench: figures_of(folder) for bench, folder in folders.items()}
+
+        def value(bench, name):
+            return figure(figures[bench], name, folders[bench])
+
+        lines += [f"   * - {corner}",
+                  f"     - {value('sparam', 's21_2g45_db'):.2f}",
+                  f"     - {value('sparam', 's21_5g5_db'):.2f}",
+                  f"     - {value('blocker', 'blocker_2g45_db'):.2f}",
+                  f"     - {value('blocker', 'blocker_5g5_db'):.2f}"]
+    return "\n".join(lines) + "\n"
+
+
 # curves
 
 def footer(figure, run_label):
@@ -334,6 +377,39 @@ def plot_trim(run, out, run_label, target_gm):
            "trim code", "transconductance (mS)", limit=1e3 * target_gm)
 
 
+def plot_wake(run, out, run_label):
+    """En, supply current and output envelope through sleep, at tt and at the slowest corner."""
+    wake_ns = {corner: figure(figures_of(corner_folder(run, "wake", corner)), "wake_time_ns",
+                              corner_folder(run, "wake", corner)) for corner in CORNERS}
+    slowest = max((corner for corner in CORNERS if corner != "tt"), key=wake_ns.get)
+    figure_, (enable, current, level) = plt.subplots(3, 1, figsize=(6, 5.6), sharex=True)
+    for corner in ("tt", slowest):
+        record = read_wrdata(corner_folder(run, "wake", corner) / "wake.txt")
+        fall, _ = mode_edges(record, f"wake.txt at {corner}")
+        label = f"{corner}, wake {wake_ns[corner]:.0f} ns"
+        colour = COLOURS[corner]
+        enable.plot(1e9 * record["time"], record["v(ensrc)"], color=colour, label=label)
+        times, supply = rf.moving_mean(record["time"], -record["i(vvdd)"], 1e-9, 10e-12)
+        current.semilogy(1e9 * times, 1e3 * np.maximum(supply, 1e-9), color=colour, label=label)
+        times, envelope = envelope_db(record, fall)[:2]
+        level.plot(1e9 * times, envelope, color=colour, label=label)
+    level.axhspan(-1, 1, color="0.9", zorder=0)
+    level.set_ylim(-30, 3)
+    enable.set_ylabel("EN source (V)")
+    current.set_ylabel("VDD current (mA)")
+    level.set_ylabel("RFOUT envelope (dB)")
+    level.set_xlabel("time (ns)")
+    for axis in (enable, current, level):
+        axis.grid(True, which="both", linewidth=0.3)
+    enable.legend(fontsize=7, ncol=2)
+    enable.set_title("sleep and wake with a -30 dBm tone at 4 GHz, trim code held, extracted core",
+                     fontsize=8)
+    footer(figure_, run_label)
+    figure_.tight_layout(rect=(0, 0.02, 1, 1))
+    figure_.savefig(out / "wake.png", dpi=90)
+    plt.close(figure_)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m breadthband.datasheet")
     parser.add_argument("--run", default="build/signoff/breadthband", help="sign-off run folder")
@@ -356,6 +432,8 @@ def main(argv=None):
         (out / "core.rst").write_text(characteristics(core_run, "breadthband_core", labels["breadthband_core"]))
         (out / "tester.rst").write_text(tester_table(run))
         (out / "bias.rst").write_text(bias_table(run, labels["breadthband"]))
+        (out / "modes.rst").write_text(modes_table(run, labels["breadthband"]))
+        (out / "wlan.rst").write_text(wlan_table(run, labels["breadthband"]))
 
         label = labels["breadthband"]
         specs = limits(CONFIG)
@@ -364,6 +442,7 @@ def main(argv=None):
         plot_compression(run, out, label)
         plot_supply(run, out, label, specs)
         plot_trim(run, out, label, trim.TARGET_GM)
+        plot_wake(run, out, label)
     except (DatasheetError, PostError, SpiceOutputError, rf.MeasurementError, trim.TrimError,
             OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

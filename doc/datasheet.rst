@@ -13,7 +13,8 @@ Block diagram
     VDD --[R 12 ohm, 172 pF]-- VDDL --[R 5 ohm, 69 pF]-- VDDO
 
     IBIAS --[trim DAC, TRIM3..0]--> replica of M1 --[RC]-- VB1 ---+    VB1_TEST <-- 11 kohm -- VB1
-                                                                  |
+    EN --[inverters on VDDL]--> DAC switches, M2 mirror switch,   |
+                                VB1 and VB2 clamps                |
                             VDDL                                 gate          VDDO
                              |                                    |              |
                           LD1 || CD1                              |          RD2 + LD2
@@ -59,6 +60,9 @@ Pins
    * - VB1_TEST
      - analog out
      - VB1 through 11 kohm, for a DC voltmeter only
+   * - EN
+     - digital in
+     - 1.8 V CMOS from the chip's logic, high = on, low = sleep, or off when the chip also gates IBIAS (see Modes)
 
 The core's pins, and the terminals of the four inductors (VDDL, D1, G2, VB2, P2 and D2), are labelled on metal at the edge of the drawn core.
 

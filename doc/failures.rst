@@ -138,6 +138,11 @@ Model fit under the planted LG fault
 
 With LG entered as 3.5 nH in place of 5.3 nH, the retuned core's input at ff_cold looks like a capacitance whose susceptance rises faster than the frequency, and the least-squares fit of the model's input network asked for a negative 1/L. The fit refused it, the model bench gave no value at that corner, and signoff counted the planted fault as not caught (faults check of a sign-off run). The parallel inductance is now held at 100 nH or below by a bounded linear fit, since 100 nH carries under 2 % of the input admittance in the band, while a negative capacitance is still refused. Under the fault the model then misses the core by 1.16 to 3.75 dB in band at four corners and by 0.78 dB at ss_hot (faults check, ``signoff run signoff/breadthband.toml --only faults``, extracted core), and the normal fits keep an inductance near 3 nH.
 
+Mirror sleep switch that never turned on
+----------------------------------------
+
+The first sleep switch in the M2 mirror's leg was an nfet from the mirror's drain to vb2r, its gate on the buffered EN at VDDL. Its source sits at vb2r, 0.87 to 0.98 V above VSS with 150 to 240 uA in the replica, so at VDDL = 1.5 V the switch had 0.5 to 0.6 V of gate drive against a threshold raised by its body, and the mirror lost 80 to 93 % of its current at every process corner (an operating point of the reference, the mirror and the replica alone, outside the project). The wake bench showed it first: the tone at RFOUT before sleep was 7 dB lower at ss_hot and 11 dB lower at ss_cold than with the switch that replaced it (schematic). The switch is now a pfet, its gate on EN's complement, whose source is the mirror's drain. At w = 32 um it costs the mirror at most 1.6 %, at ss, -40 C and VDDL = 1.5 V, against 2.8 % at 16 um.
+
 In-band ripple (open)
 ---------------------
 

@@ -11,6 +11,7 @@ The input is a common-gate stage whose transconductance sets the input resistanc
 
  IBIAS (PTAT) --[trim_dac]--> replica --[cg_bias]-- VB1 (RC) --+      VB1_TEST <-- R -- VB1
  TRIM3..0 -----^                                               |
+ EN ---[inverters on VDDL]--> DAC switches, M2 mirror switch, VB1 and VB2 clamps
                           VDDL                                 |          VDDO
                            |                                   |           |
                           LD1 || CD1                          gate        RD2 + LD2
@@ -29,10 +30,10 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 | breadthband | ip/breadthband.sp | the macro: the core and its four inductors |
 | breadthband_core | ip/breadthband_core.sp | the core, instantiating the six blocks below |
 | cg_input | ip/cg_input.sp | M1 (52 fingers) in an isolated p-well, drain trim CD1, gate and body decoupling |
-| cg_bias | ip/cg_bias.sp | replica of M1 (6 fingers), VB1 filter, VB1_TEST resistor, body resistor |
-| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 8 fixed and 15 switched unit sources (lvt pfets, L = 4 um), steering switches and drivers |
+| cg_bias | ip/cg_bias.sp | replica of M1 (6 fingers), VB1 filter, VB1_TEST resistor, body resistor, VB1 clamp for sleep |
+| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 8 fixed and 15 switched unit sources (lvt pfets, L = 4 um), steering switches, bit inverters, the NAND gates that open every switch in sleep, and EN's inverters |
 | cs_output | ip/cs_output.sp | Cc, M2, RD2 and the output blocking capacitor Cout (2 pF) |
-| cs_bias | ip/cs_bias.sp | mirror leg of 16 units from the reference, replica of M2, VB2 filter and decoupling |
+| cs_bias | ip/cs_bias.sp | mirror leg of 16 units from the reference with its sleep switch, replica of M2, VB2 filter and decoupling, VB2 clamp for sleep |
 | supply_filter | ip/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO (supply_filter block bench, schematic, tt) |
 | inductor | ip/inductor.sp | L, metal5 DC resistance, loss for Q = 8 at 4 GHz, 40 fF per nH to VSS a side, 10 fF across |
 
@@ -48,6 +49,7 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 | IBIAS | bias | 50 uA at 27 C sunk by the chip's bias generator, proportional to absolute temperature, within 10 % of nominal. The pin sits 0.87 V above VSS at tt and at least 0.60 V at every corner with IBIAS at 110 % (ss_cold), so a cascoded sink that needs 0.45 V keeps its current (sparam bench, sign-off run, extracted core) |
 | TRIM0..TRIM3 | digital in | binary trim code, 1.8 V CMOS levels, TRIM3 the MSB, static in use |
 | VB1_TEST | analog out | VB1 through 11 kohm, for a DC voltmeter only |
+| EN | digital in | 1.8 V CMOS from the chip's logic, high = on, low = sleep, or off when the chip also gates IBIAS |
 
 ## Trim
 
