@@ -4,6 +4,7 @@ import math
 import re
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 REFERENCE_KELVIN = 290.0
 
@@ -208,6 +209,49 @@ def tone_amplitude(time, values, freq, cycles):
 
     phasor = np.sum(uniform * np.exp(-2j * np.pi * freq * (grid - start))) * 2 / samples
     return float(abs(phasor))
+
+
+# a window holds whole periods, and lies inside the record, within this share
+WINDOW_TOLERANCE = 1e-6
+
+# uniform samples a window, far above twice the highest tone a bench drives
+WINDOW_SAMPLES = 16384
+
+
+def window_amplitudes(time, values, freqs, start, stop):
+    """Amplitude of each tone in freqs over the window from start to stop.
+
+    The window must hold whole periods of every tone, so that the tones of a
+    common grid fall on their own bins and do not leak into each other.  The
+    record is resampled through a cubic spline, because ngspice's time steps
+    are not uniform and a straight line between them loses amplitude.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    if time.shape != values.shape or time.ndim != 1 or time.size < 4:
+        raise MeasurementError("time and values must be one-dimensional, of equal length and at least 4 long")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("non-finite sample in the transient record")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not rise from sample to sample")
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise MeasurementError(f"window from {start:g} to {stop:g} s is empty")
+
+    span = stop - start
+    slack = WINDOW_TOLERANCE * span
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasurementError(
+            f"window from {start:g} to {stop:g} s is outside the record ({time[0]:g} to {time[-1]:g} s)")
+    for freq in freqs:
+        periods = freq * span
+        if not (freq > 0 and abs(periods - round(periods)) <= WINDOW_TOLERANCE and round(periods) >= 1):
+            raise MeasurementError(f"window of {span:g} s holds {periods:.6g} periods at {freq:g} Hz, not a whole number")
+
+    grid = start + np.arange(WINDOW_SAMPLES) * span / WINDOW_SAMPLES
+    uniform = CubicSpline(time, values)(np.clip(grid, time[0], time[-1]))
+    phasors = np.exp(-2j * np.pi * np.outer(freqs, grid - start)) @ uniform * 2 / WINDOW_SAMPLES
+    return np.abs(phasors)
 
 
 def settling_time(time, values, final, tolerance, until):

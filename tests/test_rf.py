@@ -199,6 +199,33 @@ def test_tone_amplitude_refuses_a_short_record():
         rf.tone_amplitude(time, np.sin(2 * np.pi * 4e9 * time), 4e9, 8)
 
 
+def test_window_amplitudes_of_three_tones_on_a_grid():
+    # 4 GHz, 5.5 GHz and 2.45 GHz are 80, 110 and 49 periods of a 20 ns window
+    freqs = np.array([4e9, 5.5e9, 2.45e9])
+    amplitudes = np.array([0.023, 0.032, 0.027])
+    time = jittered_time(50e6, 2, 4000, seed=3)
+    wave = 0.9 + sum(amplitude * np.sin(2 * np.pi * freq * time + phase)
+                     for amplitude, freq, phase in zip(amplitudes, freqs, (0.3, 1.1, 2.0)))
+
+    # a decay in the first window must not reach the second
+    disturbed = wave + np.where(time < 20e-9, 0.05 * np.exp(-time / 2e-9), 0.0)
+    found = rf.window_amplitudes(time, disturbed, freqs, 20e-9, 40e-9)
+    assert found == pytest.approx(amplitudes, rel=1e-4)
+    assert rf.window_amplitudes(time, wave, freqs, 0, 20e-9) == pytest.approx(amplitudes, rel=1e-4)
+    assert rf.window_amplitudes(time, disturbed, 4e9, 0, 20e-9)[0] != pytest.approx(0.023, rel=1e-3)
+
+
+def test_window_amplitudes_refuses_a_window_of_part_periods():
+    time = jittered_time(50e6, 2, 4000)
+    wave = np.sin(2 * np.pi * 4e9 * time)
+    with pytest.raises(rf.MeasurementError, match="whole"):
+        rf.window_amplitudes(time, wave, [4e9, 2.45e9], 25e-9, 40e-9)
+    with pytest.raises(rf.MeasurementError, match="outside"):
+        rf.window_amplitudes(time, wave, 4e9, 30e-9, 50e-9)
+    with pytest.raises(rf.MeasurementError, match="rise"):
+        rf.window_amplitudes(time[::-1], wave, 4e9, 0, 20e-9)
+
+
 def test_power_conversions():
     assert rf.available_power_dbm(1.0) == pytest.approx(10 * np.log10(1000 / 400))
     assert rf.load_power_dbm(1.0) == pytest.approx(10.0)
