@@ -181,6 +181,72 @@ def _read_value(path):
     return value
 
 
+# blocker
+
+# a 4 GHz tone and WLAN blockers on a 50 MHz grid, read over whole 20 ns windows
+BLOCKER_WINDOW_S = 20e-9
+TONE_DBM = -40.0
+BLOCKERS = (("5g5", 5.5e9, -25.0), ("2g45", 2.45e9, -20.0))
+
+# each source tone within this of its stated available power, and a tone
+# left out of a run below this
+SOURCE_TOLERANCE_DB = 0.05
+ABSENT_DBM = -100.0
+
+# the output tone of the last window within this of the window before
+SETTLING_TOLERANCE_DB = 0.01
+
+
+def blocker(folder, args):
+    alone_db, alone_settling_db = _blocker_run(folder / "tone_alone.txt", None)
+    figures = [("tone_gain_db", alone_db), ("tone_alone_settling_db", alone_settling_db)]
+    for name, freq, level_dbm in BLOCKERS:
+        gain_db, settling_db = _blocker_run(folder / f"blocker_{name}.txt", (freq, level_dbm))
+        figures.append((f"blocker_{name}_db", alone_db - gain_db))
+        figures.append((f"blocker_{name}_settling_db", settling_db))
+    return figures
+
+
+def _blocker_run(path, driven):
+    """Tone gain in dB over the last window and its change from the window before."""
+    record = read_wrdata(path)
+    for name in ("time", "v(rfout)", "v(src)"):
+        if name not in record:
+            raise PostError(f"{path.name} has no vector {name}")
+    time = record["time"]
+    stop = time[-1]
+    last = (stop - BLOCKER_WINDOW_S, stop)
+    before = (stop - 2 * BLOCKER_WINDOW_S, stop - BLOCKER_WINDOW_S)
+    if before[0] < time[0] - 1e-6 * BLOCKER_WINDOW_S:
+        raise PostError(f"{path.name} spans {1e9 * (stop - time[0]):.4g} ns, "
+                        f"shorter than two windows of {1e9 * BLOCKER_WINDOW_S:g} ns")
+
+    levels = {CENTER_HZ: TONE_DBM}
+    if driven:
+        levels[driven[0]] = driven[1]
+    freqs = [CENTER_HZ] + [freq for _, freq, _ in BLOCKERS]
+    source = rf.window_amplitudes(time, record["v(src)"], freqs, *last)
+    for freq, emf in zip(freqs, source):
+        level_dbm = levels.get(freq)
+        found_dbm = float(rf.available_power_dbm(emf)) if emf > 0 else -math.inf
+        if level_dbm is None and found_dbm > ABSENT_DBM:
+            raise PostError(f"{path.name}: the source holds {found_dbm:.2f} dBm at {freq:g} Hz, "
+                            "where this run drives nothing")
+        if level_dbm is not None and abs(found_dbm - level_dbm) > SOURCE_TOLERANCE_DB:
+            raise PostError(f"{path.name}: the source holds {found_dbm:.2f} dBm at {freq:g} Hz, "
+                            f"not {level_dbm:g} dBm")
+
+    output = [rf.window_amplitudes(time, record["v(rfout)"], CENTER_HZ, *window)[0]
+              for window in (before, last)]
+    if not min(output) > 0:
+        raise PostError(f"{path.name}: no 4 GHz tone at the output")
+    settling_db = float(rf.db20(output[1] / output[0]))
+    if abs(settling_db) > SETTLING_TOLERANCE_DB:
+        raise PostError(f"{path.name}: the output tone moved {settling_db:+.4f} dB from one window to the next, "
+                        f"more than {SETTLING_TOLERANCE_DB:g} dB, so the bias has not settled")
+    return float(rf.db20(2 * output[1] / source[0])), settling_db
+
+
 # trim target
 
 MATCH_OHM = 50.0
@@ -229,6 +295,7 @@ BENCHES = {
     "noise": noise,
     "compression": compression,
     "function": function,
+    "blocker": blocker,
 }
 
 

@@ -293,6 +293,76 @@ def test_function_refuses_the_truncated_case(tmp_path, capsys):
     assert status != 0 and figures == {}
 
 
+# blocker
+
+def write_blocker_run(path, gain_db, blocker=None, start=120e-9, drift_tau=None):
+    # the last two 20 ns windows of a run, with the output tone's gain in dB
+    # and, with drift_tau, an output tone still rising as 1 - exp(-t/drift_tau)
+    time = start + jittered_time(50e6, 2, 4000, seed=5)
+    tone = 0.4 * 10 ** (-40 / 10)
+    source = np.sqrt(tone) * np.sin(2 * np.pi * 4e9 * time)
+    output = 10 ** (gain_db / 20) * source / 2 + 0.9
+    if drift_tau:
+        output = 0.9 + (output - 0.9) * (1 - 0.5 * np.exp(-time / drift_tau))
+    if blocker:
+        freq, level_dbm = blocker
+        wave = np.sqrt(0.4 * 10 ** (level_dbm / 10)) * np.sin(2 * np.pi * freq * time + 0.7)
+        source = source + wave
+        output = output + 1.4 * wave / 2
+    write_table(path, {"time": time, "v(rfout)": output, "v(src)": source})
+
+
+def write_blocker(folder, alone_db=17.0, loss_5g5_db=0.4, loss_2g45_db=0.9):
+    write_blocker_run(folder / "tone_alone.txt", alone_db)
+    write_blocker_run(folder / "blocker_5g5.txt", alone_db - loss_5g5_db, (5.5e9, -25))
+    write_blocker_run(folder / "blocker_2g45.txt", alone_db - loss_2g45_db, (2.45e9, -20))
+
+
+def test_blocker_reads_the_gain_lost(tmp_path, capsys):
+    write_blocker(tmp_path)
+    status, figures, error = run_post(capsys, "blocker", "--dir", tmp_path)
+    assert status == 0, error
+    assert figures["tone_gain_db"] == pytest.approx(17.0, abs=1e-3)
+    assert figures["blocker_5g5_db"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["blocker_2g45_db"] == pytest.approx(0.9, abs=1e-3)
+    for name in ("tone_alone", "blocker_5g5", "blocker_2g45"):
+        assert abs(figures[f"{name}_settling_db"]) < 1e-3
+
+
+def test_blocker_refuses_a_tone_still_settling(tmp_path, capsys):
+    write_blocker(tmp_path)
+    write_blocker_run(tmp_path / "blocker_2g45.txt", 16.1, (2.45e9, -20), drift_tau=30e-9)
+    status, figures, error = run_post(capsys, "blocker", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+    assert "blocker_2g45.txt" in error and "not settled" in error
+
+
+@pytest.mark.parametrize("blocker", [None, (5.5e9, -30), (2.45e9, -25)])
+def test_blocker_refuses_a_run_without_its_blocker(tmp_path, capsys, blocker):
+    write_blocker(tmp_path)
+    write_blocker_run(tmp_path / "blocker_5g5.txt", 16.6, blocker)
+    status, figures, error = run_post(capsys, "blocker", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+    assert "blocker_5g5.txt" in error
+
+
+def test_blocker_refuses_a_blocker_in_the_tone_alone(tmp_path, capsys):
+    write_blocker(tmp_path)
+    write_blocker_run(tmp_path / "tone_alone.txt", 17.0, (5.5e9, -25))
+    status, figures, error = run_post(capsys, "blocker", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+    assert "drives nothing" in error
+
+
+def test_blocker_refuses_a_record_shorter_than_two_windows(tmp_path, capsys):
+    write_blocker(tmp_path)
+    table = (tmp_path / "tone_alone.txt").read_text().splitlines(keepends=True)
+    (tmp_path / "tone_alone.txt").write_text("".join(table[:1] + table[-6000:]))
+    status, figures, error = run_post(capsys, "blocker", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+    assert "shorter than two windows" in error
+
+
 @pytest.mark.parametrize("bench", sorted(post.BENCHES))
 def test_every_bench_fails_on_an_empty_folder(tmp_path, capsys, bench):
     status, figures, error = run_post(capsys, bench, "--dir", tmp_path, "--temp", 27)

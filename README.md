@@ -81,9 +81,11 @@ Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C an
 | s21_bias_spread (project), IBIAS at 90 and 110 % | at least 8 dB | 8.74 dB | ss_hot, 90 % | extracted | sparam |
 | ibias_headroom (project), IBIAS pin above VSS with IBIAS at 110 % | at least 0.45 V | 0.599 V | ss_cold | extracted | sparam |
 | model_band_agreement (project), largest in-band difference of model and transistor S21 | at most 1 dB | 0.31 dB | ss_cold | model | model |
+| blocker_5g5 (project), gain lost by a -40 dBm 4 GHz tone beside a -25 dBm blocker at 5.5 GHz | at most 1 dB | 0.033 dB | ss_cold | extracted | blocker |
+| blocker_2g45 (project), the same beside a -20 dBm blocker at 2.45 GHz | at most 1 dB | 0.114 dB | ff_cold | extracted | blocker |
 | core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 8.85 dB | ss_hot | extracted | sparam |
 
-The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.03 dB, S21 runs from 11.4 to 17.7 dB in band and the power is 14.8 mW (extracted), and the model's IIP3 is -8.1 dBm. The plan's targets at the worst corners are met: 5.26 dB of noise figure at ss_hot against 5.3 dB, 8.74 dB of S21 with IBIAS at 90 % against 8.3 dB, and -21.45 dBm of input P1dB against -21.5 dBm. The supply current settles within 1 % of its operating point 368 to 417 ns after the supply ramp starts (function bench, same run). The one open item is listed with its figure and reason in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, where every row of the specification is met.
+The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.03 dB, S21 runs from 11.4 to 17.7 dB in band and the power is 14.8 mW (extracted), and the model's IIP3 is -8.1 dBm. The plan's targets at the worst corners are met: 5.26 dB of noise figure at ss_hot against 5.3 dB, 8.74 dB of S21 with IBIAS at 90 % against 8.3 dB, and -21.45 dBm of input P1dB against -21.5 dBm. The supply current settles within 1 % of its operating point 368 to 417 ns after the supply ramp starts (function bench, same run). The one open item is listed with its figure and reason in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, where every row of the specification is met. The two blocker rows come from a run of the blocker bench alone, `signoff sim signoff/breadthband.toml blocker` at the five corners on 2026-12-23 (extracted core). The crossings have not been run on that bench.
 
 ## Model
 
@@ -133,10 +135,11 @@ Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the 
 | noise | .noise from 2.8 to 5.2 GHz, noiseless load, contributions by device at 4 GHz | nf_4g_db |
 | supply | .ac from the VDD pin, 10 MHz to 1 GHz at 40 points a decade | ripple_gain_max_db |
 | compression | 16 transients from -36 to -6 dBm available, 60 ns each | p1db_in_dbm |
+| blocker | a -40 dBm tone at 4 GHz alone, then beside a -25 dBm blocker at 5.5 GHz, then beside a -20 dBm blocker at 2.45 GHz, 100 ns each on a 50 MHz grid, read over the last 20 ns window | tone_gain_db, blocker_5g5_db, blocker_2g45_db, each run's settling_db |
 | trim_target | match and transconductance at every code | target_gm_ms |
 | model | command: the sparam and noise decks and a short power sweep on the core, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
 
-The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100) and refuse truncated or garbled inputs and a band sweep without its edges.
+The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window) and refuse truncated or garbled inputs, a band sweep without its edges, a blocker run whose source lacks its blocker and a tone that still moves from one window to the next.
 
 ## Documents
 
