@@ -237,7 +237,8 @@ def envelope_db(record, fall):
     if before.size == 0 or not np.all(before > 0):
         raise PostError("no tone at rfout before en falls")
     reference = float(np.mean(before))
-    return times, rf.db20(amplitude / reference), reference
+    # a silent window reads 180 dB down rather than minus infinity
+    return times, rf.db20(np.maximum(amplitude, 1e-9 * reference) / reference), reference
 
 
 def wake_figures(record, fall, rise, label):
@@ -316,8 +317,8 @@ def off(folder, args):
     times, amplitude = rf.tone_envelope(waking["time"], waking["v(rfout)"], CENTER_HZ, ENVELOPE_PERIODS)
     after = times > rise
     try:
-        settled = rf.settled_from(times[after], np.abs(rf.db20(amplitude[after] / reference)) <= WAKE_TOLERANCE_DB,
-                                  HOLD)
+        level = rf.db20(np.maximum(amplitude[after], 1e-9 * reference) / reference)
+        settled = rf.settled_from(times[after], np.abs(level) <= WAKE_TOLERANCE_DB, HOLD)
     except rf.MeasurementError as error:
         raise PostError(f"{label}: the tone at rfout does not come back: {error}") from None
 
