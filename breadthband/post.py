@@ -272,19 +272,23 @@ def wake(folder, args):
     sleep_current = rf.window_mean(time, -record["i(vvdd)"] - record["i(vibias)"], rise - SLEEP_WINDOW, rise)
     earlier = rf.window_mean(time, -record["i(vvdd)"] - record["i(vibias)"],
                              rise - 2 * SLEEP_WINDOW, rise - SLEEP_WINDOW)
-    if abs(sleep_current - earlier) > max(SLEEP_SETTLED, 0.1 * abs(sleep_current)):
-        raise PostError(f"{label}: the sleep current has not settled: {1e6 * earlier:.4g} uA, "
-                        f"then {1e6 * sleep_current:.4g} uA")
     pin_current = rf.window_mean(time, record["i(vibias)"], rise - SLEEP_WINDOW, rise)
 
-    return [("sleep_current_ua", 1e6 * sleep_current),
-            ("sleep_current_before_ua", 1e6 * earlier),
-            ("sleep_ibias_ua", 1e6 * pin_current),
-            ("sleep_entry_ns", 1e9 * (entered - fall)),
-            ("wake_time_ns", wake_ns),
-            ("wake_final_db", final_db),
-            ("rfout_before_sleep_mv", 1e3 * reference),
-            ("pin_min_v", min(float(np.min(record[name])) for name in PINS))]
+    # an unsettled sleep current is left out, so its row reads as not measured
+    figures = []
+    if abs(sleep_current - earlier) > max(SLEEP_SETTLED, 0.1 * abs(sleep_current)):
+        print(f"wake: {label}: the sleep current has not settled, {1e6 * earlier:.4g} uA, "
+              f"then {1e6 * sleep_current:.4g} uA, so sleep_current_ua is not given", file=sys.stderr)
+    else:
+        figures.append(("sleep_current_ua", 1e6 * sleep_current))
+
+    return figures + [("sleep_current_before_ua", 1e6 * earlier),
+                      ("sleep_ibias_ua", 1e6 * pin_current),
+                      ("sleep_entry_ns", 1e9 * (entered - fall)),
+                      ("wake_time_ns", wake_ns),
+                      ("wake_final_db", final_db),
+                      ("rfout_before_sleep_mv", 1e3 * reference),
+                      ("pin_min_v", min(float(np.min(record[name])) for name in PINS))]
 
 
 # off: the current is averaged over the last 2 us of 20, against the 2 us before

@@ -88,7 +88,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Each row holds after trim. The typical figure is at tt (1.8 V, 27 C) and the worst is over the five corners tt, ss_hot (1.62 V, 85 C, high passives), ss_cold (1.62 V, -40 C, low passives), ff_cold (1.98 V, -40 C, high passives) and ff_cold_lowrc (1.98 V, -40 C, low passives), with the ten mismatch samples at ss_hot where a row names them. Every in-band figure comes from a sweep of the band alone in 4 MHz steps, which holds 3.168 and 4.752 GHz as points. Noise figures come from small-signal .noise against a 290 K source. The source column says whether a figure comes from the extracted core with its inductors reattached or from the Verilog-A model fitted to it. Stretch rows gate nothing.
+Each row holds after trim. The typical figure is at tt (1.8 V, 27 C) and the worst is over the five corners tt, ss_hot (1.62 V, 85 C, high passives), ss_cold (1.62 V, -40 C, low passives), ff_cold (1.98 V, -40 C, high passives) and ff_cold_lowrc (1.98 V, -40 C, low passives), with the ten mismatch samples at ss_hot where a row names them. Every in-band figure comes from a sweep of the band alone in 3.2 MHz steps, which holds 3.168 and 4.752 GHz and the centres and edges of channels 1 to 3 as points. Noise figures come from small-signal .noise against a 290 K source. The source column says whether a figure comes from the extracted core with its inductors reattached or from the Verilog-A model fitted to it. Stretch rows gate nothing.
 
 .. include:: datasheet/characteristics.rst
 
@@ -104,6 +104,57 @@ Bias pin and power-up
 .. include:: datasheet/bias.rst
 
 The IBIAS pin's voltage is taken at the sparam bench's operating point after trim, with the bias generator modelled as a cascoded nfet sink whose current holds within 1 % from 0.41 V up. The start-up time runs from the start of the supply ramp (0 to VDD in 20 ns) until the supply current stays within 1 % of its operating-point value. It is set by the reference line, about 24 pF of the DAC's and the mirror's gates, which only IBIAS pulls down from VDDL.
+
+Modes
+-----
+
+EN, from the chip's logic, and whether the chip's bias generator still sinks IBIAS select the mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - EN
+     - IBIAS
+     - what runs
+   * - on
+     - high
+     - on
+     - everything, every row above
+   * - sleep
+     - low
+     - on
+     - only the reference diode, which carries IBIAS and holds the reference line at its operating voltage
+   * - off
+     - low
+     - gated by the chip
+     - nothing
+
+EN drives two inverters on VDDL. With EN low, NAND gates open both the out and the dump switch of every switched DAC unit, the fixed units' switches open, a pfet in the M2 mirror's drain opens, and nfet clamps pull VB1 and VB2 to VSS. Nothing is added in series with M1, M2 or the RF path. The reference line, about 24 pF of the DAC's and the mirror's gates, never moves in sleep, so waking is set by the DAC's outputs and the bias filters, chiefly VB1's 35 ns. The trim code stays on the TRIM pins through sleep and is not read again on waking. In off mode the reference line rises towards VDDL, and on waking only IBIAS pulls it down, which is why the wake from off is slower and has no limit.
+
+.. include:: datasheet/modes.rst
+
+The sleep current is the current from VDD less the IBIAS pin's, which the reference diode passes on from VDDL. It is the mean over the last 100 ns of 600 ns of sleep, and the 100 ns before it must agree. The sleep entry runs from EN falling until the current from VDD stays under the IBIAS pin's current plus 10 uA. The wake time runs from EN rising (a 100 ps edge through 1 kohm) until the envelope of a -30 dBm tone at 4 GHz at RFOUT, read over 1 ns windows, stays within 1 dB of its level over the 40 ns before sleep. The off current is all of VDD's, the mean over the last 2 us of 20 us after EN falls and the generator is gated with a 10 ns edge, and the lowest pin voltage is taken over the same 20 us. The wake from off starts from the settled off state, with EN and IBIAS back together.
+
+At ff, 85 C and 1.98 V, the crossing where leakage is highest, FF_HOT_FIGURES (``make crossings``, extracted core, ``doc/crossings.rst``).
+
+.. image:: datasheet/wake.png
+
+Ranging
+-------
+
+The LNA's group delay is part of the range that a ranging exchange measures. Each chip's delay is calibrated once at 27 C and 1.8 V after trim, so what then moves with temperature and supply is range error, at 33.4 ps a centimetre. The table gives, for each channel, the group delay at its centre at tt, its variation across the channel's 499.2 MHz, the largest drift over -40 to 85 C at 1.8 V and over 1.62 to 1.98 V at 27 C at any process and passive corner, and apart from these the spread of the calibrated delay over the corners, which the calibration removes. ``doc/ranging.rst`` has every corner and condition, and the commands.
+
+.. include:: datasheet/ranging.rst
+
+RANGING_SUMMARY
+
+Beside WLAN
+-----------
+
+A receiver beside WLAN sees its 2.45 and 5.5 GHz bands at the input. The table gives S21 at both (from the sparam bench's wide sweep, which holds them as points) and the gain that a -40 dBm tone at 4 GHz loses when a WLAN blocker comes with it, -20 dBm at 2.45 GHz or -25 dBm at 5.5 GHz (blocker bench, transients on a common 50 MHz grid, the tone's amplitude read over whole 20 ns windows after the bias has settled). The project rows blocker_2g45 and blocker_5g5 hold each loss to at most 1 dB.
+
+.. include:: datasheet/wlan.rst
 
 Trim procedure
 --------------

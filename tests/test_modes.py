@@ -14,7 +14,7 @@ IBIAS = 50e-6
 PINS = [name for name in post.PINS if name not in ("v(rfout)",)]
 
 
-def wake_record(tau=TAU, sleep_excess=0.5e-6, end=1000e-9, entry=20e-9):
+def wake_record(tau=TAU, sleep_excess=0.5e-6, end=1000e-9, entry=20e-9, tail=0.0):
     """A wake run: en low from FALL to RISE, a tone that returns as 1 - exp(-t / tau), and the supply
     current falling to IBIAS plus sleep_excess with the time constant entry."""
     time = np.arange(0, end + STEP / 2, STEP)
@@ -26,7 +26,8 @@ def wake_record(tau=TAU, sleep_excess=0.5e-6, end=1000e-9, entry=20e-9):
     on = 7e-3
     supply = np.full_like(time, IBIAS + on)
     asleep = (time > FALL) & (time <= RISE)
-    supply[asleep] = IBIAS + sleep_excess + on * np.exp(-(time[asleep] - FALL) / entry)
+    supply[asleep] = IBIAS + sleep_excess + on * np.exp(-(time[asleep] - FALL) / entry) \
+        + tail * np.exp(-(time[asleep] - FALL) / 300e-9)
     supply[after] = IBIAS + on * gain[after]
     record = {"time": time, "v(ensrc)": enable, "v(rfout)": 0.05 * gain * np.sin(2 * np.pi * FREQ * time),
               "i(vvdd)": -supply, "i(vibias)": np.full_like(time, IBIAS)}
@@ -106,6 +107,18 @@ def test_wake_refuses_a_supply_current_that_stays_up_in_sleep(tmp_path, capsys):
     status, _, error = figures(capsys, "wake", "--dir", tmp_path)
     assert status == 1
     assert "does not fall in sleep" in error
+
+
+def test_wake_leaves_out_a_sleep_current_that_has_not_settled(tmp_path, capsys):
+    # a tail of 8 uA falling over 300 ns, as from a bias line left to discharge
+    write(wake_record(tail=8e-6), tmp_path / "wake.txt")
+    status, found, error = figures(capsys, "wake", "--dir", tmp_path)
+    assert status == 0, error
+    assert "sleep_current_ua" not in found
+    assert "has not settled" in error
+    t = np.linspace(0, 600e-9, 600001)
+    excess = 0.5e-6 + 7e-3 * np.exp(-t / 20e-9) + 8e-6 * np.exp(-t / 300e-9)
+    assert found["sleep_entry_ns"] == pytest.approx(1e9 * t[np.argmax(excess < 10e-6)], abs=0.5)
 
 
 def test_wake_refuses_a_record_without_the_pin_current(tmp_path, capsys):

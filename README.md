@@ -129,7 +129,7 @@ The macro has no synthesised logic. The trim bits are static pins into the DAC's
 
 ## Benches
 
-Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/harness.inc`: the chip's bias generator as a wide-swing cascoded nfet_01v8 sink fed by a PTAT current from its own supply node (`benches/ibias_sink.inc`, which the DAC's block benches use too), which holds its current within 1 % from 0.41 V up and loses it below, with 1 Mohm and 0.5 pF across the pin; the trim pins through 1 kohm; the 150 fF pad; and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
+Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/harness.inc`: the chip's bias generator as a wide-swing cascoded nfet_01v8 sink fed by a PTAT current from its own supply node (`benches/ibias_sink.inc`, which the DAC's block benches use too), which holds its current within 1 % from 0.41 V up and loses it below, can be gated off with a 10 ns edge, and has 0.5 pF on the pin and an ammeter in series; the trim pins and EN through 1 kohm, EN high except over the sleep that the wake and off benches set after the trim; the 150 fF pad; and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
 
 | bench | analysis | figures |
 |---|---|---|
@@ -139,10 +139,12 @@ Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the 
 | supply | .ac from the VDD pin, 10 MHz to 1 GHz at 40 points a decade | ripple_gain_max_db |
 | compression | 16 transients from -36 to -6 dBm available, 60 ns each | p1db_in_dbm |
 | blocker | a -40 dBm tone at 4 GHz alone, then beside a -25 dBm blocker at 5.5 GHz, then beside a -20 dBm blocker at 2.45 GHz, 100 ns each on a 50 MHz grid, read over the last 20 ns window | tone_gain_db, blocker_5g5_db, blocker_2g45_db, each run's settling_db |
+| wake | after trim, a -30 dBm 4 GHz tone throughout; on for 100 ns, EN low for 600 ns, then on for 300 ns, 1 us in all | sleep_current_ua, sleep_ibias_ua, sleep_entry_ns, wake_time_ns, wake_final_db, pin_min_v |
+| off | after trim, 60 ns on with the tone; then EN low and IBIAS gated at 100 ns, 20 us without the tone; then from the settled off state EN and IBIAS back at 20 ns with the tone, 1.2 us | off_current_ua, off_ibias_ua, off_ibias_pin_v, off_pin_min_v, wake_from_off_ns |
 | trim_target | match and transconductance at every code | target_gm_ms |
 | model | command: the sparam and noise decks and a short power sweep on the core, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
 
-The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker and a tone that still moves from one window to the next.
+The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window, a tone returning as 1 - exp(-t / tau) within 1 dB at tau ln 9.2, a supply current's fall in sleep) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker, a tone that still moves from one window to the next, a wake whose tone has not come back, a sleep whose current stays up, and an off current that moves in its last window.
 
 ## Documents
 
