@@ -7,7 +7,7 @@ set core_width 400.0
 set core_height 464.0
 array set origin {
     supply_filter {0 190}
-    trim_dac {0 89.5}
+    trim_dac {0 80.0}
     input_stage {128 0}
     output_stage {210 0}
 }
@@ -73,12 +73,12 @@ proc draw_breadthband_core {} {
     contacts via3 14.4 181.0 17.6 186.6
 
     # ibias from the dac's right edge to the mirror
-    wire metal3 182.2 139.84 199.0 140.84
-    wire metal3 198.0 139.84 199.0 167.84
+    wire metal3 182.2 131.34 199.0 132.34
+    wire metal3 198.0 131.34 199.0 167.84
     wire metal3 198.0 166.84 210.0 167.84
 
     # iout from the dac down to the replica
-    wire metal2 33.5 60.0 35.0 89.5
+    wire metal2 33.5 60.0 35.0 80.0
     wire metal2 33.5 60.0 134.4 61.4
     wire metal2 133.4 37.5 134.4 61.4
 
@@ -87,6 +87,10 @@ proc draw_breadthband_core {} {
     wire metal4 196.0 0.0 200.0 21.0
     wire metal4 196.0 15.0 211.0 21.0
 
+    # en_b from the dac's right edge to the output stage, and on to the input stage
+    wire metal3 182.2 87.7 210.0 88.2
+    wire metal3 195.0 23.75 210.0 24.25
+
     # rfin down to the bottom edge, vb1_test out to the left edge
     wire metal4 124.0 0.0 129.0 9.3
     wire metal2 0.0 24.145 129.0 25.545
@@ -94,11 +98,11 @@ proc draw_breadthband_core {} {
     # pins on the core's edge
     core_pin vdd metal5 supply_filter 70 271.4 82 274
     core_pin vss metal4 supply_filter 0 2 3 13.8
-    core_pin ibias metal3 trim_dac 0 54.34 3 55.34
-    core_pin trim0 metal3 trim_dac 0 78.4 1.5 79.4
-    core_pin trim1 metal3 trim_dac 0 79.8 1.5 80.8
-    core_pin trim2 metal3 trim_dac 0 81.2 1.5 82.2
-    core_pin trim3 metal3 trim_dac 0 82.6 1.5 83.6
+    core_pin ibias metal3 trim_dac 0 55.34 3 56.34
+    foreach name {trim0 trim1 trim2 trim3 en} index {0 1 2 3 4} {
+        set y [trim_dac_track $index]
+        core_pin $name metal3 trim_dac 0 [format %.3f [expr {$y - 0.25}]] 1.5 [format %.3f [expr {$y + 0.25}]]
+    }
     pin vddl metal5 200.0 0.0 206.0 1.0
     pin rfin metal4 124.0 0.0 128.0 1.0
     pin vb1_test metal2 0.0 24.145 1.0 25.545
@@ -109,5 +113,7 @@ proc draw_breadthband_core {} {
     core_pin d2 metal4 output_stage 56 0 66 1
     core_pin p2 metal5 output_stage 104.64 0 122.64 1
 
+    # the property is read in lambda (0.01 um), which magic doubles onto its internal grid
     property FIXED_BBOX [format "0 0 %d %d" [expr {round($core_width * 100)}] [expr {round($core_height * 100)}]]
+
 }

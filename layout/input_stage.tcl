@@ -247,6 +247,33 @@ proc draw_input_stage {} {
     contacts via2 [expr {$xw - 0.14}] [expr {$yc + 2.4}] [expr {$xw + 0.14}] [expr {$yc + 3.9}]
     rect metal3 [expr {$xw - 0.19}] [expr {$yc + 2.4}] [expr {$cdx - $cd1_width / 2.0}] [expr {$yc + 3.9}]
 
+    # vb1 clamp east of the deep n-well, clear of the d1 sheet, drain on the upper gate band
+    set xk 52.0
+    set yk 6.9
+    place $cell sky130_fd_pr__nfet_01v8 xclamp [expr {$xk - 0.79}] [expr {$yk - 1.13}] \
+        w 1 l 0.15 nf 1 botc 0 viagb 100
+    contacts via1 [expr {$xk - 0.35}] [expr {$yk - 0.4}] [expr {$xk - 0.09}] [expr {$yk + 0.1}]
+    rect metal2 [expr {$xm + 17.2}] [expr {$yc + 1.2}] [expr {$xk - 0.09}] [expr {$yc + 2.0}]
+
+    # its source through the ring strap east to the body caps' vss strip
+    set x_vss 58.7
+    rect metal1 [expr {$xk + 0.105}] [expr {$yk - 1.1}] [expr {$xk + 0.335}] [expr {$yk - 0.6}]
+    rect metal1 [expr {$xk + 0.5}] [expr {$yk - 1.35}] [expr {$x_vss + 0.4}] [expr {$yk - 0.9}]
+    contacts {via1 via2} [expr {$x_vss - 0.14}] [expr {$yk - 1.265}] [expr {$x_vss + 0.14}] [expr {$yk - 0.985}]
+    rect metal3 [expr {$x_vss - 0.3}] [expr {$yk - 1.4}] [expr {$x_vss + 0.3}] [expr {$rby - 5.25}]
+
+    # en_b from the right edge, down the east side and onto the clamp's gate
+    set y_en 24.0
+    set x_en 62.5
+    set y_feed 10.5
+    rect metal1 [expr {$xk - 0.145}] [expr {$yk + 0.505}] [expr {$xk + 0.145}] [expr {$yk + 2.1}]
+    contacts via1 [expr {$xk - 0.13}] [expr {$yk + 1.75}] [expr {$xk + 0.13}] [expr {$yk + 2.01}]
+    rect metal2 [expr {$xk - 0.13}] [expr {$yk + 1.7}] [expr {$xk + 0.13}] [expr {$y_feed + 0.2}]
+    rect metal2 [expr {$xk - 0.13}] [expr {$y_feed - 0.2}] [expr {$x_en + 0.13}] [expr {$y_feed + 0.2}]
+    rect metal2 [expr {$x_en - 0.13}] [expr {$y_feed - 0.2}] [expr {$x_en + 0.13}] [expr {$y_en + 0.19}]
+    contacts via2 [expr {$x_en - 0.14}] [expr {$y_en - 0.14}] [expr {$x_en + 0.14}] [expr {$y_en + 0.14}]
+    rect metal3 [expr {$x_en - 0.25}] [expr {$y_en - 0.25}] $width [expr {$y_en + 0.25}]
+
     # rfin and d1 sheets over the row
     rect metal4 0 [expr {$yc + 0.45}] [expr {$xm + 12.7}] 9.3
     rect metal4 0 0.5 5.4 [expr {$yc + 0.45}]
@@ -264,6 +291,7 @@ proc draw_input_stage {} {
     pin vddl metal4 $column [expr {$height - 1.0}] [expr {$column + 6.0}] $height
     pin d1 metal4 [expr {$width - 1.0}] 0 $width [format %.3f [expr {$yc - 0.45}]]
     pin d1 metal4 [expr {$xm - 6.0}] 0 [expr {$xm + 6.0}] 1.0
+    pin en_b metal3 [expr {$width - 1.5}] [expr {$y_en - 0.25}] $width [expr {$y_en + 0.25}]
 
     # the property is read in lambda (0.01 um), which magic doubles onto its internal grid
     property FIXED_BBOX [format "0 0 %d %d" [expr {round($width * 100)}] [expr {round($height * 100)}]]

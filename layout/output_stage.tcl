@@ -165,12 +165,34 @@ proc draw_output_stage {} {
     rect metal5 1.0 0 7.0 [expr {$y_rf - 4.0}]
     rect metal5 [expr {$xc - 13.4}] [expr {$y_rf - 5.0}] [expr {$xc - 11.8}] $yv
 
-    # vb2r: replicas, rf and the mirror's drains
+    # vb2 clamp between the rf's foot and the m2 row's ring, drain up to the vb2 pad
+    set xk 35.8
+    set yk 26.0
+    place $cell sky130_fd_pr__nfet_01v8 xclamp [expr {$xk - 0.79}] [expr {$yk - 1.13}] \
+        w 1 l 0.15 nf 1 botc 0 viagb 100
+    contacts via1 [expr {$xk + 0.09}] [expr {$yk - 0.4}] [expr {$xk + 0.35}] [expr {$yk + 0.1}]
+    rect metal2 [expr {$xk + 0.09}] [expr {$yk - 0.45}] [expr {$xk + 0.35}] [expr {$y_rf - 5.05}]
+    rect metal2 [expr {$x_rf + 2.0}] [expr {$y_rf - 6.95}] [expr {$xk + 0.35}] [expr {$y_rf - 5.05}]
+
+    # its source through the ring strap down to the m2 ring's vss strap
+    rect metal1 [expr {$xk - 0.335}] [expr {$yk - 1.1}] [expr {$xk - 0.105}] [expr {$yk - 0.6}]
+    rect metal1 [expr {$xk + 0.4}] [expr {$yc + 2.3}] [expr {$xk + 0.76}] [expr {$yk - 1.05}]
+    rect metal1 [expr {$xk + 0.4}] [expr {$yc + 2.3}] [expr {$left_replica - 2.1}] [expr {$yc + 2.8}]
+
+    # gate, jogged west clear of the drain's metal2
+    set y_gate [expr {$yk + 1.45}]
+    rect metal1 [expr {$xk - 0.145}] [expr {$yk + 0.505}] [expr {$xk + 0.145}] [expr {$y_gate + 0.15}]
+    rect metal1 [expr {$xk - 1.05}] [expr {$y_gate - 0.15}] [expr {$xk + 0.145}] [expr {$y_gate + 0.15}]
+    contacts via1 [expr {$xk - 1.05}] [expr {$y_gate - 0.13}] [expr {$xk - 0.79}] [expr {$y_gate + 0.13}]
+
+    # vb2r: replicas, rf and the sleep switch
     set mirror_y 165.0
     set x_first 18.0
     set units 16
     set x_last [expr {$x_first + ($units - 1) * $::pfet_unit_pitch}]
-    rect metal2 [expr {$via_left - 0.18}] [expr {$yc + 1.25}] [expr {$via_left + 0.42}] [expr {$mirror_y - 1.2}]
+    set xs [expr {$via_left + 0.12}]
+    set ys 150.0
+    rect metal2 [expr {$via_left - 0.18}] [expr {$yc + 1.25}] [expr {$via_left + 0.42}] [expr {$ys - 0.4}]
     rect metal2 [expr {$via_right - 0.18}] [expr {$yc + 1.25}] [expr {$via_right + 0.18}] [expr {$yc + 3.9}]
     rect metal2 [expr {$via_left - 0.18}] [expr {$yc + 3.5}] [expr {$via_right + 0.18}] [expr {$yc + 3.9}]
     rect metal2 [expr {$x_rf - 0.13}] [expr {$y_rf + 5.5}] [expr {$via_left + 0.42}] [expr {$y_rf + 6.5}]
@@ -183,6 +205,41 @@ proc draw_output_stage {} {
     rect metal2 [expr {$x_first - 2.47}] [expr {$mirror_y - 1.8}] [expr {$x_last + 2.47}] [expr {$mirror_y - 0.6}]
     rect metal2 [expr {$x_first - 7.1}] [expr {$mirror_y + 0.6}] [expr {$x_last + 5.6}] [expr {$mirror_y + 1.8}]
     rect metal2 [expr {$x_first - 3.8}] [expr {$mirror_y + 2.14}] [expr {$x_last + 3.8}] [expr {$mirror_y + 2.54}]
+
+    # sleep switch below the mirror's drains, its n-well joined to the mirror's
+    # Outer and even strips are the mirror's side, on the upper bus, the odd strips vb2r, on the
+    # lower bus. Short fingers get gate contacts on alternate ends, so both rows are strapped and
+    # joined west of the ring.
+    place $cell sky130_fd_pr__pfet_01v8 xsw [expr {$xs - 2.49}] [expr {$ys - 2.83}] w 4 l 0.15 nf 8
+    rect nwell [expr {$xs - 2.755}] $ys [expr {$xs + 2.755}] [expr {$mirror_y - 7.2}]
+    for {set strip 0} {$strip <= 8} {incr strip} {
+        set x [expr {$xs - 1.92 + 0.48 * $strip}]
+        if {$strip % 2 == 0} {
+            contacts via1 [expr {$x - 0.13}] [expr {$ys + 0.5}] [expr {$x + 0.13}] [expr {$ys + 1.7}]
+        } else {
+            contacts via1 [expr {$x - 0.13}] [expr {$ys - 1.7}] [expr {$x + 0.13}] [expr {$ys - 0.5}]
+        }
+    }
+    rect metal2 [expr {$xs - 2.05}] [expr {$ys + 0.4}] [expr {$xs + 2.05}] [expr {$ys + 1.8}]
+    rect metal2 [expr {$xs - 1.57}] [expr {$ys - 1.8}] [expr {$xs + 1.57}] [expr {$ys - 0.4}]
+    rect metal2 [expr {$via_left - 0.18}] [expr {$ys + 0.4}] [expr {$via_left + 0.42}] [expr {$mirror_y - 1.2}]
+    rect metal1 [expr {$xs - 2.95}] [expr {$ys + 2.205}] [expr {$xs + 1.825}] [expr {$ys + 2.435}]
+    rect metal1 [expr {$xs - 2.95}] [expr {$ys - 2.435}] [expr {$xs + 1.345}] [expr {$ys - 2.205}]
+    rect metal1 [expr {$xs - 2.95}] [expr {$ys - 3.6}] [expr {$xs - 2.75}] [expr {$ys + 2.435}]
+    contacts via1 [expr {$xs - 2.98}] [expr {$ys - 3.6}] [expr {$xs - 2.72}] [expr {$ys - 3.34}]
+
+    # en_b: from the left edge up to the switch and down to the clamp, and out to the input stage
+    # The feed to the input stage leaves above d1's plate, to keep off the interstage node.
+    set x_en 4.0
+    set y_dac 87.95
+    set y_input 24.0
+    rect metal2 [expr {$x_en - 0.13}] [expr {$y_input - 0.19}] [expr {$x_en + 0.13}] [expr {$ys - 3.27}]
+    rect metal2 [expr {$x_en - 0.13}] [expr {$ys - 3.67}] [expr {$xs - 2.72}] [expr {$ys - 3.27}]
+    rect metal2 [expr {$x_en - 0.13}] [expr {$y_gate - 0.2}] [expr {$xk - 0.79}] [expr {$y_gate + 0.2}]
+    foreach y [list $y_dac $y_input] {
+        contacts via2 [expr {$x_en - 0.14}] [expr {$y - 0.14}] [expr {$x_en + 0.14}] [expr {$y + 0.14}]
+        rect metal3 0 [expr {$y - 0.25}] [expr {$x_en + 0.25}] [expr {$y + 0.25}]
+    }
 
     # ibias from the left edge onto the gate line
     set y_ibias [expr {$mirror_y + 2.34}]
@@ -212,6 +269,9 @@ proc draw_output_stage {} {
     pin vddo metal5 [expr {$rd2_x + 1.0}] [expr {$height - 1.0}] $vddo_right $height
     pin rfout metal4 [expr {$width - 1.0}] $rfout_bottom $width $rfout_top
     pin vb2 metal5 1.0 0 7.0 1.0
+    foreach y [list $y_dac $y_input] {
+        pin en_b metal3 0 [expr {$y - 0.25}] 1.5 [expr {$y + 0.25}]
+    }
     pin g2 metal4 $g2_left 0 [expr {$g2_left + 5.84}] 1.0
     pin d2 metal4 56.0 0 66.0 1.0
     pin p2 metal5 [expr {$rd2_x + 1.0}] 0 [expr {$rd2_x + $rd2_w - 1.0}] 1.0
