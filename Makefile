@@ -51,7 +51,7 @@ LAYOUT_BLOCKS = $(basename $(notdir $(filter-out layout/common.tcl layout/build.
 
 .PHONY: layout $(addprefix layout-,$(LAYOUT_BLOCKS))
 
-layout: build/layout/breadthband_core.gds
+layout: build/layout/breadthband_core.gds build/layout/breadthband_core.lef
 
 $(addprefix layout-,$(LAYOUT_BLOCKS)): layout-%: build/layout/%.gds
 
@@ -60,6 +60,10 @@ build/layout/breadthband_core.gds: $(filter-out layout/breadthband_core.tcl,$(wi
 build/layout/%.gds: layout/%.tcl layout/common.tcl layout/build.tcl
 	mkdir -p build/layout
 	BLOCK=$* $(MAGIC) layout/build.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
+
+# the core's LEF abstract, written with its GDS
+build/layout/breadthband_core.lef: build/layout/breadthband_core.gds
 	test -s $@
 
 # picture of the drawn core for the documents

@@ -12,6 +12,7 @@ from breadthband.model_bench import OSDI
 from breadthband.spice import SpiceOutputError, read_touchstone
 
 OUT = Path("build") / "views"
+LEF = Path("build") / "layout" / "breadthband_core.lef"
 
 
 def run_folder(corner):
@@ -73,6 +74,10 @@ def main(argv=None):
             failures.append(f"netlist: {error}")
     shutil.copy(OSDI, OUT / "breadthband.osdi")
     shutil.copy("model/breadthband.va", OUT / "breadthband.va")
+    if LEF.is_file():
+        shutil.copy(LEF, OUT / LEF.name)
+    else:
+        failures.append(f"{LEF} is missing, run make layout")
 
     for failure in failures:
         print(f"views: {failure}", file=sys.stderr)

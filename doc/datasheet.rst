@@ -182,13 +182,13 @@ Use the model for system simulation in the band. It has no reverse transmission,
 Layout
 ------
 
-The drawn core is 400 by 464 um. It passes DRC and LVS (``signoff run signoff/breadthband_core.toml``). Every pin and inductor terminal is labelled on metal at the core's edge.
+The drawn core is 400 by 464 um. It passes DRC and LVS (``signoff run signoff/breadthband_core.toml``). Every pin and inductor terminal is labelled on metal at the core's edge, and its LEF abstract (``breadthband_core.lef``) gives each pin on its own metal with the rest of the cell as obstruction.
 
 .. image:: layout.png
 
 Views
 -----
 
-``make views`` writes into ``build/views/`` what an integrator takes from the macro: the extracted core netlist with the inductor models and the macro around it (``breadthband_extracted.spice``, capacitance only, without the kit's device models), a Touchstone file after trim at each of the five corners (``breadthband_CORNER.s2p``), the compiled model (``breadthband.osdi``) with its source, and the model's parameters fitted at each corner (``breadthband_CORNER.model``). It runs the model bench at the five corners first, which runs the sparam bench's deck inside it, so it takes a few minutes. These files are not committed.
+``make views`` writes into ``build/views/`` what an integrator takes from the macro: the extracted core netlist with the inductor models and the macro around it (``breadthband_extracted.spice``, capacitance only, without the kit's device models), a Touchstone file after trim at each of the five corners (``breadthband_CORNER.s2p``), the compiled model (``breadthband.osdi``) with its source, the model's parameters fitted at each corner (``breadthband_CORNER.model``) and the core's LEF abstract (``breadthband_core.lef``). It runs the model bench at the five corners first, which runs the sparam bench's deck inside it, so it takes a few minutes. These files are not committed.
 
 The tables and curves above are made by ``make datasheet`` from the last sign-off run's ``spec/values.csv`` and run folders, with its generator ``breadthband/datasheet.py``.

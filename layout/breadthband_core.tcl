@@ -116,4 +116,12 @@ proc draw_breadthband_core {} {
     # the property is read in lambda (0.01 um), which magic doubles onto its internal grid
     property FIXED_BBOX [format "0 0 %d %d" [expr {round($core_width * 100)}] [expr {round($core_height * 100)}]]
 
+    # ports for the LEF abstract, supplies marked as such
+    # port makeall takes only the selected labels, so the whole cell is selected first.
+    select top cell
+    port makeall
+    select clear
+    foreach {name use} {vdd power vddl power vss ground} {
+        port $name use $use
+    }
 }

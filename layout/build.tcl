@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile sky130A.magicrc layout/build.tcl, with BLOCK set,
-# run from the project's root; writes build/layout/BLOCK.mag and BLOCK.gds
+# run from the project's root; writes build/layout/BLOCK.mag and BLOCK.gds, and the core's LEF
 
 set block $::env(BLOCK)
 source layout/common.tcl
@@ -11,4 +11,7 @@ cd build/layout
 save $block
 writeall force
 gds write $block.gds
+if {$block eq "breadthband_core"} {
+    lef write $block.lef -hide
+}
 quit -noprompt

@@ -93,7 +93,7 @@ The locked P1dB row names a schematic transient. The core is drawn, so the compr
 
 ## Layout
 
-`layout/breadthband_core.tcl` draws the core in Magic from the kit's device generators, with one script a region: the supply filter's MIM array across the top, the trim DAC, the input stage (M1 and its replica in one deep n-well, the replica's fingers at both ends of M1's row) and the output stage (M2 with its replica at the row's ends, Cc, Cout, RD2, the mirror and the VB2 filter). The sleep parts sit beside the nodes that they switch. EN's inverter and buffer, the bit inverters and the out and dump NAND gates form one row above the DAC's units, and the fixed units' switches take EN_B from a channel line of their own. The VB1 clamp is east of M1's deep n-well, the VB2 clamp between RF's foot and M2's ring, and the mirror's sleep switch under the mirror's drains, in the mirror's n-well. Every pin and inductor terminal is labelled on metal at the core's edge, EN on metal3 beside TRIM0..TRIM3. The core is 400 by 464 um and passes DRC and LVS (`signoff run signoff/breadthband_core.toml`, SIGNOFF PASS).
+`layout/breadthband_core.tcl` draws the core in Magic from the kit's device generators, with one script a region: the supply filter's MIM array across the top, the trim DAC, the input stage (M1 and its replica in one deep n-well, the replica's fingers at both ends of M1's row) and the output stage (M2 with its replica at the row's ends, Cc, Cout, RD2, the mirror and the VB2 filter). The sleep parts sit beside the nodes that they switch. EN's inverter and buffer, the bit inverters and the out and dump NAND gates form one row above the DAC's units, and the fixed units' switches take EN_B from a channel line of their own. The VB1 clamp is east of M1's deep n-well, the VB2 clamp between RF's foot and M2's ring, and the mirror's sleep switch under the mirror's drains, in the mirror's n-well. Every pin and inductor terminal is labelled on metal at the core's edge, EN on metal3 beside TRIM0..TRIM3. The core is 400 by 464 um and passes DRC and LVS (`signoff run signoff/breadthband_core.toml`, SIGNOFF PASS). `make layout` also writes the core's LEF abstract, `build/layout/breadthband_core.lef`, with each pin on its own metal and the rest of the cell as obstruction, and the configuration lists it so that signoff checks its size and pins.
 
 ![drawn core](doc/layout.png)
 
@@ -114,7 +114,7 @@ On a fresh machine of this project's kind (ngspice, Magic, OpenVAF, the sky130A 
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/` |
 | `make records` | the model's two-tone sweep and group delay at every corner, into `doc/model_records.rst` |
 | `make datasheet` | the tables and curves of `doc/datasheet.rst` from the last sign-off run in `build/signoff/` |
-| `make views` | the extracted netlist with its inductors, a Touchstone file a corner after trim and the compiled model, into `build/views/` |
+| `make views` | the extracted netlist with its inductors, a Touchstone file a corner after trim, the compiled model and the core's LEF abstract, into `build/views/` |
 | `make block-trim_dac`, `make block-supply_filter` | one block's own bench in plain ngspice (`CORNER=ss` and so on) |
 | `make block-trim_dac-mismatch` | the DAC's code sweep over ten fixed mismatch seeds |
 
