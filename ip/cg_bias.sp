@@ -6,6 +6,7 @@
 xmr vb1r vb1r vss body sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * vb1 filter, 22 kohm with the 1.6 pF gate decoupling in cg_input: 35 ns
+* it also sets the wake from sleep, so more decoupling must come with a smaller resistor
 xrf vb1r vb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * test pin, for a voltmeter only
