@@ -164,7 +164,7 @@ Review of the revised plan
 Review of the landed design
 ---------------------------
 
-The drawn core as it first met every row was read again as a design review reads a landed design: netlists, benches, layout, sign-off figures, crossings and Touchstone files. The lock then paired ss_hot with high passives and ss_cold with low, and drew the mismatch samples at ss_hot.
+The drawn core as it first met every row was read again as a design review reads a landed design: netlists, benches, layout, sign-off figures, crossings and Touchstone files. The lock then paired ss_hot with high passives and ss_cold with low, and drew the mismatch samples at ss_hot. The plan's revision that added the sleep and off modes, the ranging and WLAN figures and the LEF was read in the same way, which gave the cases V1 to V4 and the minor cases v1 to v3.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +200,16 @@ The drawn core as it first met every row was read again as a design review reads
      - serious
      - The sparam bench sweeps the band alone in 3.2 MHz steps, with both edges, 4 GHz and the centre and edges of channels 1 to 3 as points, and every in-band figure (S21, S11 before and after trim, S22, the ripple, the model's band agreement and its group delay) comes from it. The band search refuses a sweep without its edges.
      - tests/test_rf.py (a single pole read at 4.752 GHz, and a 50 MHz grid refused), tests/test_post.py (S21 of an amplifier with an output pole read at its upper edge, under the value at the wide sweep's last in-band point), tests/test_records.py.
+   * - V1
+     - With IBIAS still sinking in sleep, its current must come from VDD through the reference, or, with the reference opened, the sink drives the pin below VSS until a junction to the substrate conducts next to M1, while a VDD figure reads nanoamps and passes.
+     - serious
+     - Three modes. Sleep (EN low) keeps the reference diode carrying IBIAS, and its row counts the current from VDD less the IBIAS pin's, which the harness reads on an ammeter in series with the pin. Off is EN low with IBIAS gated by the chip (the harness's sink gated with a 10 ns edge), and its row counts all of VDD's current, with the lowest voltage on any pin.
+     - sleep_current, off_current and off_pin_low at every corner (wake and off benches): V1_FIGURES.
+   * - V2
+     - Released from VDDL on waking, the reference line (about 24 pF of the DAC's and the mirror's gates) has only IBIAS to pull it down, which takes longer than the 200 ns wake-up, and bypassing the VB1 or VB2 filter does nothing for it.
+     - serious
+     - The reference line stays alive in sleep. NAND gates open the out and the dump switch of every switched DAC unit, EN's complement opens the fixed units' switches and a pfet in the M2 mirror's drain, and nfet clamps pull VB1 and VB2 to VSS. The wake bench goes on, sleep, on, with the trim code held.
+     - wake_time and sleep_entry at every corner (wake bench): V2_FIGURES. The planted fault ``tests/faults/vb1_clamp_gate_on_vss.patch`` (the VB1 clamp's gate on VSS) leaves M1 to stop as VB1 leaks away, and sleep_entry catches it (faults check of the sign-off run).
    * - V3
      - The IBIAS pin sat 0.25 V above VSS at ss, -40 C, 1.62 V, where the chip's cascoded sink is in triode, while the bench's ideal source hid it.
      - serious
@@ -210,6 +220,25 @@ The drawn core as it first met every row was read again as a design review reads
      - serious
      - ``make ranging`` runs the sparam bench on the extracted core at tt and at ss and ff with each passive corner, over -40 to 85 C at 1.8 V and over 1.62 to 1.98 V at 27 C, with the trim at 27 C and 1.8 V inside each run. The largest drift at the channels' centres is the ranging error, and the spread over the corners is given apart.
      - ``doc/ranging.rst``, tests/test_ranging.py (drift from the calibration run, codes that disagree refused), tests/test_rf.py (a pure delay and a single pole, a grid without a channel's centre or edge refused).
+
+Minor cases of the same review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - case
+     - failing case
+     - fix
+   * - v1
+     - With EN low during the trim sweep, every operating point is a sleep point and the trim refuses.
+     - The harness holds EN at the supply through the trim. The wake and off benches take EN low only after it, by a parameter altered after ``benches/trim.ctl`` has run.
+   * - v2
+     - A wake figure judged against a short run's own end can pass a slow tail.
+     - The reference is the tone's envelope over the 40 ns before EN falls, and the envelope must stay within 1 dB for the last 50 ns of the record or the run gives no figure. The envelope at the run's end is printed as ``wake_final_db`` (V2_FINAL).
+   * - v3
+     - More VB1 decoupling, the lever on noise, lengthens the VB1 filter and with it the wake.
+     - VB1's filter stays at 22 kohm and 1.6 pF (35 ns), and cg_bias notes that more decoupling must come with a smaller resistor. The wake is set by this filter (``doc/datasheet/wake.png``).
 
 Design notes
 ------------
