@@ -159,7 +159,7 @@ A receiver beside WLAN sees its 2.45 and 5.5 GHz bands at the input. The table g
 Trim procedure
 --------------
 
-The DAC gives I_unit x (8 + code), with I_unit a quarter of IBIAS, so the range runs from 53 to 153 % of the current at code 7. The tester trims at 27 C and 1.8 V. For each code from 0 to 15 it sets the TRIM pins and reads three DC values: the current into VSS_IN, the voltage at VB1_TEST, and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step (the VB1 step less the RFIN step) between the adjacent codes, central where both exist. The procedure picks the code whose transconductance is nearest 21.82 mS, the value at which the input presents 50 ohm at 4 GHz at the typical corner (``make trim-target``, extracted core, tt), and writes it to the TRIM pins' source.
+The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. The tester trims at 27 C and 1.8 V. For each code from 0 to 15 it sets the TRIM pins and reads three DC values: the current into VSS_IN, the voltage at VB1_TEST, and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step (the VB1 step less the RFIN step) between the adjacent codes, central where both exist. The procedure picks the code whose transconductance is nearest 21.82 mS, the value at which the input presents 50 ohm at 4 GHz at the typical corner (``make trim-target``, extracted core, tt), and writes it to the TRIM pins' source.
 
 .. code-block:: text
 

@@ -58,7 +58,7 @@ Serious cases
    * - C1
      - End codes are refused, so a slow part that needs more current, with IBIAS 10 % low, asks the DAC for more than code 15.
      - serious
-     - The DAC has fixed units under the 15 switched ones, so code 7 is nominal, and the sign-off configuration adds the row s11_bias_spread, which trims at every corner with IBIAS at 90 and 110 %. With M1 in moderate inversion (F1) the DAC has 8 fixed units, and the range runs from 53 to 153 % of the current at code 7.
+     - The DAC has fixed units under the 15 switched ones, so code 7 is nominal, and the sign-off configuration adds the row s11_bias_spread, which trims at every corner with IBIAS at 90 and 110 %. With M1 in moderate inversion (F1) the DAC has 9 fixed units, and the range runs from 56 to 150 % of the current at code 7.
      - s11_bias_spread and s21_bias_spread, met at all five corners with no void run (sign-off run, extracted core).
 
 Minor cases
@@ -114,7 +114,7 @@ The sign-off run of the first transistor-level cut (schematic) gave four cases, 
      - covered by
    * - F1
      - The trim ran out of range at both ends. M1 ran at 58 uA/um with gm/ID of 6.3 per volt, so gm rose only as ID to the power 0.29 over the codes, while the corners spread from 15.9 to 19.8 mS at code 7.
-     - M1 has 52 fingers of 2 um at L = 0.15 um and runs at 19.1 uA/um (1.99 mA) with gm/ID of 11.0 per volt at tt after trim. The replica has 6 fingers at L = 0.15 um, split between both ends of M1's row. A longer channel would have cut the replica's DIBL error but raised the channel noise (doc/failures.rst), so the spread of that error, of LS1's resistance and of IBIAS is budgeted in the DAC, which has 8 fixed units (53 to 153 % of the current at code 7). The trim procedure prints ``trim_slope``, d(ln gm)/d(ln ID) from the code below the pick to the code above it, on every run.
+     - M1 has 52 fingers of 2 um at L = 0.15 um and runs at 19.1 uA/um (1.99 mA) with gm/ID of 11.0 per volt at tt after trim. The replica has 6 fingers at L = 0.15 um, split between both ends of M1's row. A longer channel would have cut the replica's DIBL error but raised the channel noise (doc/failures.rst), so the spread of that error, of LS1's resistance and of IBIAS is budgeted in the DAC, which has 9 fixed units (56 to 150 % of the current at code 7). The trim procedure prints ``trim_slope``, d(ln gm)/d(ln ID) from the code below the pick to the code above it, on every run.
      - s11_bias_spread at all five corners with IBIAS at 90 and 110 % and no void run. ``trim_slope`` at the picked code from 0.51 (ss_hot) to 0.64 (ff_cold_lowrc), and the codes picked run from 3 (ff_cold_lowrc) to 12 (ss_hot) at nominal IBIAS and from 2 to 14 with IBIAS at 90 and 110 % (sign-off run, extracted core). Between codes 1 and 14 the slope runs from 0.48 to 0.69 over the corners and IBIAS settings (the same sweeps). It falls under 0.5 only at the top codes of the slow corners, which no pick reaches. tests/test_trim.py recovers the exponent of a power-law sweep (0.3, 0.5 and 1.0) and refuses a slope at an end code.
    * - F2
      - The noise figure at ss_hot was 5.87 dB against 5.5 dB.
@@ -178,7 +178,7 @@ The drawn core as it first met every row was read again as a design review reads
    * - E1
      - ss, 85 C, 1.62 V with high passives (inductor Q of 6.3) stood only as a crossing. There the noise figure was 5.56 dB, S21 8.05 dB and 7.90 dB with IBIAS at 90 %, and mismatch samples fell under 8 dB.
      - serious
-     - The locked ss_hot is that case. LS1, LD1 and LD2 are retuned so that the input presents 50 ohm at 21.82 mS, the replica has 6 fingers and the DAC 8 fixed units for the higher current (doc/failures.rst).
+     - The locked ss_hot is that case. LS1, LD1 and LD2 are retuned so that the input presents 50 ohm at 21.82 mS, the replica has 6 fingers and the DAC 8 fixed units for the higher current, 9 since the harness lost its 1 Mohm across IBIAS (doc/failures.rst).
      - noise_figure, s21 and s21_mismatch at ss_hot: 5.26 dB, 8.85 dB and 8.76 dB over the ten samples, against the plan's 5.3 and 8.3 dB (sign-off run, extracted core).
    * - E2
      - The in-band ripple at tt was 5.9 dB and the edges set the S21 row while the peak bought nothing.

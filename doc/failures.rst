@@ -143,6 +143,11 @@ Mirror sleep switch that never turned on
 
 The first sleep switch in the M2 mirror's leg was an nfet from the mirror's drain to vb2r, its gate on the buffered EN at VDDL. Its source sits at vb2r, 0.87 to 0.98 V above VSS with 150 to 240 uA in the replica, so at VDDL = 1.5 V the switch had 0.5 to 0.6 V of gate drive against a threshold raised by its body, and the mirror lost 80 to 93 % of its current at every process corner (an operating point of the reference, the mirror and the replica alone, outside the project). The wake bench showed it first: the tone at RFOUT before sleep was 7 dB lower at ss_hot and 11 dB lower at ss_cold than with the switch that replaced it (schematic). The switch is now a pfet, its gate on EN's complement, whose source is the mirror's drain. At w = 32 um it costs the mirror at most 1.6 %, at ss, -40 C and VDDL = 1.5 V, against 2.8 % at 16 um.
 
+Trim range after the harness lost its 1 Mohm
+--------------------------------------------
+
+The harness had a 1 Mohm resistor across IBIAS, left from the ideal current source that the transistor sink replaced, and in off mode it alone would have drawn about 1.5 uA from VDD through the reference diode. With it gone, the reference carries the PTAT current alone, 1.9 % less at the tester's 27 C and 1.8 V, and the picks rose by up to a code. At ss_hot the sixth mismatch sample then asked for code 15, the end of the range, and the trim refused it, so the mismatch rows had no value (sign-off run, extracted core, with 8 fixed units). The DAC has 9 fixed units again, which moves every pick down a code: the picks had run from 2 (ff_cold_lowrc, IBIAS at 110 %) to 15, and now run from 1 to 14.
+
 In-band ripple (open)
 ---------------------
 

@@ -21,6 +21,7 @@ xfixed5 fixed5 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32
 xfixed6 fixed6 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xfixed7 fixed7 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xfixed8 fixed8 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xfixed9 fixed9 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xfixed_switch1 iout en_b fixed1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xfixed_switch2 iout en_b fixed2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xfixed_switch3 iout en_b fixed3 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -29,6 +30,7 @@ xfixed_switch5 iout en_b fixed5 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=
 xfixed_switch6 iout en_b fixed6 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xfixed_switch7 iout en_b fixed7 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xfixed_switch8 iout en_b fixed8 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfixed_switch9 iout en_b fixed9 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * enable inverters, on vddl like the trim bits
 xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88

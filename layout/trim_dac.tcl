@@ -13,11 +13,11 @@ proc trim_dac_track {index} {
 }
 
 # top row first; R reference, F fixed, 0 to 3 switched units of that bit, X dummy
-# the eight fixed units sit four to each outer row, about the reference column
+# the nine fixed units sit four to the top row and five to the bottom row, about the reference column
 set trim_dac_map {
     {X X 3 F 3 F R F 1 F 3 2 X}
     {X X X 3 2 R 0 R 2 3 X X X}
-    {X 2 3 F 1 F R F 3 F 3 X X}
+    {X 2 3 F 1 F R F 3 F 3 F X}
 }
 
 # via2 onto a metal3 line at x, with the tap's metal2 ending there

@@ -31,7 +31,7 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 | breadthband_core | ip/breadthband_core.sp | the core, instantiating the six blocks below |
 | cg_input | ip/cg_input.sp | M1 (52 fingers) in an isolated p-well, drain trim CD1, gate and body decoupling |
 | cg_bias | ip/cg_bias.sp | replica of M1 (6 fingers), VB1 filter, VB1_TEST resistor, body resistor, VB1 clamp for sleep |
-| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 8 fixed and 15 switched unit sources (lvt pfets, L = 4 um), steering switches, bit inverters, the NAND gates that open every switch in sleep, and EN's inverters |
+| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 9 fixed and 15 switched unit sources (lvt pfets, L = 4 um), steering switches, bit inverters, the NAND gates that open every switch in sleep, and EN's inverters |
 | cs_output | ip/cs_output.sp | Cc, M2, RD2 and the output blocking capacitor Cout (2 pF) |
 | cs_bias | ip/cs_bias.sp | mirror leg of 16 units from the reference with its sleep switch, replica of M2, VB2 filter and decoupling, VB2 clamp for sleep |
 | supply_filter | ip/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO (supply_filter block bench, schematic, tt) |
@@ -53,7 +53,7 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 
 ## Trim
 
-The DAC gives I_unit x (8 + code), with I_unit a quarter of IBIAS, so the range runs from 53 to 153 % of the current at code 7. M1 carries 52/6 of the replica's current, a little more through DIBL. The tester trims at 27 C and 1.8 V. For each code it reads the current into VSS_IN, the voltage at VB1_TEST and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step between the adjacent codes. `python3 -m breadthband.trim SWEEP.csv --script OUT` picks the code nearest the target, prints `trim_code`, `trim_gm_ms` and `trim_slope`, and writes an ngspice control script. `trim_slope` is d(ln gm)/d(ln I) from the step below the pick to the step above it, and tells how well the pick is conditioned (0.5 or more in moderate inversion). The procedure refuses a truncated sweep, a missing or repeated code, a VB1 that does not rise with code, a NaN and a pick at either end of the range, with a non-zero exit and a script line beginning "Error:".
+The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. M1 carries 52/6 of the replica's current, a little more through DIBL. The tester trims at 27 C and 1.8 V. For each code it reads the current into VSS_IN, the voltage at VB1_TEST and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step between the adjacent codes. `python3 -m breadthband.trim SWEEP.csv --script OUT` picks the code nearest the target, prints `trim_code`, `trim_gm_ms` and `trim_slope`, and writes an ngspice control script. `trim_slope` is d(ln gm)/d(ln I) from the step below the pick to the step above it, and tells how well the pick is conditioned (0.5 or more in moderate inversion). The procedure refuses a truncated sweep, a missing or repeated code, a VB1 that does not rise with code, a NaN and a pick at either end of the range, with a non-zero exit and a script line beginning "Error:".
 
 The target is 21.82 mS. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` on the extracted core (tt, the crossing falls at code 6.72). The corners pick codes 3 (ff_cold_lowrc) to 12 (ss_hot) at nominal IBIAS, and 2 to 14 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 14, so a slow part with IBIAS 10 % low and an unlucky draw can ask for more than code 14 and be refused.
 
