@@ -225,47 +225,35 @@ def bias_table(run, run_label):
     return "\n".join(lines) + "\n"
 
 
+def corner_table(run, run_label, columns, cells):
+    """One row a corner, each cell a (bench, figure, format) from that corner's run folder."""
+    lines = table_head(["corner", *columns], f"{run_label}, extracted core")
+    for corner in CORNERS:
+        folders = {bench: corner_folder(run, bench, corner) for bench in {cell[0] for cell in cells}}
+        figures = {bench: figures_of(folder) for bench, folder in folders.items()}
+        lines.append(f"   * - {corner}")
+        lines += [f"     - {figure(figures[bench], name, folders[bench]):{style}}" for bench, name, style in cells]
+    return "\n".join(lines) + "\n"
+
+
 def modes_table(run, run_label):
     """Sleep and off figures at every corner, from the wake and off benches."""
-    lines = table_head(["corner", "sleep, uA", "IBIAS in sleep, uA", "sleep entry, ns", "wake, ns",
-                        "off, uA", "lowest pin in off, V", "wake from off, ns"],
-                       f"{run_label}, extracted core")
-    for corner in CORNERS:
-        folders = {bench: corner_folder(run, bench, corner) for bench in ("wake", "off")}
-        figures = {bench: figures_of(folder) for bench, folder in folders.items()}
-
-        def value(bench, name):
-            return figure(figures[bench], name, folders[bench])
-
-        lines += [f"   * - {corner}",
-                  f"     - {value('wake', 'sleep_current_ua'):.3f}",
-                  f"     - {value('wake', 'sleep_ibias_ua'):.1f}",
-                  f"     - {value('wake', 'sleep_entry_ns'):.0f}",
-                  f"     - {value('wake', 'wake_time_ns'):.0f}",
-                  f"     - {value('off', 'off_current_ua'):.3f}",
-                  f"     - {value('off', 'off_pin_min_v'):.3f}",
-                  f"     - {value('off', 'wake_from_off_ns'):.0f}"]
-    return "\n".join(lines) + "\n"
+    return corner_table(run, run_label,
+                        ["sleep, uA", "IBIAS in sleep, uA", "sleep entry, ns", "wake, ns", "off, uA",
+                         "lowest pin in off, V", "wake from off, ns"],
+                        [("wake", "sleep_current_ua", ".3g"), ("wake", "sleep_ibias_ua", ".1f"),
+                         ("wake", "sleep_entry_ns", ".0f"), ("wake", "wake_time_ns", ".0f"),
+                         ("off", "off_current_ua", ".3g"), ("off", "off_pin_min_v", ".3f"),
+                         ("off", "wake_from_off_ns", ".0f")])
 
 
 def wlan_table(run, run_label):
     """S21 at the WLAN bands and the gain that a WLAN blocker takes from a 4 GHz tone."""
-    lines = table_head(["corner", "S21 at 2.45 GHz, dB", "S21 at 5.5 GHz, dB",
-                        "loss with -20 dBm at 2.45 GHz, dB", "loss with -25 dBm at 5.5 GHz, dB"],
-                       f"{run_label}, extracted core")
-    for corner in CORNERS:
-        folders = {bench: corner_folder(run, bench, corner) for bench in ("sparam", "blocker")}
-        figures = {bench: figures_of(folder) for bench, folder in folders.items()}
-
-        def value(bench, name):
-            return figure(figures[bench], name, folders[bench])
-
-        lines += [f"   * - {corner}",
-                  f"     - {value('sparam', 's21_2g45_db'):.2f}",
-                  f"     - {value('sparam', 's21_5g5_db'):.2f}",
-                  f"     - {value('blocker', 'blocker_2g45_db'):.2f}",
-                  f"     - {value('blocker', 'blocker_5g5_db'):.2f}"]
-    return "\n".join(lines) + "\n"
+    return corner_table(run, run_label,
+                        ["S21 at 2.45 GHz, dB", "S21 at 5.5 GHz, dB", "loss with -20 dBm at 2.45 GHz, dB",
+                         "loss with -25 dBm at 5.5 GHz, dB"],
+                        [("sparam", "s21_2g45_db", ".2f"), ("sparam", "s21_5g5_db", ".2f"),
+                         ("blocker", "blocker_2g45_db", ".2f"), ("blocker", "blocker_5g5_db", ".2f")])
 
 
 # curves

@@ -96,7 +96,7 @@ The drawn core alone, with the inductors reattached, in its own configuration of
 
 .. include:: datasheet/core.rst
 
-One figure of the plan is still open and is listed in ``signoff/pending`` with its attempts: the in-band ripple at tt, 6.3 dB against the plan's 2 dB (sparam bench in the sign-off run, extracted core). A flatter pair lowers the transconductance at which the input presents 50 ohm, and with it the noise figure's margin at ss_hot. The crossings outside the locked corners are in ``doc/crossings.rst``, where every row of the specification is met and only the stretch noise figure is missed.
+Two figures of the plan are still open and are listed in ``signoff/pending``. The in-band ripple at tt is 6.3 dB against the plan's 2 dB (sparam bench in the sign-off run, extracted core), with its attempts: a flatter pair lowers the transconductance at which the input presents 50 ohm, and with it the noise figure's margin at ss_hot. The input P1dB at ff_cold_lowrc is -21.56 dBm against the plan's -21.5 dBm (compression bench, same run), inside the limit of -22 dBm. The crossings outside the locked corners are in ``doc/crossings.rst``, where every row of the specification is met and only the stretch noise figure is missed.
 
 Bias pin and power-up
 ---------------------
@@ -147,7 +147,7 @@ The LNA's group delay is part of the range that a ranging exchange measures. Eac
 
 .. include:: datasheet/ranging.rst
 
-RANGING_SUMMARY
+The ranging error is 40.0 ps (1.20 cm), the drift of channel 2's delay at -40 C at ff with high passives. Temperature sets it, and the supply moves the delay by 4.0 ps at most. Channel 2, where the delay is longest, drifts the most. The figures come from ``make ranging`` on the extracted core with the sleep devices, the trim at 27 C and 1.8 V inside each run. Passive corners with tt are not run, since ``signoff sim`` reaches a passive corner only from a locked corner that has it.
 
 Beside WLAN
 -----------
@@ -177,7 +177,7 @@ The tester's readings at tt in the sign-off run, with the transconductance betwe
 
 .. include:: datasheet/tester.rst
 
-Over the corners the picks run from code 3 (ff_cold_lowrc) to 12 (ss_hot) at nominal IBIAS, and from 2 to 14 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 14, so a slow part with IBIAS 10 % low and an unlucky draw can ask for more than code 14, which the procedure refuses.
+Over the corners the picks run from code 2 (ff_cold_lowrc) to 11 (ss_hot) at nominal IBIAS, and from 1 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 13. The range keeps one code at either end, and a slow part with IBIAS 10 % low and an unlucky draw can still ask for code 15, which the procedure refuses.
 
 Main curves
 -----------

@@ -146,7 +146,7 @@ The first sleep switch in the M2 mirror's leg was an nfet from the mirror's drai
 Trim range after the harness lost its 1 Mohm
 --------------------------------------------
 
-The harness had a 1 Mohm resistor across IBIAS, left from the ideal current source that the transistor sink replaced, and in off mode it alone would have drawn about 1.5 uA from VDD through the reference diode. With it gone, the reference carries the PTAT current alone, 1.9 % less at the tester's 27 C and 1.8 V, and the picks rose by up to a code. At ss_hot the sixth mismatch sample then asked for code 15, the end of the range, and the trim refused it, so the mismatch rows had no value (sign-off run, extracted core, with 8 fixed units). The DAC has 9 fixed units again, which moves every pick down a code: the picks had run from 2 (ff_cold_lowrc, IBIAS at 110 %) to 15, and now run from 1 to 14.
+The harness had a 1 Mohm resistor across IBIAS, left from the ideal current source that the transistor sink replaced, and in off mode it alone would have drawn about 1.5 uA from VDD through the reference diode. With it gone, the reference carries the PTAT current alone, 1.9 % less at the tester's 27 C and 1.8 V, and the picks rose by up to a code. At ss_hot the sixth mismatch sample then asked for code 15, the end of the range, and the trim refused it, so the mismatch rows had no value (sign-off run, extracted core, with 8 fixed units). The DAC has 9 fixed units again, which moves every pick down a code: the picks had run from 2 (ff_cold_lowrc, IBIAS at 110 %) to 15, and now run from 1 to 13 (sign-off run, extracted core).
 
 In-band ripple (open)
 ---------------------
@@ -158,3 +158,9 @@ The plan asks for at most 2 dB of in-band ripple at tt. The drain and interstage
 - The same with shunt feedback from D2 to G2: 3.8 dB.
 
 Each flatter pair lowers the drain impedance at 4 GHz, where the trim target is set, so the input presents 50 ohm at 18 to 19 mS, and the noise figure at ss_hot rose to 5.9 to 6.0 dB against the limit of 5.5 dB. A flat band and the noise figure at ss_hot pull the same tuning in opposite directions in this stage, and the noise figure is a limit of the specification while the ripple is a target of the plan. The ripple stays open in signoff/pending with its best figure.
+
+Input P1dB target (open)
+------------------------
+
+The plan sets the input P1dB at -21.5 dBm at every corner, and the retuned core met it with -21.45 dBm at ff_cold_lowrc. With the harness's 1 Mohm across IBIAS gone, the reference carries 1.9 % less current, and M2's mirror, which the trim does not set, follows it. The mirror's sleep switch takes up to 0.5 % more at ff. The input P1dB is now -21.56 dBm at ff_cold_lowrc and -21.51 dBm at ff_cold (compression bench in the sign-off run, extracted core), against the limit of -22 dBm. A seventeenth mirror unit, about 6 % more current in M2 and 0.6 mW more power, would bring it back, but the mirror row fills the output stage's width. No attempt has been made yet, and the target stays open in signoff/pending.
+
