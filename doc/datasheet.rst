@@ -136,7 +136,7 @@ EN drives two inverters on VDDL. With EN low, NAND gates open both the out and t
 
 The sleep current is the current from VDD less the IBIAS pin's, which the reference diode passes on from VDDL. It is the mean over the last 100 ns of 600 ns of sleep, and the 100 ns before it must agree. The sleep entry runs from EN falling until the current from VDD stays under the IBIAS pin's current plus 10 uA. The wake time runs from EN rising (a 100 ps edge through 1 kohm) until the envelope of a -30 dBm tone at 4 GHz at RFOUT, read over 1 ns windows, stays within 1 dB of its level over the 40 ns before sleep. The off current is all of VDD's, the mean over the last 2 us of 20 us after EN falls and the generator is gated with a 10 ns edge, and the lowest pin voltage is taken over the same 20 us. The wake from off starts from the settled off state, with EN and IBIAS back together.
 
-At ff, 85 C and 1.98 V, the crossing where leakage is highest, FF_HOT_FIGURES (``make crossings``, extracted core, ``doc/crossings.rst``).
+At ff, 85 C and 1.98 V, the crossing where leakage is highest, the sleep current is 7.4 uA with high passives and 7.6 uA with low, over the 2 uA of the project's row, while the off current is 0.48 uA, the wake 145 and 87 ns and the entry 38 and 24 ns (``make crossings``, extracted core, ``doc/crossings.rst``). In sleep the DAC's units stay on behind their open switches, pfet_01v8 at L = 0.15 um, which leak about 250 nA each at ff and 85 C with VDDL across them (an operating point of one switch, outside the project). In off mode the units are off, which is why the off current stays low. The sleep current there is open in ``signoff/pending``.
 
 .. image:: datasheet/wake.png
 
