@@ -7,8 +7,9 @@
 xmp mirror ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=256 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
 
 * sleep switch, a pfet because vb2r sits near 0.95 V, where an nfet from vddl barely turns on.
-* w=32 costs the mirror at most 1.6 % of its current, at ss, -40 C and vddl = 1.5 V.
-xsw vb2r en_b mirror vddl sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=36.64 ps=45.8
+* w=32 costs the mirror at most 1.6 % of its current, at ss, -40 C and vddl = 1.5 V. hvt, since
+* a pfet_01v8 of this size leaks about 2 uA at ff and 85 C with the mirror on behind it.
+xsw vb2r en_b mirror vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=36.64 ps=45.8
 
 * replica: 2 of m2's 48 fingers, diode connected
 xmr vb2r vb2r vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

@@ -22,15 +22,15 @@ xfixed6 fixed6 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32
 xfixed7 fixed7 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xfixed8 fixed8 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xfixed9 fixed9 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xfixed_switch1 iout en_b fixed1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xfixed_switch2 iout en_b fixed2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xfixed_switch3 iout en_b fixed3 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xfixed_switch4 iout en_b fixed4 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xfixed_switch5 iout en_b fixed5 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xfixed_switch6 iout en_b fixed6 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xfixed_switch7 iout en_b fixed7 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xfixed_switch8 iout en_b fixed8 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xfixed_switch9 iout en_b fixed9 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfixed_switch1 iout en_b fixed1 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfixed_switch2 iout en_b fixed2 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfixed_switch3 iout en_b fixed3 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfixed_switch4 iout en_b fixed4 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfixed_switch5 iout en_b fixed5 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfixed_switch6 iout en_b fixed6 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfixed_switch7 iout en_b fixed7 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfixed_switch8 iout en_b fixed8 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xfixed_switch9 iout en_b fixed9 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * enable inverters, on vddl like the trim bits
 xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -91,33 +91,35 @@ xdump3_pb dump3_b en_on vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.2
 * so overdrive is small. w=4 at l=0.15 holds the on drop to 70 mV at vddl = 1.5 V
 * (under 200 mV at 1.8 V and -40 C). The dump side self-biases at 0.8 to 1.1 V, so a
 * dumped unit stays saturated and close to its output operating point.
+* They are hvt because in sleep the units stay on behind them, and a pfet_01v8 switch at
+* l=0.15 leaks about 250 nA at ff and 85 C, 7.5 uA over the array.
 
 * bit 0, 1 unit
 xbit0_unit1 bit0_1 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xbit0_out1 iout out0_b bit0_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit0_dump1 vss dump0_b bit0_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit0_out1 iout out0_b bit0_1 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit0_dump1 vss dump0_b bit0_1 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * bit 1, 2 units
 xbit1_unit1 bit1_1 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xbit1_unit2 bit1_2 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xbit1_out1 iout out1_b bit1_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit1_dump1 vss dump1_b bit1_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit1_out2 iout out1_b bit1_2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit1_dump2 vss dump1_b bit1_2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit1_out1 iout out1_b bit1_1 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit1_dump1 vss dump1_b bit1_1 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit1_out2 iout out1_b bit1_2 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit1_dump2 vss dump1_b bit1_2 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * bit 2, 4 units
 xbit2_unit1 bit2_1 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xbit2_unit2 bit2_2 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xbit2_unit3 bit2_3 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xbit2_unit4 bit2_4 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xbit2_out1 iout out2_b bit2_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit2_dump1 vss dump2_b bit2_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit2_out2 iout out2_b bit2_2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit2_dump2 vss dump2_b bit2_2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit2_out3 iout out2_b bit2_3 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit2_dump3 vss dump2_b bit2_3 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit2_out4 iout out2_b bit2_4 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit2_dump4 vss dump2_b bit2_4 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit2_out1 iout out2_b bit2_1 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit2_dump1 vss dump2_b bit2_1 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit2_out2 iout out2_b bit2_2 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit2_dump2 vss dump2_b bit2_2 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit2_out3 iout out2_b bit2_3 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit2_dump3 vss dump2_b bit2_3 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit2_out4 iout out2_b bit2_4 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit2_dump4 vss dump2_b bit2_4 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * bit 3, 8 units
 xbit3_unit1 bit3_1 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -128,21 +130,21 @@ xbit3_unit5 bit3_5 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=
 xbit3_unit6 bit3_6 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xbit3_unit7 bit3_7 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xbit3_unit8 bit3_8 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xbit3_out1 iout out3_b bit3_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_dump1 vss dump3_b bit3_1 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_out2 iout out3_b bit3_2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_dump2 vss dump3_b bit3_2 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_out3 iout out3_b bit3_3 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_dump3 vss dump3_b bit3_3 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_out4 iout out3_b bit3_4 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_dump4 vss dump3_b bit3_4 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_out5 iout out3_b bit3_5 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_dump5 vss dump3_b bit3_5 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_out6 iout out3_b bit3_6 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_dump6 vss dump3_b bit3_6 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_out7 iout out3_b bit3_7 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_dump7 vss dump3_b bit3_7 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_out8 iout out3_b bit3_8 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xbit3_dump8 vss dump3_b bit3_8 vddl sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_out1 iout out3_b bit3_1 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_dump1 vss dump3_b bit3_1 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_out2 iout out3_b bit3_2 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_dump2 vss dump3_b bit3_2 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_out3 iout out3_b bit3_3 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_dump3 vss dump3_b bit3_3 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_out4 iout out3_b bit3_4 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_dump4 vss dump3_b bit3_4 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_out5 iout out3_b bit3_5 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_dump5 vss dump3_b bit3_5 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_out6 iout out3_b bit3_6 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_dump6 vss dump3_b bit3_6 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_out7 iout out3_b bit3_7 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_dump7 vss dump3_b bit3_7 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_out8 iout out3_b bit3_8 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbit3_dump8 vss dump3_b bit3_8 vddl sky130_fd_pr__pfet_01v8_hvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 .ends trim_dac

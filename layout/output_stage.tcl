@@ -210,7 +210,7 @@ proc draw_output_stage {} {
     # Outer and even strips are the mirror's side, on the upper bus, the odd strips vb2r, on the
     # lower bus. Short fingers get gate contacts on alternate ends, so both rows are strapped and
     # joined west of the ring.
-    place $cell sky130_fd_pr__pfet_01v8 xsw [expr {$xs - 2.49}] [expr {$ys - 2.83}] w 4 l 0.15 nf 8
+    place $cell sky130_fd_pr__pfet_01v8_hvt xsw [expr {$xs - 2.49}] [expr {$ys - 2.83}] w 4 l 0.15 nf 8
     rect nwell [expr {$xs - 2.755}] $ys [expr {$xs + 2.755}] [expr {$mirror_y - 7.2}]
     for {set strip 0} {$strip <= 8} {incr strip} {
         set x [expr {$xs - 1.92 + 0.48 * $strip}]

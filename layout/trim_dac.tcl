@@ -52,7 +52,7 @@ proc trim_dac_row {cell prefix row cy x_first left right} {
 
 # steering pfet, w 2 nf 2: outer strips are the source, the middle strip the drain
 proc trim_dac_switch {cell name xs ys} {
-    trim_dac_device $cell sky130_fd_pr__pfet_01v8 $name $xs $ys 1.05 1.83 w 2 l 0.15 nf 2
+    trim_dac_device $cell sky130_fd_pr__pfet_01v8_hvt $name $xs $ys 1.05 1.83 w 2 l 0.15 nf 2
 
     foreach dx {-0.48 0.48} {
         set x [expr {$xs + $dx}]
