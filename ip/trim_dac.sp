@@ -92,7 +92,7 @@ xdump3_pb dump3_b en_on vddl vddl sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.2
 * (under 200 mV at 1.8 V and -40 C). The dump side self-biases at 0.8 to 1.1 V, so a
 * dumped unit stays saturated and close to its output operating point.
 * They are hvt because in sleep the units stay on behind them, and a pfet_01v8 switch at
-* l=0.15 leaks about 250 nA at ff and 85 C, 7.5 uA over the array.
+* l=0.15 leaks about 250 nA at ff and 85 C, and with the mirror's switch they drew 7.5 uA there.
 
 * bit 0, 1 unit
 xbit0_unit1 bit0_1 ibias vddl vddl sky130_fd_pr__pfet_01v8_lvt l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
