@@ -96,7 +96,7 @@ The drawn core alone, with the inductors reattached, in its own configuration of
 
 .. include:: datasheet/core.rst
 
-Two figures of the plan are still open and are listed in ``signoff/pending``. The in-band ripple at tt is 6.3 dB against the plan's 2 dB (sparam bench in the sign-off run, extracted core), with its attempts: a flatter pair lowers the transconductance at which the input presents 50 ohm, and with it the noise figure's margin at ss_hot. The input P1dB at ff_cold_lowrc is -21.56 dBm against the plan's -21.5 dBm (compression bench, same run), inside the limit of -22 dBm. The crossings outside the locked corners are in ``doc/crossings.rst``, where every row of the specification is met and only the stretch noise figure is missed.
+Two figures of the plan are still open and are listed in ``signoff/pending``. The in-band ripple at tt is 6.3 dB against the plan's 2 dB (sparam bench in the sign-off run, extracted core), with its attempts: a flatter pair lowers the transconductance at which the input presents 50 ohm, and with it the noise figure's margin at ss_hot. The input P1dB at ff_cold is -21.53 dBm against the plan's -21.5 dBm (compression bench, same run), inside the limit of -22 dBm. The crossings outside the locked corners are in ``doc/crossings.rst``, where every row of the specification is met and only the stretch noise figure is missed.
 
 Bias pin and power-up
 ---------------------
@@ -136,7 +136,7 @@ EN drives two inverters on VDDL. With EN low, NAND gates open both the out and t
 
 The sleep current is the current from VDD less the IBIAS pin's, which the reference diode passes on from VDDL. It is the mean over the last 100 ns of 600 ns of sleep, and the 100 ns before it must agree. The sleep entry runs from EN falling until the current from VDD stays under the IBIAS pin's current plus 10 uA. The wake time runs from EN rising (a 100 ps edge through 1 kohm) until the envelope of a -30 dBm tone at 4 GHz at RFOUT, read over 1 ns windows, stays within 1 dB of its level over the 40 ns before sleep. The off current is all of VDD's, the mean over the last 2 us of 20 us after EN falls and the generator is gated with a 10 ns edge, and the lowest pin voltage is taken over the same 20 us. The wake from off starts from the settled off state, with EN and IBIAS back together.
 
-At ff, 85 C and 1.98 V, the crossing where leakage is highest, the sleep current is 7.4 uA with high passives and 7.6 uA with low, over the 2 uA of the project's row, while the off current is 0.48 uA, the wake 145 and 87 ns and the entry 38 and 24 ns (``make crossings``, extracted core, ``doc/crossings.rst``). In sleep the DAC's units stay on behind their open switches, pfet_01v8 at L = 0.15 um, which leak about 250 nA each at ff and 85 C with VDDL across them (an operating point of one switch, outside the project). In off mode the units are off, which is why the off current stays low. The sleep current there is open in ``signoff/pending``.
+At ff, 85 C and 1.98 V, the crossing where leakage is highest, the sleep current is 0.13 uA and the off current 0.13 uA with either passive corner, the wake takes 146 ns with high passives and 87 ns with low, and the entry 33 and 21 ns (``make crossings``, extracted core, ``doc/crossings.rst``). In sleep the DAC's units and the mirror stay on behind their open switches, so those switches are hvt pfets. A pfet_01v8 of the same size leaks about 250 nA at ff and 85 C with VDDL across it, and with such switches the sleep current there was 7.4 to 7.6 uA.
 
 .. image:: datasheet/wake.png
 
@@ -147,7 +147,7 @@ The LNA's group delay is part of the range that a ranging exchange measures. Eac
 
 .. include:: datasheet/ranging.rst
 
-The ranging error is 40.0 ps (1.20 cm), the drift of channel 2's delay at -40 C at ff with high passives. Temperature sets it, and the supply moves the delay by 4.0 ps at most. Channel 2, where the delay is longest, drifts the most. The figures come from ``make ranging`` on the extracted core with the sleep devices, the trim at 27 C and 1.8 V inside each run. Passive corners with tt are not run, since ``signoff sim`` reaches a passive corner only from a locked corner that has it.
+The ranging error is 40.0 ps (1.20 cm), the drift of channel 2's delay at -40 C at ff with high passives. Temperature sets it, and the supply moves the delay by 3.9 ps at most. Channel 2, where the delay is longest, drifts the most. The figures come from ``make ranging`` on the extracted core with the sleep devices, the trim at 27 C and 1.8 V inside each run. Passive corners with tt are not run, since ``signoff sim`` reaches a passive corner only from a locked corner that has it.
 
 Beside WLAN
 -----------
@@ -177,7 +177,7 @@ The tester's readings at tt in the sign-off run, with the transconductance betwe
 
 .. include:: datasheet/tester.rst
 
-Over the corners the picks run from code 2 (ff_cold_lowrc) to 11 (ss_hot) at nominal IBIAS, and from 1 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 13. The range keeps one code at either end, and a slow part with IBIAS 10 % low and an unlucky draw can still ask for code 15, which the procedure refuses.
+Over the corners the picks run from code 2 (ff_cold_lowrc) to 11 (ss_hot) at nominal IBIAS, and from 1 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 12. The range keeps one code at either end, and a slow part with IBIAS 10 % low and an unlucky draw can still ask for code 15, which the procedure refuses.
 
 Main curves
 -----------

@@ -141,7 +141,7 @@ Review of the revised plan
      - test or run that covers it
    * - P1
      - The schematic carries no well diode. The body of M1 and its replica is decoupled by a 1.6 pF MIM pair, and the trim target is set on the extracted core.
-     - lvs of signoff/breadthband_core.toml. ``make trim-target`` on the extracted core at tt gives 21.82 mS at code 6.72, the value of ``TARGET_GM`` in breadthband/trim.py. On the core with the sleep devices it gives 21.87 mS at code 6.05 of the nine-unit DAC, under a tenth of a code step away, so the value stands.
+     - lvs of signoff/breadthband_core.toml. ``make trim-target`` on the extracted core at tt gives 21.82 mS at code 6.72, the value of ``TARGET_GM`` in breadthband/trim.py. On the core with the sleep devices it gives 21.87 mS at code 6.09 of the nine-unit DAC, under a tenth of a code step away, so the value stands.
    * - P2
      - The S21 and noise budgets are checked at ss, 85 C, 1.62 V with high passives, and mu and mu' at ff_cold_lowrc.
      - The locked corner ss_hot now has high passives (E1), so every row is judged there, and mu and mu_prime at ff_cold_lowrc (1.0063 and 1.0181, sign-off run, extracted core). The other crossings are in doc/crossings.rst (``make crossings``, extracted core).
@@ -179,7 +179,7 @@ The drawn core as it first met every row was read again as a design review reads
      - ss, 85 C, 1.62 V with high passives (inductor Q of 6.3) stood only as a crossing. There the noise figure was 5.56 dB, S21 8.05 dB and 7.90 dB with IBIAS at 90 %, and mismatch samples fell under 8 dB.
      - serious
      - The locked ss_hot is that case. LS1, LD1 and LD2 are retuned so that the input presents 50 ohm at 21.82 mS, the replica has 6 fingers and the DAC 8 fixed units for the higher current, 9 since the harness lost its 1 Mohm across IBIAS (doc/failures.rst).
-     - noise_figure, s21 and s21_mismatch at ss_hot: 5.27 dB, 8.78 dB and 8.71 dB over the ten samples, against the plan's 5.3 and 8.3 dB (sign-off run, extracted core).
+     - noise_figure, s21 and s21_mismatch at ss_hot: 5.28 dB, 8.74 dB and 8.67 dB over the ten samples, against the plan's 5.3 and 8.3 dB (sign-off run, extracted core).
    * - E2
      - The in-band ripple at tt was 5.9 dB and the edges set the S21 row while the peak bought nothing.
      - minor
@@ -189,12 +189,12 @@ The drawn core as it first met every row was read again as a design review reads
      - The input P1dB at ff_cold was 0.4 dB from the limit, and gain added for E1 takes it first.
      - serious
      - M2's mirror leg has 16 DAC units in place of 14, about 5.7 mA in M2.
-     - p1db at every corner: -21.56 dBm at ff_cold_lowrc and -21.51 dBm at ff_cold (sign-off run, extracted core). They met the plan's -21.5 dBm (-21.45 dBm) until the benches lost a 1 Mohm leak across IBIAS, and the target is open in signoff/pending (doc/failures.rst).
+     - p1db at every corner: -21.53 dBm at ff_cold and -21.52 dBm at ff_cold_lowrc (sign-off run, extracted core). They met the plan's -21.5 dBm (-21.45 dBm) until the benches lost a 1 Mohm leak across IBIAS, and the target is open in signoff/pending (doc/failures.rst).
    * - E4
      - s11_bias_spread reads S11 only, so S21 with IBIAS at 90 % had no row.
      - serious
      - The project row s21_bias_spread.
-     - s21_bias_spread at every corner, lowest 8.67 dB at ss_hot with IBIAS at 90 % (sign-off run, extracted core).
+     - s21_bias_spread at every corner, lowest 8.63 dB at ss_hot with IBIAS at 90 % (sign-off run, extracted core).
    * - E5
      - The wide sweep has no point at 3.168 or 4.752 GHz, and the in-band figures read grid points only. Interpolated at 4.752 GHz S21 was 0.2 dB under the figure.
      - serious
@@ -204,12 +204,12 @@ The drawn core as it first met every row was read again as a design review reads
      - With IBIAS still sinking in sleep, its current must come from VDD through the reference, or, with the reference opened, the sink drives the pin below VSS until a junction to the substrate conducts next to M1, while a VDD figure reads nanoamps and passes.
      - serious
      - Three modes. Sleep (EN low) keeps the reference diode carrying IBIAS, and its row counts the current from VDD less the IBIAS pin's, which the harness reads on an ammeter in series with the pin. Off is EN low with IBIAS gated by the chip (the harness's sink gated with a 10 ns edge), and its row counts all of VDD's current, with the lowest voltage on any pin.
-     - sleep_current, off_current and off_pin_low at every corner (wake and off benches): the sleep current at most 0.087 uA (ss_hot) with 39 to 60 uA through the IBIAS pin, the off current at most 0.078 uA (ss_hot), and no pin lower than -0.070 V in off mode (sign-off run, extracted core).
+     - sleep_current, off_current and off_pin_low at every corner (wake and off benches): the sleep current at most 0.0093 uA (ss_hot) with 39 to 60 uA through the IBIAS pin, the off current at most 0.018 uA (ss_hot), and no pin lower than -0.070 V in off mode (sign-off run, extracted core). At the crossing ff, 85 C, 1.98 V, where leakage is highest, the sleep and off currents are both 0.13 uA (``make crossings``), after the DAC's and the mirror's switches became hvt pfets (doc/failures.rst).
    * - V2
      - Released from VDDL on waking, the reference line (about 24 pF of the DAC's and the mirror's gates) has only IBIAS to pull it down, which takes longer than the 200 ns wake-up, and bypassing the VB1 or VB2 filter does nothing for it.
      - serious
      - The reference line stays alive in sleep. NAND gates open the out and the dump switch of every switched DAC unit, EN's complement opens the fixed units' switches and a pfet in the M2 mirror's drain, and nfet clamps pull VB1 and VB2 to VSS. The wake bench goes on, sleep, on, with the trim code held.
-     - wake_time and sleep_entry at every corner (wake bench): the wake takes 91 to 155 ns (ff_cold the slowest) and the entry 18 to 35 ns (sign-off run, extracted core). The off bench reports the wake from off, where the reference line has risen towards VDDL, at 319 to 380 ns. The planted fault ``tests/faults/vb1_clamp_gate_on_vss.patch`` (the VB1 clamp's gate on VSS) leaves M1 to stop as VB1 leaks away, and sleep_entry catches it (faults check of the sign-off run).
+     - wake_time and sleep_entry at every corner (wake bench): the wake takes 91 to 155 ns (ff_cold the slowest) and the entry 18 to 34 ns (sign-off run, extracted core). The off bench reports the wake from off, where the reference line has risen towards VDDL, at 319 to 380 ns. The planted fault ``tests/faults/vb1_clamp_gate_on_vss.patch`` (the VB1 clamp's gate on VSS) leaves M1 to stop as VB1 leaks away, and sleep_entry catches it (faults check of the sign-off run).
    * - V3
      - The IBIAS pin sat 0.25 V above VSS at ss, -40 C, 1.62 V, where the chip's cascoded sink is in triode, while the bench's ideal source hid it.
      - serious
@@ -235,7 +235,7 @@ Minor cases of the same review:
      - The harness holds EN at the supply through the trim. The wake and off benches take EN low only after it, by a parameter altered after ``benches/trim.ctl`` has run.
    * - v2
      - A wake figure judged against a short run's own end can pass a slow tail.
-     - The reference is the tone's envelope over the 40 ns before EN falls, and the envelope must stay within 1 dB for the last 50 ns of the record or the run gives no figure. The envelope at the run's end is printed as ``wake_final_db`` (-0.055 to +0.010 dB in the sign-off run).
+     - The reference is the tone's envelope over the 40 ns before EN falls, and the envelope must stay within 1 dB for the last 50 ns of the record or the run gives no figure. The envelope at the run's end is printed as ``wake_final_db`` (-0.056 to +0.007 dB in the sign-off run).
    * - v3
      - More VB1 decoupling, the lever on noise, lengthens the VB1 filter and with it the wake.
      - VB1's filter stays at 22 kohm and 1.6 pF (35 ns), and cg_bias notes that more decoupling must come with a smaller resistor. The wake is set by this filter (``doc/datasheet/wake.png``).

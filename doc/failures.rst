@@ -143,6 +143,11 @@ Mirror sleep switch that never turned on
 
 The first sleep switch in the M2 mirror's leg was an nfet from the mirror's drain to vb2r, its gate on the buffered EN at VDDL. Its source sits at vb2r, 0.87 to 0.98 V above VSS with 150 to 240 uA in the replica, so at VDDL = 1.5 V the switch had 0.5 to 0.6 V of gate drive against a threshold raised by its body, and the mirror lost 80 to 93 % of its current at every process corner (an operating point of the reference, the mirror and the replica alone, outside the project). The wake bench showed it first: the tone at RFOUT before sleep was 7 dB lower at ss_hot and 11 dB lower at ss_cold than with the switch that replaced it (schematic). The switch is now a pfet, its gate on EN's complement, whose source is the mirror's drain. At w = 32 um it costs the mirror at most 1.6 %, at ss, -40 C and VDDL = 1.5 V, against 2.8 % at 16 um.
 
+Sleep current at ff and 85 C
+----------------------------
+
+The sleep current met its 2 uA at every locked corner (0.087 uA at most, sign-off run, extracted core), but at the crossing ff, 85 C, 1.98 V it was 7.4 uA with high passives and 7.6 uA with low (``make crossings``, extracted core). In sleep the reference line stays alive, so the DAC's units and the mirror stay on behind their open switches, and a pfet_01v8 at L = 0.15 um with VDDL across it leaks about 250 nA at ff and 85 C for 4 um of width (an operating point of one switch, outside the project). The off current there was 0.48 uA, since in off mode the units are off as well. The steering, fixed and mirror switches are now pfet_01v8_hvt of the same size, which leaks about 0.03 nA in the same operating point. On the schematic the sleep current at ff and 85 C fell to 0.17 uA, while the trim picks and the input P1dB at ff_cold_lowrc did not move (wake, sparam and compression benches, outside the project). On the extracted core it is 0.13 uA at that crossing with either passive corner (``make crossings``) and at most 0.0093 uA at the locked corners (sign-off run).
+
 Trim range after the harness lost its 1 Mohm
 --------------------------------------------
 
@@ -162,5 +167,5 @@ Each flatter pair lowers the drain impedance at 4 GHz, where the trim target is 
 Input P1dB target (open)
 ------------------------
 
-The plan sets the input P1dB at -21.5 dBm at every corner, and the retuned core met it with -21.45 dBm at ff_cold_lowrc. With the harness's 1 Mohm across IBIAS gone, the reference carries 1.9 % less current, and M2's mirror, which the trim does not set, follows it. The mirror's sleep switch takes up to 0.5 % more at ff. The input P1dB is now -21.56 dBm at ff_cold_lowrc and -21.51 dBm at ff_cold (compression bench in the sign-off run, extracted core), against the limit of -22 dBm. A seventeenth mirror unit, about 6 % more current in M2 and 0.6 mW more power, would bring it back, but the mirror row fills the output stage's width. No attempt has been made yet, and the target stays open in signoff/pending.
+The plan sets the input P1dB at -21.5 dBm at every corner, and the retuned core met it with -21.45 dBm at ff_cold_lowrc. With the harness's 1 Mohm across IBIAS gone, the reference carries 1.9 % less current, and M2's mirror, which the trim does not set, follows it. The mirror's sleep switch takes up to 0.5 % more at ff. The input P1dB is now -21.53 dBm at ff_cold and -21.52 dBm at ff_cold_lowrc (compression bench in the sign-off run, extracted core), against the limit of -22 dBm. A seventeenth mirror unit, about 6 % more current in M2 and 0.6 mW more power, would bring it back, but the mirror row fills the output stage's width. No attempt has been made yet, and the target stays open in signoff/pending.
 

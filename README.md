@@ -31,9 +31,9 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 | breadthband_core | ip/breadthband_core.sp | the core, instantiating the six blocks below |
 | cg_input | ip/cg_input.sp | M1 (52 fingers) in an isolated p-well, drain trim CD1, gate and body decoupling |
 | cg_bias | ip/cg_bias.sp | replica of M1 (6 fingers), VB1 filter, VB1_TEST resistor, body resistor, VB1 clamp for sleep |
-| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 9 fixed and 15 switched unit sources (lvt pfets, L = 4 um), steering switches, bit inverters, the NAND gates that open every switch in sleep, and EN's inverters |
+| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 9 fixed and 15 switched unit sources (lvt pfets, L = 4 um), steering switches (hvt pfets), bit inverters, the NAND gates that open every switch in sleep, and EN's inverters |
 | cs_output | ip/cs_output.sp | Cc, M2, RD2 and the output blocking capacitor Cout (2 pF) |
-| cs_bias | ip/cs_bias.sp | mirror leg of 16 units from the reference with its sleep switch, replica of M2, VB2 filter and decoupling, VB2 clamp for sleep |
+| cs_bias | ip/cs_bias.sp | mirror leg of 16 units from the reference with its sleep switch (an hvt pfet), replica of M2, VB2 filter and decoupling, VB2 clamp for sleep |
 | supply_filter | ip/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO (supply_filter block bench, schematic, tt) |
 | inductor | ip/inductor.sp | L, metal5 DC resistance, loss for Q = 8 at 4 GHz, 40 fF per nH to VSS a side, 10 fF across |
 
@@ -55,7 +55,7 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 
 The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. M1 carries 52/6 of the replica's current, a little more through DIBL. The tester trims at 27 C and 1.8 V. For each code it reads the current into VSS_IN, the voltage at VB1_TEST and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step between the adjacent codes. `python3 -m breadthband.trim SWEEP.csv --script OUT` picks the code nearest the target, prints `trim_code`, `trim_gm_ms` and `trim_slope`, and writes an ngspice control script. `trim_slope` is d(ln gm)/d(ln I) from the step below the pick to the step above it, and tells how well the pick is conditioned (0.5 or more in moderate inversion). The procedure refuses a truncated sweep, a missing or repeated code, a VB1 that does not rise with code, a NaN and a pick at either end of the range, with a non-zero exit and a script line beginning "Error:".
 
-The target is 21.82 mS. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` on the extracted core at tt, before the sleep devices were drawn. On the core as drawn now the same run gives 21.87 mS, at code 6.05 of the nine-unit DAC, 0.25 % higher and under a tenth of the 0.6 mS between codes there, so the target stands. The corners pick codes 2 (ff_cold_lowrc) to 11 (ss_hot) at nominal IBIAS, and 1 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 13, so the range keeps one code at either end, and a slow part with IBIAS 10 % low and an unlucky draw can still ask for code 15 and be refused.
+The target is 21.82 mS. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` on the extracted core at tt, before the sleep devices were drawn. On the core as drawn now the same run gives 21.87 mS, at code 6.09 of the nine-unit DAC, 0.25 % higher and under a tenth of the 0.6 mS between codes there, so the target stands. The corners pick codes 2 (ff_cold_lowrc) to 11 (ss_hot) at nominal IBIAS, and 1 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 12, so the range keeps one code at either end, and a slow part with IBIAS 10 % low and an unlucky draw can still ask for code 15 and be refused.
 
 ## Results
 
@@ -66,33 +66,33 @@ Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C an
 | function_typical, gain of a 4 GHz tone after power-up | at least 8 dB | 17.2 dB | tt | extracted | function |
 | function, the same at every corner | at least 8 dB | 14.2 dB | ss_hot | extracted | function |
 | power at 1.8 V, 27 C | at most 22 mW | 14.6 mW | tt | extracted | function |
-| S21, lowest in band, edges included | at least 8 dB | 8.78 dB | ss_hot | extracted | sparam |
+| S21, lowest in band, edges included | at least 8 dB | 8.74 dB | ss_hot | extracted | sparam |
 | S11, highest in band | -8 dB or below | -10.2 dB | ss_cold | extracted | sparam |
-| S11 before trim, at code 7 (stretch) | -8 dB or below | -9.76 dB | ff_cold_lowrc | extracted | sparam |
+| S11 before trim, at code 7 (stretch) | -8 dB or below | -9.77 dB | ff_cold_lowrc | extracted | sparam |
 | mu, lowest from 0.1 to 15 GHz | above 1 | 1.0063 | ff_cold_lowrc | extracted | sparam |
 | mu', lowest from 0.1 to 15 GHz | above 1 | 1.0182 | ff_cold_lowrc | extracted | sparam |
-| noise figure at 4 GHz | 5.5 dB or less | 5.27 dB | ss_hot | extracted | noise |
-| noise figure at 4 GHz (stretch) | 4.5 dB or less | 5.27 dB, missed | ss_hot | extracted | noise |
+| noise figure at 4 GHz | 5.5 dB or less | 5.28 dB | ss_hot | extracted | noise |
+| noise figure at 4 GHz (stretch) | 4.5 dB or less | 5.28 dB, missed | ss_hot | extracted | noise |
 | VDD to RFOUT, 10 MHz to 1 GHz | -20 dB or below | -31.5 dB | ss_cold | extracted | supply |
-| input P1dB at 4 GHz | at least -22 dBm | -21.56 dBm | ff_cold_lowrc | extracted | compression |
+| input P1dB at 4 GHz | at least -22 dBm | -21.53 dBm | ff_cold | extracted | compression |
 | model_agreement, model S21 less transistor S21 at 4 GHz | within 1 dB | -0.13 dB | ff_cold | model | model |
 | IIP3, tones 50 MHz apart about 4 GHz (stretch) | at least -12 dBm | -11.3 dBm | ff_cold_lowrc | model | model |
-| S11 over 10 mismatch samples | -8 dB or below | -11.2 dB | ss_hot, sample 4 | extracted | sparam |
-| S21 over 10 mismatch samples | at least 8 dB | 8.71 dB | ss_hot, sample 5 | extracted | sparam |
-| s11_bias_spread (project), IBIAS at 90 and 110 % | -8 dB or below | -10.1 dB | ss_cold, 110 % | extracted | sparam |
-| s21_bias_spread (project), IBIAS at 90 and 110 % | at least 8 dB | 8.67 dB | ss_hot, 90 % | extracted | sparam |
+| S11 over 10 mismatch samples | -8 dB or below | -11.2 dB | ss_hot, sample 2 | extracted | sparam |
+| S21 over 10 mismatch samples | at least 8 dB | 8.67 dB | ss_hot, sample 1 | extracted | sparam |
+| s11_bias_spread (project), IBIAS at 90 and 110 % | -8 dB or below | -10.1 dB | ss_cold, 90 % | extracted | sparam |
+| s21_bias_spread (project), IBIAS at 90 and 110 % | at least 8 dB | 8.63 dB | ss_hot, 90 % | extracted | sparam |
 | ibias_headroom (project), IBIAS pin above VSS with IBIAS at 110 % | at least 0.45 V | 0.602 V | ss_cold | extracted | sparam |
 | model_band_agreement (project), largest in-band difference of model and transistor S21 | at most 1 dB | 0.50 dB | ss_cold | model | model |
-| blocker_5g5 (project), gain lost by a -40 dBm 4 GHz tone beside a -25 dBm blocker at 5.5 GHz | at most 1 dB | 0.035 dB | ss_cold | extracted | blocker |
+| blocker_5g5 (project), gain lost by a -40 dBm 4 GHz tone beside a -25 dBm blocker at 5.5 GHz | at most 1 dB | 0.036 dB | ss_cold | extracted | blocker |
 | blocker_2g45 (project), the same beside a -20 dBm blocker at 2.45 GHz | at most 1 dB | 0.118 dB | ff_cold | extracted | blocker |
-| sleep_current (project), VDD less the IBIAS pin's current, EN low | at most 2 uA | 0.087 uA | ss_hot | extracted | wake |
-| sleep_entry (project), EN falling to VDD under IBIAS plus 10 uA | at most 100 ns | 35 ns | ss_hot | extracted | wake |
+| sleep_current (project), VDD less the IBIAS pin's current, EN low | at most 2 uA | 0.0093 uA | ss_hot | extracted | wake |
+| sleep_entry (project), EN falling to VDD under IBIAS plus 10 uA | at most 100 ns | 34 ns | ss_hot | extracted | wake |
 | wake_time (project), EN rising to the 4 GHz tone within 1 dB at RFOUT | at most 200 ns | 155 ns | ff_cold | extracted | wake |
-| off_current (project), all of VDD with EN low and IBIAS gated | at most 2 uA | 0.078 uA | ss_hot | extracted | off |
+| off_current (project), all of VDD with EN low and IBIAS gated | at most 2 uA | 0.018 uA | ss_hot | extracted | off |
 | off_pin_low (project), lowest pin voltage in off mode | at least -0.3 V | -0.070 V | ff_cold_lowrc | extracted | off |
-| core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 8.78 dB | ss_hot | extracted | sparam |
+| core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 8.74 dB | ss_hot | extracted | sparam |
 
-The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.04 dB, S21 runs from 11.3 to 17.7 dB in band and the power is 14.6 mW (extracted), and the model's IIP3 is -8.2 dBm. Of the plan's targets at the worst corners, the noise figure (5.27 dB at ss_hot against 5.3 dB) and S21 with IBIAS at 90 % (8.67 dB against 8.3 dB) are met, and the input P1dB is not: -21.56 dBm at ff_cold_lowrc against -21.5 dBm, with the limit of -22 dBm met. The supply current settles within 1 % of its operating point 383 to 430 ns after the supply ramp starts (function bench, same run). In sleep the macro draws at most 0.087 uA from VDD beyond the IBIAS pin's current, and 0.078 uA in off mode. It enters sleep within 35 ns and wakes within 155 ns (wake and off benches, same run). The two open items are listed with their figures and reasons in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot, and the P1dB target (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, the mode benches among them at ff, 85 C and 1.98 V with both passive corners, where leakage is highest. `doc/ranging.rst` has the group delay at the centres of channels 1 to 3 at each process and passive corner, its drift with temperature and supply after a calibration at 27 C and 1.8 V, which is the ranging error, and apart from it the spread over the corners, which the calibration removes (`make ranging`, extracted core).
+The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.05 dB, S21 runs from 11.3 to 17.7 dB in band and the power is 14.6 mW (extracted), and the model's IIP3 is -8.2 dBm. Of the plan's targets at the worst corners, the noise figure (5.28 dB at ss_hot against 5.3 dB) and S21 with IBIAS at 90 % (8.63 dB against 8.3 dB) are met, and the input P1dB is not: -21.53 dBm at ff_cold and -21.52 dBm at ff_cold_lowrc against -21.5 dBm, with the limit of -22 dBm met. The supply current settles within 1 % of its operating point 381 to 430 ns after the supply ramp starts (function bench, same run). In sleep the macro draws at most 0.0093 uA from VDD beyond the IBIAS pin's current, and 0.018 uA in off mode. It enters sleep within 34 ns and wakes within 155 ns (wake and off benches, same run). The two open items are listed with their figures and reasons in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot, and the P1dB target (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, the mode benches among them at ff, 85 C and 1.98 V with both passive corners, where leakage is highest. `doc/ranging.rst` has the group delay at the centres of channels 1 to 3 at each process and passive corner, its drift with temperature and supply after a calibration at 27 C and 1.8 V, which is the ranging error, and apart from it the spread over the corners, which the calibration removes (`make ranging`, extracted core).
 
 ## Model
 
