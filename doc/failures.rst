@@ -143,6 +143,11 @@ Mirror sleep switch that never turned on
 
 The first sleep switch in the M2 mirror's leg was an nfet from the mirror's drain to vb2r, its gate on the buffered EN at VDDL. Its source sits at vb2r, 0.87 to 0.98 V above VSS with 150 to 240 uA in the replica, so at VDDL = 1.5 V the switch had 0.5 to 0.6 V of gate drive against a threshold raised by its body, and the mirror lost 80 to 93 % of its current at every process corner (an operating point of the reference, the mirror and the replica alone, outside the project). The wake bench showed it first: the tone at RFOUT before sleep was 7 dB lower at ss_hot and 11 dB lower at ss_cold than with the switch that replaced it (schematic). The switch is now a pfet, its gate on EN's complement, whose source is the mirror's drain. At w = 32 um it costs the mirror at most 1.6 %, at ss, -40 C and VDDL = 1.5 V, against 2.8 % at 16 um.
 
+Clamp wiring under the interstage node
+--------------------------------------
+
+The first drawing of the VB1 clamp ran its wires and EN's complement under the D1 plate, which added 3.25 fF to D1 and cost 0.14 dB of S21 at ss_hot (core_s21 of signoff/breadthband_core.toml, extracted core, outside the project). The clamp's feed now leaves east of the deep n-well and EN's complement crosses to the input stage above D1's plate, so D1 carries 0.4 fF more than before the sleep parts were drawn.
+
 Sleep current at ff and 85 C
 ----------------------------
 
