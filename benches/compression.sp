@@ -1,12 +1,17 @@
-compression bench: trim, then a transient power sweep at 4 GHz
+compression bench: trim, then a 4 GHz tone stepping up through compression in one transient
 .include ../ip/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
 
 vvdd vdd 0 {vsupply}
 
-* 50 ohm source, ac coupled, amplitude set by the sweep below
-vin src 0 dc 0 sin(0 10m 4g)
+* available power from 50 ohm, ac coupled: -36 dBm for the small-signal gain,
+* then -24 to -12 dBm in 2 dB steps around every corner's compression point.
+* each level holds for a dwell of whole periods and changes where the sine
+* crosses zero, and the bias carries over from one level to the next.
+.param dwell=15n first_dbm=-36 lowest_dbm=-24 step_db=2 levels=8
+.csparam dwell={dwell} first_dbm={first_dbm} lowest_dbm={lowest_dbm} step_db={step_db} levels={levels}
+bsource src 0 v = sqrt(0.4*pwr(10, (time < {dwell} ? {first_dbm} : {lowest_dbm} + {step_db}*(min(floor(time/{dwell}), {levels} - 1) - 1))/10)) * sin(2*pi*4e9*time)
 rsource src srcac 50
 cblock srcac rfin 10p
 rload rfout 0 50
@@ -15,20 +20,26 @@ rload rfout 0 50
 set num_threads=1
 source $ROOT/benches/trim.ctl
 
-* -36 to -6 dBm available in 2 dB steps, 60 ns each so that the bias rc settles
-echo "index,vsource_peak" > levels.csv
-save v(rfout)
+save v(rfout) v(src)
+let stop = dwell*levels
+let step = 1.25p*step_scale
+let largest = 2.5p*step_scale
+tran $&step $&stop 0 $&largest
 set wr_vecnames
 set wr_singlescale
-foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let available_dbm = -36 + 2*$index
-  let peak = sqrt(8*50*1e-3*exp(available_dbm*ln(10)/10))
-  set peak_text = "$&peak"
-  alter @vin[sin] = [ 0 $&peak 4g ]
-  tran 5p 60n 0 10p
-  wrdata tran_{$index}.txt v(rfout)
-  echo "$index,$peak_text" >> levels.csv
-  destroy
+wrdata compression.txt v(rfout) v(src)
+
+* each level's available power and the end of its dwell, for the post script
+echo "index,available_dbm,end_s" > levels.csv
+let index = 0
+while index < levels
+  let available_dbm = lowest_dbm + step_db*(index - 1)
+  if index = 0
+    let available_dbm = first_dbm
+  end
+  let end_s = dwell*(index + 1)
+  echo "$&index,$&available_dbm,$&end_s" >> levels.csv
+  let index = index + 1
 end
 .endc
 .end

@@ -1,6 +1,11 @@
 * board and tester around the macro
 
 .param tester=0 trim_code=7 ibias_scale=1
+
+* every time step of a transient bench scales with this, so that a run at
+* half the step shows what the step costs in accuracy
+.param step_scale=1
+.csparam step_scale={step_scale}
 .param sleep_at=1 sleep_for=1 gate_at=1 gate_for=1
 .param vsupply={tester ? 1.8 : corner_supply}
 .param bit0={trim_code-2*floor(trim_code/2)}

@@ -1,11 +1,11 @@
-wake bench: trim, a 4 GHz tone through the macro, sleep, then wake with the code held
+wake bench: trim, a 4 GHz tone through the macro, then the wake from a settled sleep with the code held
 .include ../ip/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
 
 vvdd vdd 0 {vsupply}
 
-* -30 dBm available from 50 ohm, ac coupled, all through the run
+* -30 dBm available from 50 ohm, ac coupled, all through both runs
 vin src 0 dc 0 sin(0 20m 4g)
 rsource src srcac 50
 cblock srcac rfin 10p
@@ -14,16 +14,23 @@ rload rfout 0 50
 .control
 set num_threads=1
 source $ROOT/benches/trim.ctl
-
-* on for 100 ns, asleep for 600 ns, then on again for 300 ns
-alterparam sleep_at=100n
-alterparam sleep_for=600n
-reset
-
-save v(rfout) v(ensrc) i(vvdd) i(vibias) v(rfin) v(ibias) v(trim0) v(trim1) v(trim2) v(trim3) v(en) v(vb1_test) v(vdd)
-tran 5p 1000n 0 10p
 set wr_vecnames
 set wr_singlescale
-wrdata wake.txt v(rfout) v(ensrc) i(vvdd) i(vibias) v(rfin) v(ibias) v(trim0) v(trim1) v(trim2) v(trim3) v(en) v(vb1_test) v(vdd)
+
+* the tone's level when on, the reference of the wake
+save v(rfout)
+let step = 2.5p*step_scale
+let largest = 5p*step_scale
+tran $&step 60n 0 $&largest
+wrdata wake_on.txt v(rfout)
+destroy
+
+* from the operating point in sleep, en rises at 20 ns
+let high = @vvdd[dc]
+alter ven dc = 0
+alter @ven[pulse] = [ 0 $&high 20n 100p 100p 1 2 ]
+save v(rfout) v(ensrc) i(vvdd) v(rfin) v(vdd) v(ibias) v(trim0) v(trim1) v(trim2) v(trim3) v(en) v(vb1_test)
+tran $&step 260n 0 $&largest
+wrdata wake.txt v(rfout) v(ensrc) i(vvdd) v(rfin) v(vdd) v(ibias) v(trim0) v(trim1) v(trim2) v(trim3) v(en) v(vb1_test)
 .endc
 .end

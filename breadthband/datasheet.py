@@ -15,8 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from breadthband import BAND_HZ, CONFIG, CORNERS, rf, trim  # noqa: E402
-from breadthband.post import PostError, compression_sweep, envelope_db, mode_edges  # noqa: E402
+from breadthband import BAND_HZ, CENTER_HZ, CONFIG, CORNERS, rf, trim  # noqa: E402
+from breadthband.post import ENVELOPE_PERIODS, PostError, compression_sweep, reference_level  # noqa: E402
 from breadthband.spice import SpiceOutputError, read_touchstone, read_wrdata  # noqa: E402
 
 CONFIGS = {"breadthband": CONFIG, "breadthband_core": "signoff/breadthband_core.toml"}
@@ -237,14 +237,13 @@ def corner_table(run, run_label, columns, cells):
 
 
 def modes_table(run, run_label):
-    """Sleep and off figures at every corner, from the wake and off benches."""
+    """Sleep and off figures at every corner, from the sleep, wake and off benches."""
     return corner_table(run, run_label,
                         ["sleep, uA", "IBIAS in sleep, uA", "sleep entry, ns", "wake, ns", "off, uA",
-                         "lowest pin in off, V", "wake from off, ns"],
-                        [("wake", "sleep_current_ua", ".3g"), ("wake", "sleep_ibias_ua", ".1f"),
-                         ("wake", "sleep_entry_ns", ".0f"), ("wake", "wake_time_ns", ".0f"),
-                         ("off", "off_current_ua", ".3g"), ("off", "off_pin_min_v", ".3f"),
-                         ("off", "wake_from_off_ns", ".0f")])
+                         "lowest pin in off, V"],
+                        [("sleep", "sleep_current_ua", ".3g"), ("sleep", "sleep_ibias_ua", ".1f"),
+                         ("sleep", "sleep_entry_ns", ".0f"), ("wake", "wake_time_ns", ".0f"),
+                         ("off", "off_current_ua", ".3g"), ("off", "off_pin_min_v", ".3f")])
 
 
 def wlan_table(run, run_label):
@@ -366,21 +365,23 @@ def plot_trim(run, out, run_label, target_gm):
 
 
 def plot_wake(run, out, run_label):
-    """En, supply current and output envelope through sleep, at tt and at the slowest corner."""
+    """En, supply current and output envelope through the wake from sleep, at tt and at the slowest corner."""
     wake_ns = {corner: figure(figures_of(corner_folder(run, "wake", corner)), "wake_time_ns",
                               corner_folder(run, "wake", corner)) for corner in CORNERS}
     slowest = max((corner for corner in CORNERS if corner != "tt"), key=wake_ns.get)
     figure_, (enable, current, level) = plt.subplots(3, 1, figsize=(6, 5.6), sharex=True)
     for corner in ("tt", slowest):
-        record = read_wrdata(corner_folder(run, "wake", corner) / "wake.txt")
-        fall, _ = mode_edges(record, f"wake.txt at {corner}")
+        folder = corner_folder(run, "wake", corner)
+        record = read_wrdata(folder / "wake.txt")
+        reference = reference_level(folder, "wake_on.txt")
         label = f"{corner}, wake {wake_ns[corner]:.0f} ns"
         colour = COLOURS[corner]
         enable.plot(1e9 * record["time"], record["v(ensrc)"], color=colour, label=label)
         times, supply = rf.moving_mean(record["time"], -record["i(vvdd)"], 1e-9, 10e-12)
         current.semilogy(1e9 * times, 1e3 * np.maximum(supply, 1e-9), color=colour, label=label)
-        times, envelope = envelope_db(record, fall)[:2]
-        level.plot(1e9 * times, envelope, color=colour, label=label)
+        times, amplitude = rf.tone_envelope(record["time"], record["v(rfout)"], CENTER_HZ, ENVELOPE_PERIODS)
+        level.plot(1e9 * times, rf.db20(np.maximum(amplitude, 1e-9 * reference) / reference),
+                   color=colour, label=label)
     level.axhspan(-1, 1, color="0.9", zorder=0)
     level.set_ylim(-30, 3)
     enable.set_ylabel("EN source (V)")
@@ -390,7 +391,7 @@ def plot_wake(run, out, run_label):
     for axis in (enable, current, level):
         axis.grid(True, which="both", linewidth=0.3)
     enable.legend(fontsize=7, ncol=2)
-    enable.set_title("sleep and wake with a -30 dBm tone at 4 GHz, trim code held, extracted core",
+    enable.set_title("wake from a settled sleep with a -30 dBm tone at 4 GHz, trim code held, extracted core",
                      fontsize=8)
     footer(figure_, run_label)
     figure_.tight_layout(rect=(0, 0.02, 1, 1))

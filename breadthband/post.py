@@ -116,12 +116,18 @@ def compression(folder, args):
 
 def compression_sweep(folder):
     """Available input power and output power at 4 GHz of each level, in dBm."""
+    label = "compression.txt"
+    record = read_wrdata(folder / label)
+    _vectors(record, ["v(rfout)"], label)
+    time = record["time"]
     pin = []
     pout = []
-    for index, emf in _read_levels(folder / "levels.csv"):
-        record = read_wrdata(folder / f"tran_{index}.txt")
-        output = _tone(record, "v(rfout)", f"tran_{index}.txt")
-        pin.append(float(rf.available_power_dbm(emf)))
+    for available_dbm, end in _read_dwells(folder / "levels.csv"):
+        held = time <= end * (1 + 1e-9)
+        if time[-1] < end * (1 - 1e-9):
+            raise PostError(f"{label} ends at {time[-1]:g} s, before the level that ends at {end:g} s")
+        output = _tone({"time": time[held], "v(rfout)": record["v(rfout)"][held]}, "v(rfout)", label)
+        pin.append(available_dbm)
         pout.append(float(rf.load_power_dbm(output)))
     return pin, pout
 
@@ -150,6 +156,30 @@ def _read_levels(path):
     return sorted(levels.items())
 
 
+def _read_dwells(path):
+    """Each level's available power in dBm and the end of its dwell, in the order held."""
+    lines = _read_rows(path)
+    if not lines or [field.strip() for field in lines[0].split(",")] != ["index", "available_dbm", "end_s"]:
+        raise PostError(f"{path}: header must be 'index,available_dbm,end_s'")
+
+    levels = {}
+    for line in lines[1:]:
+        fields = [field.strip() for field in line.split(",")]
+        try:
+            index, available_dbm, end = int(fields[0]), float(fields[1]), float(fields[2])
+        except (ValueError, IndexError):
+            raise PostError(f"{path}: unreadable row {line!r}") from None
+        if len(fields) != 3 or not (math.isfinite(available_dbm) and math.isfinite(end) and end > 0):
+            raise PostError(f"{path}: unusable row {line!r}")
+        if index in levels:
+            raise PostError(f"{path}: index {index} is repeated")
+        levels[index] = (available_dbm, end)
+    ordered = [levels[index] for index in sorted(levels)]
+    if any(later[1] <= earlier[1] for earlier, later in zip(ordered, ordered[1:])):
+        raise PostError(f"{path}: the dwells do not follow each other in time")
+    return ordered
+
+
 def _tone(record, name, label):
     if "time" not in record or name not in record:
         raise PostError(f"{label} needs vectors time and {name}")
@@ -169,20 +199,19 @@ def function(folder, args):
     if not emf > 0:
         raise PostError("function.txt: source tone has zero amplitude")
     settled = _read_value(folder / "supply_op.txt")
+    powerup = read_wrdata(folder / "powerup.txt")
     return [("gain_db", float(rf.db20(2 * output / emf))),
-            ("startup_ns", 1e9 * startup_time(record, emf, settled, "function.txt"))]
+            ("startup_ns", 1e9 * startup_time(powerup, settled, "powerup.txt"))]
 
 
-def startup_time(record, emf, settled, label):
-    """Time from the start of the record until the supply current settles, before the tone starts."""
-    if "i(vvdd)" not in record:
-        raise PostError(f"{label} has no vector i(vvdd)")
+def startup_time(record, settled, label):
+    """Time from the supply ramp's start until the supply current settles, by the end of the power-up."""
+    _vectors(record, ["i(vvdd)"], label)
     time = record["time"]
-    tone_start = time[np.flatnonzero(np.abs(record["v(src)"]) > 0.01 * emf)[0]]
     try:
-        return rf.settling_time(time, -record["i(vvdd)"], settled, STARTUP_TOLERANCE, tone_start) - time[0]
+        return rf.settling_time(time, -record["i(vvdd)"], settled, STARTUP_TOLERANCE, time[-1]) - time[0]
     except rf.MeasurementError as error:
-        raise PostError(f"{label}: the supply current has not settled when the tone starts: {error}") from None
+        raise PostError(f"{label}: the supply current has not settled by the end of the power-up: {error}") from None
 
 
 def _read_value(path):
@@ -201,7 +230,7 @@ def _read_value(path):
 # the envelope is read over 1 ns windows, four periods of the tone
 ENVELOPE_PERIODS = 4
 WAKE_TOLERANCE_DB = 1.0
-# the level before sleep is taken over this time before en falls
+# the level when on is taken over this span at the end of its record
 REFERENCE_SPAN = 40e-9
 # a settled figure must hold this long before the record ends
 HOLD = 50e-9
@@ -221,63 +250,55 @@ def _vectors(record, names, label):
         raise PostError(f"{label} lacks {', '.join(missing)}")
 
 
-def mode_edges(record, label):
-    """Times at which en falls and then rises again through half its high level."""
-    _vectors(record, ["v(ensrc)"], label)
-    time, enable = record["time"], record["v(ensrc)"]
-    half = 0.5 * enable[0]
-    fall = rf.crossing_time(time, enable, half, rising=False)
-    return fall, rf.crossing_time(time, enable, half, rising=True, after=fall)
-
-
-def envelope_db(record, fall):
-    """Envelope of the tone at rfout in dB against its level over the span before en falls."""
+def wake_time(record, rise, reference, label):
+    """Time from en rising until the envelope stays within the tolerance of the reference level."""
     times, amplitude = rf.tone_envelope(record["time"], record["v(rfout)"], CENTER_HZ, ENVELOPE_PERIODS)
-    before = amplitude[(times > fall - REFERENCE_SPAN) & (times <= fall)]
-    if before.size == 0 or not np.all(before > 0):
-        raise PostError("no tone at rfout before en falls")
-    reference = float(np.mean(before))
     # a silent window reads 180 dB down rather than minus infinity
-    return times, rf.db20(np.maximum(amplitude, 1e-9 * reference) / reference), reference
-
-
-def wake_figures(record, fall, rise, label):
-    """Time from en rising until the envelope stays within the tolerance of its level before sleep."""
-    times, level, reference = envelope_db(record, fall)
+    level = rf.db20(np.maximum(amplitude, 1e-9 * reference) / reference)
     after = times > rise
     try:
         settled = rf.settled_from(times[after], np.abs(level[after]) <= WAKE_TOLERANCE_DB, HOLD)
     except rf.MeasurementError as error:
         raise PostError(f"{label}: the tone at rfout does not come back: {error}") from None
     final = float(np.mean(level[times > times[-1] - HOLD]))
-    return 1e9 * (settled - rise), final, reference
+    return 1e9 * (settled - rise), final
 
 
-def wake(folder, args):
-    label = "wake.txt"
+def reference_level(folder, label):
+    """The tone's envelope at rfout over the span that ends the record of the macro on."""
     record = read_wrdata(folder / label)
-    _vectors(record, ["v(rfout)", "i(vvdd)", "i(vibias)", *PINS], label)
-    fall, rise = mode_edges(record, label)
-    wake_ns, final_db, reference = wake_figures(record, fall, rise, label)
+    _vectors(record, ["v(rfout)"], label)
+    times, amplitude = rf.tone_envelope(record["time"], record["v(rfout)"], CENTER_HZ, ENVELOPE_PERIODS)
+    level = amplitude[times > times[-1] - REFERENCE_SPAN]
+    if level.size == 0 or not np.all(level > 0):
+        raise PostError(f"{label}: no tone at rfout")
+    return float(np.mean(level))
+
+
+def sleep(folder, args):
+    label = "sleep.txt"
+    record = read_wrdata(folder / label)
+    _vectors(record, ["i(vvdd)", "i(vibias)", "v(ensrc)", *PINS], label)
+    time, enable = record["time"], record["v(ensrc)"]
+    fall = rf.crossing_time(time, enable, 0.5 * enable[0], rising=False)
+    end = time[-1]
 
     # supply current less the pin's, over one period of the tone
-    time = record["time"]
-    excess_time, excess = rf.moving_mean(time, -record["i(vvdd)"] - record["i(vibias)"],
-                                         1 / CENTER_HZ, CURRENT_STEP)
-    asleep = (excess_time > fall) & (excess_time < rise)
+    excess = -record["i(vvdd)"] - record["i(vibias)"]
+    mean_time, mean = rf.moving_mean(time, excess, 1 / CENTER_HZ, CURRENT_STEP)
+    asleep = mean_time > fall
     try:
-        entered = rf.settled_from(excess_time[asleep], excess[asleep] < ENTRY_MARGIN, HOLD)
+        entered = rf.settled_from(mean_time[asleep], mean[asleep] < ENTRY_MARGIN, HOLD)
     except rf.MeasurementError as error:
         raise PostError(f"{label}: the supply current does not fall in sleep: {error}") from None
-    sleep_current = rf.window_mean(time, -record["i(vvdd)"] - record["i(vibias)"], rise - SLEEP_WINDOW, rise)
-    earlier = rf.window_mean(time, -record["i(vvdd)"] - record["i(vibias)"],
-                             rise - 2 * SLEEP_WINDOW, rise - SLEEP_WINDOW)
-    pin_current = rf.window_mean(time, record["i(vibias)"], rise - SLEEP_WINDOW, rise)
+    sleep_current = rf.window_mean(time, excess, end - SLEEP_WINDOW, end)
+    earlier = rf.window_mean(time, excess, end - 2 * SLEEP_WINDOW, end - SLEEP_WINDOW)
+    pin_current = rf.window_mean(time, record["i(vibias)"], end - SLEEP_WINDOW, end)
 
     # an unsettled sleep current is left out, so its row reads as not measured
     figures = []
     if abs(sleep_current - earlier) > max(SLEEP_SETTLED, 0.1 * abs(sleep_current)):
-        print(f"wake: {label}: the sleep current has not settled, {1e6 * earlier:.4g} uA, "
+        print(f"sleep: {label}: the sleep current has not settled, {1e6 * earlier:.4g} uA, "
               f"then {1e6 * sleep_current:.4g} uA, so sleep_current_ua is not given", file=sys.stderr)
     else:
         figures.append(("sleep_current_ua", 1e6 * sleep_current))
@@ -285,10 +306,20 @@ def wake(folder, args):
     return figures + [("sleep_current_before_ua", 1e6 * earlier),
                       ("sleep_ibias_ua", 1e6 * pin_current),
                       ("sleep_entry_ns", 1e9 * (entered - fall)),
-                      ("wake_time_ns", wake_ns),
-                      ("wake_final_db", final_db),
-                      ("rfout_before_sleep_mv", 1e3 * reference),
-                      ("pin_min_v", min(float(np.min(record[name])) for name in PINS))]
+                      ("sleep_pin_min_v", min(float(np.min(record[name])) for name in PINS))]
+
+
+def wake(folder, args):
+    reference = reference_level(folder, "wake_on.txt")
+    label = "wake.txt"
+    record = read_wrdata(folder / label)
+    _vectors(record, ["v(rfout)", "v(ensrc)", *PINS], label)
+    rise = rf.crossing_time(record["time"], record["v(ensrc)"], 0.5 * np.max(record["v(ensrc)"]), rising=True)
+    wake_ns, final_db = wake_time(record, rise, reference, label)
+    return [("wake_time_ns", wake_ns),
+            ("wake_final_db", final_db),
+            ("rfout_before_sleep_mv", 1e3 * reference),
+            ("pin_min_v", min(float(np.min(record[name])) for name in PINS))]
 
 
 # off: the current is averaged over the last 2 us of 20, against the 2 us before
@@ -297,11 +328,6 @@ OFF_SETTLED = 0.05e-6
 
 
 def off(folder, args):
-    on = read_wrdata(folder / "off_on.txt")
-    _vectors(on, ["v(rfout)"], "off_on.txt")
-    times, amplitude = rf.tone_envelope(on["time"], on["v(rfout)"], CENTER_HZ, ENVELOPE_PERIODS)
-    reference = float(np.mean(amplitude[times > times[-1] - REFERENCE_SPAN]))
-
     label = "off.txt"
     record = read_wrdata(folder / label)
     _vectors(record, ["i(vvdd)", "i(vibias)", *PINS], label)
@@ -313,25 +339,21 @@ def off(folder, args):
         raise PostError(f"{label}: the off current has not settled: {1e6 * earlier:.4g} uA, "
                         f"then {1e6 * current:.4g} uA")
     pin_current = rf.window_mean(time, record["i(vibias)"], end - OFF_WINDOW, end)
-
-    label = "off_wake.txt"
-    waking = read_wrdata(folder / label)
-    _vectors(waking, ["v(rfout)", "v(ensrc)"], label)
-    rise = rf.crossing_time(waking["time"], waking["v(ensrc)"], 0.5 * np.max(waking["v(ensrc)"]), rising=True)
-    times, amplitude = rf.tone_envelope(waking["time"], waking["v(rfout)"], CENTER_HZ, ENVELOPE_PERIODS)
-    after = times > rise
-    try:
-        level = rf.db20(np.maximum(amplitude[after], 1e-9 * reference) / reference)
-        settled = rf.settled_from(times[after], np.abs(level) <= WAKE_TOLERANCE_DB, HOLD)
-    except rf.MeasurementError as error:
-        raise PostError(f"{label}: the tone at rfout does not come back: {error}") from None
-
     return [("off_current_ua", 1e6 * current),
             ("off_current_before_ua", 1e6 * earlier),
             ("off_ibias_ua", 1e6 * pin_current),
             ("off_ibias_pin_v", float(record["v(ibias)"][-1])),
-            ("off_pin_min_v", min(float(np.min(record[name])) for name in PINS)),
-            ("wake_from_off_ns", 1e9 * (settled - rise))]
+            ("off_pin_min_v", min(float(np.min(record[name])) for name in PINS))]
+
+
+def wake_from_off(folder, args):
+    reference = reference_level(folder, "wake_from_off_on.txt")
+    label = "wake_from_off.txt"
+    record = read_wrdata(folder / label)
+    _vectors(record, ["v(rfout)", "v(ensrc)"], label)
+    rise = rf.crossing_time(record["time"], record["v(ensrc)"], 0.5 * np.max(record["v(ensrc)"]), rising=True)
+    wake_ns, final_db = wake_time(record, rise, reference, label)
+    return [("wake_from_off_ns", wake_ns), ("wake_from_off_final_db", final_db)]
 
 # blocker
 
@@ -447,8 +469,10 @@ BENCHES = {
     "noise": noise,
     "compression": compression,
     "function": function,
+    "sleep": sleep,
     "wake": wake,
     "off": off,
+    "wake_from_off": wake_from_off,
     "blocker": blocker,
 }
 

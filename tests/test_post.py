@@ -255,21 +255,27 @@ def jittered_time(freq, periods, per_period, seed):
     return np.concatenate(([0.0], np.cumsum(steps))) * periods / freq / steps.sum()
 
 
-def write_compression(folder, a1, a3, emfs, freq=4e9):
-    # matched input: the amplifier sees half the source EMF
-    lines = ["index,vsource_peak\n"]
-    for index, emf in enumerate(emfs):
-        lines.append(f"{index},{float(emf)!r}\n")
-        time = jittered_time(freq, 12, 100, seed=index)
+def write_compression(folder, a1, a3, levels_dbm, freq=4e9, dwell=3e-9):
+    # matched input: the amplifier sees half the source EMF; each level holds for a dwell
+    lines = ["index,available_dbm,end_s\n"]
+    times = []
+    outputs = []
+    for index, level_dbm in enumerate(levels_dbm):
+        emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10))
+        time = index * dwell + jittered_time(freq, round(dwell * freq), 100, seed=index)[:-1]
         x = emf / 2 * np.sin(2 * np.pi * freq * time)
-        write_table(folder / f"tran_{index}.txt", {"time": time, "v(rfout)": a1 * x - a3 * x ** 3})
+        times.append(time)
+        outputs.append(a1 * x - a3 * x ** 3)
+        lines.append(f"{index},{float(level_dbm)!r},{(index + 1) * dwell!r}\n")
+    time = np.concatenate(times + [[len(levels_dbm) * dwell]])
+    output = np.concatenate(outputs + [[0.0]])
+    write_table(folder / "compression.txt", {"time": time, "v(rfout)": output})
     (folder / "levels.csv").write_text("".join(lines))
 
 
 def test_compression_of_a_cubic(tmp_path, capsys):
     a1, a3 = 4.0, 58.0
-    emfs = 2 * 0.1 * 10 ** (np.arange(-30, 3.01, 0.5) / 20)
-    write_compression(tmp_path, a1, a3, emfs)
+    write_compression(tmp_path, a1, a3, np.arange(-30, 3.01, 0.5) - 10 * np.log10(2))
     status, figures, error = run_post(capsys, "compression", "--dir", tmp_path)
     assert status == 0, error
 
@@ -280,15 +286,24 @@ def test_compression_of_a_cubic(tmp_path, capsys):
 
 
 def test_compression_refuses_a_missing_record(tmp_path, capsys):
-    write_compression(tmp_path, 4.0, 58.0, 2 * 0.1 * 10 ** (np.arange(-30, 3.01, 3.0) / 20))
-    (tmp_path / "tran_4.txt").unlink()
+    write_compression(tmp_path, 4.0, 58.0, np.arange(-30, 3.01, 3.0))
+    (tmp_path / "compression.txt").unlink()
     status, figures, error = run_post(capsys, "compression", "--dir", tmp_path)
     assert status != 0 and figures == {}
-    assert "tran_4.txt" in error
+    assert "compression.txt" in error
+
+
+def test_compression_refuses_a_record_that_stops_short(tmp_path, capsys):
+    write_compression(tmp_path, 4.0, 58.0, np.arange(-30, 3.01, 3.0))
+    levels = tmp_path / "levels.csv"
+    levels.write_text(levels.read_text() + "12,6.0,1e-6\n")
+    status, figures, error = run_post(capsys, "compression", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+    assert "before the level" in error
 
 
 def test_compression_refuses_a_garbled_level(tmp_path, capsys):
-    write_compression(tmp_path, 4.0, 58.0, 2 * 0.1 * 10 ** (np.arange(-30, 3.01, 3.0) / 20))
+    write_compression(tmp_path, 4.0, 58.0, np.arange(-30, 3.01, 3.0))
     levels = tmp_path / "levels.csv"
     levels.write_text(levels.read_text().replace("\n3,", "\n3,x"))
     status, _, error = run_post(capsys, "compression", "--dir", tmp_path)
@@ -296,15 +311,16 @@ def test_compression_refuses_a_garbled_level(tmp_path, capsys):
     assert "levels.csv" in error
 
 
-def write_function(folder, tau, tone_start=520e-9, stop=600e-9, freq=4e9):
-    # supply current rising as 1 - exp(-t/tau) to 8 mA, tone from tone_start
-    time = np.concatenate((np.linspace(0, tone_start, 2000, endpoint=False),
-                           tone_start + jittered_time(freq, round((stop - tone_start) * freq), 100, seed=1)))
-    on = time >= tone_start
-    emf = np.where(on, 0.02 * np.sin(2 * np.pi * freq * (time - tone_start)), 0.0)
-    output = np.where(on, 0.05 * np.sin(2 * np.pi * freq * (time - tone_start) + 2.0), 0.0) + 0.9
-    current = -8e-3 * (1 - np.exp(-time / tau))
-    write_table(folder / "function.txt", {"time": time, "v(rfout)": output, "v(src)": emf, "i(vvdd)": current})
+def write_function(folder, tau, stop=600e-9, freq=4e9):
+    # supply current rising as 1 - exp(-t/tau) to 8 mA over the power-up, then the tone from the
+    # operating point
+    time = np.linspace(0, stop, 601)
+    write_table(folder / "powerup.txt", {"time": time, "i(vvdd)": -8e-3 * (1 - np.exp(-time / tau))})
+    time = jittered_time(freq, 160, 100, seed=1)
+    emf = 0.02 * np.sin(2 * np.pi * freq * time)
+    output = 0.05 * np.sin(2 * np.pi * freq * time + 2.0) + 0.9
+    write_table(folder / "function.txt", {"time": time, "v(rfout)": output, "v(src)": emf,
+                                          "i(vvdd)": np.full_like(time, -8e-3)})
     (folder / "supply_op.txt").write_text("8e-3\n")
 
 
@@ -327,7 +343,7 @@ def test_function_refuses_a_garbled_operating_point(tmp_path, capsys, text):
     assert "supply_op.txt" in error
 
 
-def test_function_refuses_a_supply_still_settling_at_the_tone(tmp_path, capsys):
+def test_function_refuses_a_supply_still_settling_at_the_end_of_the_power_up(tmp_path, capsys):
     write_function(tmp_path, 150e-9)
     status, figures, error = run_post(capsys, "function", "--dir", tmp_path)
     assert status != 0 and figures == {}
