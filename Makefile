@@ -85,6 +85,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 setup:
 	command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq patch; }
+	test -x /usr/bin/time || { apt-get update -qq && apt-get install -y -qq time; }
 	python3 -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 # the main job at typical: power-up, trim and a 4 GHz tone through the whole macro
@@ -98,6 +99,16 @@ trim-target: layout
 # every bench once at the crossings the locked corners leave out, into doc/crossings.rst
 crossings: layout
 	python3 -m breadthband.crossings
+
+# the transient benches at tt at their step, half of it and the step they replaced, into doc/datasheet/steps.rst
+.PHONY: steps
+steps: layout
+	python3 -m breadthband.steps
+
+# the wake from off at every locked corner, a reported figure, into doc/datasheet/wake_from_off.rst
+.PHONY: wake-from-off
+wake-from-off: layout
+	python3 -m breadthband.wake_from_off
 
 # group delay drift with temperature and supply at each process and passive corner, into doc/ranging.rst
 .PHONY: ranging
@@ -123,6 +134,10 @@ datasheet: setup
 # unit tests, then every sign-off configuration in full, then what is still open
 test: setup layout model
 	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -o build/signoff-time.txt -f '%e %U %S' signoff run $$config || exit 1; \
+	  awk -v config=$$config '{ printf "sign-off run of %s: %.0f s wall, %.0f s of processor time (%.0f s user, %.0f s system), %.1f minutes of one core\n", config, $$1, $$2 + $$3, $$2, $$3, ($$2 + $$3) / 60 }' build/signoff-time.txt; \
+	done
 	@echo "signoff/pending, figures and parts not met yet:"
 	@cat signoff/pending

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from breadthband import CONFIG
 
-BENCHES = ["function", "sparam", "noise", "supply", "compression", "wake", "off", "blocker"]
+BENCHES = ["function", "sparam", "noise", "supply", "compression", "sleep", "wake", "off", "blocker"]
 
 # name, locked corner, settings over it, what it is
 CROSSINGS = [
