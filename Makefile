@@ -2,10 +2,13 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
+# the lower band's macro: its netlists, benches and layout scripts sit in folders of this name
+MACRO = sky130
+
 .PHONY: block-%
 
 # one block bench in plain ngspice, at one kit corner
-block-%: benches/blocks/%.sp
+block-%: benches/$(MACRO)/blocks/%.sp
 	mkdir -p build/blocks/$*
 	printf '.lib $(KIT_LIB) $(CORNER)\n' > build/blocks/$*/kit.spice
 	cd build/blocks/$* && ngspice -b $(CURDIR)/$< > run.log 2>&1 || { tail -20 run.log; exit 1; }
@@ -14,7 +17,7 @@ block-%: benches/blocks/%.sp
 
 
 # trim_dac code sweep with device mismatch, ten fixed seeds at tt
-block-trim_dac-mismatch: benches/blocks/trim_dac_mismatch.sp ip/trim_dac.sp
+block-trim_dac-mismatch: benches/$(MACRO)/blocks/trim_dac_mismatch.sp ip/$(MACRO)/trim_dac.sp
 	mkdir -p build/blocks/trim_dac_mismatch
 	printf '.lib $(KIT_LIB) tt\n' > build/blocks/trim_dac_mismatch/kit.spice
 	cd build/blocks/trim_dac_mismatch && for seed in 1 2 3 4 5 6 7 8 9 10; do \
@@ -47,7 +50,7 @@ block-trim_dac-mismatch: benches/blocks/trim_dac_mismatch.sp ip/trim_dac.sp
 
 # layout in magic from the kit's generators, one block or the whole core
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_BLOCKS = $(basename $(notdir $(filter-out layout/common.tcl layout/build.tcl,$(wildcard layout/*.tcl))))
+LAYOUT_BLOCKS = $(basename $(notdir $(filter-out layout/$(MACRO)/common.tcl layout/$(MACRO)/build.tcl,$(wildcard layout/$(MACRO)/*.tcl))))
 
 .PHONY: layout $(addprefix layout-,$(LAYOUT_BLOCKS))
 
@@ -55,11 +58,11 @@ layout: build/layout/breadthband_core.gds build/layout/breadthband_core.lef
 
 $(addprefix layout-,$(LAYOUT_BLOCKS)): layout-%: build/layout/%.gds
 
-build/layout/breadthband_core.gds: $(filter-out layout/breadthband_core.tcl,$(wildcard layout/*.tcl))
+build/layout/breadthband_core.gds: $(filter-out layout/$(MACRO)/breadthband_core.tcl,$(wildcard layout/$(MACRO)/*.tcl))
 
-build/layout/%.gds: layout/%.tcl layout/common.tcl layout/build.tcl
+build/layout/%.gds: layout/$(MACRO)/%.tcl layout/$(MACRO)/common.tcl layout/$(MACRO)/build.tcl
 	mkdir -p build/layout
-	BLOCK=$* $(MAGIC) layout/build.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	BLOCK=$* $(MAGIC) layout/$(MACRO)/build.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
 # the core's LEF abstract, written with its GDS
@@ -69,7 +72,7 @@ build/layout/breadthband_core.lef: build/layout/breadthband_core.gds
 # picture of the drawn core for the documents
 .PHONY: layout-png
 layout-png: build/layout/breadthband_core.gds layout/render.py
-	python3 layout/render.py $< doc/layout.png --width 700
+	python3 layout/render.py $< doc/layout.png --width 700 --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # behavioural model, compiled for ngspice
 .PHONY: model

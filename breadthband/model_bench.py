@@ -21,7 +21,7 @@ from breadthband.spice import SpiceOutputError, read_touchstone, read_wrdata
 # signoff starts a command bench in the project's root, which under a planted
 # fault is a patched copy, so paths are taken from the working folder and not
 # from this file
-DECKS = Path("benches") / "model"
+DECKS = Path("benches") / "sky130" / "model"
 OSDI = Path("build") / "model" / "breadthband.osdi"
 
 # single-tone levels on the core, available power in dBm, the last near the lowest P1dB
@@ -70,17 +70,17 @@ def simulate_core_decks(folder, header, netlist):
     """The sparam and noise benches' own decks, then a short power sweep, all on the given netlist."""
     root = Path.cwd()
     (folder / "paths.inc").write_text(
-        f'.include "{header}"\n.include "{netlist}"\n.include "{root}/ip/breadthband.sp"\n')
+        f'.include "{header}"\n.include "{netlist}"\n.include "{root}/ip/sky130/breadthband.sp"\n')
 
     # what signoff does to a deck of its own: the netlist in place of the
     # deck's include, and the project's root for $ROOT
     signoff_deck = {
-        ".include ../ip/breadthband.sp": ".include paths.inc",
-        ".include harness.inc": f'.include "{root}/benches/harness.inc"',
+        ".include ../../ip/sky130/breadthband.sp": ".include paths.inc",
+        ".include harness.inc": f'.include "{root}/benches/sky130/harness.inc"',
         "$ROOT": str(root),
     }
     for bench in ("sparam", "noise"):
-        run_deck(folder, Path("benches") / f"{bench}.sp", signoff_deck)
+        run_deck(folder, Path("benches") / "sky130" / f"{bench}.sp", signoff_deck)
     run_deck(folder, DECKS / "core_sweep.sp", {
         "@ROOT@": str(root),
         "@LEVELS@": " ".join(str(level) for level in SWEEP_DBM),

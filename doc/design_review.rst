@@ -153,7 +153,7 @@ Review of the revised plan
      - Design notes below.
    * - p2
      - The inductor model's 40 fF per nH at each terminal also stands for the lead from the core's edge.
-     - ip/inductor.sp.
+     - ip/sky130/inductor.sp.
    * - p3
      - M1 runs at 19.1 uA/um at tt after trim, under the 25 uA/um of the plan.
      - Trim sweep of the sparam bench (1.99 mA in 104 um at code 7, tt, extracted core).
@@ -232,7 +232,7 @@ Minor cases of the same review:
      - fix
    * - v1
      - With EN low during the trim sweep, every operating point is a sleep point and the trim refuses.
-     - The harness holds EN at the supply through the trim. The wake and off benches take EN low only after it, by a parameter altered after ``benches/trim.ctl`` has run.
+     - The harness holds EN at the supply through the trim. The wake and off benches take EN low only after it, by a parameter altered after ``benches/sky130/trim.ctl`` has run.
    * - v2
      - A wake figure judged against a short run's own end can pass a slow tail.
      - The reference is the tone's envelope over the 40 ns before EN falls, and the envelope must stay within 1 dB for the last 50 ns of the record or the run gives no figure. The envelope at the run's end is printed as ``wake_final_db`` (-0.056 to +0.007 dB in the sign-off run).

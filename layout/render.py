@@ -1,7 +1,6 @@
-"""Render a GDS to a PNG with the kit's KLayout layer colours."""
+"""Render a GDS to a PNG with a kit's KLayout layer colours."""
 
 import argparse
-import os
 
 import klayout.lay as lay
 
@@ -11,13 +10,12 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("--layers", required=True, help="the kit's KLayout layer properties (.lyp)")
     args = parser.parse_args()
 
     view = lay.LayoutView()
     view.load_layout(args.gds, True)
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                              "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    view.load_layer_props(properties)
+    view.load_layer_props(args.layers)
     view.max_hier()
     view.zoom_fit()
     box = view.box()

@@ -11,7 +11,7 @@ INDUCTANCE = 3.8e-9
 
 DECK = """inductor model check
 .lib {kit} {corner}
-.include {root}/ip/inductor.sp
+.include {root}/ip/sky130/inductor.sp
 .temp {temp}
 xl a 0 0 inductor ind={inductance}
 vprobe a 0 dc 1 ac 1

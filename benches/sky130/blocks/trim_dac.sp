@@ -1,6 +1,6 @@
 trim_dac block bench
 .include kit.spice
-.include ../../ip/trim_dac.sp
+.include ../../../ip/sky130/trim_dac.sp
 
 xdac vddl 0 ibias trim0 trim1 trim2 trim3 en iout en_b trim_dac
 

@@ -1,5 +1,5 @@
 foreach region {supply_filter trim_dac input_stage output_stage} {
-    source layout/$region.tcl
+    source layout/sky130/$region.tcl
 }
 
 # region origins in the core, um

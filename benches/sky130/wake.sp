@@ -1,5 +1,5 @@
 wake bench: trim, a 4 GHz tone through the macro, sleep, then wake with the code held
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -13,7 +13,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 
 * on for 100 ns, asleep for 600 ns, then on again for 300 ns
 alterparam sleep_at=100n

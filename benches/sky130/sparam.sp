@@ -1,5 +1,5 @@
 sparam bench: trim, then s-parameters after trim and at the mid code, wide and across the band
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -12,7 +12,7 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 
 * 50 MHz steps, with 0.1, 2.45, 5.5 and 15 GHz as points
 sp lin 300 0.05e9 15e9

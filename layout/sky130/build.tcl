@@ -1,9 +1,9 @@
-# magic -dnull -noconsole -rcfile sky130A.magicrc layout/build.tcl, with BLOCK set,
+# magic -dnull -noconsole -rcfile sky130A.magicrc layout/sky130/build.tcl, with BLOCK set,
 # run from the project's root; writes build/layout/BLOCK.mag and BLOCK.gds, and the core's LEF
 
 set block $::env(BLOCK)
-source layout/common.tcl
-source layout/$block.tcl
+source layout/sky130/common.tcl
+source layout/sky130/$block.tcl
 draw_$block
 
 load $block

@@ -1,5 +1,5 @@
 noise bench: trim, then small-signal .noise across the band, 4 GHz among the points
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -13,7 +13,7 @@ rload rfout 0 50 noisy=0
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 
 noise v(rfout) vin lin 33 2.8e9 5.2e9 1
 

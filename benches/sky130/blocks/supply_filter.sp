@@ -1,6 +1,6 @@
 supply_filter block bench
 .include kit.spice
-.include ../../ip/supply_filter.sp
+.include ../../../ip/sky130/supply_filter.sp
 
 .param supply=1.8
 .param core_current=4m

@@ -1,5 +1,5 @@
 compression bench: trim, then a transient power sweep at 4 GHz
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -13,7 +13,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 
 * -36 to -6 dBm available in 2 dB steps, 60 ns each so that the bias rc settles
 echo "index,vsource_peak" > levels.csv

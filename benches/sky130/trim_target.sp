@@ -1,5 +1,5 @@
 trim target bench: input match and transconductance at every code, tester conditions
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -11,7 +11,7 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 
 * the match is judged at the corner's temperature and supply
 echo "code,s11_max_db,zin_real_4g,zin_imag_4g" > match.csv

@@ -1,5 +1,5 @@
 supply bench: trim, then the transfer from the vdd pin to the loaded output
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -13,7 +13,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 
 ac dec 40 10meg 1g
 let transfer = db(v(rfout))

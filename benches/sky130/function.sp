@@ -1,5 +1,5 @@
 function bench: trim, power-up of the whole macro, then a -30 dBm tone at 4 GHz
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -15,7 +15,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 
 * settled supply current, the reference of the start-up time
 op

@@ -1,5 +1,5 @@
 blocker bench: trim, then a -40 dBm tone at 4 GHz alone and beside a WLAN blocker
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -15,7 +15,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 
 * every tone is a multiple of 50 MHz, so a 20 ns window holds whole periods of
 * each. Five windows, 100 ns or about three times the 35 ns vb1 filter, let the

@@ -5,7 +5,7 @@ trim_dac mismatch bench
 .param MC_MM_SWITCH=1
 .include seed.spice
 
-.include ../../ip/trim_dac.sp
+.include ../../../ip/sky130/trim_dac.sp
 
 xdac vddl 0 ibias trim0 trim1 trim2 trim3 en iout en_b trim_dac
 

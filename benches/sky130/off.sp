@@ -1,5 +1,5 @@
 off bench: trim, then off with the bias current gated by the chip, and the wake from off
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -13,7 +13,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 set wr_vecnames
 set wr_singlescale
 

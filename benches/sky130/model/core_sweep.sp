@@ -1,7 +1,7 @@
 model bench, core: trim, then a short transient power sweep at 4 GHz
 .include paths.inc
 .param corner_supply={vdd}
-.include @ROOT@/benches/harness.inc
+.include @ROOT@/benches/sky130/harness.inc
 
 vvdd vdd 0 {vsupply}
 
@@ -13,7 +13,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source @ROOT@/benches/trim.ctl
+source @ROOT@/benches/sky130/trim.ctl
 
 echo "index,vsource_peak" > core_levels.csv
 save v(rfin) v(rfout)

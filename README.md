@@ -23,19 +23,19 @@ The input is a common-gate stage whose transconductance sets the input resistanc
        VSS_IN                            [cs_bias] VB2 (RC, MIM to VSS)
 ```
 
-LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/inductor.sp`); everything else is the core, `breadthband_core`.
+LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/sky130/inductor.sp`); everything else is the core, `breadthband_core`.
 
 | block | file | contents |
 |---|---|---|
-| breadthband | ip/breadthband.sp | the macro: the core and its four inductors |
-| breadthband_core | ip/breadthband_core.sp | the core, instantiating the six blocks below |
-| cg_input | ip/cg_input.sp | M1 (52 fingers) in an isolated p-well, drain trim CD1, gate and body decoupling |
-| cg_bias | ip/cg_bias.sp | replica of M1 (6 fingers), VB1 filter, VB1_TEST resistor, body resistor, VB1 clamp for sleep |
-| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 9 fixed and 15 switched unit sources (lvt pfets, L = 4 um), steering switches (hvt pfets), bit inverters, the NAND gates that open every switch in sleep, and EN's inverters |
-| cs_output | ip/cs_output.sp | Cc, M2, RD2 and the output blocking capacitor Cout (2 pF) |
-| cs_bias | ip/cs_bias.sp | mirror leg of 16 units from the reference with its sleep switch (an hvt pfet), replica of M2, VB2 filter and decoupling, VB2 clamp for sleep |
-| supply_filter | ip/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO (supply_filter block bench, schematic, tt) |
-| inductor | ip/inductor.sp | L, metal5 DC resistance, loss for Q = 8 at 4 GHz, 40 fF per nH to VSS a side, 10 fF across |
+| breadthband | ip/sky130/breadthband.sp | the macro: the core and its four inductors |
+| breadthband_core | ip/sky130/breadthband_core.sp | the core, instantiating the six blocks below |
+| cg_input | ip/sky130/cg_input.sp | M1 (52 fingers) in an isolated p-well, drain trim CD1, gate and body decoupling |
+| cg_bias | ip/sky130/cg_bias.sp | replica of M1 (6 fingers), VB1 filter, VB1_TEST resistor, body resistor, VB1 clamp for sleep |
+| trim_dac | ip/sky130/trim_dac.sp | reference diode on IBIAS, 9 fixed and 15 switched unit sources (lvt pfets, L = 4 um), steering switches (hvt pfets), bit inverters, the NAND gates that open every switch in sleep, and EN's inverters |
+| cs_output | ip/sky130/cs_output.sp | Cc, M2, RD2 and the output blocking capacitor Cout (2 pF) |
+| cs_bias | ip/sky130/cs_bias.sp | mirror leg of 16 units from the reference with its sleep switch (an hvt pfet), replica of M2, VB2 filter and decoupling, VB2 clamp for sleep |
+| supply_filter | ip/sky130/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO (supply_filter block bench, schematic, tt) |
+| inductor | ip/sky130/inductor.sp | L, metal5 DC resistance, loss for Q = 8 at 4 GHz, 40 fF per nH to VSS a side, 10 fF across |
 
 ## Pins
 
@@ -102,7 +102,7 @@ The locked P1dB row names a schematic transient. The core is drawn, so the compr
 
 ## Layout
 
-`layout/breadthband_core.tcl` draws the core in Magic from the kit's device generators, with one script a region: the supply filter's MIM array across the top, the trim DAC, the input stage (M1 and its replica in one deep n-well, the replica's fingers at both ends of M1's row) and the output stage (M2 with its replica at the row's ends, Cc, Cout, RD2, the mirror and the VB2 filter). The sleep parts sit beside the nodes that they switch. EN's inverter and buffer, the bit inverters and the out and dump NAND gates form one row above the DAC's units, and the fixed units' switches take EN_B from a channel line of their own. The VB1 clamp is east of M1's deep n-well, the VB2 clamp between RF's foot and M2's ring, and the mirror's sleep switch under the mirror's drains, in the mirror's n-well. Every pin and inductor terminal is labelled on metal at the core's edge, EN on metal3 beside TRIM0..TRIM3. The core is 400 by 464 um and passes DRC and LVS (`signoff run signoff/breadthband_core.toml`, SIGNOFF PASS). `make layout` also writes the core's LEF abstract, `build/layout/breadthband_core.lef`, with each pin on its own metal and the rest of the cell as obstruction, and the configuration lists it so that signoff checks its size and pins.
+`layout/sky130/breadthband_core.tcl` draws the core in Magic from the kit's device generators, with one script a region: the supply filter's MIM array across the top, the trim DAC, the input stage (M1 and its replica in one deep n-well, the replica's fingers at both ends of M1's row) and the output stage (M2 with its replica at the row's ends, Cc, Cout, RD2, the mirror and the VB2 filter). The sleep parts sit beside the nodes that they switch. EN's inverter and buffer, the bit inverters and the out and dump NAND gates form one row above the DAC's units, and the fixed units' switches take EN_B from a channel line of their own. The VB1 clamp is east of M1's deep n-well, the VB2 clamp between RF's foot and M2's ring, and the mirror's sleep switch under the mirror's drains, in the mirror's n-well. Every pin and inductor terminal is labelled on metal at the core's edge, EN on metal3 beside TRIM0..TRIM3. The core is 400 by 464 um and passes DRC and LVS (`signoff run signoff/breadthband_core.toml`, SIGNOFF PASS). `make layout` also writes the core's LEF abstract, `build/layout/breadthband_core.lef`, with each pin on its own metal and the rest of the cell as obstruction, and the configuration lists it so that signoff checks its size and pins.
 
 ![drawn core](doc/layout.png)
 
@@ -134,7 +134,7 @@ The macro has no synthesised logic. The trim bits are static pins into the DAC's
 
 ## Benches
 
-Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/harness.inc`: the chip's bias generator as a wide-swing cascoded nfet_01v8 sink fed by a PTAT current from its own supply node (`benches/ibias_sink.inc`, which the DAC's block benches use too), which holds its current within 1 % from 0.41 V up and loses it below, can be gated off with a 10 ns edge, and has 0.5 pF on the pin and an ammeter in series; the trim pins and EN through 1 kohm, EN high except over the sleep that the wake and off benches set after the trim; the 150 fF pad; and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
+Plain ngspice decks under `benches/sky130/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/sky130/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/sky130/harness.inc`: the chip's bias generator as a wide-swing cascoded nfet_01v8 sink fed by a PTAT current from its own supply node (`benches/sky130/ibias_sink.inc`, which the DAC's block benches use too), which holds its current within 1 % from 0.41 V up and loses it below, can be gated off with a 10 ns edge, and has 0.5 pF on the pin and an ammeter in series; the trim pins and EN through 1 kohm, EN high except over the sleep that the wake and off benches set after the trim; the 150 fF pad; and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
 
 | bench | analysis | figures |
 |---|---|---|
