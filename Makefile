@@ -100,28 +100,28 @@ trim-target: layout
 
 # every bench once at the crossings the locked corners leave out, into doc/crossings.rst
 crossings: layout
-	python3 -m breadthband.crossings
+	python3 -m breadthband.crossings --macro $(MACRO)
 
 # group delay drift with temperature and supply at each process and passive corner, into doc/ranging.rst
 .PHONY: ranging
 ranging: layout
-	python3 -m breadthband.ranging
+	python3 -m breadthband.ranging --macro $(MACRO)
 
 # the model's two-tone sweep and group delay at every corner, into doc/model_records.rst
 .PHONY: records
 records: layout model
-	python3 -m breadthband.records
+	python3 -m breadthband.records --macro $(MACRO)
 
 # what an integrator takes: extracted netlist, Touchstone files after trim, compiled model
 .PHONY: views
 views: layout model
-	python3 -m breadthband.views
+	python3 -m breadthband.views --macro $(MACRO)
 
 # tables and curves of doc/datasheet.rst from the last sign-off run of signoff/breadthband.toml
 .PHONY: datasheet
 datasheet: setup
 	test -f build/signoff/breadthband/spec/values.csv || { echo "no sign-off run in build/signoff/breadthband: run make test first"; exit 1; }
-	python3 -m breadthband.datasheet
+	python3 -m breadthband.datasheet --macro $(MACRO)
 
 # unit tests, then every sign-off configuration in full, then what is still open
 test: setup layout model

@@ -15,11 +15,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from breadthband import BAND_HZ, CONFIG, CORNERS, rf, trim  # noqa: E402
-from breadthband.post import PostError, compression_sweep, envelope_db, mode_edges  # noqa: E402
+from breadthband import rf, trim  # noqa: E402
+from breadthband.macro import DEFAULT, MacroError, frequency_label, macro_table  # noqa: E402
+from breadthband.post import PostError, blockers, compression_sweep, envelope_db, mode_edges  # noqa: E402
 from breadthband.spice import SpiceOutputError, read_touchstone, read_wrdata  # noqa: E402
 
-CONFIGS = {"breadthband": CONFIG, "breadthband_core": "signoff/breadthband_core.toml"}
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green",
            "ff_cold_lowrc": "tab:olive"}
 
@@ -56,9 +56,9 @@ def limits(config):
     return {spec["name"]: spec for spec in tables(config, "spec")}
 
 
-def corner_temps(config):
+def corner_temps(config, corners):
     temps = {corner["name"]: float(corner["temp"]) for corner in tables(config, "corner")}
-    missing = [corner for corner in CORNERS if corner not in temps]
+    missing = [corner for corner in corners if corner not in temps]
     if missing:
         raise DatasheetError(f"{config} has no corner {', '.join(missing)}")
     return temps
@@ -100,8 +100,7 @@ def worst(spec, entries):
     return min(entries, key=lambda entry: margin(spec, entry))
 
 
-def characteristics(run, config_name, run_label):
-    config = CONFIGS[config_name]
+def characteristics(run, config, run_label):
     specs = limits(config)
     grouped = {}
     for entry in read_values(run / "spec" / "values.csv"):
@@ -161,11 +160,11 @@ def table_head(columns, run_label=None):
     return lines + [f"     - {column}" for column in columns[1:]]
 
 
-def tester_table(run):
+def tester_table(run, macro):
     """The tester's readings at tt and the transconductance between codes."""
     sweep = trim.read_sweep(run / "spec" / "sparam" / "tt" / "sweep.csv")
     gm = trim.transconductance(sweep)
-    code, _ = trim.pick(sweep)
+    code, _ = trim.pick(sweep, macro.target_gm_s)
     lines = table_head(["code", "I(VSS_IN), mA", "V(VB1_TEST), V", "V(RFIN), mV", "gm, mS"])
     for index in range(trim.CODES):
         mark = " (pick)" if index == code else ""
@@ -202,11 +201,11 @@ def figure(figures, name, folder):
     return figures[name]
 
 
-def bias_table(run, run_label):
+def bias_table(run, run_label, macro):
     """Trim code, IBIAS pin, start-up, power and in-band S21 at every corner, extracted core."""
     lines = table_head(["corner", "trim code", "IBIAS pin, V", "IBIAS pin at 110 %, V", "start-up, ns",
                         "power, mW", "S21 in band, dB"], f"{run_label}, extracted core")
-    for corner in CORNERS:
+    for corner in macro.corners:
         folders = {"sparam": corner_folder(run, "sparam", corner),
                    "function": corner_folder(run, "function", corner),
                    "high": corner_folder(run, "sparam", f"{corner}_ibias_scale_1.1")}
@@ -225,10 +224,10 @@ def bias_table(run, run_label):
     return "\n".join(lines) + "\n"
 
 
-def corner_table(run, run_label, columns, cells):
+def corner_table(run, run_label, macro, columns, cells):
     """One row a corner, each cell a (bench, figure, format) from that corner's run folder."""
     lines = table_head(["corner", *columns], f"{run_label}, extracted core")
-    for corner in CORNERS:
+    for corner in macro.corners:
         folders = {bench: corner_folder(run, bench, corner) for bench in {cell[0] for cell in cells}}
         figures = {bench: figures_of(folder) for bench, folder in folders.items()}
         lines.append(f"   * - {corner}")
@@ -236,9 +235,9 @@ def corner_table(run, run_label, columns, cells):
     return "\n".join(lines) + "\n"
 
 
-def modes_table(run, run_label):
+def modes_table(run, run_label, macro):
     """Sleep and off figures at every corner, from the wake and off benches."""
-    return corner_table(run, run_label,
+    return corner_table(run, run_label, macro,
                         ["sleep, uA", "IBIAS in sleep, uA", "sleep entry, ns", "wake, ns", "off, uA",
                          "lowest pin in off, V", "wake from off, ns"],
                         [("wake", "sleep_current_ua", ".3g"), ("wake", "sleep_ibias_ua", ".1f"),
@@ -247,13 +246,14 @@ def modes_table(run, run_label):
                          ("off", "wake_from_off_ns", ".0f")])
 
 
-def wlan_table(run, run_label):
-    """S21 at the WLAN bands and the gain that a WLAN blocker takes from a 4 GHz tone."""
-    return corner_table(run, run_label,
-                        ["S21 at 2.45 GHz, dB", "S21 at 5.5 GHz, dB", "loss with -20 dBm at 2.45 GHz, dB",
-                         "loss with -25 dBm at 5.5 GHz, dB"],
-                        [("sparam", "s21_2g45_db", ".2f"), ("sparam", "s21_5g5_db", ".2f"),
-                         ("blocker", "blocker_2g45_db", ".2f"), ("blocker", "blocker_5g5_db", ".2f")])
+def wlan_table(run, run_label, macro):
+    """S21 at the WLAN bands and the gain that a WLAN blocker takes from the test tone."""
+    columns = [f"S21 at {freq / 1e9:g} GHz, dB" for freq in macro.wlan_hz]
+    cells = [("sparam", f"s21_{frequency_label(freq)}_db", ".2f") for freq in macro.wlan_hz]
+    for label, freq, level_dbm in reversed(blockers(macro)):
+        columns.append(f"loss with {level_dbm:g} dBm at {freq / 1e9:g} GHz, dB")
+        cells.append(("blocker", f"blocker_{label}_db", ".2f"))
+    return corner_table(run, run_label, macro, columns, cells)
 
 
 # curves
@@ -276,8 +276,8 @@ def finish(figure, axis, out, name, run_label, title, xlabel, ylabel, limit=None
     plt.close(figure)
 
 
-def band_shading(axis):
-    axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.92", zorder=0)
+def band_shading(axis, macro):
+    axis.axvspan(macro.band_hz[0] / 1e9, macro.band_hz[1] / 1e9, color="0.92", zorder=0)
 
 
 def corner_folder(run, bench, corner):
@@ -287,15 +287,15 @@ def corner_folder(run, bench, corner):
     return folder
 
 
-def plot_sparameters(run, out, run_label, specs):
+def plot_sparameters(run, out, run_label, specs, macro):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True)
-    for corner in CORNERS:
+    for corner in macro.corners:
         network = read_touchstone(corner_folder(run, "sparam", corner) / "trimmed.s2p")
         view = (network.f >= 1.5e9) & (network.f <= 7e9)
         upper.plot(network.f[view] / 1e9, rf.db20(network.s[view, 1, 0]), color=COLOURS[corner], label=corner)
         lower.plot(network.f[view] / 1e9, rf.db20(network.s[view, 0, 0]), color=COLOURS[corner], label=corner)
     for axis in (upper, lower):
-        band_shading(axis)
+        band_shading(axis, macro)
         axis.grid(True, linewidth=0.3)
     upper.axhline(specs["s21"]["min"], color="grey", linestyle="--", linewidth=0.8)
     lower.axhline(specs["s11"]["max"], color="grey", linestyle="--", linewidth=0.8)
@@ -312,35 +312,36 @@ def plot_sparameters(run, out, run_label, specs):
     plt.close(figure)
 
 
-def plot_noise(run, out, run_label, specs, temps):
+def plot_noise(run, out, run_label, specs, temps, macro):
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    for corner in CORNERS:
+    for corner in macro.corners:
         table = read_wrdata(corner_folder(run, "noise", corner) / "noise.txt")
         if table["frequency"].size < 3:
             raise DatasheetError(f"noise.txt at {corner} holds one frequency, not a sweep")
         figure_db = [rf.noise_figure_db(total, source, temps[corner]) for total, source in
                      zip(table["onoise_spectrum"], table["onoise_rsource"])]
         axis.plot(table["frequency"] / 1e9, figure_db, color=COLOURS[corner], label=corner)
-    band_shading(axis)
+    band_shading(axis, macro)
     finish(figure, axis, out, "noise_figure.png", run_label,
            "noise figure after trim, small-signal .noise, 290 K source, extracted core",
            "frequency (GHz)", "noise figure (dB)", limit=specs["noise_figure"]["max"])
 
 
-def plot_compression(run, out, run_label):
+def plot_compression(run, out, run_label, macro):
+    tone = f"{macro.test_hz / 1e9:g} GHz"
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    for corner in CORNERS:
-        pin, pout = compression_sweep(corner_folder(run, "compression", corner))
+    for corner in macro.corners:
+        pin, pout = compression_sweep(corner_folder(run, "compression", corner), macro.test_hz)
         gain = [output - level for level, output in zip(pin, pout)]
         axis.plot(pin, gain, marker=".", color=COLOURS[corner], label=corner)
     finish(figure, axis, out, "compression.png", run_label,
-           "gain against input power at 4 GHz, transient, extracted core",
-           "available input power (dBm)", "gain at 4 GHz (dB)")
+           f"gain against input power at {tone}, transient, extracted core",
+           "available input power (dBm)", f"gain at {tone} (dB)")
 
 
-def plot_supply(run, out, run_label, specs):
+def plot_supply(run, out, run_label, specs, macro):
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    for corner in CORNERS:
+    for corner in macro.corners:
         table = read_wrdata(corner_folder(run, "supply", corner) / "supply.txt")
         if "transfer" not in table:
             raise DatasheetError(f"supply.txt at {corner} has no vector transfer")
@@ -351,25 +352,26 @@ def plot_supply(run, out, run_label, specs):
            "frequency (Hz)", "VDD to RFOUT (dB)", limit=specs["supply_rejection"]["max"])
 
 
-def plot_trim(run, out, run_label, target_gm):
+def plot_trim(run, out, run_label, macro):
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    for corner in CORNERS:
+    for corner in macro.corners:
         sweep = trim.read_sweep(corner_folder(run, "sparam", corner) / "sweep.csv")
         gm = trim.transconductance(sweep)
-        code, _ = trim.pick(sweep)
+        code, _ = trim.pick(sweep, macro.target_gm_s)
         axis.plot(range(trim.CODES), 1e3 * gm, marker=".", color=COLOURS[corner], label=corner)
         axis.plot([code], [1e3 * gm[code]], marker="o", markersize=8, fillstyle="none",
                   color=COLOURS[corner])
     finish(figure, axis, out, "trim.png", run_label,
-           "M1 transconductance from the tester's readings at 27 C and 1.8 V, the picks circled",
-           "trim code", "transconductance (mS)", limit=1e3 * target_gm)
+           f"M1 transconductance from the tester's readings at 27 C and {macro.tester_supply_v:g} V, "
+           "the picks circled",
+           "trim code", "transconductance (mS)", limit=1e3 * macro.target_gm_s)
 
 
-def plot_wake(run, out, run_label):
+def plot_wake(run, out, run_label, macro):
     """En, supply current and output envelope through sleep, at tt and at the slowest corner."""
     wake_ns = {corner: figure(figures_of(corner_folder(run, "wake", corner)), "wake_time_ns",
-                              corner_folder(run, "wake", corner)) for corner in CORNERS}
-    slowest = max((corner for corner in CORNERS if corner != "tt"), key=wake_ns.get)
+                              corner_folder(run, "wake", corner)) for corner in macro.corners}
+    slowest = max((corner for corner in macro.corners if corner != "tt"), key=wake_ns.get)
     figure_, (enable, current, level) = plt.subplots(3, 1, figsize=(6, 5.6), sharex=True)
     for corner in ("tt", slowest):
         record = read_wrdata(corner_folder(run, "wake", corner) / "wake.txt")
@@ -379,7 +381,7 @@ def plot_wake(run, out, run_label):
         enable.plot(1e9 * record["time"], record["v(ensrc)"], color=colour, label=label)
         times, supply = rf.moving_mean(record["time"], -record["i(vvdd)"], 1e-9, 10e-12)
         current.semilogy(1e9 * times, 1e3 * np.maximum(supply, 1e-9), color=colour, label=label)
-        times, envelope = envelope_db(record, fall)[:2]
+        times, envelope = envelope_db(record, fall, macro.test_hz)[:2]
         level.plot(1e9 * times, envelope, color=colour, label=label)
     level.axhspan(-1, 1, color="0.9", zorder=0)
     level.set_ylim(-30, 3)
@@ -390,8 +392,8 @@ def plot_wake(run, out, run_label):
     for axis in (enable, current, level):
         axis.grid(True, which="both", linewidth=0.3)
     enable.legend(fontsize=7, ncol=2)
-    enable.set_title("sleep and wake with a -30 dBm tone at 4 GHz, trim code held, extracted core",
-                     fontsize=8)
+    enable.set_title(f"sleep and wake with a -30 dBm tone at {macro.test_hz / 1e9:g} GHz, trim code held, "
+                     "extracted core", fontsize=8)
     footer(figure_, run_label)
     figure_.tight_layout(rect=(0, 0.02, 1, 1))
     figure_.savefig(out / "wake.png", dpi=90)
@@ -403,11 +405,14 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/breadthband", help="sign-off run folder")
     parser.add_argument("--core-run", default="build/signoff/breadthband_core")
     parser.add_argument("--out", default="doc/datasheet")
+    parser.add_argument("--macro", default=DEFAULT, help=f"the macro whose datasheet is made (default {DEFAULT})")
     args = parser.parse_args(argv)
 
     run, core_run, out = Path(args.run), Path(args.core_run), Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
+        macro = macro_table(args.macro)
+        configs = {"breadthband": macro.config, "breadthband_core": macro.core_config}
         labels = {}
         for name, folder in (("breadthband", run), ("breadthband_core", core_run)):
             report_path = folder / "report.json"
@@ -415,24 +420,24 @@ def main(argv=None):
             if "verdict" not in report:
                 raise DatasheetError(f"{report_path} has no verdict")
             day = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).date()
-            labels[name] = f"the sign-off run of {day} (signoff run {CONFIGS[name]}, SIGNOFF {report['verdict']})"
-        (out / "characteristics.rst").write_text(characteristics(run, "breadthband", labels["breadthband"]))
-        (out / "core.rst").write_text(characteristics(core_run, "breadthband_core", labels["breadthband_core"]))
-        (out / "tester.rst").write_text(tester_table(run))
-        (out / "bias.rst").write_text(bias_table(run, labels["breadthband"]))
-        (out / "modes.rst").write_text(modes_table(run, labels["breadthband"]))
-        (out / "wlan.rst").write_text(wlan_table(run, labels["breadthband"]))
+            labels[name] = f"the sign-off run of {day} (signoff run {configs[name]}, SIGNOFF {report['verdict']})"
+        (out / "characteristics.rst").write_text(characteristics(run, macro.config, labels["breadthband"]))
+        (out / "core.rst").write_text(characteristics(core_run, macro.core_config, labels["breadthband_core"]))
+        (out / "tester.rst").write_text(tester_table(run, macro))
+        (out / "bias.rst").write_text(bias_table(run, labels["breadthband"], macro))
+        (out / "modes.rst").write_text(modes_table(run, labels["breadthband"], macro))
+        (out / "wlan.rst").write_text(wlan_table(run, labels["breadthband"], macro))
 
         label = labels["breadthband"]
-        specs = limits(CONFIG)
-        plot_sparameters(run, out, label, specs)
-        plot_noise(run, out, label, specs, corner_temps(CONFIG))
-        plot_compression(run, out, label)
-        plot_supply(run, out, label, specs)
-        plot_trim(run, out, label, trim.TARGET_GM)
-        plot_wake(run, out, label)
+        specs = limits(macro.config)
+        plot_sparameters(run, out, label, specs, macro)
+        plot_noise(run, out, label, specs, corner_temps(macro.config, macro.corners), macro)
+        plot_compression(run, out, label, macro)
+        plot_supply(run, out, label, specs, macro)
+        plot_trim(run, out, label, macro)
+        plot_wake(run, out, label, macro)
     except (DatasheetError, PostError, SpiceOutputError, rf.MeasurementError, trim.TrimError,
-            OSError, KeyError, ValueError) as error:
+            MacroError, OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     for path in sorted(out.iterdir()):

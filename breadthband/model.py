@@ -6,8 +6,6 @@ from dataclasses import asdict, dataclass, fields
 import numpy as np
 from scipy.optimize import least_squares, lsq_linear
 
-from breadthband import BAND_HZ
-
 Z0 = 50.0
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -232,9 +230,9 @@ def noise_current_for(nf_db, source_ohm=Z0):
 
 # whole fit
 
-def fit(freq, s11, s21, s22, nf_db, input_amplitude, output_amplitude):
+def fit(freq, s11, s21, s22, nf_db, input_amplitude, output_amplitude, band_hz):
     freq = np.asarray(freq, dtype=float)
-    match = (freq >= BAND_HZ[0]) & (freq <= BAND_HZ[1])
+    match = (freq >= band_hz[0]) & (freq <= band_hz[1])
     span = (freq >= FIT_HZ[0]) & (freq <= FIT_HZ[1])
     if np.count_nonzero(match) < 8 or np.count_nonzero(span) < 16:
         raise FitError(f"too few frequency points: {np.count_nonzero(match)} in the band, "

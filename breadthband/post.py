@@ -8,19 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from breadthband import BAND_HZ, CENTER_HZ, CHANNEL_WIDTH_HZ, CHANNELS_HZ, rf, trim
+from breadthband import rf, trim
+from breadthband.macro import DEFAULT, MacroError, frequency_label, macro_table
 from breadthband.spice import SpiceOutputError, _read_lines, read_touchstone, read_wrdata
 
-# the rows judge mu and mu' from 0.1 GHz, a point of the wide sweep's 50 MHz grid
-# from 0.05 GHz
-STABILITY_HZ = (0.1e9, 15e9)
 TONE_PERIODS = 8
 SOURCE_DEVICE = "rsource"
 
-# S21 beside the band, at the neighbouring WLAN bands
-WLAN_HZ = (("2g45", 2.45e9), ("5g5", 5.5e9))
-
-# the noise row used must lie this close to the center frequency
+# the noise row used must lie this close to the test frequency
 NOISE_ROW_TOLERANCE = 0.05
 
 
@@ -31,11 +26,13 @@ class PostError(ValueError):
 # s-parameters
 
 def sparam(folder, args):
+    macro = macro_table(args.macro)
+    band_hz = macro.band_hz
     networks = {name: read_touchstone(folder / f"{name}.s2p")
                 for name in ("trimmed", "band", "band_untrimmed")}
     for name, network in networks.items():
-        rf.check_forward(network, CENTER_HZ)
-        rf.covers(network.f, *(BAND_HZ if name.startswith("band") else STABILITY_HZ))
+        rf.check_forward(network, macro.test_hz)
+        rf.covers(network.f, *(band_hz if name.startswith("band") else macro.stability_hz))
 
     wide = networks["trimmed"]
     band = networks["band"]
@@ -46,24 +43,25 @@ def sparam(folder, args):
     s11_before = rf.db20(before.s[:, 0, 0])
 
     figures = [
-        ("s21_min_db", rf.band_worst(band.f, s21, *BAND_HZ, "min")[0]),
-        ("s21_max_db", rf.band_worst(band.f, s21, *BAND_HZ, "max")[0]),
-        ("s21_ripple_db", rf.band_spread(band.f, s21, *BAND_HZ)),
-        ("s11_max_db", rf.band_worst(band.f, s11, *BAND_HZ, "max")[0]),
-        ("s11_before_trim_max_db", rf.band_worst(before.f, s11_before, *BAND_HZ, "max")[0]),
-        ("mu_min", rf.band_worst(wide.f, rf.mu(wide.s), *STABILITY_HZ, "min")[0]),
-        ("mu_prime_min", rf.band_worst(wide.f, rf.mu_prime(wide.s), *STABILITY_HZ, "min")[0]),
-        ("s21_4g_db", rf.value_at(band.f, s21, CENTER_HZ)),
-        ("s22_max_db", rf.band_worst(band.f, s22, *BAND_HZ, "max")[0]),
+        ("s21_min_db", rf.band_worst(band.f, s21, *band_hz, "min")[0]),
+        ("s21_max_db", rf.band_worst(band.f, s21, *band_hz, "max")[0]),
+        ("s21_ripple_db", rf.band_spread(band.f, s21, *band_hz)),
+        ("s11_max_db", rf.band_worst(band.f, s11, *band_hz, "max")[0]),
+        ("s11_before_trim_max_db", rf.band_worst(before.f, s11_before, *band_hz, "max")[0]),
+        ("mu_min", rf.band_worst(wide.f, rf.mu(wide.s), *macro.stability_hz, "min")[0]),
+        ("mu_prime_min", rf.band_worst(wide.f, rf.mu_prime(wide.s), *macro.stability_hz, "min")[0]),
+        (f"s21_{frequency_label(macro.test_hz)}_db", rf.value_at(band.f, s21, macro.test_hz)),
+        ("s22_max_db", rf.band_worst(band.f, s22, *band_hz, "max")[0]),
     ]
 
+    # S21 beside the band, at the neighbouring WLAN bands
     s21_wide = rf.db20(wide.s[:, 1, 0])
-    for name, freq in WLAN_HZ:
-        figures.append((f"s21_{name}_db", rf.value_on_grid(wide.f, s21_wide, freq)))
+    for freq in macro.wlan_hz:
+        figures.append((f"s21_{frequency_label(freq)}_db", rf.value_on_grid(wide.f, s21_wide, freq)))
 
     delay = rf.group_delay_s(band.f, band.s[:, 1, 0])
-    for number, centre in enumerate(CHANNELS_HZ, 1):
-        at_centre, spread = rf.channel_delay(band.f, delay, centre, CHANNEL_WIDTH_HZ)
+    for number, centre in macro.channels_hz.items():
+        at_centre, spread = rf.channel_delay(band.f, delay, centre, macro.channel_width_hz)
         figures += [(f"gd_ch{number}_ps", 1e12 * at_centre), (f"gd_ch{number}_spread_ps", 1e12 * spread)]
     return figures
 
@@ -79,48 +77,49 @@ def noise(folder, args):
     except ValueError:
         raise PostError(f"temperature {temp_c!r} is not a number") from None
 
+    test_hz = macro_table(args.macro).test_hz
     table = read_wrdata(folder / "noise.txt")
-    figures = [("nf_4g_db", noise_figure(table, temp_c, "noise.txt"))]
-    for device, share in rf.noise_contributions(table, 5, _center_row(table, "noise.txt")):
+    figures = [(f"nf_{frequency_label(test_hz)}_db", noise_figure(table, temp_c, "noise.txt", test_hz))]
+    for device, share in rf.noise_contributions(table, 5, _test_row(table, "noise.txt", test_hz)):
         figures.append((f"contribution_{rf.figure_name(device)}_pct", 100 * share))
     return figures
 
 
-def noise_figure(table, temp_c, label):
-    """Noise figure at the center frequency against a 290 K source, from a .noise table."""
+def noise_figure(table, temp_c, label, test_hz):
+    """Noise figure at the test frequency against a 290 K source, from a .noise table."""
     source_vector = f"onoise_{SOURCE_DEVICE}"
     for name in ("frequency", "onoise_spectrum", source_vector):
         if name not in table:
             raise PostError(f"{label} has no vector {name}")
-    row = _center_row(table, label)
+    row = _test_row(table, label, test_hz)
     return rf.noise_figure_db(table["onoise_spectrum"][row], table[source_vector][row], temp_c)
 
 
-def _center_row(table, label):
+def _test_row(table, label, test_hz):
     freq = table["frequency"]
-    row = int(np.argmin(np.abs(freq - CENTER_HZ)))
-    if abs(freq[row] - CENTER_HZ) > NOISE_ROW_TOLERANCE * CENTER_HZ:
-        raise PostError(f"{label} has no row near {CENTER_HZ:g} Hz (nearest {freq[row]:g} Hz)")
+    row = int(np.argmin(np.abs(freq - test_hz)))
+    if abs(freq[row] - test_hz) > NOISE_ROW_TOLERANCE * test_hz:
+        raise PostError(f"{label} has no row near {test_hz:g} Hz (nearest {freq[row]:g} Hz)")
     return row
 
 
 # compression
 
 def compression(folder, args):
-    pin, pout = compression_sweep(folder)
+    pin, pout = compression_sweep(folder, macro_table(args.macro).test_hz)
     return [
         ("p1db_in_dbm", rf.p1db_input_dbm(pin, pout)),
         ("gain_small_db", rf.small_signal_gain_db(pin, pout)),
     ]
 
 
-def compression_sweep(folder):
-    """Available input power and output power at 4 GHz of each level, in dBm."""
+def compression_sweep(folder, test_hz):
+    """Available input power and output power at the test frequency of each level, in dBm."""
     pin = []
     pout = []
     for index, emf in _read_levels(folder / "levels.csv"):
         record = read_wrdata(folder / f"tran_{index}.txt")
-        output = _tone(record, "v(rfout)", f"tran_{index}.txt")
+        output = _tone(record, "v(rfout)", f"tran_{index}.txt", test_hz)
         pin.append(float(rf.available_power_dbm(emf)))
         pout.append(float(rf.load_power_dbm(output)))
     return pin, pout
@@ -150,10 +149,10 @@ def _read_levels(path):
     return sorted(levels.items())
 
 
-def _tone(record, name, label):
+def _tone(record, name, label, test_hz):
     if "time" not in record or name not in record:
         raise PostError(f"{label} needs vectors time and {name}")
-    return rf.tone_amplitude(record["time"], record[name], CENTER_HZ, TONE_PERIODS)
+    return rf.tone_amplitude(record["time"], record[name], test_hz, TONE_PERIODS)
 
 
 # function
@@ -163,9 +162,10 @@ STARTUP_TOLERANCE = 0.01
 
 
 def function(folder, args):
+    test_hz = macro_table(args.macro).test_hz
     record = read_wrdata(folder / "function.txt")
-    output = _tone(record, "v(rfout)", "function.txt")
-    emf = _tone(record, "v(src)", "function.txt")
+    output = _tone(record, "v(rfout)", "function.txt", test_hz)
+    emf = _tone(record, "v(src)", "function.txt", test_hz)
     if not emf > 0:
         raise PostError("function.txt: source tone has zero amplitude")
     settled = _read_value(folder / "supply_op.txt")
@@ -230,9 +230,9 @@ def mode_edges(record, label):
     return fall, rf.crossing_time(time, enable, half, rising=True, after=fall)
 
 
-def envelope_db(record, fall):
+def envelope_db(record, fall, test_hz):
     """Envelope of the tone at rfout in dB against its level over the span before en falls."""
-    times, amplitude = rf.tone_envelope(record["time"], record["v(rfout)"], CENTER_HZ, ENVELOPE_PERIODS)
+    times, amplitude = rf.tone_envelope(record["time"], record["v(rfout)"], test_hz, ENVELOPE_PERIODS)
     before = amplitude[(times > fall - REFERENCE_SPAN) & (times <= fall)]
     if before.size == 0 or not np.all(before > 0):
         raise PostError("no tone at rfout before en falls")
@@ -241,9 +241,9 @@ def envelope_db(record, fall):
     return times, rf.db20(np.maximum(amplitude, 1e-9 * reference) / reference), reference
 
 
-def wake_figures(record, fall, rise, label):
+def wake_figures(record, fall, rise, label, test_hz):
     """Time from en rising until the envelope stays within the tolerance of its level before sleep."""
-    times, level, reference = envelope_db(record, fall)
+    times, level, reference = envelope_db(record, fall, test_hz)
     after = times > rise
     try:
         settled = rf.settled_from(times[after], np.abs(level[after]) <= WAKE_TOLERANCE_DB, HOLD)
@@ -254,16 +254,17 @@ def wake_figures(record, fall, rise, label):
 
 
 def wake(folder, args):
+    test_hz = macro_table(args.macro).test_hz
     label = "wake.txt"
     record = read_wrdata(folder / label)
     _vectors(record, ["v(rfout)", "i(vvdd)", "i(vibias)", *PINS], label)
     fall, rise = mode_edges(record, label)
-    wake_ns, final_db, reference = wake_figures(record, fall, rise, label)
+    wake_ns, final_db, reference = wake_figures(record, fall, rise, label, test_hz)
 
     # supply current less the pin's, over one period of the tone
     time = record["time"]
     excess_time, excess = rf.moving_mean(time, -record["i(vvdd)"] - record["i(vibias)"],
-                                         1 / CENTER_HZ, CURRENT_STEP)
+                                         1 / test_hz, CURRENT_STEP)
     asleep = (excess_time > fall) & (excess_time < rise)
     try:
         entered = rf.settled_from(excess_time[asleep], excess[asleep] < ENTRY_MARGIN, HOLD)
@@ -297,9 +298,10 @@ OFF_SETTLED = 0.05e-6
 
 
 def off(folder, args):
+    test_hz = macro_table(args.macro).test_hz
     on = read_wrdata(folder / "off_on.txt")
     _vectors(on, ["v(rfout)"], "off_on.txt")
-    times, amplitude = rf.tone_envelope(on["time"], on["v(rfout)"], CENTER_HZ, ENVELOPE_PERIODS)
+    times, amplitude = rf.tone_envelope(on["time"], on["v(rfout)"], test_hz, ENVELOPE_PERIODS)
     reference = float(np.mean(amplitude[times > times[-1] - REFERENCE_SPAN]))
 
     label = "off.txt"
@@ -318,7 +320,7 @@ def off(folder, args):
     waking = read_wrdata(folder / label)
     _vectors(waking, ["v(rfout)", "v(ensrc)"], label)
     rise = rf.crossing_time(waking["time"], waking["v(ensrc)"], 0.5 * np.max(waking["v(ensrc)"]), rising=True)
-    times, amplitude = rf.tone_envelope(waking["time"], waking["v(rfout)"], CENTER_HZ, ENVELOPE_PERIODS)
+    times, amplitude = rf.tone_envelope(waking["time"], waking["v(rfout)"], test_hz, ENVELOPE_PERIODS)
     after = times > rise
     try:
         level = rf.db20(np.maximum(amplitude[after], 1e-9 * reference) / reference)
@@ -335,10 +337,12 @@ def off(folder, args):
 
 # blocker
 
-# a 4 GHz tone and WLAN blockers on a 50 MHz grid, read over whole 20 ns windows
+# the test tone and WLAN blockers on a 50 MHz grid, read over whole 20 ns windows
 BLOCKER_WINDOW_S = 20e-9
 TONE_DBM = -40.0
-BLOCKERS = (("5g5", 5.5e9, -25.0), ("2g45", 2.45e9, -20.0))
+
+# available power of the blockers above and below the band, in the bench's order
+BLOCKER_DBM = (-25.0, -20.0)
 
 # each source tone within this of its stated available power, and a tone
 # left out of a run below this
@@ -349,17 +353,24 @@ ABSENT_DBM = -100.0
 SETTLING_TOLERANCE_DB = 0.01
 
 
+def blockers(macro):
+    """Each WLAN blocker as (label, frequency, available power), the one above the band first."""
+    return [(frequency_label(freq), freq, level_dbm)
+            for freq, level_dbm in zip(macro.wlan_hz[::-1], BLOCKER_DBM)]
+
+
 def blocker(folder, args):
-    alone_db, alone_settling_db = _blocker_run(folder / "tone_alone.txt", None)
+    macro = macro_table(args.macro)
+    alone_db, alone_settling_db = _blocker_run(folder / "tone_alone.txt", None, macro)
     figures = [("tone_gain_db", alone_db), ("tone_alone_settling_db", alone_settling_db)]
-    for name, freq, level_dbm in BLOCKERS:
-        gain_db, settling_db = _blocker_run(folder / f"blocker_{name}.txt", (freq, level_dbm))
+    for name, freq, level_dbm in blockers(macro):
+        gain_db, settling_db = _blocker_run(folder / f"blocker_{name}.txt", (freq, level_dbm), macro)
         figures.append((f"blocker_{name}_db", alone_db - gain_db))
         figures.append((f"blocker_{name}_settling_db", settling_db))
     return figures
 
 
-def _blocker_run(path, driven):
+def _blocker_run(path, driven, macro):
     """Tone gain in dB over the last window and its change from the window before."""
     record = read_wrdata(path)
     for name in ("time", "v(rfout)", "v(src)"):
@@ -373,10 +384,11 @@ def _blocker_run(path, driven):
         raise PostError(f"{path.name} spans {1e9 * (stop - time[0]):.4g} ns, "
                         f"shorter than two windows of {1e9 * BLOCKER_WINDOW_S:g} ns")
 
-    levels = {CENTER_HZ: TONE_DBM}
+    test_hz = macro.test_hz
+    levels = {test_hz: TONE_DBM}
     if driven:
         levels[driven[0]] = driven[1]
-    freqs = [CENTER_HZ] + [freq for _, freq, _ in BLOCKERS]
+    freqs = [test_hz] + [freq for _, freq, _ in blockers(macro)]
     source = rf.window_amplitudes(time, record["v(src)"], freqs, *last)
     for freq, emf in zip(freqs, source):
         level_dbm = levels.get(freq)
@@ -388,10 +400,10 @@ def _blocker_run(path, driven):
             raise PostError(f"{path.name}: the source holds {found_dbm:.2f} dBm at {freq:g} Hz, "
                             f"not {level_dbm:g} dBm")
 
-    output = [rf.window_amplitudes(time, record["v(rfout)"], CENTER_HZ, *window)[0]
+    output = [rf.window_amplitudes(time, record["v(rfout)"], test_hz, *window)[0]
               for window in (before, last)]
     if not min(output) > 0:
-        raise PostError(f"{path.name}: no 4 GHz tone at the output")
+        raise PostError(f"{path.name}: no {test_hz / 1e9:g} GHz tone at the output")
     settling_db = float(rf.db20(output[1] / output[0]))
     if abs(settling_db) > SETTLING_TOLERANCE_DB:
         raise PostError(f"{path.name}: the output tone moved {settling_db:+.4f} dB from one window to the next, "
@@ -405,7 +417,7 @@ MATCH_OHM = 50.0
 
 
 def trim_target(folder, args):
-    """Transconductance at which the input presents 50 ohm at 4 GHz, between codes."""
+    """Transconductance at which the input presents 50 ohm at the test frequency, between codes."""
     sweep = trim.read_sweep(folder / "sweep.csv")
     gm = trim.transconductance(sweep)
     match = _read_match(folder / "match.csv")
@@ -460,12 +472,14 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else the current folder)")
     parser.add_argument("--temp", help="circuit temperature in Celsius (default $SIGNOFF_TEMP)")
+    parser.add_argument("--macro", default=DEFAULT,
+                        help=f"the macro whose table gives the frequencies (default {DEFAULT})")
     args = parser.parse_args(argv)
 
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
     try:
         figures = BENCHES[args.bench](folder, args)
-    except (PostError, SpiceOutputError, rf.MeasurementError, trim.TrimError) as error:
+    except (PostError, SpiceOutputError, rf.MeasurementError, trim.TrimError, MacroError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
 

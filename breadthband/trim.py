@@ -9,8 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-# presents 50 ohm at 4 GHz at the typical corner (make trim-target)
-TARGET_GM = 0.02182
+from breadthband.macro import DEFAULT, MacroError, macro_table
 
 # LS1's DC resistance at 4.4 nH, nominal metal5 and 27 C, for a sweep without RFIN
 LS1_OHM = 9.2
@@ -146,7 +145,7 @@ def transconductance(sweep, ls1_ohm=LS1_OHM):
     return (current[upper] - current[lower]) / step
 
 
-def pick(sweep, target_gm=TARGET_GM, ls1_ohm=LS1_OHM):
+def pick(sweep, target_gm, ls1_ohm=LS1_OHM):
     """The code whose transconductance is nearest the target, as (code, gm)."""
     if not (math.isfinite(target_gm) and target_gm > 0):
         raise TrimError(f"target transconductance {target_gm} S is not usable")
@@ -217,19 +216,24 @@ def main(argv=None):
         description="Pick the trim code from a sweep and write an ngspice control script.")
     parser.add_argument("sweep", help="sweep CSV (code,i_vss_in,v_vb1_test,v_rfin)")
     parser.add_argument("--script", required=True, help="ngspice control script to write")
-    parser.add_argument("--target-gm", default=str(TARGET_GM), metavar="SIEMENS",
-                        help=f"target transconductance (default {TARGET_GM})")
+    parser.add_argument("--macro", default=DEFAULT,
+                        help=f"the macro whose table gives the target (default {DEFAULT})")
+    parser.add_argument("--target-gm", metavar="SIEMENS",
+                        help="target transconductance (default the macro's trim target)")
     parser.add_argument("--ls1-ohm", default=str(LS1_OHM), metavar="OHM",
                         help=f"LS1 resistance used when v_rfin is empty (default {LS1_OHM})")
     args = parser.parse_args(argv)
 
     try:
-        target = _number(args.target_gm, "--target-gm")
+        if args.target_gm is None:
+            target = macro_table(args.macro).target_gm_s
+        else:
+            target = _number(args.target_gm, "--target-gm")
         ls1_ohm = _number(args.ls1_ohm, "--ls1-ohm")
         sweep = read_sweep(args.sweep)
         code, gm = pick(sweep, target, ls1_ohm)
         trim_slope = slope(sweep, code, ls1_ohm)
-    except TrimError as error:
+    except (TrimError, MacroError) as error:
         write_script(args.script, reason=str(error))
         print(f"trim refused: {error}", file=sys.stderr)
         return 2

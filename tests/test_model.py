@@ -4,16 +4,18 @@ import numpy as np
 import pytest
 
 from breadthband import model
+from breadthband.macro import macro_table
 from breadthband.rf import available_power_dbm, load_power_dbm
 
 FREQ = np.linspace(2e9, 6e9, 201)
+BAND_HZ = macro_table("sky130").band_hz
 KNOWN = model.Parameters(
     r_in=47.0, c_in=0.61e-12, l_in=2.7e-9, f_centre=4.2e9, q_tank=5.5, coupling=0.7,
     gm=0.08, c3=120.0, r_out=76.0, c_out=0.23e-12, noise_current=20e-12)
 
 
 def band(freq):
-    return (freq >= model.BAND_HZ[0]) & (freq <= model.BAND_HZ[1])
+    return (freq >= BAND_HZ[0]) & (freq <= BAND_HZ[1])
 
 
 # input and output networks
@@ -169,7 +171,7 @@ def test_whole_fit_recovers_every_parameter():
     output = np.array([fundamental_of_cubic(level, 5.0, -5.0 * 120.0) for level in amplitude])
     nf_db = 10 * math.log10(1 + KNOWN.noise_current ** 2 * 50 / (4 * model.BOLTZMANN * 290))
 
-    fitted, rms_db = model.fit(FREQ, s11, s21, s22, nf_db, amplitude, output)
+    fitted, rms_db = model.fit(FREQ, s11, s21, s22, nf_db, amplitude, output, BAND_HZ)
     assert rms_db < 1e-6
     for name, value in KNOWN.as_dict().items():
         assert getattr(fitted, name) == pytest.approx(value, rel=1e-4), name

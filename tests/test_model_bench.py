@@ -6,9 +6,11 @@ import numpy as np
 import pytest
 
 from breadthband import model, model_bench
+from breadthband.macro import macro_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+MACRO = macro_table("sky130")
 KNOWN = model.Parameters(
     r_in=47.0, c_in=0.61e-12, l_in=2.7e-9, f_centre=4.2e9, q_tank=5.5, coupling=0.7,
     gm=0.08, c3=120.0, r_out=76.0, c_out=0.23e-12, noise_current=20e-12)
@@ -38,7 +40,7 @@ def core_from_model(folder, temp_c=27):
     header = folder / "header.spice"
     header.write_text(f".temp {temp_c}\n")
     (folder / "model_paths.inc").write_text(f'.include "{header}"\n')
-    model_bench.simulate_model(folder, KNOWN)
+    model_bench.simulate_model(folder, KNOWN, MACRO)
     (folder / "model.s2p").rename(folder / "trimmed.s2p")
     (folder / "model_band.s2p").rename(folder / "band.s2p")
     (folder / "model_noise.txt").rename(folder / "noise.txt")
@@ -66,7 +68,7 @@ def test_compiled_model_follows_its_equations(project, tmp_path):
 
 def test_bench_recovers_a_known_model(project, tmp_path):
     header = core_from_model(tmp_path)
-    figures = dict(model_bench.run(tmp_path, header, "unused", 27, simulate_core=False))
+    figures = dict(model_bench.run(tmp_path, header, "unused", 27, MACRO, simulate_core=False))
 
     assert figures["s21_delta_db"] == pytest.approx(0, abs=1e-4)
     assert figures["s21_band_error_db"] == pytest.approx(0, abs=1e-4)
@@ -88,21 +90,21 @@ def test_bench_refuses_a_truncated_core_file(project, tmp_path):
     text = (tmp_path / "trimmed.s2p").read_text()
     (tmp_path / "trimmed.s2p").write_text(text[: len(text) // 2])
     with pytest.raises(model_bench.SpiceOutputError):
-        model_bench.run(tmp_path, tmp_path / "header.spice", "unused", 27, simulate_core=False)
+        model_bench.run(tmp_path, tmp_path / "header.spice", "unused", 27, MACRO, simulate_core=False)
 
 
 def test_bench_refuses_a_missing_sweep_level(project, tmp_path):
     core_from_model(tmp_path)
     (tmp_path / "core_tran_1.txt").unlink()
     with pytest.raises(model_bench.SpiceOutputError):
-        model_bench.run(tmp_path, tmp_path / "header.spice", "unused", 27, simulate_core=False)
+        model_bench.run(tmp_path, tmp_path / "header.spice", "unused", 27, MACRO, simulate_core=False)
 
 
 def test_bench_refuses_a_garbled_level_list(project, tmp_path):
     core_from_model(tmp_path)
     (tmp_path / "core_levels.csv").write_text("index,vsource_peak\n0,0.01\n0,0.02\n1,0.03\n")
     with pytest.raises(model_bench.PostError):
-        model_bench.run(tmp_path, tmp_path / "header.spice", "unused", 27, simulate_core=False)
+        model_bench.run(tmp_path, tmp_path / "header.spice", "unused", 27, MACRO, simulate_core=False)
 
 
 def test_bench_exits_non_zero_without_its_environment(project, tmp_path, monkeypatch, capsys):
@@ -115,9 +117,9 @@ def test_bench_exits_non_zero_without_its_environment(project, tmp_path, monkeyp
 def test_failed_ngspice_run_is_an_error(project, tmp_path):
     (tmp_path / "model_paths.inc").write_text('.include "/nonexistent/header.spice"\n')
     with pytest.raises(model_bench.BenchError):
-        model_bench.simulate_model(tmp_path, KNOWN)
+        model_bench.simulate_model(tmp_path, KNOWN, MACRO)
 
 
 def test_deck_without_its_placeholder_is_an_error(project, tmp_path):
     with pytest.raises(model_bench.BenchError, match="@LEVELS@"):
-        model_bench.run_deck(tmp_path, model_bench.DECKS / "model_sparam.sp", {"@LEVELS@": "-30"})
+        model_bench.run_deck(tmp_path, model_bench.decks(MACRO) / "model_sparam.sp", {"@LEVELS@": "-30"})

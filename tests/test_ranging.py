@@ -3,9 +3,11 @@ from pathlib import Path
 import pytest
 
 from breadthband import ranging
+from breadthband.macro import macro_table
 
 CASES = Path(__file__).parent / "cases"
 TT = ranging.CORNERS[0]
+MACRO = macro_table("sky130")
 
 
 def outputs(corner="tt"):
@@ -37,7 +39,7 @@ def test_parse_skips_other_corners_and_refuses_a_garbled_figure():
 
 
 def test_drift_is_taken_from_the_calibration_at_27c_and_1v8():
-    result = ranging.corner_result(runs_of(outputs()))
+    result = ranging.corner_result(runs_of(outputs()), MACRO)
     assert result["code"] == 7
     assert result["delay"] == {1: 213.5, 2: 428.4, 3: 281.2}
     assert result["variation"] == {1: 66.0, 2: 236.1, 3: 313.4}
@@ -51,7 +53,7 @@ def test_runs_that_trim_to_different_codes_are_refused():
     texts = outputs()
     texts["vdd"] = texts["vdd"].replace("vdd=1.98: trim_code=7", "vdd=1.98: trim_code=8")
     with pytest.raises(ranging.RangingError, match="different codes"):
-        ranging.corner_result(runs_of(texts))
+        ranging.corner_result(runs_of(texts), MACRO)
 
 
 @pytest.mark.parametrize("sweep, line", [("temp", "temp=85.0"), ("vdd", "vdd=1.62"), ("vdd", "vdd=1.8:")])
@@ -59,14 +61,14 @@ def test_a_missing_condition_is_refused(sweep, line):
     texts = outputs()
     texts[sweep] = "\n".join(row for row in texts[sweep].splitlines() if line not in row or not row.startswith("sparam"))
     with pytest.raises(ranging.RangingError, match="0 runs"):
-        ranging.corner_result(runs_of(texts))
+        ranging.corner_result(runs_of(texts), MACRO)
 
 
 def test_a_missing_figure_is_refused():
     texts = outputs()
     texts["temp"] = texts["temp"].replace(", gd_ch3_spread_ps=320.0", "")
     with pytest.raises(ranging.RangingError, match="no gd_ch3_spread_ps"):
-        ranging.corner_result(runs_of(texts))
+        ranging.corner_result(runs_of(texts), MACRO)
 
 
 def test_the_two_calibration_runs_must_agree():
@@ -74,11 +76,11 @@ def test_the_two_calibration_runs_must_agree():
     texts["vdd"] = texts["vdd"].replace("vdd=1.8: trim_code=7, trim_gm_ms=21.998, s21_min_db=11.4, gd_ch1_ps=213.5",
                                         "vdd=1.8: trim_code=7, trim_gm_ms=21.998, s21_min_db=11.4, gd_ch1_ps=214.5")
     with pytest.raises(ranging.RangingError, match="differ in channel 1"):
-        ranging.corner_result(runs_of(texts))
+        ranging.corner_result(runs_of(texts), MACRO)
 
 
 def shifted(corner, shift):
-    result = ranging.corner_result(runs_of(outputs()))
+    result = ranging.corner_result(runs_of(outputs()), MACRO)
     result["delay"] = {number: delay + shift for number, delay in result["delay"].items()}
     return corner, result, None
 
@@ -87,10 +89,10 @@ def test_the_ranging_error_is_the_largest_drift_and_the_spread_is_apart():
     results = [shifted(ranging.CORNERS[0], 0.0), shifted(ranging.CORNERS[1], 40.0)]
     results[1][1]["drift"]["85 C"][3] = -35.0
     assert ranging.worst_drift(results) == (-35.0, "ss_high", 3, "85 C")
-    spread = ranging.corner_spread(results)
+    spread = ranging.corner_spread(results, MACRO)
     assert spread[2] == ((428.4, "tt"), (468.4, "ss_high"))
 
-    text, failures = ranging.document(results)
+    text, failures = ranging.document(results, MACRO)
     assert failures == []
     assert "The ranging error is 35.0 ps (1.05 cm)" in text
     assert "It falls at ss_high,\nchannel 3 and 85 C." in text
@@ -103,7 +105,7 @@ def test_the_ranging_error_is_the_largest_drift_and_the_spread_is_apart():
 
 def test_a_failed_corner_is_listed_and_left_out_of_the_figures():
     results = [shifted(TT, 0.0), (ranging.CORNERS[3], None, "the runs trimmed to different codes (3, 4)")]
-    text, failures = ranging.document(results)
+    text, failures = ranging.document(results, MACRO)
     assert failures == ["ff_high: the runs trimmed to different codes (3, 4)"]
     assert "over the corners that ran" in text
     assert "- ff_high: the runs trimmed to different codes (3, 4)" in text
@@ -111,7 +113,7 @@ def test_a_failed_corner_is_listed_and_left_out_of_the_figures():
 
 
 def test_commands_start_from_the_locked_corner_with_its_passives():
-    line = ranging.command(ranging.CORNERS[4], "vdd")
+    line = ranging.command(MACRO, ranging.CORNERS[4], "vdd")
     assert line[:8] == ["signoff", "sim", "signoff/breadthband.toml", "sparam", "--corner", "ff_cold_lowrc",
                         "--samples", "0"]
     assert "build/ranging/ff_low_vdd" in line
@@ -123,7 +125,7 @@ def test_the_datasheet_table_gives_the_largest_drift_of_each_sweep_and_the_sprea
     results = [shifted(ranging.CORNERS[0], 0.0), shifted(ranging.CORNERS[1], 40.0)]
     results[1][1]["drift"]["85 C"][3] = -35.0
     results[1][1]["drift"]["1.98 V"][3] = 5.0
-    table = ranging.datasheet_table(results)
+    table = ranging.datasheet_table(results, MACRO)
     row = table.split("   * - 3\n")[1].split("   * -")[0]
     assert "-35.0 ps (-1.05 cm), ss_high" in row
     assert "+5.0 ps (+0.15 cm), ss_high" in row
@@ -133,4 +135,4 @@ def test_the_datasheet_table_gives_the_largest_drift_of_each_sweep_and_the_sprea
 
 def test_no_datasheet_table_while_a_corner_failed():
     results = [shifted(TT, 0.0), (ranging.CORNERS[3], None, "the runs trimmed to different codes (3, 4)")]
-    assert ranging.datasheet_table(results) is None
+    assert ranging.datasheet_table(results, MACRO) is None

@@ -3,7 +3,10 @@ import pytest
 import skrf
 
 from breadthband import records, rf
+from breadthband.macro import macro_table
 from breadthband.post import PostError
+
+MACRO = macro_table("sky130")
 
 
 def delay_line(delay_s, start=3.168, stop=4.752, points=496):
@@ -14,14 +17,14 @@ def delay_line(delay_s, start=3.168, stop=4.752, points=496):
 
 
 def test_band_delay_of_a_delay_line_holds_the_band_alone():
-    delay = records.band_delay_s(delay_line(150e-12, 3.0656, 4.8544, 560))
+    delay = records.band_delay_s(delay_line(150e-12, 3.0656, 4.8544, 560), MACRO.band_hz)
     assert delay.size == 496
     assert np.allclose(delay, 150e-12, rtol=1e-9)
 
 
 def test_band_delay_needs_the_band_edges():
     with pytest.raises(rf.MeasurementError, match="band edge"):
-        records.band_delay_s(delay_line(150e-12, 2, 6, 201))
+        records.band_delay_s(delay_line(150e-12, 2, 6, 201), MACRO.band_hz)
 
 
 def levels(product_slope):
@@ -46,6 +49,6 @@ def test_slopes_need_levels_in_their_span():
 
 
 def test_table_lists_a_failed_corner():
-    text, failures = records.table([{"corner": "ss_hot", "command": "x", "failure": "no fitted model"}])
+    text, failures = records.table(MACRO, [{"corner": "ss_hot", "command": "x", "failure": "no fitted model"}])
     assert failures == ["ss_hot: no fitted model"]
     assert "failed: no fitted model" in text

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from breadthband import trim
+from breadthband.macro import macro_table
 from breadthband.trim import TrimError, pick, read_sweep, slope, transconductance
 
 CASES = Path(__file__).parent / "cases"
@@ -265,6 +266,20 @@ def test_cli_refuses_a_garbled_sweep(tmp_path):
     script = tmp_path / "trim.ngs"
     result = run_trim(CASES / "sweep_truncated.csv", "--script", script, cwd=tmp_path)
     assert_refused(result, script, "truncated")
+
+
+def test_cli_takes_the_target_from_the_macro_table(tmp_path):
+    script = tmp_path / "trim.ngs"
+    result = run_trim(CASES / "sweep_typical.csv", "--script", script, "--macro", "sky130", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    code, _ = pick(read_sweep(CASES / "sweep_typical.csv"), macro_table("sky130").target_gm_s)
+    assert f"alterparam trim_code={code}" in script.read_text().splitlines()
+
+
+def test_cli_refuses_an_unknown_macro(tmp_path):
+    script = tmp_path / "trim.ngs"
+    result = run_trim(CASES / "sweep_typical.csv", "--script", script, "--macro", "nowhere", cwd=tmp_path)
+    assert_refused(result, script, "no macro 'nowhere'")
 
 
 def test_cli_refuses_a_bad_target(tmp_path):

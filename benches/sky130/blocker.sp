@@ -1,5 +1,6 @@
 blocker bench: trim, then a -40 dBm tone at 4 GHz alone and beside a WLAN blocker
 .include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -7,8 +8,8 @@ vvdd vdd 0 {vsupply}
 
 * tone and blocker in series behind 50 ohm, ac coupled, the blocker set by each run below
 .param tone_dbm=-40
-vtone tone 0 dc 0 sin(0 {sqrt(0.4*pwr(10, tone_dbm/10))} 4g)
-vblocker src tone dc 0 sin(0 0 5.5g)
+vtone tone 0 dc 0 sin(0 {sqrt(0.4*pwr(10, tone_dbm/10))} {test_frequency})
+vblocker src tone dc 0 sin(0 0 {wlan_high})
 rsource src srcac 50
 cblock srcac rfin 10p
 rload rfout 0 50
@@ -34,14 +35,14 @@ destroy
 
 * -25 dBm available at 5.5 GHz
 let peak = sqrt(0.4*exp(-25*ln(10)/10))
-alter @vblocker[sin] = [ 0 $&peak 5.5g ]
+alter @vblocker[sin] = [ 0 $&peak $&wlan_high ]
 tran 5p 100n 50n 5p
 wrdata blocker_5g5.txt v(rfout) v(src)
 destroy
 
 * -20 dBm available at 2.45 GHz
 let peak = sqrt(0.4*exp(-20*ln(10)/10))
-alter @vblocker[sin] = [ 0 $&peak 2.45g ]
+alter @vblocker[sin] = [ 0 $&peak $&wlan_low ]
 tran 5p 100n 50n 5p
 wrdata blocker_2g45.txt v(rfout) v(src)
 destroy

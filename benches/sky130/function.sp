@@ -1,5 +1,6 @@
 function bench: trim, power-up of the whole macro, then a -30 dBm tone at 4 GHz
 .include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -8,7 +9,7 @@ vvdd vdd 0 dc {vsupply} pwl(0 0 20n {vsupply})
 
 * -30 dBm available from 50 ohm, ac coupled, from 600 ns on, once the
 * reference line has settled
-vin src 0 dc 0 sin(0 20m 4g 600n)
+vin src 0 dc 0 sin(0 20m {test_frequency} 600n)
 rsource src srcac 50
 cblock srcac rfin 10p
 rload rfout 0 50

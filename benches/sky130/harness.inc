@@ -2,7 +2,7 @@
 
 .param tester=0 trim_code=7 ibias_scale=1
 .param sleep_at=1 sleep_for=1 gate_at=1 gate_for=1
-.param vsupply={tester ? 1.8 : corner_supply}
+.param vsupply={tester ? tester_supply : corner_supply}
 .param bit0={trim_code-2*floor(trim_code/2)}
 .param bit1={floor(trim_code/2)-2*floor(trim_code/4)}
 .param bit2={floor(trim_code/4)-2*floor(trim_code/8)}

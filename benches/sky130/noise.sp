@@ -1,5 +1,6 @@
 noise bench: trim, then small-signal .noise across the band, 4 GHz among the points
 .include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 

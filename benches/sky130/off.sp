@@ -1,12 +1,13 @@
 off bench: trim, then off with the bias current gated by the chip, and the wake from off
 .include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 
 vvdd vdd 0 {vsupply}
 
 * -30 dBm available from 50 ohm, ac coupled
-vin src 0 dc 0 sin(0 20m 4g)
+vin src 0 dc 0 sin(0 20m {test_frequency})
 rsource src srcac 50
 cblock srcac rfin 10p
 rload rfout 0 50
@@ -30,7 +31,7 @@ alterparam sleep_for=1
 alterparam gate_at=100n
 alterparam gate_for=1
 reset
-alter @vin[sin] = [ 0 0 4g ]
+alter @vin[sin] = [ 0 0 $&test_frequency ]
 save i(vvdd) i(vibias) v(rfin) v(rfout) v(vdd) v(ibias) v(trim0) v(trim1) v(trim2) v(trim3) v(en) v(vb1_test)
 tran 1n 20u
 wrdata off.txt i(vvdd) i(vibias) v(rfin) v(rfout) v(vdd) v(ibias) v(trim0) v(trim1) v(trim2) v(trim3) v(en) v(vb1_test)
@@ -42,7 +43,7 @@ alter ven dc = 0
 alter @ven[pulse] = [ 0 $&high 20n 100p 100p 1 2 ]
 alter vgate dc = 0
 alter @vgate[pulse] = [ 0 1 20n 10n 10n 1 2 ]
-alter @vin[sin] = [ 0 20m 4g ]
+alter @vin[sin] = [ 0 20m $&test_frequency ]
 save v(rfout) v(ensrc) v(ibias)
 tran 5p 1200n 0 10p
 wrdata off_wake.txt v(rfout) v(ensrc) v(ibias)

@@ -1,5 +1,6 @@
 sparam bench: trim, then s-parameters after trim and at the mid code, wide and across the band
 .include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -15,13 +16,13 @@ set num_threads=1
 source $ROOT/benches/sky130/trim.ctl
 
 * 50 MHz steps, with 0.1, 2.45, 5.5 and 15 GHz as points
-sp lin 300 0.05e9 15e9
+sp lin 300 0.05e9 $&stability_high
 let Rbase = 50
 wrs2p trimmed.s2p
 
 * the band alone in 3.2 MHz steps, with both edges, 4 GHz and the channels'
 * centres and edges as points
-sp lin 496 3.168e9 4.752e9
+sp lin 496 $&band_low $&band_high
 let Rbase = 50
 wrs2p band.s2p
 
@@ -32,7 +33,7 @@ echo "ibias_pin_v = $&ibias_pin_v"
 
 alterparam trim_code=7
 reset
-sp lin 496 3.168e9 4.752e9
+sp lin 496 $&band_low $&band_high
 let Rbase = 50
 wrs2p band_untrimmed.s2p
 .endc

@@ -1,5 +1,6 @@
 supply bench: trim, then the transfer from the vdd pin to the loaded output
 .include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 

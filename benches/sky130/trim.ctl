@@ -10,10 +10,10 @@ option temp=27
 echo "code,i_vss_in,v_vb1_test,v_rfin" > sweep.csv
 let code = 0
 while code < 16
-  let level0 = 1.8*(code - 2*floor(code/2))
-  let level1 = 1.8*(floor(code/2) - 2*floor(code/4))
-  let level2 = 1.8*(floor(code/4) - 2*floor(code/8))
-  let level3 = 1.8*floor(code/8)
+  let level0 = $&tester_supply*(code - 2*floor(code/2))
+  let level1 = $&tester_supply*(floor(code/2) - 2*floor(code/4))
+  let level2 = $&tester_supply*(floor(code/4) - 2*floor(code/8))
+  let level3 = $&tester_supply*floor(code/8)
   alter vtrim0 dc = $&level0
   alter vtrim1 dc = $&level1
   alter vtrim2 dc = $&level2
@@ -26,7 +26,7 @@ while code < 16
   let code = code + 1
 end
 
-shell python3 -m breadthband.trim sweep.csv --script trim.sc
+shell python3 -m breadthband.trim sweep.csv --script trim.sc --macro sky130
 source trim.sc
 
 alterparam tester=0

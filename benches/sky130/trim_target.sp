@@ -1,5 +1,6 @@
 trim target bench: input match and transconductance at every code, tester conditions
 .include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -18,7 +19,7 @@ echo "code,s11_max_db,zin_real_4g,zin_imag_4g" > match.csv
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam trim_code=$code
   reset
-  sp lin 17 3.168e9 4.752e9
+  sp lin 17 $&band_low $&band_high
   let s11_db = db(S_1_1)
   let worst = vecmax(s11_db)
   let zin = 50*(1+S_1_1)/(1-S_1_1)

@@ -1,12 +1,13 @@
 wake bench: trim, a 4 GHz tone through the macro, sleep, then wake with the code held
 .include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 
 vvdd vdd 0 {vsupply}
 
 * -30 dBm available from 50 ohm, ac coupled, all through the run
-vin src 0 dc 0 sin(0 20m 4g)
+vin src 0 dc 0 sin(0 20m {test_frequency})
 rsource src srcac 50
 cblock srcac rfin 10p
 rload rfout 0 50

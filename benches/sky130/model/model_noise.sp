@@ -1,6 +1,7 @@
 model bench, model: small-signal .noise at 4 GHz
 .include model_paths.inc
 .include model.params
+.include @BENCHES@/macro.spice
 
 .control
 pre_osdi @OSDI@
@@ -13,7 +14,7 @@ rload rfout 0 50 noisy=0
 
 .control
 set num_threads=1
-noise v(rfout) vin lin 1 4e9 4e9 1
+noise v(rfout) vin lin 1 $&test_frequency $&test_frequency 1
 set wr_vecnames
 set wr_singlescale
 wrdata model_noise.txt all

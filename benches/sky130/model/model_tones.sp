@@ -7,8 +7,8 @@ pre_osdi @OSDI@
 .endc
 
 nlna rfin rfout 0 breadthband_fit
-vlow src mid dc 0 sin(0 10m 3.975g)
-vhigh mid 0 dc 0 sin(0 10m 4.025g)
+vlow src mid dc 0 sin(0 10m @LOW_HZ@)
+vhigh mid 0 dc 0 sin(0 10m @HIGH_HZ@)
 rsource src rfin 50
 rload rfout 0 50
 
@@ -23,8 +23,8 @@ foreach available_dbm @LEVELS@
   let peak = sqrt(8*50*1e-3*exp($available_dbm*ln(10)/10))
   set peak_text = "$&peak"
   set index_text = "$&index"
-  alter @vlow[sin] = [ 0 $&peak 3.975g ]
-  alter @vhigh[sin] = [ 0 $&peak 4.025g ]
+  alter @vlow[sin] = [ 0 $&peak @LOW_HZ@ ]
+  alter @vhigh[sin] = [ 0 $&peak @HIGH_HZ@ ]
   tran 2p 50n 0 2p
   linearize v(rfout)
   wrdata model_tones_{$index_text}.txt v(rfout)
