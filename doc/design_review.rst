@@ -141,7 +141,7 @@ Review of the revised plan
      - test or run that covers it
    * - P1
      - The schematic carries no well diode. The body of M1 and its replica is decoupled by a 1.6 pF MIM pair, and the trim target is set on the extracted core.
-     - lvs of signoff/breadthband_core.toml. ``make trim-target`` on the extracted core at tt gives 21.82 mS at code 6.72, the value of ``TARGET_GM`` in breadthband/trim.py. On the core with the sleep devices it gives 21.87 mS at code 6.09 of the nine-unit DAC, under a tenth of a code step away, so the value stands.
+     - lvs of signoff/breadthband_core.toml. ``make trim-target`` on the extracted core at tt gives 21.82 mS at code 6.72, the value of ``target_gm`` in the macro's table, benches/sky130/macro.spice. On the core with the sleep devices it gives 21.87 mS at code 6.09 of the nine-unit DAC, under a tenth of a code step away, so the value stands.
    * - P2
      - The S21 and noise budgets are checked at ss, 85 C, 1.62 V with high passives, and mu and mu' at ff_cold_lowrc.
      - The locked corner ss_hot now has high passives (E1), so every row is judged there, and mu and mu_prime at ff_cold_lowrc (1.0063 and 1.0181, sign-off run, extracted core). The other crossings are in doc/crossings.rst (``make crossings``, extracted core).

@@ -4,6 +4,8 @@ breadthband is a wideband low-noise amplifier for the receiver of an impulse-rad
 
 The input is a common-gate stage whose transconductance sets the input resistance. What sets the design apart is that the match is trimmed from DC readings alone: a 4-bit current DAC feeds a replica of the input device, and the tester steps the code, reads the input branch's current and the gate and source voltages, computes the transconductance from adjacent codes and picks the code nearest the value that presents 50 ohm. The match is then set by a measured transconductance rather than by the models. The bias reference is proportional to absolute temperature, so the transconductance holds after a 27 C trim.
 
+The repository is laid out for one macro a kit. This macro's netlists, benches and layout scripts sit in `ip/sky130/`, `benches/sky130/` and `layout/sky130/`, while the sign-off configurations in `signoff/`, the Verilog-A model in `model/`, the measurement and trim code in `breadthband/`, the tests and the documents serve every macro.
+
 ## Block diagram
 
 ```
@@ -55,7 +57,7 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/sky1
 
 The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. M1 carries 52/6 of the replica's current, a little more through DIBL. The tester trims at 27 C and 1.8 V. For each code it reads the current into VSS_IN, the voltage at VB1_TEST and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step between the adjacent codes. `python3 -m breadthband.trim SWEEP.csv --script OUT` picks the code nearest the target, prints `trim_code`, `trim_gm_ms` and `trim_slope`, and writes an ngspice control script. `trim_slope` is d(ln gm)/d(ln I) from the step below the pick to the step above it, and tells how well the pick is conditioned (0.5 or more in moderate inversion). The procedure refuses a truncated sweep, a missing or repeated code, a VB1 that does not rise with code, a NaN and a pick at either end of the range, with a non-zero exit and a script line beginning "Error:".
 
-The target is 21.82 mS. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` on the extracted core at tt, before the sleep devices were drawn. On the core as drawn now the same run gives 21.87 mS, at code 6.09 of the nine-unit DAC, 0.25 % higher and under a tenth of the 0.6 mS between codes there, so the target stands. The corners pick codes 2 (ff_cold_lowrc) to 11 (ss_hot) at nominal IBIAS, and 1 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 12, so the range keeps one code at either end, and a slow part with IBIAS 10 % low and an unlucky draw can still ask for code 15 and be refused.
+The target is 21.82 mS, `target_gm` in the macro's table. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` on the extracted core at tt, before the sleep devices were drawn. On the core as drawn now the same run gives 21.87 mS, at code 6.09 of the nine-unit DAC, 0.25 % higher and under a tenth of the 0.6 mS between codes there, so the target stands. The corners pick codes 2 (ff_cold_lowrc) to 11 (ss_hot) at nominal IBIAS, and 1 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 12, so the range keeps one code at either end, and a slow part with IBIAS 10 % low and an unlucky draw can still ask for code 15 and be refused.
 
 ## Results
 
@@ -148,6 +150,8 @@ Plain ngspice decks under `benches/sky130/`, fed from `{vdd}`. Each one first ru
 | off | after trim, 60 ns on with the tone; then EN low and IBIAS gated at 100 ns, 20 us without the tone; then from the settled off state EN and IBIAS back at 20 ns with the tone, 1.2 us | off_current_ua, off_ibias_ua, off_ibias_pin_v, off_pin_min_v, wake_from_off_ns |
 | trim_target | match and transconductance at every code | target_gm_ms |
 | model | command: the sparam and noise decks and a short power sweep on the core, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
+
+The macro's own figures stand once, in `benches/sky130/macro.spice`: the band's edges, the 4 GHz test tone, the centres and width of UWB channels 1 to 3, the WLAN blockers at 2.45 and 5.5 GHz, the span over which mu and mu' are judged, the tester's supply of 1.8 V and the trim target. Each is a `.param` of a plain number with a `.csparam` beside it, so the decks use `{name}` in netlist lines and `$&name` in control lines, where ngspice prints a value with six significant digits; the table holds no value with more. The Python package reads the same file with `breadthband.macro.macro_table("sky130")`, and each module that serves a macro takes `--macro`, sky130 by default.
 
 The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window, a tone returning as 1 - exp(-t / tau) within 1 dB at tau ln 9.2, a supply current's fall in sleep) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker, a tone that still moves from one window to the next, a wake whose tone has not come back, a sleep whose current stays up, and an off current that moves in its last window.
 
