@@ -247,20 +247,51 @@ def figure_name(text):
 
 # large signal
 
-def tone_amplitude(time, values, freq, cycles):
-    """Amplitude of the tone at freq over the last whole periods of a record."""
+# transient records
+
+# the fewest samples through which the spline is a true cubic
+RECORD_SAMPLES = 4
+
+
+def transient_record(time, values):
+    """Time and values of a transient record as float arrays, refused unless fit to resample."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.shape != values.shape or time.ndim != 1:
         raise MeasurementError("time and values must be one-dimensional and of equal length")
+    if time.size < RECORD_SAMPLES:
+        raise MeasurementError(
+            f"{time.size} samples in the transient record, at least {RECORD_SAMPLES} needed")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
         raise MeasurementError("non-finite sample in the transient record")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time does not rise from sample to sample")
+    return time, values
+
+
+def resample(time, values, start, step, count):
+    """A record, as transient_record returns it, at start + k step for k from 0 to count - 1.
+
+    The record goes through a cubic spline, because ngspice's time steps are
+    not uniform and a straight line between them loses amplitude.  A grid
+    that overshoots the record by rounding takes its end value.  Returns the
+    grid and the values on it.
+    """
+    grid = start + step * np.arange(count)
+    return grid, CubicSpline(time, values)(np.clip(grid, time[0], time[-1]))
+
+
+def _whole_record(time, values, step):
+    count = int(math.floor((time[-1] - time[0]) / step * (1 + 1e-9))) + 1
+    return resample(time, values, time[0], step, count)
+
+
+def tone_amplitude(time, values, freq, cycles):
+    """Amplitude of the tone at freq over the last whole periods of a record."""
+    time, values = transient_record(time, values)
     if freq <= 0 or int(cycles) != cycles or cycles < 1:
         raise MeasurementError("frequency must be positive and cycles a whole number of at least 1")
 
-    # resample because ngspice's time steps are not uniform
     stop = time[-1]
     start = stop - cycles / freq
     if start < time[0] - 1e-6 / freq:
@@ -268,8 +299,7 @@ def tone_amplitude(time, values, freq, cycles):
             f"record spans {time[-1] - time[0]:.4g} s, shorter than {cycles} periods at {freq:g} Hz")
     start = max(start, time[0])
     samples = 256 * int(cycles)
-    grid = start + np.arange(samples) * (stop - start) / samples
-    uniform = np.interp(grid, time, values)
+    grid, uniform = resample(time, values, start, (stop - start) / samples, samples)
 
     phasor = np.sum(uniform * np.exp(-2j * np.pi * freq * (grid - start))) * 2 / samples
     return float(abs(phasor))
@@ -286,19 +316,10 @@ def window_amplitudes(time, values, freqs, start, stop):
     """Amplitude of each tone in freqs over the window from start to stop.
 
     The window must hold whole periods of every tone, so that the tones of a
-    common grid fall on their own bins and do not leak into each other.  The
-    record is resampled through a cubic spline, because ngspice's time steps
-    are not uniform and a straight line between them loses amplitude.
+    common grid fall on their own bins and do not leak into each other.
     """
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
+    time, values = transient_record(time, values)
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
-    if time.shape != values.shape or time.ndim != 1 or time.size < 4:
-        raise MeasurementError("time and values must be one-dimensional, of equal length and at least 4 long")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasurementError("non-finite sample in the transient record")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not rise from sample to sample")
     if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
         raise MeasurementError(f"window from {start:g} to {stop:g} s is empty")
 
@@ -310,22 +331,19 @@ def window_amplitudes(time, values, freqs, start, stop):
     for freq in freqs:
         periods = freq * span
         if not (freq > 0 and abs(periods - round(periods)) <= WINDOW_TOLERANCE and round(periods) >= 1):
-            raise MeasurementError(f"window of {span:g} s holds {periods:.6g} periods at {freq:g} Hz, not a whole number")
+            raise MeasurementError(
+                f"window of {span:g} s holds {periods:.6g} periods at {freq:g} Hz, not a whole number")
 
-    grid = start + np.arange(WINDOW_SAMPLES) * span / WINDOW_SAMPLES
-    uniform = CubicSpline(time, values)(np.clip(grid, time[0], time[-1]))
+    grid, uniform = resample(time, values, start, span / WINDOW_SAMPLES, WINDOW_SAMPLES)
     phasors = np.exp(-2j * np.pi * np.outer(freqs, grid - start)) @ uniform * 2 / WINDOW_SAMPLES
     return np.abs(phasors)
 
 
 def settling_time(time, values, final, tolerance, until):
     """First time from which values stay within tolerance of final, up to until."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.shape != values.shape or time.ndim != 1:
-        raise MeasurementError("time and values must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(values)) and math.isfinite(final) and final != 0 and tolerance > 0):
-        raise MeasurementError("settling needs finite samples, a non-zero final value and a positive tolerance")
+    time, values = transient_record(time, values)
+    if not (math.isfinite(final) and final != 0 and tolerance > 0):
+        raise MeasurementError("settling needs a finite, non-zero final value and a positive tolerance")
     window = np.flatnonzero(time <= until)
     if window.size < 2:
         raise MeasurementError(f"no samples before {until:g} s")
@@ -338,28 +356,16 @@ def settling_time(time, values, final, tolerance, until):
     return float(time[window[np.flatnonzero(outside)[-1] + 1]])
 
 
-def _uniform(time, values, step):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.shape != values.shape or time.ndim != 1 or time.size < 2:
-        raise MeasurementError("time and values must be one-dimensional, of equal length and at least two")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasurementError("non-finite sample in the transient record")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not rise from sample to sample")
-    grid = time[0] + step * np.arange(int(math.floor((time[-1] - time[0]) / step * (1 + 1e-9))) + 1)
-    return grid, np.interp(grid, time, values)
-
-
 def tone_envelope(time, values, freq, cycles):
     """Amplitude of the tone at freq over successive windows of whole periods.
 
     Returns the end time of each window and the amplitude over it.
     """
+    time, values = transient_record(time, values)
     if freq <= 0 or int(cycles) != cycles or cycles < 1:
         raise MeasurementError("frequency must be positive and cycles a whole number of at least 1")
     per_window = 64 * int(cycles)
-    grid, uniform = _uniform(time, values, cycles / freq / per_window)
+    grid, uniform = _whole_record(time, values, cycles / freq / per_window)
     count = (grid.size - 1) // per_window
     if count < 1:
         raise MeasurementError(f"record is shorter than {cycles} periods at {freq:g} Hz")
@@ -371,7 +377,8 @@ def tone_envelope(time, values, freq, cycles):
 
 def moving_mean(time, values, span, step):
     """Mean over the span that ends at each point of a uniform grid of the given step."""
-    grid, uniform = _uniform(time, values, step)
+    time, values = transient_record(time, values)
+    grid, uniform = _whole_record(time, values, step)
     width = int(round(span / step))
     if width < 1 or width > grid.size:
         raise MeasurementError(f"span {span:g} s does not fit the record")

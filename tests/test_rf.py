@@ -269,13 +269,71 @@ def test_noise_contributions_must_add_up():
         rf.noise_contributions({"onoise_spectrum": np.array([1.0])}, 5)
 
 
-# tone and compression
+# transient records
 
 def jittered_time(freq, periods, per_period, seed=7):
     # steps vary from half to one and a half times the mean, as a simulator's do
     steps = np.random.default_rng(seed).uniform(0.5, 1.5, periods * per_period)
     return np.concatenate(([0.0], np.cumsum(steps))) * periods / freq / steps.sum()
 
+
+UNFIT_RECORDS = [
+    (np.zeros((2, 5)), np.zeros((2, 5)), "one-dimensional"),
+    (np.arange(6.0), np.zeros(5), "equal length"),
+    (np.arange(3.0), np.zeros(3), "at least 4"),
+    (np.array([0.0, 1.0, np.nan, 3.0, 4.0]), np.zeros(5), "non-finite"),
+    (np.arange(5.0), np.array([0.0, 1.0, np.inf, 0.0, 0.0]), "non-finite"),
+    (np.array([0.0, 1.0, 1.0, 2.0, 3.0]), np.zeros(5), "does not rise"),
+]
+
+READERS = {
+    "tone_amplitude": lambda time, values: rf.tone_amplitude(time, values, 1.0, 1),
+    "window_amplitudes": lambda time, values: rf.window_amplitudes(time, values, 1.0, 0.0, 1.0),
+    "tone_envelope": lambda time, values: rf.tone_envelope(time, values, 1.0, 1),
+    "moving_mean": lambda time, values: rf.moving_mean(time, values, 0.5, 0.1),
+    "settling_time": lambda time, values: rf.settling_time(time, values, 1.0, 0.1, 3.0),
+}
+
+
+@pytest.mark.parametrize("time, values, refused", UNFIT_RECORDS)
+def test_transient_record_refuses_what_cannot_be_resampled(time, values, refused):
+    with pytest.raises(rf.MeasurementError, match=refused):
+        rf.transient_record(time, values)
+
+
+@pytest.mark.parametrize("reader", sorted(READERS))
+@pytest.mark.parametrize("time, values, refused", UNFIT_RECORDS)
+def test_every_reader_holds_its_record_to_the_same_check(reader, time, values, refused):
+    with pytest.raises(rf.MeasurementError, match=refused):
+        READERS[reader](time, values)
+
+
+def test_resample_follows_a_cubic_exactly_on_uneven_steps():
+    time = jittered_time(1.0, 1, 40)
+    cubic = 0.3 - 1.2 * time + 2.5 * time ** 2 - 0.7 * time ** 3
+    grid, uniform = rf.resample(time, cubic, 0.1, 0.01, 81)
+    assert grid[-1] == pytest.approx(0.9)
+    assert uniform == pytest.approx(0.3 - 1.2 * grid + 2.5 * grid ** 2 - 0.7 * grid ** 3, abs=1e-12)
+
+
+def test_resample_holds_the_end_value_past_the_record():
+    time = np.arange(5.0)
+    grid, uniform = rf.resample(time, time ** 2, 3.0, 1.0 + 1e-12, 2)
+    assert grid[-1] > time[-1]
+    assert uniform[-1] == 16.0
+
+
+def test_readers_keep_a_tone_sampled_every_10_ps():
+    # 25 samples a period, between which a straight line read the tone 0.53 % low
+    time = np.arange(0, 20e-9 + 5e-12, 10e-12)
+    tone = np.sin(2 * np.pi * 4e9 * time + 0.3)
+    assert rf.tone_amplitude(time, tone, 4e9, 8) == pytest.approx(1.0, rel=2e-5)
+    assert rf.tone_envelope(time, tone, 4e9, 4)[1] == pytest.approx(1.0, rel=2e-5)
+    assert rf.window_amplitudes(time, tone, 4e9, 0.0, 20e-9)[0] == pytest.approx(1.0, rel=2e-5)
+    assert np.abs(rf.moving_mean(time, tone, 0.25e-9, 10e-12)[1]).max() < 1e-5
+
+
+# tone and compression
 
 def test_tone_amplitude_on_uneven_steps():
     freq = 4e9

@@ -153,7 +153,7 @@ Plain ngspice decks under `benches/sky130/`, fed from `{vdd}`. Each one first ru
 
 The macro's own figures stand once, in `benches/sky130/macro.spice`: the band's edges, the 4 GHz test tone, the centres and width of UWB channels 1 to 3, the WLAN blockers at 2.45 and 5.5 GHz, the span over which mu and mu' are judged, the tester's supply of 1.8 V and the trim target. Each is a `.param` of a plain number with a `.csparam` beside it, so the decks use `{name}` in netlist lines and `$&name` in control lines, where ngspice prints a value with six significant digits; the table holds no value with more. The Python package reads the same file with `breadthband.macro.macro_table("sky130")`, and each module that serves a macro takes `--macro`, sky130 by default.
 
-The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window, a tone returning as 1 - exp(-t / tau) within 1 dB at tau ln 9.2, a supply current's fall in sleep) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker, a tone that still moves from one window to the next, a wake whose tone has not come back, a sleep whose current stays up, and an off current that moves in its last window.
+The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Each reader of a transient record holds it to one check (one-dimensional, of equal length, finite, time rising, at least four samples) and takes it onto a uniform grid through a cubic spline, since a straight line between ngspice's steps of up to 10 ps reads a 4 GHz tone 0.5 % low. Its tests use known answers (a tone sampled every 10 ps reads within 0.002 % of its amplitude, a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window, a tone returning as 1 - exp(-t / tau) within 1 dB at tau ln 9.2, a supply current's fall in sleep) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker, a tone that still moves from one window to the next, a wake whose tone has not come back, a sleep whose current stays up, and an off current that moves in its last window.
 
 ## Documents
 
