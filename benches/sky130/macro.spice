@@ -17,7 +17,8 @@
 .param wlan_low = 2.45e9
 .param wlan_high = 5.5e9
 
-* mu and mu' are judged over this span
+* mu and mu' are judged over this span, whose lower end is a point of the sparam
+* bench's 50 MHz grid from 0.05 GHz
 .param stability_low = 0.1e9
 .param stability_high = 15e9
 
