@@ -141,7 +141,7 @@ Review of the revised plan
      - test or run that covers it
    * - P1
      - The schematic carries no well diode. The body of M1 and its replica is decoupled by a 1.6 pF MIM pair, and the trim target is set on the extracted core.
-     - lvs of signoff/breadthband_core.toml. ``make trim-target`` on the extracted core at tt gives 21.82 mS at code 6.72, the value of ``TARGET_GM`` in breadthband/trim.py. On the core with the sleep devices it gives 21.87 mS at code 6.09 of the nine-unit DAC, under a tenth of a code step away, so the value stands.
+     - lvs of signoff/breadthband_core.toml. ``make trim-target`` on the extracted core at tt gives 21.82 mS at code 6.72, the value of ``target_gm`` in the macro's table, benches/sky130/macro.spice. On the core with the sleep devices it gives 21.87 mS at code 6.09 of the nine-unit DAC, under a tenth of a code step away, so the value stands.
    * - P2
      - The S21 and noise budgets are checked at ss, 85 C, 1.62 V with high passives, and mu and mu' at ff_cold_lowrc.
      - The locked corner ss_hot now has high passives (E1), so every row is judged there, and mu and mu_prime at ff_cold_lowrc (1.0063 and 1.0181, sign-off run, extracted core). The other crossings are in doc/crossings.rst (``make crossings``, extracted core).
@@ -153,7 +153,7 @@ Review of the revised plan
      - Design notes below.
    * - p2
      - The inductor model's 40 fF per nH at each terminal also stands for the lead from the core's edge.
-     - ip/inductor.sp.
+     - ip/sky130/inductor.sp.
    * - p3
      - M1 runs at 19.1 uA/um at tt after trim, under the 25 uA/um of the plan.
      - Trim sweep of the sparam bench (1.99 mA in 104 um at code 7, tt, extracted core).
@@ -232,7 +232,7 @@ Minor cases of the same review:
      - fix
    * - v1
      - With EN low during the trim sweep, every operating point is a sleep point and the trim refuses.
-     - The harness holds EN at the supply through the trim. The wake and off benches take EN low only after it, by a parameter altered after ``benches/trim.ctl`` has run.
+     - The harness holds EN at the supply through the trim. The wake and off benches take EN low only after it, by a parameter altered after ``benches/sky130/trim.ctl`` has run.
    * - v2
      - A wake figure judged against a short run's own end can pass a slow tail.
      - The reference is the tone's envelope over the 40 ns before EN falls, and the envelope must stay within 1 dB for the last 50 ns of the record or the run gives no figure. The envelope at the run's end is printed as ``wake_final_db`` (-0.056 to +0.007 dB in the sign-off run).

@@ -104,7 +104,7 @@ def test_wake_reads_an_exponential_return_against_the_level_when_on(tmp_path, ca
     # 1 dB below is 1 - exp(-t / tau) = 10^(-1/20), and the envelope reads whole 1 ns windows
     expected = -TAU * np.log(1 - 10 ** (-1 / 20))
     assert found["wake_time_ns"] == pytest.approx(1e9 * expected, abs=1.5)
-    assert found["rfout_before_sleep_mv"] == pytest.approx(50, rel=1e-2)
+    assert found["rfout_before_sleep_mv"] == pytest.approx(50, rel=1e-3)
     # rfout swings 50 mV about zero, below rfin's -30 mV
     assert found["pin_min_v"] == pytest.approx(-0.05, abs=1e-3)
 

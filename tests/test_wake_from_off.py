@@ -1,4 +1,5 @@
 from breadthband import wake_from_off
+from breadthband.macro import macro_table
 
 OUTPUT = """wake_from_off ff_cold: trim_code=4, trim_gm_ms=21.544, wake_from_off_ns=380.2, wake_from_off_final_db=-0.01
 Not a sign-off. Configured netlists; runs in build/wake_from_off/ff_cold/spec
@@ -19,6 +20,6 @@ def test_parse_refuses_another_corner_and_a_garbled_figure():
 def test_table_says_which_corner_failed():
     results = [("tt", {"trim_code": 6.0, "wake_from_off_ns": 320.9}, None),
                ("ss_hot", None, "no figures (signoff exited 1)")]
-    text = wake_from_off.table(results, "2026-12-24")
+    text = wake_from_off.table(macro_table("sky130"), results, "2026-12-24")
     assert "   * - tt\n     - 6\n     - 321\n" in text
     assert "     - failed\n     - no figures (signoff exited 1)" in text

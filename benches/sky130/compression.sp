@@ -1,5 +1,6 @@
 compression bench: trim, then a 4 GHz tone stepping up through compression in one transient
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -11,14 +12,14 @@ vvdd vdd 0 {vsupply}
 * crosses zero, and the bias carries over from one level to the next.
 .param dwell=15n first_dbm=-36 lowest_dbm=-24 step_db=2 levels=8
 .csparam dwell={dwell} first_dbm={first_dbm} lowest_dbm={lowest_dbm} step_db={step_db} levels={levels}
-bsource src 0 v = sqrt(0.4*pwr(10, (time < {dwell} ? {first_dbm} : {lowest_dbm} + {step_db}*(min(floor(time/{dwell}), {levels} - 1) - 1))/10)) * sin(2*pi*4e9*time)
+bsource src 0 v = sqrt(0.4*pwr(10, (time < {dwell} ? {first_dbm} : {lowest_dbm} + {step_db}*(min(floor(time/{dwell}), {levels} - 1) - 1))/10)) * sin(2*pi*{test_frequency}*time)
 rsource src srcac 50
 cblock srcac rfin 10p
 rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 
 save v(rfout) v(src)
 let stop = dwell*levels

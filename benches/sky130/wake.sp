@@ -1,19 +1,20 @@
 wake bench: trim, a 4 GHz tone through the macro, then the wake from a settled sleep with the code held
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 
 vvdd vdd 0 {vsupply}
 
 * -30 dBm available from 50 ohm, ac coupled, all through both runs
-vin src 0 dc 0 sin(0 20m 4g)
+vin src 0 dc 0 sin(0 20m {test_frequency})
 rsource src srcac 50
 cblock srcac rfin 10p
 rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 set wr_vecnames
 set wr_singlescale
 

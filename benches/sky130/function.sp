@@ -1,5 +1,6 @@
 function bench: trim, power-up of the whole macro, then a -30 dBm tone at 4 GHz
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -7,14 +8,14 @@ function bench: trim, power-up of the whole macro, then a -30 dBm tone at 4 GHz
 vvdd vdd 0 dc {vsupply} pwl(0 0 20n {vsupply})
 
 * -30 dBm available from 50 ohm, ac coupled, once the macro has powered up
-vin src 0 dc 0 sin(0 0 4g)
+vin src 0 dc 0 sin(0 0 {test_frequency})
 rsource src srcac 50
 cblock srcac rfin 10p
 rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 set wr_vecnames
 set wr_singlescale
 
@@ -34,7 +35,7 @@ destroy
 * the tone from the operating point that the power-up settled to
 let high = @vvdd[dc]
 alter @vvdd[pwl] = [ 0 $&high 1 $&high ]
-alter @vin[sin] = [ 0 20m 4g ]
+alter @vin[sin] = [ 0 20m $&test_frequency ]
 save v(rfout) v(src) v(vdd) i(vvdd)
 let step = 2.5p*step_scale
 let largest = 5p*step_scale

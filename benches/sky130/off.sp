@@ -1,5 +1,6 @@
 off bench: trim, then off with the bias current gated by the chip, without a tone
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -13,7 +14,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 
 * off from 100 ns: en low and the generator gated, for 20 us, because the
 * reference line keeps drawing a falling current for microseconds

@@ -1,5 +1,6 @@
 sleep bench: trim, then en low with the bias current still on, without a tone
-.include ../ip/breadthband.sp
+.include ../../ip/sky130/breadthband.sp
+.include macro.spice
 .param corner_supply={vdd}
 .include harness.inc
 
@@ -13,7 +14,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/trim.ctl
+source $ROOT/benches/sky130/trim.ctl
 
 * on for 20 ns, then asleep for 600 ns
 alterparam sleep_at=20n

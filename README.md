@@ -4,6 +4,8 @@ breadthband is a wideband low-noise amplifier for the receiver of an impulse-rad
 
 The input is a common-gate stage whose transconductance sets the input resistance. What sets the design apart is that the match is trimmed from DC readings alone: a 4-bit current DAC feeds a replica of the input device, and the tester steps the code, reads the input branch's current and the gate and source voltages, computes the transconductance from adjacent codes and picks the code nearest the value that presents 50 ohm. The match is then set by a measured transconductance rather than by the models. The bias reference is proportional to absolute temperature, so the transconductance holds after a 27 C trim.
 
+The repository is laid out for one macro a kit. This macro's netlists, benches and layout scripts sit in `ip/sky130/`, `benches/sky130/` and `layout/sky130/`, while the sign-off configurations in `signoff/`, the Verilog-A model in `model/`, the measurement and trim code in `breadthband/`, the tests and the documents serve every macro.
+
 ## Block diagram
 
 ```
@@ -23,19 +25,19 @@ The input is a common-gate stage whose transconductance sets the input resistanc
        VSS_IN                            [cs_bias] VB2 (RC, MIM to VSS)
 ```
 
-LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/inductor.sp`); everything else is the core, `breadthband_core`.
+LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/sky130/inductor.sp`); everything else is the core, `breadthband_core`.
 
 | block | file | contents |
 |---|---|---|
-| breadthband | ip/breadthband.sp | the macro: the core and its four inductors |
-| breadthband_core | ip/breadthband_core.sp | the core, instantiating the six blocks below |
-| cg_input | ip/cg_input.sp | M1 (52 fingers) in an isolated p-well, drain trim CD1, gate and body decoupling |
-| cg_bias | ip/cg_bias.sp | replica of M1 (6 fingers), VB1 filter, VB1_TEST resistor, body resistor, VB1 clamp for sleep |
-| trim_dac | ip/trim_dac.sp | reference diode on IBIAS, 9 fixed and 15 switched unit sources (lvt pfets, L = 4 um), steering switches (hvt pfets), bit inverters, the NAND gates that open every switch in sleep, and EN's inverters |
-| cs_output | ip/cs_output.sp | Cc, M2, RD2 and the output blocking capacitor Cout (2 pF) |
-| cs_bias | ip/cs_bias.sp | mirror leg of 16 units from the reference with its sleep switch (an hvt pfet), replica of M2, VB2 filter and decoupling, VB2 clamp for sleep |
-| supply_filter | ip/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO (supply_filter block bench, schematic, tt) |
-| inductor | ip/inductor.sp | L, metal5 DC resistance, loss for Q = 8 at 4 GHz, 40 fF per nH to VSS a side, 10 fF across |
+| breadthband | ip/sky130/breadthband.sp | the macro: the core and its four inductors |
+| breadthband_core | ip/sky130/breadthband_core.sp | the core, instantiating the six blocks below |
+| cg_input | ip/sky130/cg_input.sp | M1 (52 fingers) in an isolated p-well, drain trim CD1, gate and body decoupling |
+| cg_bias | ip/sky130/cg_bias.sp | replica of M1 (6 fingers), VB1 filter, VB1_TEST resistor, body resistor, VB1 clamp for sleep |
+| trim_dac | ip/sky130/trim_dac.sp | reference diode on IBIAS, 9 fixed and 15 switched unit sources (lvt pfets, L = 4 um), steering switches (hvt pfets), bit inverters, the NAND gates that open every switch in sleep, and EN's inverters |
+| cs_output | ip/sky130/cs_output.sp | Cc, M2, RD2 and the output blocking capacitor Cout (2 pF) |
+| cs_bias | ip/sky130/cs_bias.sp | mirror leg of 16 units from the reference with its sleep switch (an hvt pfet), replica of M2, VB2 filter and decoupling, VB2 clamp for sleep |
+| supply_filter | ip/sky130/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO (supply_filter block bench, schematic, tt) |
+| inductor | ip/sky130/inductor.sp | L, metal5 DC resistance, loss for Q = 8 at 4 GHz, 40 fF per nH to VSS a side, 10 fF across |
 
 ## Pins
 
@@ -55,7 +57,7 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/indu
 
 The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. M1 carries 52/6 of the replica's current, a little more through DIBL. The tester trims at 27 C and 1.8 V. For each code it reads the current into VSS_IN, the voltage at VB1_TEST and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step between the adjacent codes. `python3 -m breadthband.trim SWEEP.csv --script OUT` picks the code nearest the target, prints `trim_code`, `trim_gm_ms` and `trim_slope`, and writes an ngspice control script. `trim_slope` is d(ln gm)/d(ln I) from the step below the pick to the step above it, and tells how well the pick is conditioned (0.5 or more in moderate inversion). The procedure refuses a truncated sweep, a missing or repeated code, a VB1 that does not rise with code, a NaN and a pick at either end of the range, with a non-zero exit and a script line beginning "Error:".
 
-The target is 21.82 mS. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` on the extracted core at tt, before the sleep devices were drawn. On the core as drawn now the same run gives 21.87 mS, at code 6.09 of the nine-unit DAC, 0.25 % higher and under a tenth of the 0.6 mS between codes there, so the target stands. The corners pick codes 2 (ff_cold_lowrc) to 11 (ss_hot) at nominal IBIAS, and 1 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 12, so the range keeps one code at either end, and a slow part with IBIAS 10 % low and an unlucky draw can still ask for code 15 and be refused.
+The target is 21.82 mS, `target_gm` in the macro's table. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` on the extracted core at tt, before the sleep devices were drawn. On the core as drawn now the same run gives 21.87 mS, at code 6.09 of the nine-unit DAC, 0.25 % higher and under a tenth of the 0.6 mS between codes there, so the target stands. The corners pick codes 2 (ff_cold_lowrc) to 11 (ss_hot) at nominal IBIAS, and 1 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 12, so the range keeps one code at either end, and a slow part with IBIAS 10 % low and an unlucky draw can still ask for code 15 and be refused.
 
 ## Results
 
@@ -102,7 +104,7 @@ The locked P1dB row names a schematic transient. The core is drawn, so the compr
 
 ## Layout
 
-`layout/breadthband_core.tcl` draws the core in Magic from the kit's device generators, with one script a region: the supply filter's MIM array across the top, the trim DAC, the input stage (M1 and its replica in one deep n-well, the replica's fingers at both ends of M1's row) and the output stage (M2 with its replica at the row's ends, Cc, Cout, RD2, the mirror and the VB2 filter). The sleep parts sit beside the nodes that they switch. EN's inverter and buffer, the bit inverters and the out and dump NAND gates form one row above the DAC's units, and the fixed units' switches take EN_B from a channel line of their own. The VB1 clamp is east of M1's deep n-well, the VB2 clamp between RF's foot and M2's ring, and the mirror's sleep switch under the mirror's drains, in the mirror's n-well. Every pin and inductor terminal is labelled on metal at the core's edge, EN on metal3 beside TRIM0..TRIM3. The core is 400 by 464 um and passes DRC and LVS (`signoff run signoff/breadthband_core.toml`, SIGNOFF PASS). `make layout` also writes the core's LEF abstract, `build/layout/breadthband_core.lef`, with each pin on its own metal and the rest of the cell as obstruction, and the configuration lists it so that signoff checks its size and pins.
+`layout/sky130/breadthband_core.tcl` draws the core in Magic from the kit's device generators, with one script a region: the supply filter's MIM array across the top, the trim DAC, the input stage (M1 and its replica in one deep n-well, the replica's fingers at both ends of M1's row) and the output stage (M2 with its replica at the row's ends, Cc, Cout, RD2, the mirror and the VB2 filter). The sleep parts sit beside the nodes that they switch. EN's inverter and buffer, the bit inverters and the out and dump NAND gates form one row above the DAC's units, and the fixed units' switches take EN_B from a channel line of their own. The VB1 clamp is east of M1's deep n-well, the VB2 clamp between RF's foot and M2's ring, and the mirror's sleep switch under the mirror's drains, in the mirror's n-well. Every pin and inductor terminal is labelled on metal at the core's edge, EN on metal3 beside TRIM0..TRIM3. The core is 400 by 464 um and passes DRC and LVS (`signoff run signoff/breadthband_core.toml`, SIGNOFF PASS). `make layout` also writes the core's LEF abstract, `build/layout/breadthband_core.lef`, with each pin on its own metal and the rest of the cell as obstruction, and the configuration lists it so that signoff checks its size and pins.
 
 ![drawn core](doc/layout.png)
 
@@ -134,7 +136,7 @@ The macro has no synthesised logic. The trim bits are static pins into the DAC's
 
 ## Benches
 
-Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/harness.inc`: the chip's bias generator as a wide-swing cascoded nfet_01v8 sink fed by a PTAT current from its own supply node (`benches/ibias_sink.inc`, which the DAC's block benches use too), which holds its current within 1 % from 0.41 V up and loses it below, can be gated off with a 10 ns edge, and has 0.5 pF on the pin and an ammeter in series; the trim pins and EN through 1 kohm, EN high except over the sleep that the wake and off benches set after the trim; the 150 fF pad; and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
+Plain ngspice decks under `benches/sky130/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/sky130/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/sky130/harness.inc`: the chip's bias generator as a wide-swing cascoded nfet_01v8 sink fed by a PTAT current from its own supply node (`benches/sky130/ibias_sink.inc`, which the DAC's block benches use too), which holds its current within 1 % from 0.41 V up and loses it below, can be gated off with a 10 ns edge, and has 0.5 pF on the pin and an ammeter in series; the trim pins and EN through 1 kohm, EN high except over the sleep that the wake and off benches set after the trim; the 150 fF pad; and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
 
 | bench | analysis | figures |
 |---|---|---|
@@ -149,7 +151,9 @@ Plain ngspice decks under `benches/`, fed from `{vdd}`. Each one first runs the 
 | trim_target | match and transconductance at every code | target_gm_ms |
 | model | command: the sparam and noise decks and a short power sweep on the core, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
 
-The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Its tests use known answers (a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window, a tone returning as 1 - exp(-t / tau) within 1 dB at tau ln 9.2, a supply current's fall in sleep) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker, a tone that still moves from one window to the next, a wake whose tone has not come back, a sleep whose current stays up, and an off current that moves in its last window.
+The macro's own figures stand once, in `benches/sky130/macro.spice`: the band's edges, the 4 GHz test tone, the centres and width of UWB channels 1 to 3, the WLAN blockers at 2.45 and 5.5 GHz, the span over which mu and mu' are judged, the tester's supply of 1.8 V and the trim target. Each is a `.param` of a plain number with a `.csparam` beside it, so the decks use `{name}` in netlist lines and `$&name` in control lines, where ngspice prints a value with six significant digits; the table holds no value with more. The Python package reads the same file with `breadthband.macro.macro_table("sky130")`, and each module that serves a macro takes `--macro`, sky130 by default.
+
+The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Each reader of a transient record holds it to one check (one-dimensional, of equal length, finite, time rising, at least four samples) and takes it onto a uniform grid through a cubic spline, since a straight line between ngspice's steps of up to 10 ps reads a 4 GHz tone 0.5 % low. Its tests use known answers (a tone sampled every 10 ps reads within 0.002 % of its amplitude, a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window, a tone returning as 1 - exp(-t / tau) within 1 dB at tau ln 9.2, a supply current's fall in sleep) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker, a tone that still moves from one window to the next, a wake whose tone has not come back, a sleep whose current stays up, and an off current that moves in its last window.
 
 ## Documents
 
