@@ -98,6 +98,13 @@ The drawn core alone, with the inductors reattached, in its own configuration of
 
 Two figures of the plan are still open and are listed in ``signoff/pending``. The in-band ripple at tt is 6.3 dB against the plan's 2 dB (sparam bench in the sign-off run, extracted core), with its attempts: a flatter pair lowers the transconductance at which the input presents 50 ohm, and with it the noise figure's margin at ss_hot. The input P1dB at ff_cold is -21.53 dBm against the plan's -21.5 dBm (compression bench, same run), inside the limit of -22 dBm. The crossings outside the locked corners are in ``doc/crossings.rst``, where every row of the specification is met and only the stretch noise figure is missed.
 
+Benches
+-------
+
+Each bench trims at 27 C and 1.8 V inside its run and then measures at the corner. The transient benches simulate a tone only while a figure needs it. The power-up, the sleep and the off mode run without one at long steps, and each tone starts from an operating point or a settled state, at steps short enough that halving them moves each figure by at most 0.05 dB (0.1 dB for P1dB, 2 ns for times, 0.01 uA for currents). The compression bench holds its levels in one transient, so the bias carries over from one level to the next rather than starting again at each. The table gives each transient bench's figures at tt at its own step, at half of it and at the step of the bench it replaced, beside that bench's figures. The benches before these read the tone with 10 ps steps, which halving moved by 0.1 dB of gain and 0.13 dB of P1dB. At that old step the new benches agree with the old within the same bounds, so what separates the columns at the old and the new step is the old step's error.
+
+.. include:: datasheet/steps.rst
+
 Bias pin and power-up
 ---------------------
 
@@ -134,7 +141,11 @@ EN drives two inverters on VDDL. With EN low, NAND gates open both the out and t
 
 .. include:: datasheet/modes.rst
 
-The sleep current is the current from VDD less the IBIAS pin's, which the reference diode passes on from VDDL. It is the mean over the last 100 ns of 600 ns of sleep, and the 100 ns before it must agree. The sleep entry runs from EN falling until the current from VDD stays under the IBIAS pin's current plus 10 uA. The wake time runs from EN rising (a 100 ps edge through 1 kohm) until the envelope of a -30 dBm tone at 4 GHz at RFOUT, read over 1 ns windows, stays within 1 dB of its level over the 40 ns before sleep. The off current is all of VDD's, the mean over the last 2 us of 20 us after EN falls and the generator is gated with a 10 ns edge, and the lowest pin voltage is taken over the same 20 us. The wake from off starts from the settled off state, with EN and IBIAS back together.
+The sleep current is the current from VDD less the IBIAS pin's, which the reference diode passes on from VDDL. It is the mean over the last 100 ns of 600 ns of sleep without a tone, and the 100 ns before it must agree. The sleep entry runs from EN falling until the current from VDD stays under the IBIAS pin's current plus 10 uA (sleep bench). The wake time runs from EN rising (a 100 ps edge through 1 kohm) out of a settled sleep, the operating point with EN low, until the envelope of a -30 dBm tone at 4 GHz at RFOUT, read over 1 ns windows, stays within 1 dB of its level with the macro on (wake bench). The off current is all of VDD's, the mean over the last 2 us of 20 us after EN falls and the generator is gated with a 10 ns edge, and the lowest pin voltage is taken over the same 20 us (off bench, without a tone).
+
+The wake from off starts from the settled off state, with EN and IBIAS back together, and is read as the wake is. It has no limit and is run outside the sign-off run by ``make wake-from-off``:
+
+.. include:: datasheet/wake_from_off.rst
 
 At ff, 85 C and 1.98 V, the crossing where leakage is highest, the sleep current is 0.13 uA and the off current 0.13 uA with either passive corner, the wake takes 146 ns with high passives and 87 ns with low, and the entry 33 and 21 ns (``make crossings``, extracted core, ``doc/crossings.rst``). In sleep the DAC's units and the mirror stay on behind their open switches, so those switches are hvt pfets. A pfet_01v8 of the same size leaks about 250 nA at ff and 85 C with VDDL across it, and with such switches the sleep current there was 7.4 to 7.6 uA.
 

@@ -204,12 +204,12 @@ The drawn core as it first met every row was read again as a design review reads
      - With IBIAS still sinking in sleep, its current must come from VDD through the reference, or, with the reference opened, the sink drives the pin below VSS until a junction to the substrate conducts next to M1, while a VDD figure reads nanoamps and passes.
      - serious
      - Three modes. Sleep (EN low) keeps the reference diode carrying IBIAS, and its row counts the current from VDD less the IBIAS pin's, which the harness reads on an ammeter in series with the pin. Off is EN low with IBIAS gated by the chip (the harness's sink gated with a 10 ns edge), and its row counts all of VDD's current, with the lowest voltage on any pin.
-     - sleep_current, off_current and off_pin_low at every corner (wake and off benches): the sleep current at most 0.0093 uA (ss_hot) with 39 to 60 uA through the IBIAS pin, the off current at most 0.018 uA (ss_hot), and no pin lower than -0.070 V in off mode (sign-off run, extracted core). At the crossing ff, 85 C, 1.98 V, where leakage is highest, the sleep and off currents are both 0.13 uA (``make crossings``), after the DAC's and the mirror's switches became hvt pfets (doc/failures.rst).
+     - sleep_current, off_current and off_pin_low at every corner (sleep and off benches): the sleep current at most 0.0049 uA (ss_hot) with 39 to 60 uA through the IBIAS pin, the off current at most 0.018 uA (ss_hot), and no pin lower than -0.070 V in off mode (sign-off run, extracted core). At the crossing ff, 85 C, 1.98 V, where leakage is highest, the sleep and off currents are both 0.13 uA (``make crossings``), after the DAC's and the mirror's switches became hvt pfets (doc/failures.rst).
    * - V2
      - Released from VDDL on waking, the reference line (about 24 pF of the DAC's and the mirror's gates) has only IBIAS to pull it down, which takes longer than the 200 ns wake-up, and bypassing the VB1 or VB2 filter does nothing for it.
      - serious
-     - The reference line stays alive in sleep. NAND gates open the out and the dump switch of every switched DAC unit, EN's complement opens the fixed units' switches and a pfet in the M2 mirror's drain, and nfet clamps pull VB1 and VB2 to VSS. The wake bench goes on, sleep, on, with the trim code held.
-     - wake_time and sleep_entry at every corner (wake bench): the wake takes 91 to 155 ns (ff_cold the slowest) and the entry 18 to 34 ns (sign-off run, extracted core). The off bench reports the wake from off, where the reference line has risen towards VDDL, at 319 to 380 ns. The planted fault ``tests/faults/vb1_clamp_gate_on_vss.patch`` (the VB1 clamp's gate on VSS) leaves M1 to stop as VB1 leaks away, and sleep_entry catches it (faults check of the sign-off run).
+     - The reference line stays alive in sleep. NAND gates open the out and the dump switch of every switched DAC unit, EN's complement opens the fixed units' switches and a pfet in the M2 mirror's drain, and nfet clamps pull VB1 and VB2 to VSS. The wake bench wakes the macro from a settled sleep with the trim code held.
+     - wake_time and sleep_entry at every corner (wake and sleep benches): the wake takes 91 to 155 ns (ff_cold the slowest) and the entry 18 to 34 ns (sign-off run, extracted core). ``make wake-from-off`` reports the wake from off, where the reference line has risen towards VDDL (``doc/datasheet/wake_from_off.rst``). The planted fault ``tests/faults/vb1_clamp_gate_on_vss.patch`` (the VB1 clamp's gate on VSS) leaves M1 to stop as VB1 leaks away, and sleep_entry catches it (faults check of the sign-off run).
    * - V3
      - The IBIAS pin sat 0.25 V above VSS at ss, -40 C, 1.62 V, where the chip's cascoded sink is in triode, while the bench's ideal source hid it.
      - serious
@@ -232,13 +232,33 @@ Minor cases of the same review:
      - fix
    * - v1
      - With EN low during the trim sweep, every operating point is a sleep point and the trim refuses.
-     - The harness holds EN at the supply through the trim. The wake and off benches take EN low only after it, by a parameter altered after ``benches/sky130/trim.ctl`` has run.
+     - The harness holds EN at the supply through the trim. The sleep, wake and off benches take EN low only after it, by a parameter or a source altered after ``benches/sky130/trim.ctl`` has run.
    * - v2
      - A wake figure judged against a short run's own end can pass a slow tail.
-     - The reference is the tone's envelope over the 40 ns before EN falls, and the envelope must stay within 1 dB for the last 50 ns of the record or the run gives no figure. The envelope at the run's end is printed as ``wake_final_db`` (-0.056 to +0.007 dB in the sign-off run).
+     - The reference is the tone's envelope over the last 40 ns of 60 ns with the macro on, in the same run, and the envelope must stay within 1 dB for the last 50 ns of the record or the run gives no figure. The envelope at the run's end is printed as ``wake_final_db``.
    * - v3
      - More VB1 decoupling, the lever on noise, lengthens the VB1 filter and with it the wake.
      - VB1's filter stays at 22 kohm and 1.6 pF (35 ns), and cg_bias notes that more decoupling must come with a smaller resistor. The wake is set by this filter (``doc/datasheet/wake.png``).
+
+Review of the upper-band plan
+-----------------------------
+
+The plan that carries the design to the upper sub-band in SG13G2 was reviewed in the same way. Its case U5 bears on the lower band's benches and was taken first; the other cases come with the upper-band macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U5
+     - The lower band's sign-off run alone took about 370 minutes of one core, while CI's limit is 120 minutes on a machine that may have 2 cores, so the two macros together would take about four hours there.
+     - serious
+     - Each macro's sign-off run is held to 90 minutes of one core with no run over 8 minutes. The benches simulate a tone only while a figure needs it, at steps that halving moves by at most 0.05 dB, 0.1 dB for P1dB, 2 ns and 0.01 uA: the power-up, the sleep and the off mode without a tone at long steps, the compression levels in one transient, the wake from a settled sleep, and the wake from off outside the sign-off run. Each planted fault is aimed at the shortest bench whose figure it moves, the LG return at s21 and the VB1 clamp at sleep_entry on the sleep bench.
+     - ``.ci/run`` prints each sign-off run's wall and processor time and its longest run (README, Set-up and use). ``make steps`` gives each transient bench at tt at its step, at half of it and at the old step (datasheet, Benches).
 
 Design notes
 ------------

@@ -169,8 +169,12 @@ The plan asks for at most 2 dB of in-band ripple at tt. The drain and interstage
 
 Each flatter pair lowers the drain impedance at 4 GHz, where the trim target is set, so the input presents 50 ohm at 18 to 19 mS, and the noise figure at ss_hot rose to 5.9 to 6.0 dB against the limit of 5.5 dB. A flat band and the noise figure at ss_hot pull the same tuning in opposite directions in this stage, and the noise figure is a limit of the specification while the ripple is a target of the plan. The ripple stays open in signoff/pending with its best figure.
 
-Input P1dB target (open)
-------------------------
+Tone benches read at 10 ps steps
+--------------------------------
 
-The plan sets the input P1dB at -21.5 dBm at every corner, and the retuned core met it with -21.45 dBm at ff_cold_lowrc. With the harness's 1 Mohm across IBIAS gone, the reference carries 1.9 % less current, and M2's mirror, which the trim does not set, follows it. The mirror's sleep switch takes up to 0.5 % more at ff. The input P1dB is now -21.53 dBm at ff_cold and -21.52 dBm at ff_cold_lowrc (compression bench in the sign-off run, extracted core), against the limit of -22 dBm. A seventeenth mirror unit, about 6 % more current in M2 and 0.6 mW more power, would bring it back, but the mirror row fills the output stage's width. No attempt has been made yet, and the target stays open in signoff/pending.
+The function, compression, wake and off benches stepped their tones at 10 ps at most. Halving that step at tt moved the function bench's gain from 17.23 to 17.13 dB and the compression bench's P1dB from -18.00 to -17.87 dBm, and the next halving moved P1dB by 0.23 dB more (``make steps``, extracted core). A 4 GHz tone gets 25 steps a period at 10 ps, and the trapezoidal rule shifts each tank's resonance by about (omega h)^2 / 12, 0.5 %, which moves the gain where the pair's response is steep. P1dB moves about four times as much as the gain at the levels that bracket it, since the gain there falls by only 0.25 dB for each dB of input. The tone benches now step at 5 ps at most and the compression bench at 2.5 ps, where halving moves each figure within its bound (datasheet, Benches).
 
+Input P1dB target
+-----------------
+
+The plan sets the input P1dB at -21.5 dBm at every corner. With its 10 ps step the compression bench read -21.53 dBm at ff_cold and -21.52 dBm at ff_cold_lowrc, after the harness lost its 1 Mohm across IBIAS and M2's mirror, which the trim does not set, lost 1.9 % of its current with the reference. The target was listed as open. With the step proven by halving, the same core reads -21.27 dBm at ff_cold and -21.17 dBm at ff_cold_lowrc (compression bench in the sign-off run, extracted core), so the target is met without a change to the circuit.

@@ -125,6 +125,8 @@ On a fresh machine of this project's kind (ngspice, Magic, OpenVAF, the sky130A 
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/` |
 | `make records` | the model's two-tone sweep and group delay at every corner, into `doc/model_records.rst` |
 | `make ranging` | the group delay's drift with temperature and supply at each process and passive corner, into `doc/ranging.rst` |
+| `make steps` | each transient bench at tt at its step, at half of it and at the step of the bench it replaced, into `doc/datasheet/steps.rst` |
+| `make wake-from-off` | the wake from off at every locked corner, a reported figure outside the sign-off run, into `doc/datasheet/wake_from_off.rst` |
 | `make datasheet` | the tables and curves of `doc/datasheet.rst` from the last sign-off run in `build/signoff/` |
 | `make views` | the extracted netlist with its inductors, a Touchstone file a corner after trim, the compiled model and the core's LEF abstract, into `build/views/` |
 | `make block-trim_dac`, `make block-supply_filter` | one block's own bench in plain ngspice (`CORNER=ss` and so on) |
@@ -136,24 +138,28 @@ The macro has no synthesised logic. The trim bits are static pins into the DAC's
 
 ## Benches
 
-Plain ngspice decks under `benches/sky130/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/sky130/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/sky130/harness.inc`: the chip's bias generator as a wide-swing cascoded nfet_01v8 sink fed by a PTAT current from its own supply node (`benches/sky130/ibias_sink.inc`, which the DAC's block benches use too), which holds its current within 1 % from 0.41 V up and loses it below, can be gated off with a 10 ns edge, and has 0.5 pF on the pin and an ammeter in series; the trim pins and EN through 1 kohm, EN high except over the sleep that the wake and off benches set after the trim; the 150 fF pad; and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
+Plain ngspice decks under `benches/sky130/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/sky130/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/sky130/harness.inc`: the chip's bias generator as a wide-swing cascoded nfet_01v8 sink fed by a PTAT current from its own supply node (`benches/sky130/ibias_sink.inc`, which the DAC's block benches use too), which holds its current within 1 % from 0.41 V up and loses it below, can be gated off with a 10 ns edge, and has 0.5 pF on the pin and an ammeter in series; the trim pins and EN through 1 kohm, EN high except where the sleep, wake, off and wake_from_off benches take it low after the trim; the 150 fF pad; and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
+
+A tone is simulated only while a figure needs it, since its steps set the cost. Where it is absent the steps are long, and where it is present they are at most 5 ps (2.5 ps for compression), which halving moves by at most 0.05 dB, 0.1 dB for P1dB, 2 ns and 0.01 uA. Every transient scales its steps by the harness's `step_scale`, 1 in sign-off. `make steps` runs each transient bench at tt with half its step and at the step of the bench it replaced, into the datasheet's Benches section. The blocker bench keeps its 5 ps step and its windows.
 
 | bench | analysis | figures |
 |---|---|---|
-| function | supply ramp from zero, the supply current checked against the operating point's, then a -30 dBm 4 GHz tone from 600 ns, 660 ns in all | gain_db, power_mw, startup_ns |
+| function | supply ramp from zero without the tone, 600 ns at 1 ns steps, the supply current checked against the operating point's; then a -30 dBm 4 GHz tone from that operating point, 40 ns, read over its last 8 periods, the power over its last 20 ns | gain_db, power_mw, startup_ns |
 | sparam | .sp from 0.05 to 15 GHz in 50 MHz steps after trim, for mu and mu' from 0.1 to 15 GHz and S21 at 2.45 and 5.5 GHz, and across the band alone in 3.2 MHz steps after trim and at code 7 (both edges, 4 GHz and the centre and edges of channels 1 to 3 are points), then the IBIAS pin's operating point | s21_min_db, s21_max_db, s21_ripple_db, s11_max_db, s11_before_trim_max_db, s22_max_db, mu_min, mu_prime_min, s21_2g45_db, s21_5g5_db, gd_ch1_ps to gd_ch3_ps, gd_ch1_spread_ps to gd_ch3_spread_ps, ibias_pin_v |
 | noise | .noise from 2.8 to 5.2 GHz, noiseless load, contributions by device at 4 GHz | nf_4g_db |
 | supply | .ac from the VDD pin, 10 MHz to 1 GHz at 40 points a decade | ripple_gain_max_db |
-| compression | 16 transients from -36 to -6 dBm available, 60 ns each | p1db_in_dbm |
+| compression | one transient at 4 GHz whose available power steps where the sine crosses zero every 15 ns: -36 dBm, then -24 to -12 dBm in 2 dB steps, each level read over the last 8 periods of its dwell, 120 ns in all | p1db_in_dbm, gain_small_db |
 | blocker | a -40 dBm tone at 4 GHz alone, then beside a -25 dBm blocker at 5.5 GHz, then beside a -20 dBm blocker at 2.45 GHz, 100 ns each on a 50 MHz grid, read over the last 20 ns window | tone_gain_db, blocker_5g5_db, blocker_2g45_db, each run's settling_db |
-| wake | after trim, a -30 dBm 4 GHz tone throughout; on for 100 ns, EN low for 600 ns, then on for 300 ns, 1 us in all | sleep_current_ua, sleep_ibias_ua, sleep_entry_ns, wake_time_ns, wake_final_db, pin_min_v |
-| off | after trim, 60 ns on with the tone; then EN low and IBIAS gated at 100 ns, 20 us without the tone; then from the settled off state EN and IBIAS back at 20 ns with the tone, 1.2 us | off_current_ua, off_ibias_ua, off_ibias_pin_v, off_pin_min_v, wake_from_off_ns |
-| trim_target | match and transconductance at every code | target_gm_ms |
+| sleep | no tone; on for 20 ns, then EN low for 600 ns, at 0.2 ns steps | sleep_current_ua, sleep_ibias_ua, sleep_entry_ns, sleep_pin_min_v |
+| wake | a -30 dBm 4 GHz tone throughout; 60 ns on from the operating point, whose last 40 ns set the level; then from the operating point in sleep, EN rising at 20 ns, 260 ns | wake_time_ns, wake_final_db, rfout_before_sleep_mv, pin_min_v |
+| off | no tone; EN low and IBIAS gated at 100 ns, 20 us at 10 ns steps | off_current_ua, off_ibias_ua, off_ibias_pin_v, off_pin_min_v |
+| wake_from_off | no row, `make wake-from-off`: the tone's level when on as in the wake bench, then from the settled off state EN and IBIAS back at 20 ns with the tone, 1.2 us at steps of at most 10 ps | wake_from_off_ns |
+| trim_target | no row, `make trim-target`: match and transconductance at every code | target_gm_ms |
 | model | command: the sparam and noise decks and a short power sweep on the core, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
 
 The macro's own figures stand once, in `benches/sky130/macro.spice`: the band's edges, the 4 GHz test tone, the centres and width of UWB channels 1 to 3, the WLAN blockers at 2.45 and 5.5 GHz, the span over which mu and mu' are judged, the tester's supply of 1.8 V and the trim target. Each is a `.param` of a plain number with a `.csparam` beside it, so the decks use `{name}` in netlist lines and `$&name` in control lines, where ngspice prints a value with six significant digits; the table holds no value with more. The Python package reads the same file with `breadthband.macro.macro_table("sky130")`, and each module that serves a macro takes `--macro`, sky130 by default.
 
-The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Each reader of a transient record holds it to one check (one-dimensional, of equal length, finite, time rising, at least four samples) and takes it onto a uniform grid through a cubic spline, since a straight line between ngspice's steps of up to 10 ps reads a 4 GHz tone 0.5 % low. Its tests use known answers (a tone sampled every 10 ps reads within 0.002 % of its amplitude, a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window, a tone returning as 1 - exp(-t / tau) within 1 dB at tau ln 9.2, a supply current's fall in sleep) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker, a tone that still moves from one window to the next, a wake whose tone has not come back, a sleep whose current stays up, and an off current that moves in its last window.
+The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Each reader of a transient record holds it to one check (one-dimensional, of equal length, finite, time rising, at least four samples) and takes it onto a uniform grid through a cubic spline, since a straight line between ngspice's steps of up to 10 ps reads a 4 GHz tone 0.5 % low. Its tests use known answers (a tone sampled every 10 ps reads within 0.002 % of its amplitude, a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window, a tone returning as 1 - exp(-t / tau) within 1 dB at tau ln 9.2, a supply current's fall in sleep) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker, a tone that still moves from one window to the next, a wake whose tone has not come back or that lacks the tone's level when on, a compression record that stops before its last level, a sleep whose current stays up, and an off current that moves in its last window.
 
 ## Documents
 
