@@ -310,14 +310,20 @@ def sleep(folder, args):
                       ("sleep_pin_min_v", min(float(np.min(record[name])) for name in PINS))]
 
 
-def wake(folder, args):
-    test_hz = macro_table(args.macro).test_hz
-    reference = reference_level(folder, "wake_on.txt", test_hz)
-    label = "wake.txt"
+def waking(folder, name, test_hz):
+    """The record of a wake run, the level when on, and the wake time and final level against it."""
+    reference = reference_level(folder, f"{name}_on.txt", test_hz)
+    label = f"{name}.txt"
     record = read_wrdata(folder / label)
-    _vectors(record, ["v(rfout)", "v(ensrc)", *PINS], label)
+    _vectors(record, ["v(rfout)", "v(ensrc)"], label)
     rise = rf.crossing_time(record["time"], record["v(ensrc)"], 0.5 * np.max(record["v(ensrc)"]), rising=True)
     wake_ns, final_db = wake_time(record, rise, reference, label, test_hz)
+    return record, reference, wake_ns, final_db
+
+
+def wake(folder, args):
+    record, reference, wake_ns, final_db = waking(folder, "wake", macro_table(args.macro).test_hz)
+    _vectors(record, PINS, "wake.txt")
     return [("wake_time_ns", wake_ns),
             ("wake_final_db", final_db),
             ("rfout_before_sleep_mv", 1e3 * reference),
@@ -349,13 +355,7 @@ def off(folder, args):
 
 
 def wake_from_off(folder, args):
-    test_hz = macro_table(args.macro).test_hz
-    reference = reference_level(folder, "wake_from_off_on.txt", test_hz)
-    label = "wake_from_off.txt"
-    record = read_wrdata(folder / label)
-    _vectors(record, ["v(rfout)", "v(ensrc)"], label)
-    rise = rf.crossing_time(record["time"], record["v(ensrc)"], 0.5 * np.max(record["v(ensrc)"]), rising=True)
-    wake_ns, final_db = wake_time(record, rise, reference, label, test_hz)
+    _, _, wake_ns, final_db = waking(folder, "wake_from_off", macro_table(args.macro).test_hz)
     return [("wake_from_off_ns", wake_ns), ("wake_from_off_final_db", final_db)]
 
 

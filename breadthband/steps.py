@@ -9,6 +9,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from breadthband.macro import DEFAULT, macro_table
+from breadthband.sim import printed_figures
 
 CORNER = "tt"
 
@@ -85,17 +86,7 @@ def command(macro, bench, scale):
 
 
 def parse(bench, text):
-    for line in text.splitlines():
-        if line.startswith(f"{bench} {CORNER} ") and ": " in line:
-            figures = {}
-            for field in line.split(": ", 1)[1].split(","):
-                name, _, value = field.strip().partition("=")
-                try:
-                    figures[name] = float(value)
-                except ValueError:
-                    return None
-            return figures
-    return None
+    return printed_figures(text, f"{bench} {CORNER} ")
 
 
 def run(macro, bench, scale, root):

@@ -8,6 +8,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from breadthband.macro import DEFAULT, macro_table
+from breadthband.sim import printed_figures
 
 BENCH = "wake_from_off"
 
@@ -19,17 +20,7 @@ def command(macro, corner):
 
 def parse(corner, text):
     """The figures that signoff printed for the bench at the corner, or None."""
-    for line in text.splitlines():
-        if line.startswith(f"{BENCH} {corner}: "):
-            figures = {}
-            for field in line.split(": ", 1)[1].split(","):
-                name, _, value = field.strip().partition("=")
-                try:
-                    figures[name] = float(value)
-                except ValueError:
-                    return None
-            return figures
-    return None
+    return printed_figures(text, f"{BENCH} {corner}: ")
 
 
 def run(macro, corner, root):

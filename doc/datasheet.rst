@@ -96,7 +96,7 @@ The drawn core alone, with the inductors reattached, in its own configuration of
 
 .. include:: datasheet/core.rst
 
-Two figures of the plan are still open and are listed in ``signoff/pending``. The in-band ripple at tt is 6.3 dB against the plan's 2 dB (sparam bench in the sign-off run, extracted core), with its attempts: a flatter pair lowers the transconductance at which the input presents 50 ohm, and with it the noise figure's margin at ss_hot. The input P1dB at ff_cold is -21.53 dBm against the plan's -21.5 dBm (compression bench, same run), inside the limit of -22 dBm. The crossings outside the locked corners are in ``doc/crossings.rst``, where every row of the specification is met and only the stretch noise figure is missed.
+One figure of the plan is still open and is listed in ``signoff/pending``. The in-band ripple at tt is 6.3 dB against the plan's 2 dB (sparam bench in the sign-off run, extracted core), with its attempts: a flatter pair lowers the transconductance at which the input presents 50 ohm, and with it the noise figure's margin at ss_hot. The input P1dB meets the plan's -21.5 dBm at every corner, -21.27 dBm at worst (ff_cold, compression bench, same run). The crossings outside the locked corners are in ``doc/crossings.rst``, where every row of the specification is met and only the stretch noise figure is missed.
 
 Benches
 -------
@@ -147,7 +147,7 @@ The wake from off starts from the settled off state, with EN and IBIAS back toge
 
 .. include:: datasheet/wake_from_off.rst
 
-At ff, 85 C and 1.98 V, the crossing where leakage is highest, the sleep current is 0.13 uA and the off current 0.13 uA with either passive corner, the wake takes 146 ns with high passives and 87 ns with low, and the entry 33 and 21 ns (``make crossings``, extracted core, ``doc/crossings.rst``). In sleep the DAC's units and the mirror stay on behind their open switches, so those switches are hvt pfets. A pfet_01v8 of the same size leaks about 250 nA at ff and 85 C with VDDL across it, and with such switches the sleep current there was 7.4 to 7.6 uA.
+At ff, 85 C and 1.98 V, the crossing where leakage is highest, the sleep current is 0.12 uA and the off current 0.13 uA with either passive corner, the wake takes 146 ns with high passives and 87 ns with low, and the entry 33 and 21 ns (``make crossings``, extracted core, ``doc/crossings.rst``). In sleep the DAC's units and the mirror stay on behind their open switches, so those switches are hvt pfets. A pfet_01v8 of the same size leaks about 250 nA at ff and 85 C with VDDL across it, and with such switches the sleep current there was 7.4 to 7.6 uA.
 
 .. image:: datasheet/wake.png
 

@@ -204,7 +204,7 @@ The drawn core as it first met every row was read again as a design review reads
      - With IBIAS still sinking in sleep, its current must come from VDD through the reference, or, with the reference opened, the sink drives the pin below VSS until a junction to the substrate conducts next to M1, while a VDD figure reads nanoamps and passes.
      - serious
      - Three modes. Sleep (EN low) keeps the reference diode carrying IBIAS, and its row counts the current from VDD less the IBIAS pin's, which the harness reads on an ammeter in series with the pin. Off is EN low with IBIAS gated by the chip (the harness's sink gated with a 10 ns edge), and its row counts all of VDD's current, with the lowest voltage on any pin.
-     - sleep_current, off_current and off_pin_low at every corner (sleep and off benches): the sleep current at most 0.0049 uA (ss_hot) with 39 to 60 uA through the IBIAS pin, the off current at most 0.018 uA (ss_hot), and no pin lower than -0.070 V in off mode (sign-off run, extracted core). At the crossing ff, 85 C, 1.98 V, where leakage is highest, the sleep and off currents are both 0.13 uA (``make crossings``), after the DAC's and the mirror's switches became hvt pfets (doc/failures.rst).
+     - sleep_current, off_current and off_pin_low at every corner (sleep and off benches): the sleep current at most 0.0049 uA (ss_hot) with 39 to 60 uA through the IBIAS pin, the off current at most 0.018 uA (ss_hot), and no pin lower than -0.070 V in off mode (sign-off run, extracted core). At the crossing ff, 85 C, 1.98 V, where leakage is highest, the sleep and off currents are 0.12 and 0.13 uA (``make crossings``), after the DAC's and the mirror's switches became hvt pfets (doc/failures.rst).
    * - V2
      - Released from VDDL on waking, the reference line (about 24 pF of the DAC's and the mirror's gates) has only IBIAS to pull it down, which takes longer than the 200 ns wake-up, and bypassing the VB1 or VB2 filter does nothing for it.
      - serious

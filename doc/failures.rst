@@ -151,7 +151,7 @@ The first drawing of the VB1 clamp ran its wires and EN's complement under the D
 Sleep current at ff and 85 C
 ----------------------------
 
-The sleep current met its 2 uA at every locked corner (0.087 uA at most, sign-off run, extracted core), but at the crossing ff, 85 C, 1.98 V it was 7.4 uA with high passives and 7.6 uA with low (``make crossings``, extracted core). In sleep the reference line stays alive, so the DAC's units and the mirror stay on behind their open switches, and a pfet_01v8 at L = 0.15 um with VDDL across it leaks about 250 nA at ff and 85 C for 4 um of width (an operating point of one switch, outside the project). The off current there was 0.48 uA, since in off mode the units are off as well. The steering, fixed and mirror switches are now pfet_01v8_hvt of the same size, which leaks about 0.03 nA in the same operating point. On the schematic the sleep current at ff and 85 C fell to 0.17 uA, while the trim picks and the input P1dB at ff_cold_lowrc did not move (wake, sparam and compression benches, outside the project). On the extracted core it is 0.13 uA at that crossing with either passive corner (``make crossings``) and at most 0.0093 uA at the locked corners (sign-off run).
+The sleep current met its 2 uA at every locked corner (0.087 uA at most, sign-off run, extracted core), but at the crossing ff, 85 C, 1.98 V it was 7.4 uA with high passives and 7.6 uA with low (``make crossings``, extracted core). In sleep the reference line stays alive, so the DAC's units and the mirror stay on behind their open switches, and a pfet_01v8 at L = 0.15 um with VDDL across it leaks about 250 nA at ff and 85 C for 4 um of width (an operating point of one switch, outside the project). The off current there was 0.48 uA, since in off mode the units are off as well. The steering, fixed and mirror switches are now pfet_01v8_hvt of the same size, which leaks about 0.03 nA in the same operating point. On the schematic the sleep current at ff and 85 C fell to 0.17 uA, while the trim picks and the input P1dB at ff_cold_lowrc did not move (wake, sparam and compression benches, outside the project). On the extracted core it is 0.12 uA at that crossing with either passive corner (``make crossings``, sleep bench) and at most 0.0049 uA at the locked corners (sign-off run).
 
 Trim range after the harness lost its 1 Mohm
 --------------------------------------------

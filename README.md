@@ -61,12 +61,12 @@ The target is 21.82 mS, `target_gm` in the macro's table. It is the transconduct
 
 ## Results
 
-Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C and 1.62 V with high passives; ss_cold, ss at -40 C and 1.62 V with low passives; ff_cold and ff_cold_lowrc, ff at -40 C and 1.98 V with high and low passives), from the sign-off run `signoff run signoff/breadthband.toml` of 2026-12-23, after trim inside each run. The source says whether a figure comes from the extracted core with its inductors reattached or from the Verilog-A model fitted at the same corner to that core. Noise figure is from small-signal .noise against a 290 K source, and every in-band figure from a sweep of the band alone that holds 3.168 and 4.752 GHz as points. `doc/datasheet.rst` has the typical figures beside these.
+Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C and 1.62 V with high passives; ss_cold, ss at -40 C and 1.62 V with low passives; ff_cold and ff_cold_lowrc, ff at -40 C and 1.98 V with high and low passives), from the sign-off run `signoff run signoff/breadthband.toml` of 2026-12-24, after trim inside each run. The source says whether a figure comes from the extracted core with its inductors reattached or from the Verilog-A model fitted at the same corner to that core. Noise figure is from small-signal .noise against a 290 K source, and every in-band figure from a sweep of the band alone that holds 3.168 and 4.752 GHz as points. `doc/datasheet.rst` has the typical figures beside these.
 
 | row | limit | worst figure | where | source | bench |
 |---|---|---|---|---|---|
-| function_typical, gain of a 4 GHz tone after power-up | at least 8 dB | 17.2 dB | tt | extracted | function |
-| function, the same at every corner | at least 8 dB | 14.2 dB | ss_hot | extracted | function |
+| function_typical, gain of a 4 GHz tone after power-up | at least 8 dB | 17.1 dB | tt | extracted | function |
+| function, the same at every corner | at least 8 dB | 14.1 dB | ss_hot | extracted | function |
 | power at 1.8 V, 27 C | at most 22 mW | 14.6 mW | tt | extracted | function |
 | S21, lowest in band, edges included | at least 8 dB | 8.74 dB | ss_hot | extracted | sparam |
 | S11, highest in band | -8 dB or below | -10.2 dB | ss_cold | extracted | sparam |
@@ -76,7 +76,7 @@ Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C an
 | noise figure at 4 GHz | 5.5 dB or less | 5.28 dB | ss_hot | extracted | noise |
 | noise figure at 4 GHz (stretch) | 4.5 dB or less | 5.28 dB, missed | ss_hot | extracted | noise |
 | VDD to RFOUT, 10 MHz to 1 GHz | -20 dB or below | -31.5 dB | ss_cold | extracted | supply |
-| input P1dB at 4 GHz | at least -22 dBm | -21.53 dBm | ff_cold | extracted | compression |
+| input P1dB at 4 GHz | at least -22 dBm | -21.27 dBm | ff_cold | extracted | compression |
 | model_agreement, model S21 less transistor S21 at 4 GHz | within 1 dB | -0.13 dB | ff_cold | model | model |
 | IIP3, tones 50 MHz apart about 4 GHz (stretch) | at least -12 dBm | -11.3 dBm | ff_cold_lowrc | model | model |
 | S11 over 10 mismatch samples | -8 dB or below | -11.2 dB | ss_hot, sample 2 | extracted | sparam |
@@ -87,14 +87,14 @@ Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C an
 | model_band_agreement (project), largest in-band difference of model and transistor S21 | at most 1 dB | 0.50 dB | ss_cold | model | model |
 | blocker_5g5 (project), gain lost by a -40 dBm 4 GHz tone beside a -25 dBm blocker at 5.5 GHz | at most 1 dB | 0.036 dB | ss_cold | extracted | blocker |
 | blocker_2g45 (project), the same beside a -20 dBm blocker at 2.45 GHz | at most 1 dB | 0.118 dB | ff_cold | extracted | blocker |
-| sleep_current (project), VDD less the IBIAS pin's current, EN low | at most 2 uA | 0.0093 uA | ss_hot | extracted | wake |
-| sleep_entry (project), EN falling to VDD under IBIAS plus 10 uA | at most 100 ns | 34 ns | ss_hot | extracted | wake |
+| sleep_current (project), VDD less the IBIAS pin's current, EN low | at most 2 uA | 0.0049 uA | ss_hot | extracted | sleep |
+| sleep_entry (project), EN falling to VDD under IBIAS plus 10 uA | at most 100 ns | 34 ns | ss_hot | extracted | sleep |
 | wake_time (project), EN rising to the 4 GHz tone within 1 dB at RFOUT | at most 200 ns | 155 ns | ff_cold | extracted | wake |
 | off_current (project), all of VDD with EN low and IBIAS gated | at most 2 uA | 0.018 uA | ss_hot | extracted | off |
 | off_pin_low (project), lowest pin voltage in off mode | at least -0.3 V | -0.070 V | ff_cold_lowrc | extracted | off |
 | core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 8.74 dB | ss_hot | extracted | sparam |
 
-The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.05 dB, S21 runs from 11.3 to 17.7 dB in band and the power is 14.6 mW (extracted), and the model's IIP3 is -8.2 dBm. Of the plan's targets at the worst corners, the noise figure (5.28 dB at ss_hot against 5.3 dB) and S21 with IBIAS at 90 % (8.63 dB against 8.3 dB) are met, and the input P1dB is not: -21.53 dBm at ff_cold and -21.52 dBm at ff_cold_lowrc against -21.5 dBm, with the limit of -22 dBm met. The supply current settles within 1 % of its operating point 381 to 430 ns after the supply ramp starts (function bench, same run). In sleep the macro draws at most 0.0093 uA from VDD beyond the IBIAS pin's current, and 0.018 uA in off mode. It enters sleep within 34 ns and wakes within 155 ns (wake and off benches, same run). The two open items are listed with their figures and reasons in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot, and the P1dB target (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, the mode benches among them at ff, 85 C and 1.98 V with both passive corners, where leakage is highest. `doc/ranging.rst` has the group delay at the centres of channels 1 to 3 at each process and passive corner, its drift with temperature and supply after a calibration at 27 C and 1.8 V, which is the ranging error, and apart from it the spread over the corners, which the calibration removes (`make ranging`, extracted core).
+The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.05 dB, S21 runs from 11.3 to 17.7 dB in band and the power is 14.6 mW (extracted), and the model's IIP3 is -8.2 dBm. Of the plan's targets at the worst corners, the noise figure (5.28 dB at ss_hot against 5.3 dB), S21 with IBIAS at 90 % (8.63 dB against 8.3 dB) and the input P1dB (-21.27 dBm at ff_cold and -21.17 dBm at ff_cold_lowrc against -21.5 dBm) are met. The benches before the last sign-off run read P1dB 0.26 dB lower with a step of 10 ps, which halving showed to be too long (datasheet, Benches). The supply current settles within 1 % of its operating point 381 to 430 ns after the supply ramp starts (function bench, same run). In sleep the macro draws at most 0.0049 uA from VDD beyond the IBIAS pin's current, and 0.018 uA in off mode. It enters sleep within 34 ns and wakes within 155 ns (sleep, wake and off benches, same run). The one open item is listed with its figure and reason in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, the mode benches among them at ff, 85 C and 1.98 V with both passive corners, where leakage is highest. `doc/ranging.rst` has the group delay at the centres of channels 1 to 3 at each process and passive corner, its drift with temperature and supply after a calibration at 27 C and 1.8 V, which is the ranging error, and apart from it the spread over the corners, which the calibration removes (`make ranging`, extracted core).
 
 ## Model
 
