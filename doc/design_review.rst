@@ -189,7 +189,7 @@ The drawn core as it first met every row was read again as a design review reads
      - The input P1dB at ff_cold was 0.4 dB from the limit, and gain added for E1 takes it first.
      - serious
      - M2's mirror leg has 16 DAC units in place of 14, about 5.7 mA in M2.
-     - p1db at every corner: -21.53 dBm at ff_cold and -21.52 dBm at ff_cold_lowrc (sign-off run, extracted core). They met the plan's -21.5 dBm (-21.45 dBm) until the benches lost a 1 Mohm leak across IBIAS, and the target is open in signoff/pending (doc/failures.rst).
+     - p1db at every corner: -21.27 dBm at ff_cold and -21.17 dBm at ff_cold_lowrc, against the plan's -21.5 dBm (sign-off run, extracted core, the compression bench at a step proven by halving). At the old bench's 10 ps step it had read -21.53 dBm (doc/failures.rst).
    * - E4
      - s11_bias_spread reads S11 only, so S21 with IBIAS at 90 % had no row.
      - serious
