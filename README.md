@@ -94,7 +94,7 @@ Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C an
 | off_pin_low (project), lowest pin voltage in off mode | at least -0.3 V | -0.070 V | ff_cold_lowrc | extracted | off |
 | core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 8.74 dB | ss_hot | extracted | sparam |
 
-The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.05 dB, S21 runs from 11.3 to 17.7 dB in band and the power is 14.6 mW (extracted), and the model's IIP3 is -8.2 dBm. Of the plan's targets at the worst corners, the noise figure (5.28 dB at ss_hot against 5.3 dB), S21 with IBIAS at 90 % (8.63 dB against 8.3 dB) and the input P1dB (-21.27 dBm at ff_cold and -21.17 dBm at ff_cold_lowrc against -21.5 dBm) are met. The benches before the last sign-off run read P1dB 0.26 dB lower with a step of 10 ps, which halving showed to be too long (datasheet, Benches). The supply current settles within 1 % of its operating point 381 to 430 ns after the supply ramp starts (function bench, same run). In sleep the macro draws at most 0.0049 uA from VDD beyond the IBIAS pin's current, and 0.018 uA in off mode. It enters sleep within 34 ns and wakes within 155 ns (sleep, wake and off benches, same run). The one open item is listed with its figure and reason in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, the mode benches among them at ff, 85 C and 1.98 V with both passive corners, where leakage is highest. `doc/ranging.rst` has the group delay at the centres of channels 1 to 3 at each process and passive corner, its drift with temperature and supply after a calibration at 27 C and 1.8 V, which is the ranging error, and apart from it the spread over the corners, which the calibration removes (`make ranging`, extracted core).
+The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.05 dB, S21 runs from 11.3 to 17.7 dB in band and the power is 14.6 mW (extracted), and the model's IIP3 is -8.2 dBm. Of the plan's targets at the worst corners, the noise figure (5.28 dB at ss_hot against 5.3 dB), S21 with IBIAS at 90 % (8.63 dB against 8.3 dB) and the input P1dB (-21.27 dBm at ff_cold and -21.17 dBm at ff_cold_lowrc against -21.5 dBm) are met. The benches before the last sign-off run read P1dB 0.26 dB lower with a step of 10 ps, which halving showed to be too long (datasheet, Benches). The supply current settles within 1 % of its operating point 382 to 430 ns after the supply ramp starts (function bench, same run). In sleep the macro draws at most 0.0049 uA from VDD beyond the IBIAS pin's current, and 0.018 uA in off mode. It enters sleep within 34 ns and wakes within 155 ns (sleep, wake and off benches, same run). The one open item is listed with its figure and reason in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, the mode benches among them at ff, 85 C and 1.98 V with both passive corners, where leakage is highest. `doc/ranging.rst` has the group delay at the centres of channels 1 to 3 at each process and passive corner, its drift with temperature and supply after a calibration at 27 C and 1.8 V, which is the ranging error, and apart from it the spread over the corners, which the calibration removes (`make ranging`, extracted core).
 
 ## Model
 
@@ -133,6 +133,8 @@ On a fresh machine of this project's kind (ngspice, Magic, OpenVAF, the sky130A 
 | `make block-trim_dac-mismatch` | the DAC's code sweep over ten fixed mismatch seeds |
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+CI's machine may have only 2 cores and CI must finish within 120 minutes, so each macro's sign-off run, faults included, is held to 90 minutes of one core with no simulation run over 8 minutes. After each sign-off run `make test` prints its wall time, its processor time (the user and system time of signoff and of every simulation it waited for) and its longest simulation run. On a clean clone of main with an empty HOME (`.ci/run` on this project's 8-core machine, 2026-12-24), `signoff/breadthband.toml` took 567 s of wall time and 50.7 minutes of one core (2996 s user, 47 s system), its longest run 143 s (the wake bench at tt), and `signoff/breadthband_core.toml` took 57 s and 1.6 minutes. `.ci/run` took 11 min 36 s in all.
 
 The macro has no synthesised logic. The trim bits are static pins into the DAC's transistor-level drivers, so no logic bench, flow or logic fault applies.
 
