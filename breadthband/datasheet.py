@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 from breadthband import rf, trim  # noqa: E402
 from breadthband.macro import DEFAULT, MacroError, frequency_label, macro_table  # noqa: E402
-from breadthband.post import ENVELOPE_PERIODS, PostError, blockers, compression_sweep, reference_level  # noqa: E402
+from breadthband.post import PostError, blockers, compression_sweep, envelope_db, reference_level  # noqa: E402
 from breadthband.spice import SpiceOutputError, read_touchstone, read_wrdata  # noqa: E402
 
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green",
@@ -381,9 +381,8 @@ def plot_wake(run, out, run_label, macro):
         enable.plot(1e9 * record["time"], record["v(ensrc)"], color=colour, label=label)
         times, supply = rf.moving_mean(record["time"], -record["i(vvdd)"], 1e-9, 10e-12)
         current.semilogy(1e9 * times, 1e3 * np.maximum(supply, 1e-9), color=colour, label=label)
-        times, amplitude = rf.tone_envelope(record["time"], record["v(rfout)"], macro.test_hz, ENVELOPE_PERIODS)
-        level.plot(1e9 * times, rf.db20(np.maximum(amplitude, 1e-9 * reference) / reference),
-                   color=colour, label=label)
+        times, envelope = envelope_db(record, reference, macro.test_hz)
+        level.plot(1e9 * times, envelope, color=colour, label=label)
     level.axhspan(-1, 1, color="0.9", zorder=0)
     level.set_ylim(-30, 3)
     enable.set_ylabel("EN source (V)")

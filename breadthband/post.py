@@ -114,20 +114,23 @@ def compression(folder, args):
 
 
 def compression_sweep(folder, test_hz):
-    """Available input power and output power at the test frequency of each level, in dBm."""
+    """Available input power and output power at the test frequency of each level, in dBm,
+    each read from the source and the output over the last periods of the level's dwell."""
     label = "compression.txt"
     record = read_wrdata(folder / label)
-    _vectors(record, ["v(rfout)"], label)
+    _vectors(record, ["v(rfout)", "v(src)"], label)
     time = record["time"]
     pin = []
     pout = []
-    for available_dbm, end in _read_dwells(folder / "levels.csv"):
-        held = time <= end * (1 + 1e-9)
+    for end in _read_dwells(folder / "levels.csv"):
         if time[-1] < end * (1 - 1e-9):
             raise PostError(f"{label} ends at {time[-1]:g} s, before the level that ends at {end:g} s")
-        output = _tone({"time": time[held], "v(rfout)": record["v(rfout)"][held]}, "v(rfout)", label, test_hz)
-        pin.append(available_dbm)
-        pout.append(float(rf.load_power_dbm(output)))
+        held = {name: values[time <= end * (1 + 1e-9)] for name, values in record.items()}
+        emf = _tone(held, "v(src)", label, test_hz)
+        if not emf > 0:
+            raise PostError(f"{label}: no source tone in the level that ends at {end:g} s")
+        pin.append(float(rf.available_power_dbm(emf)))
+        pout.append(float(rf.load_power_dbm(_tone(held, "v(rfout)", label, test_hz))))
     return pin, pout
 
 
@@ -135,48 +138,38 @@ def _read_rows(path):
     return [line.strip() for line in _read_lines(path) if line.strip()]
 
 
-def _read_levels(path):
+def _read_indexed(path, column):
+    """A CSV of 'index,COLUMN' as (index, value) rows in index order, each value finite and positive."""
     lines = _read_rows(path)
-    if not lines or [field.strip() for field in lines[0].split(",")] != ["index", "vsource_peak"]:
-        raise PostError(f"{path}: header must be 'index,vsource_peak'")
+    if not lines or [field.strip() for field in lines[0].split(",")] != ["index", column]:
+        raise PostError(f"{path}: header must be 'index,{column}'")
 
-    levels = {}
+    values = {}
     for line in lines[1:]:
         fields = [field.strip() for field in line.split(",")]
         try:
-            index, emf = int(fields[0]), float(fields[1])
+            index, value = int(fields[0]), float(fields[1])
         except (ValueError, IndexError):
             raise PostError(f"{path}: unreadable row {line!r}") from None
-        if len(fields) != 2 or not math.isfinite(emf) or emf <= 0:
+        if len(fields) != 2 or not math.isfinite(value) or value <= 0:
             raise PostError(f"{path}: unusable row {line!r}")
-        if index in levels:
+        if index in values:
             raise PostError(f"{path}: index {index} is repeated")
-        levels[index] = emf
-    return sorted(levels.items())
+        values[index] = value
+    return sorted(values.items())
+
+
+def _read_levels(path):
+    """Each level's source EMF, peak, by its index."""
+    return _read_indexed(path, "vsource_peak")
 
 
 def _read_dwells(path):
-    """Each level's available power in dBm and the end of its dwell, in the order held."""
-    lines = _read_rows(path)
-    if not lines or [field.strip() for field in lines[0].split(",")] != ["index", "available_dbm", "end_s"]:
-        raise PostError(f"{path}: header must be 'index,available_dbm,end_s'")
-
-    levels = {}
-    for line in lines[1:]:
-        fields = [field.strip() for field in line.split(",")]
-        try:
-            index, available_dbm, end = int(fields[0]), float(fields[1]), float(fields[2])
-        except (ValueError, IndexError):
-            raise PostError(f"{path}: unreadable row {line!r}") from None
-        if len(fields) != 3 or not (math.isfinite(available_dbm) and math.isfinite(end) and end > 0):
-            raise PostError(f"{path}: unusable row {line!r}")
-        if index in levels:
-            raise PostError(f"{path}: index {index} is repeated")
-        levels[index] = (available_dbm, end)
-    ordered = [levels[index] for index in sorted(levels)]
-    if any(later[1] <= earlier[1] for earlier, later in zip(ordered, ordered[1:])):
+    """The end of each level's dwell, in the order held."""
+    ends = [end for _, end in _read_indexed(path, "end_s")]
+    if any(later <= earlier for earlier, later in zip(ends, ends[1:])):
         raise PostError(f"{path}: the dwells do not follow each other in time")
-    return ordered
+    return ends
 
 
 def _tone(record, name, label, test_hz):
@@ -250,18 +243,11 @@ def _vectors(record, names, label):
         raise PostError(f"{label} lacks {', '.join(missing)}")
 
 
-def wake_time(record, rise, reference, label, test_hz):
-    """Time from en rising until the envelope stays within the tolerance of the reference level."""
+def envelope_db(record, reference, test_hz):
+    """End of each envelope window at rfout, and the envelope there in dB against the reference level."""
     times, amplitude = rf.tone_envelope(record["time"], record["v(rfout)"], test_hz, ENVELOPE_PERIODS)
     # a silent window reads 180 dB down rather than minus infinity
-    level = rf.db20(np.maximum(amplitude, 1e-9 * reference) / reference)
-    after = times > rise
-    try:
-        settled = rf.settled_from(times[after], np.abs(level[after]) <= WAKE_TOLERANCE_DB, HOLD)
-    except rf.MeasurementError as error:
-        raise PostError(f"{label}: the tone at rfout does not come back: {error}") from None
-    final = float(np.mean(level[times > times[-1] - HOLD]))
-    return 1e9 * (settled - rise), final
+    return times, rf.db20(np.maximum(amplitude, 1e-9 * reference) / reference)
 
 
 def reference_level(folder, label, test_hz):
@@ -284,7 +270,7 @@ def sleep(folder, args):
     fall = rf.crossing_time(time, enable, 0.5 * enable[0], rising=False)
     end = time[-1]
 
-    # supply current less the pin's, over one period of the tone
+    # supply current less the pin's, over one period of the test frequency
     excess = -record["i(vvdd)"] - record["i(vibias)"]
     mean_time, mean = rf.moving_mean(time, excess, 1 / test_hz, CURRENT_STEP)
     asleep = mean_time > fall
@@ -311,14 +297,21 @@ def sleep(folder, args):
 
 
 def waking(folder, name, test_hz):
-    """The record of a wake run, the level when on, and the wake time and final level against it."""
+    """The record of a wake run, the level when on, the time from en rising until the envelope
+    stays within the tolerance of that level, and the envelope at the record's end."""
     reference = reference_level(folder, f"{name}_on.txt", test_hz)
     label = f"{name}.txt"
     record = read_wrdata(folder / label)
     _vectors(record, ["v(rfout)", "v(ensrc)"], label)
     rise = rf.crossing_time(record["time"], record["v(ensrc)"], 0.5 * np.max(record["v(ensrc)"]), rising=True)
-    wake_ns, final_db = wake_time(record, rise, reference, label, test_hz)
-    return record, reference, wake_ns, final_db
+    times, level = envelope_db(record, reference, test_hz)
+    after = times > rise
+    try:
+        settled = rf.settled_from(times[after], np.abs(level[after]) <= WAKE_TOLERANCE_DB, HOLD)
+    except rf.MeasurementError as error:
+        raise PostError(f"{label}: the tone at rfout does not come back: {error}") from None
+    final = float(np.mean(level[times > times[-1] - HOLD]))
+    return record, reference, 1e9 * (settled - rise), final
 
 
 def wake(folder, args):

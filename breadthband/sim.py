@@ -1,4 +1,6 @@
-"""What `signoff sim` printed of a bench's run."""
+"""One bench at one corner through `signoff sim`, and the figures that it printed."""
+
+import subprocess
 
 
 def printed_figures(text, prefix):
@@ -14,3 +16,13 @@ def printed_figures(text, prefix):
                     return None
             return figures
     return None
+
+
+def simulate(config, bench, corner, out, root, settings=()):
+    """The bench's figures at the corner without mismatch samples, or None, and signoff's exit status."""
+    line = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", out]
+    for setting in settings:
+        line += ["--at", setting]
+    result = subprocess.run(line, cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    prefix = f"{bench} {corner}" + (" " if settings else ": ")
+    return printed_figures(result.stdout, prefix), result.returncode

@@ -2,26 +2,26 @@
 
 import argparse
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
 from breadthband.macro import DEFAULT, macro_table
-from breadthband.sim import printed_figures
+from breadthband.sim import simulate
 
 CORNER = "tt"
 
-# bench, its step, and the step_scale at which it runs at the step of the bench it replaced
-# (None where that bench had no such step)
+# bench, its step, the step_scale at which it runs at the step of the bench it replaced (None
+# where that bench had no such step), and whether it runs at half its step, which the wake from
+# off, moved with its step unchanged, does not
 BENCHES = [
-    ("function", "1 ns power-up, 5 ps with the tone", 2.0),
-    ("compression", "2.5 ps", 4.0),
-    ("sleep", "0.2 ns", None),
-    ("wake", "5 ps", 2.0),
-    ("off", "10 ns", 0.1),
-    ("wake_from_off", "10 ps", None),
+    ("function", "1 ns power-up, 5 ps with the tone", 2.0, True),
+    ("compression", "2.5 ps", 4.0, True),
+    ("sleep", "0.2 ns", None, True),
+    ("wake", "5 ps", 2.0, True),
+    ("off", "10 ns", 0.1, True),
+    ("wake_from_off", "10 ps", None, False),
 ]
 
 # the benches they replaced, signoff sim at tt on the commit before the cut (13d3c1e), 2026-12-24,
@@ -80,25 +80,16 @@ def distance(name, first, second):
     return abs(scale * math.log10(first / second))
 
 
-def command(macro, bench, scale):
-    return ["signoff", "sim", macro.config, bench, "--corner", CORNER, "--samples", "0",
-            "--at", f"step_scale={scale:g}", "--out", f"build/steps/{macro.name}/{bench}_{scale:g}"]
-
-
-def parse(bench, text):
-    return printed_figures(text, f"{bench} {CORNER} ")
-
-
 def run(macro, bench, scale, root):
-    result = subprocess.run(command(macro, bench, scale), cwd=root, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    return bench, scale, parse(bench, result.stdout), result.returncode
+    figures, status = simulate(macro.config, bench, CORNER, f"build/steps/{macro.name}/{bench}_{scale:g}", root,
+                               [f"step_scale={scale:g}"])
+    return bench, scale, figures, status
 
 
 def compare(results, benches=BENCHES):
     """One row a figure: (bench, figure, old, at the old step, at its step, at half, misses)."""
     rows = []
-    for bench, _, old_scale in benches:
+    for bench, _, old_scale, _ in benches:
         nominal = results[bench, 1.0]
         half = results.get((bench, 0.5))
         before = results.get((bench, old_scale)) if old_scale else None
@@ -134,7 +125,7 @@ def table(macro, rows, day):
         "     - bound",
         "     - result",
     ]
-    steps = {bench: step for bench, step, _ in BENCHES}
+    steps = {bench: step for bench, step, *_ in BENCHES}
     for bench, name, old, before, nominal, half, misses in rows:
         kind, limit = bound(name)
         shown = f"{limit:g}" if kind == "abs" else f"{limit:g} dB"
@@ -159,9 +150,9 @@ def main(argv=None):
     macro = macro_table(args.macro)
     root = Path.cwd()
     work = []
-    for bench, _, old_scale in BENCHES:
+    for bench, _, old_scale, halved in BENCHES:
         work += [(bench, 1.0)]
-        if bench != "wake_from_off":
+        if halved:
             work += [(bench, 0.5)]
         if old_scale:
             work += [(bench, old_scale)]

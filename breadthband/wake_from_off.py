@@ -1,34 +1,21 @@
 """The wake from off at every locked corner, a reported figure that the sign-off run leaves out."""
 
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
 from breadthband.macro import DEFAULT, macro_table
-from breadthband.sim import printed_figures
+from breadthband.sim import simulate
 
 BENCH = "wake_from_off"
 
 
-def command(macro, corner):
-    return ["signoff", "sim", macro.config, BENCH, "--corner", corner, "--samples", "0",
-            "--out", f"build/wake_from_off/{macro.name}/{corner}"]
-
-
-def parse(corner, text):
-    """The figures that signoff printed for the bench at the corner, or None."""
-    return printed_figures(text, f"{BENCH} {corner}: ")
-
-
 def run(macro, corner, root):
-    result = subprocess.run(command(macro, corner), cwd=root, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    figures = parse(corner, result.stdout)
-    if result.returncode != 0 or figures is None or "wake_from_off_ns" not in figures:
-        return corner, None, f"no figures (signoff exited {result.returncode})"
+    figures, status = simulate(macro.config, BENCH, corner, f"build/wake_from_off/{macro.name}/{corner}", root)
+    if status != 0 or figures is None or "wake_from_off_ns" not in figures:
+        return corner, None, f"no figures (signoff exited {status})"
     return corner, figures, None
 
 

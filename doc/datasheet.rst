@@ -101,7 +101,7 @@ One figure of the plan is still open and is listed in ``signoff/pending``. The i
 Benches
 -------
 
-Each bench trims at 27 C and 1.8 V inside its run and then measures at the corner. The transient benches simulate a tone only while a figure needs it. The power-up, the sleep and the off mode run without one at long steps, and each tone starts from an operating point or a settled state, at steps short enough that halving them moves each figure by at most 0.05 dB (0.1 dB for P1dB, 2 ns for times, 0.01 uA for currents). The compression bench holds its levels in one transient, so the bias carries over from one level to the next rather than starting again at each. The table gives each transient bench's figures at tt at its own step, at half of it and at the step of the bench it replaced, beside that bench's figures. The benches before these read the tone with 10 ps steps, which halving moved by 0.1 dB of gain and 0.13 dB of P1dB. At that old step the new benches agree with the old within the same bounds, so what separates the columns at the old and the new step is the old step's error.
+Each bench trims at 27 C and 1.8 V inside its run and then measures at the corner. The transient benches simulate a tone only while a figure needs it. The power-up, the sleep and the off mode run without one at long steps, and each tone starts from an operating point or a settled state, at steps short enough that halving them moves each figure by at most 0.05 dB (0.1 dB for P1dB, 2 ns for times, 0.01 uA for currents). The compression bench holds its levels in one transient, so the bias carries over from one level to the next rather than starting again at each. The table gives each transient bench's figures at tt at its own step, at half of it and at the step of the bench it replaced, beside that bench's figures. The benches before these read the tone with 10 ps steps, which halving moved by 0.1 dB of gain and 0.13 dB of P1dB (``make steps`` at tt, extracted core, the table below). At that old step the new benches agree with the old within the same bounds, so what separates the columns at the old and the new step is the old step's error.
 
 .. include:: datasheet/steps.rst
 

@@ -257,19 +257,22 @@ def jittered_time(freq, periods, per_period, seed):
 
 def write_compression(folder, a1, a3, levels_dbm, freq=4e9, dwell=3e-9):
     # matched input: the amplifier sees half the source EMF; each level holds for a dwell
-    lines = ["index,available_dbm,end_s\n"]
+    lines = ["index,end_s\n"]
     times = []
+    sources = []
     outputs = []
     for index, level_dbm in enumerate(levels_dbm):
         emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10))
         time = index * dwell + jittered_time(freq, round(dwell * freq), 100, seed=index)[:-1]
         x = emf / 2 * np.sin(2 * np.pi * freq * time)
         times.append(time)
+        sources.append(2 * x)
         outputs.append(a1 * x - a3 * x ** 3)
-        lines.append(f"{index},{float(level_dbm)!r},{(index + 1) * dwell!r}\n")
+        lines.append(f"{index},{(index + 1) * dwell!r}\n")
     time = np.concatenate(times + [[len(levels_dbm) * dwell]])
+    source = np.concatenate(sources + [[0.0]])
     output = np.concatenate(outputs + [[0.0]])
-    write_table(folder / "compression.txt", {"time": time, "v(rfout)": output})
+    write_table(folder / "compression.txt", {"time": time, "v(src)": source, "v(rfout)": output})
     (folder / "levels.csv").write_text("".join(lines))
 
 
@@ -296,10 +299,25 @@ def test_compression_refuses_a_missing_record(tmp_path, capsys):
 def test_compression_refuses_a_record_that_stops_short(tmp_path, capsys):
     write_compression(tmp_path, 4.0, 58.0, np.arange(-30, 3.01, 3.0))
     levels = tmp_path / "levels.csv"
-    levels.write_text(levels.read_text() + "12,6.0,1e-6\n")
+    levels.write_text(levels.read_text() + "12,1e-6\n")
     status, figures, error = run_post(capsys, "compression", "--dir", tmp_path)
     assert status != 0 and figures == {}
     assert "before the level" in error
+
+
+def test_compression_refuses_a_level_without_a_source_tone(tmp_path, capsys):
+    write_compression(tmp_path, 4.0, 58.0, np.arange(-30, 3.01, 3.0))
+    record = tmp_path / "compression.txt"
+    lines = record.read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("v(src)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0"
+    record.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    status, figures, error = run_post(capsys, "compression", "--dir", tmp_path)
+    assert status != 0 and figures == {}
+    assert "no source tone" in error
 
 
 def test_compression_refuses_a_garbled_level(tmp_path, capsys):

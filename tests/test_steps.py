@@ -25,5 +25,5 @@ def test_compare_names_the_half_step_and_the_old_bench():
     results = {("function", 1.0): {"gain_db": 17.125, "startup_ns": 384.5, "trim_code": 6},
                ("function", 0.5): {"gain_db": 17.02, "startup_ns": 384.5, "trim_code": 6},
                ("function", 2.0): {"gain_db": 17.226, "startup_ns": 390.0, "trim_code": 6}}
-    rows = {row[1]: row[-1] for row in steps.compare(results, [("function", "5 ps", 2.0)])}
+    rows = {row[1]: row[-1] for row in steps.compare(results, [("function", "5 ps", 2.0, True)])}
     assert rows == {"gain_db": ["half step"], "startup_ns": ["old bench"]}

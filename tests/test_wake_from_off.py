@@ -1,20 +1,23 @@
 from breadthband import wake_from_off
 from breadthband.macro import macro_table
+from breadthband.sim import printed_figures
 
 OUTPUT = """wake_from_off ff_cold: trim_code=4, trim_gm_ms=21.544, wake_from_off_ns=380.2, wake_from_off_final_db=-0.01
+function tt step_scale=0.5: trim_code=6, gain_db=17.091
 Not a sign-off. Configured netlists; runs in build/wake_from_off/ff_cold/spec
 """
 
 
-def test_parse_reads_the_corner_line():
-    figures = wake_from_off.parse("ff_cold", OUTPUT)
+def test_printed_figures_reads_the_corner_line():
+    figures = printed_figures(OUTPUT, "wake_from_off ff_cold: ")
     assert figures["wake_from_off_ns"] == 380.2
     assert figures["trim_code"] == 4
+    assert printed_figures(OUTPUT, "function tt ")["gain_db"] == 17.091
 
 
-def test_parse_refuses_another_corner_and_a_garbled_figure():
-    assert wake_from_off.parse("tt", OUTPUT) is None
-    assert wake_from_off.parse("ff_cold", OUTPUT.replace("380.2", "x")) is None
+def test_printed_figures_refuses_another_corner_and_a_garbled_figure():
+    assert printed_figures(OUTPUT, "wake_from_off tt: ") is None
+    assert printed_figures(OUTPUT.replace("380.2", "x"), "wake_from_off ff_cold: ") is None
 
 
 def test_table_says_which_corner_failed():

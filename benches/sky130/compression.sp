@@ -11,7 +11,7 @@ vvdd vdd 0 {vsupply}
 * each level holds for a dwell of whole periods and changes where the sine
 * crosses zero, and the bias carries over from one level to the next.
 .param dwell=15n first_dbm=-36 lowest_dbm=-24 step_db=2 levels=8
-.csparam dwell={dwell} first_dbm={first_dbm} lowest_dbm={lowest_dbm} step_db={step_db} levels={levels}
+.csparam dwell={dwell} levels={levels}
 bsource src 0 v = sqrt(0.4*pwr(10, (time < {dwell} ? {first_dbm} : {lowest_dbm} + {step_db}*(min(floor(time/{dwell}), {levels} - 1) - 1))/10)) * sin(2*pi*{test_frequency}*time)
 rsource src srcac 50
 cblock srcac rfin 10p
@@ -30,16 +30,13 @@ set wr_vecnames
 set wr_singlescale
 wrdata compression.txt v(rfout) v(src)
 
-* each level's available power and the end of its dwell, for the post script
-echo "index,available_dbm,end_s" > levels.csv
+* the end of each level's dwell, over whose last periods the post script reads
+* the source and the output
+echo "index,end_s" > levels.csv
 let index = 0
 while index < levels
-  let available_dbm = lowest_dbm + step_db*(index - 1)
-  if index = 0
-    let available_dbm = first_dbm
-  end
   let end_s = dwell*(index + 1)
-  echo "$&index,$&available_dbm,$&end_s" >> levels.csv
+  echo "$&index,$&end_s" >> levels.csv
   let index = index + 1
 end
 .endc

@@ -94,7 +94,7 @@ Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C an
 | off_pin_low (project), lowest pin voltage in off mode | at least -0.3 V | -0.070 V | ff_cold_lowrc | extracted | off |
 | core_s21 (signoff/breadthband_core.toml) | at least 8 dB | 8.74 dB | ss_hot | extracted | sparam |
 
-The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.05 dB, S21 runs from 11.3 to 17.7 dB in band and the power is 14.6 mW (extracted), and the model's IIP3 is -8.2 dBm. Of the plan's targets at the worst corners, the noise figure (5.28 dB at ss_hot against 5.3 dB), S21 with IBIAS at 90 % (8.63 dB against 8.3 dB) and the input P1dB (-21.27 dBm at ff_cold and -21.17 dBm at ff_cold_lowrc against -21.5 dBm) are met. The benches before the last sign-off run read P1dB 0.26 dB lower with a step of 10 ps, which halving showed to be too long (datasheet, Benches). The supply current settles within 1 % of its operating point 382 to 430 ns after the supply ramp starts (function bench, same run). In sleep the macro draws at most 0.0049 uA from VDD beyond the IBIAS pin's current, and 0.018 uA in off mode. It enters sleep within 34 ns and wakes within 155 ns (sleep, wake and off benches, same run). The one open item is listed with its figure and reason in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, the mode benches among them at ff, 85 C and 1.98 V with both passive corners, where leakage is highest. `doc/ranging.rst` has the group delay at the centres of channels 1 to 3 at each process and passive corner, its drift with temperature and supply after a calibration at 27 C and 1.8 V, which is the ranging error, and apart from it the spread over the corners, which the calibration removes (`make ranging`, extracted core).
+The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.05 dB, S21 runs from 11.3 to 17.7 dB in band and the power is 14.6 mW (extracted), and the model's IIP3 is -8.2 dBm. Of the plan's targets at the worst corners, the noise figure (5.28 dB at ss_hot against 5.3 dB), S21 with IBIAS at 90 % (8.63 dB against 8.3 dB) and the input P1dB (-21.27 dBm at ff_cold and -21.17 dBm at ff_cold_lowrc against -21.5 dBm) are met. The compression bench of the sign-off run of 2026-12-23 read it 0.26 dB lower at ff_cold (-21.53 dBm, extracted core) with a step of 10 ps, which halving showed to be too long (datasheet, Benches). The supply current settles within 1 % of its operating point 382 to 430 ns after the supply ramp starts (function bench, same run). In sleep the macro draws at most 0.0049 uA from VDD beyond the IBIAS pin's current, and 0.018 uA in off mode. It enters sleep within 34 ns and wakes within 155 ns (sleep, wake and off benches, same run). The one open item is listed with its figure and reason in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, the mode benches among them at ff, 85 C and 1.98 V with both passive corners, where leakage is highest. `doc/ranging.rst` has the group delay at the centres of channels 1 to 3 at each process and passive corner, its drift with temperature and supply after a calibration at 27 C and 1.8 V, which is the ranging error, and apart from it the spread over the corners, which the calibration removes (`make ranging`, extracted core).
 
 ## Model
 
@@ -150,7 +150,7 @@ A tone is simulated only while a figure needs it, since its steps set the cost. 
 | sparam | .sp from 0.05 to 15 GHz in 50 MHz steps after trim, for mu and mu' from 0.1 to 15 GHz and S21 at 2.45 and 5.5 GHz, and across the band alone in 3.2 MHz steps after trim and at code 7 (both edges, 4 GHz and the centre and edges of channels 1 to 3 are points), then the IBIAS pin's operating point | s21_min_db, s21_max_db, s21_ripple_db, s11_max_db, s11_before_trim_max_db, s22_max_db, mu_min, mu_prime_min, s21_2g45_db, s21_5g5_db, gd_ch1_ps to gd_ch3_ps, gd_ch1_spread_ps to gd_ch3_spread_ps, ibias_pin_v |
 | noise | .noise from 2.8 to 5.2 GHz, noiseless load, contributions by device at 4 GHz | nf_4g_db |
 | supply | .ac from the VDD pin, 10 MHz to 1 GHz at 40 points a decade | ripple_gain_max_db |
-| compression | one transient at 4 GHz whose available power steps where the sine crosses zero every 15 ns: -36 dBm, then -24 to -12 dBm in 2 dB steps, each level read over the last 8 periods of its dwell, 120 ns in all | p1db_in_dbm, gain_small_db |
+| compression | one transient at 4 GHz whose available power steps where the sine crosses zero every 15 ns: -36 dBm, then -24 to -12 dBm in 2 dB steps, the source and the output read over the last 8 periods of each level's dwell, 120 ns in all | p1db_in_dbm, gain_small_db |
 | blocker | a -40 dBm tone at 4 GHz alone, then beside a -25 dBm blocker at 5.5 GHz, then beside a -20 dBm blocker at 2.45 GHz, 100 ns each on a 50 MHz grid, read over the last 20 ns window | tone_gain_db, blocker_5g5_db, blocker_2g45_db, each run's settling_db |
 | sleep | no tone; on for 20 ns, then EN low for 600 ns, at 0.2 ns steps | sleep_current_ua, sleep_ibias_ua, sleep_entry_ns, sleep_pin_min_v |
 | wake | a -30 dBm 4 GHz tone throughout; 60 ns on from the operating point, whose last 40 ns set the level; then from the operating point in sleep, EN rising at 20 ns, 260 ns | wake_time_ns, wake_final_db, rfout_before_sleep_mv, pin_min_v |
@@ -161,7 +161,7 @@ A tone is simulated only while a figure needs it, since its steps set the cost. 
 
 The macro's own figures stand once, in `benches/sky130/macro.spice`: the band's edges, the 4 GHz test tone, the centres and width of UWB channels 1 to 3, the WLAN blockers at 2.45 and 5.5 GHz, the span over which mu and mu' are judged, the tester's supply of 1.8 V and the trim target. Each is a `.param` of a plain number with a `.csparam` beside it, so the decks use `{name}` in netlist lines and `$&name` in control lines, where ngspice prints a value with six significant digits; the table holds no value with more. The Python package reads the same file with `breadthband.macro.macro_table("sky130")`, and each module that serves a macro takes `--macro`, sky130 by default.
 
-The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Each reader of a transient record holds it to one check (one-dimensional, of equal length, finite, time rising, at least four samples) and takes it onto a uniform grid through a cubic spline, since a straight line between ngspice's steps of up to 10 ps reads a 4 GHz tone 0.5 % low. Its tests use known answers (a tone sampled every 10 ps reads within 0.002 % of its amplitude, a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window, a tone returning as 1 - exp(-t / tau) within 1 dB at tau ln 9.2, a supply current's fall in sleep) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker, a tone that still moves from one window to the next, a wake whose tone has not come back or that lacks the tone's level when on, a compression record that stops before its last level, a sleep whose current stays up, and an off current that moves in its last window.
+The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Each reader of a transient record holds it to one check (one-dimensional, of equal length, finite, time rising, at least four samples) and takes it onto a uniform grid through a cubic spline, since a straight line between ngspice's steps of up to 10 ps reads a 4 GHz tone 0.5 % low. Its tests use known answers (a tone sampled every 10 ps reads within 0.002 % of its amplitude, a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window, a tone returning as 1 - exp(-t / tau) within 1 dB at tau ln 9.2, a supply current's fall in sleep) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker, a tone that still moves from one window to the next, a wake whose tone has not come back or that lacks the tone's level when on, a compression record that stops before its last level or has a level without a source tone, a sleep whose current stays up, and an off current that moves in its last window.
 
 ## Documents
 
