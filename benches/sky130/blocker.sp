@@ -16,7 +16,8 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/sky130/trim.ctl
+set macro = sky130
+source $ROOT/benches/trim.ctl
 
 * every tone is a multiple of 50 MHz, so a 20 ns window holds whole periods of
 * each. Five windows, 100 ns or about three times the 35 ns vb1 filter, let the

@@ -19,7 +19,8 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/sky130/trim.ctl
+set macro = sky130
+source $ROOT/benches/trim.ctl
 
 save v(rfout) v(src)
 let stop = dwell*levels

@@ -14,7 +14,8 @@ rload rfout 0 50 noisy=0
 
 .control
 set num_threads=1
-source $ROOT/benches/sky130/trim.ctl
+set macro = sky130
+source $ROOT/benches/trim.ctl
 
 noise v(rfout) vin lin 33 2.8e9 5.2e9 1
 

@@ -14,7 +14,8 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/sky130/trim.ctl
+set macro = sky130
+source $ROOT/benches/trim.ctl
 
 * off from 100 ns: en low and the generator gated, for 20 us, because the
 * reference line keeps drawing a falling current for microseconds

@@ -14,7 +14,8 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/sky130/trim.ctl
+set macro = sky130
+source $ROOT/benches/trim.ctl
 
 * on for 20 ns, then asleep for 600 ns
 alterparam sleep_at=20n

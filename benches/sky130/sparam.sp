@@ -13,7 +13,8 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/sky130/trim.ctl
+set macro = sky130
+source $ROOT/benches/trim.ctl
 
 * 50 MHz steps, with 0.1, 2.45, 5.5 and 15 GHz as points
 sp lin 300 0.05e9 $&stability_high

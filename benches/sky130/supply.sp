@@ -14,7 +14,8 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/sky130/trim.ctl
+set macro = sky130
+source $ROOT/benches/trim.ctl
 
 ac dec 40 10meg 1g
 let transfer = db(v(rfout))

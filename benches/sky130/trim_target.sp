@@ -12,7 +12,8 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
-source $ROOT/benches/sky130/trim.ctl
+set macro = sky130
+source $ROOT/benches/trim.ctl
 
 * the match is judged at the corner's temperature and supply
 echo "code,s11_max_db,zin_real_4g,zin_imag_4g" > match.csv

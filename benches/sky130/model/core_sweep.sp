@@ -14,7 +14,8 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-source @BENCHES@/trim.ctl
+set macro = sky130
+source @BENCHES@/../trim.ctl
 
 echo "index,vsource_peak" > core_levels.csv
 save v(rfin) v(rfout)

@@ -1,11 +1,12 @@
 *ng_script
+* the tester's conditions, 27 C and its own supply, for the macro named in $macro
+
+* set temp and option temp after a reset do not reach the kits' OSDI devices, so
+* each code's point is a temperature sweep of one point, which reaches them all and
+* leaves the next analysis at the corner's temperature
+
 alterparam tester=1
 reset
-
-* in a sourced script ngspice 45 ignored a lone option temp after reset, and the
-* sweep ran at the corner's temperature; set temp first, then the option
-set temp=27
-option temp=27
 
 echo "code,i_vss_in,v_vb1_test,v_rfin" > sweep.csv
 let code = 0
@@ -18,7 +19,7 @@ while code < 16
   alter vtrim1 dc = $&level1
   alter vtrim2 dc = $&level2
   alter vtrim3 dc = $&level3
-  op
+  dc temp 27 27 1
   let current = i(vssin)
   let gate = v(vb1_test)
   let source = v(rfin)
@@ -26,7 +27,7 @@ while code < 16
   let code = code + 1
 end
 
-shell python3 -m breadthband.trim sweep.csv --script trim.sc --macro sky130
+shell python3 -m breadthband.trim sweep.csv --script trim.sc --macro $macro
 source trim.sc
 
 alterparam tester=0

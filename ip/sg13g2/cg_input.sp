@@ -1,0 +1,27 @@
+* common-gate input stage
+
+.subckt cg_input vddl vss rfin d1 vb1
+
+* eight devices of five 2 um fingers. The rf model puts a fixed 40 ohm of gate
+* resistance in every device whatever its finger count, and in one device of
+* 40 fingers that noise alone added 1.0 to the noise factor, so m1 is split
+xm1_1 d1 vb1 rfin vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm1_2 d1 vb1 rfin vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm1_3 d1 vb1 rfin vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm1_4 d1 vb1 rfin vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm1_5 d1 vb1 rfin vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm1_6 d1 vb1 rfin vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm1_7 d1 vb1 rfin vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+xm1_8 d1 vb1 rfin vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+
+* drain tank trim
+xcd1 d1 vddl cap_cmim w=CD1W l=CD1W
+
+* gate at rf ground, 2 pF
+xcg vb1 vss cap_cmim w=36.5u l=36.5u
+
+* estimated wire loads until the core is drawn
+cwire_rfin rfin vss 20f
+cwire_d1 d1 vss 15f
+
+.ends cg_input
