@@ -17,10 +17,15 @@ CONFIGS = {
         "core_config": "signoff/breadthband_core.toml",
         "corners": ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_cold_lowrc"),
     },
+    "sg13g2": {
+        "config": "signoff/breadthband_sg13g2.toml",
+        "core_config": None,
+        "corners": ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_cold_lowrc"),
+    },
 }
 
 NAMES = ("band_low", "band_high", "test_frequency", "channel_width", "wlan_low", "wlan_high",
-         "stability_low", "stability_high", "tester_supply", "target_gm")
+         "stability_low", "stability_high", "tester_supply", "target_gm", "ls1_resistance")
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
 CSPARAM = re.compile(r"^\.csparam\s+(\w+)\s*=\s*\{\s*(\w+)\s*\}\s*$", re.I)
 
@@ -40,8 +45,9 @@ class Macro:
     stability_hz: tuple[float, float]
     tester_supply_v: float
     target_gm_s: float
+    ls1_ohm: float
     config: str
-    core_config: str
+    core_config: str | None
     corners: tuple[str, ...]
 
     @property
@@ -94,13 +100,13 @@ def read_table(path):
 
 @functools.cache
 def macro_table(name=DEFAULT):
-    """The figures of the named macro ("sky130")."""
+    """The figures of the named macro ("sky130" or "sg13g2")."""
     if name not in CONFIGS:
         raise MacroError(f"no macro {name!r}; known: {', '.join(sorted(CONFIGS))}")
     path = table_path(name)
     values = read_table(path)
 
-    # UWB channels by their numbers, channel1 to channel3 in the lower band
+    # UWB channels by their numbers
     channels = {int(key[len("channel"):]): value for key, value in values.items()
                 if re.fullmatch(r"channel\d+", key)}
     missing = [key for key in NAMES if key not in values] + ([] if channels else ["any channelN"])
@@ -117,6 +123,7 @@ def macro_table(name=DEFAULT):
         stability_hz=(values["stability_low"], values["stability_high"]),
         tester_supply_v=values["tester_supply"],
         target_gm_s=values["target_gm"],
+        ls1_ohm=values["ls1_resistance"],
         **CONFIGS[name],
     )
 

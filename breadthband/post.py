@@ -437,7 +437,7 @@ def trim_target(folder, args):
     """Transconductance at which the input presents 50 ohm at the test frequency, between codes."""
     sweep = trim.read_sweep(folder / "sweep.csv")
     gm = trim.transconductance(sweep)
-    match = _read_match(folder / "match.csv")
+    match = _read_match(folder / "match.csv", macro_table(args.macro).test_hz)
     if sorted(match) != list(range(trim.CODES)):
         raise PostError("match.csv must hold every code once")
     resistance = np.array([match[code] for code in range(trim.CODES)])
@@ -452,10 +452,11 @@ def trim_target(folder, args):
                     f"({resistance.min():.4g} to {resistance.max():.4g} ohm)")
 
 
-def _read_match(path):
+def _read_match(path, test_hz):
     lines = _read_rows(path)
-    if not lines or lines[0].split(",")[:3] != ["code", "s11_max_db", "zin_real_4g"]:
-        raise PostError(f"{path}: header must start 'code,s11_max_db,zin_real_4g'")
+    header = ["code", "s11_max_db", f"zin_real_{frequency_label(test_hz)}"]
+    if not lines or lines[0].split(",")[:3] != header:
+        raise PostError(f"{path}: header must start {','.join(header)!r}")
 
     match = {}
     for line in lines[1:]:

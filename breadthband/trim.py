@@ -11,8 +11,8 @@ import numpy as np
 
 from breadthband.macro import DEFAULT, MacroError, macro_table
 
-# LS1's DC resistance at 4.4 nH, nominal metal5 and 27 C, for a sweep without RFIN
-LS1_OHM = 9.2
+# LS1's DC resistance of the lower band's macro, for a sweep without RFIN
+LS1_OHM = macro_table(DEFAULT).ls1_ohm
 CODES = 16
 HEADER = ["code", "i_vss_in", "v_vb1_test", "v_rfin"]
 
@@ -220,8 +220,8 @@ def main(argv=None):
                         help=f"the macro whose table gives the target (default {DEFAULT})")
     parser.add_argument("--target-gm", metavar="SIEMENS",
                         help="target transconductance (default the macro's trim target)")
-    parser.add_argument("--ls1-ohm", default=str(LS1_OHM), metavar="OHM",
-                        help=f"LS1 resistance used when v_rfin is empty (default {LS1_OHM})")
+    parser.add_argument("--ls1-ohm", metavar="OHM",
+                        help="LS1 resistance used when v_rfin is empty (default from the macro's table)")
     args = parser.parse_args(argv)
 
     try:
@@ -229,7 +229,10 @@ def main(argv=None):
             target = macro_table(args.macro).target_gm_s
         else:
             target = _number(args.target_gm, "--target-gm")
-        ls1_ohm = _number(args.ls1_ohm, "--ls1-ohm")
+        if args.ls1_ohm is None:
+            ls1_ohm = macro_table(args.macro).ls1_ohm
+        else:
+            ls1_ohm = _number(args.ls1_ohm, "--ls1-ohm")
         sweep = read_sweep(args.sweep)
         code, gm = pick(sweep, target, ls1_ohm)
         trim_slope = slope(sweep, code, ls1_ohm)

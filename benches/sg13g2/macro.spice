@@ -24,6 +24,9 @@
 .param tester_supply = 1.2
 .param target_gm = 18e-3
 
+* LS1's DC resistance at 1.5 nH, typical TopMetal2 and 27 C, for a sweep without RFIN
+.param ls1_resistance = 1.65
+
 .csparam band_low = {band_low}
 .csparam band_high = {band_high}
 .csparam test_frequency = {test_frequency}
@@ -36,3 +39,4 @@
 .csparam stability_high = {stability_high}
 .csparam tester_supply = {tester_supply}
 .csparam target_gm = {target_gm}
+.csparam ls1_resistance = {ls1_resistance}

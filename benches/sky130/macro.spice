@@ -26,6 +26,9 @@
 .param tester_supply = 1.8
 .param target_gm = 21.82e-3
 
+* LS1's DC resistance at 4.4 nH, nominal metal5 and 27 C, for a sweep without RFIN
+.param ls1_resistance = 9.2
+
 .csparam band_low = {band_low}
 .csparam band_high = {band_high}
 .csparam test_frequency = {test_frequency}
@@ -39,3 +42,4 @@
 .csparam stability_high = {stability_high}
 .csparam tester_supply = {tester_supply}
 .csparam target_gm = {target_gm}
+.csparam ls1_resistance = {ls1_resistance}

@@ -4,11 +4,11 @@
 xcore rfin rfout vdd vss ibias trim0 trim1 trim2 trim3 en vb1_test vddl d1 g2 vb2 p2 d2 breadthband_sg13g2_core
 
 * source choke
-xls1 rfin vss_in vss inductor ind=LS1
+xls1 rfin vss_in vss inductor ind=1.5n
 * cg drain tank
-xld1 vddl d1 vss inductor ind=LD1
+xld1 vddl d1 vss inductor ind=2n
 * interstage shunt to the decoupled vb2
-xlg g2 vb2 vss inductor ind=LG
+xlg g2 vb2 vss inductor ind=1.45n
 * shunt peaking
-xld2 p2 d2 vss inductor ind=LD2
+xld2 p2 d2 vss inductor ind=1.5n
 .ends breadthband_sg13g2

@@ -13,5 +13,5 @@ xdac vddl vss ibias trim0 trim1 trim2 trim3 en iout en_b trim_dac
 xbias1 vss iout en_b vb1 vb1_test cg_bias
 xinput vddl vss rfin d1 vb1 cg_input
 xbias2 vddl vss ibias en_b vb2 cs_bias
-xoutput vss d1 g2 d2 p2 vddo rfout cs_output
+xoutput vss d1 g2 vb2 d2 p2 vddo rfout cs_output
 .ends breadthband_sg13g2_core

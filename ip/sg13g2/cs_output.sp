@@ -1,9 +1,12 @@
 * common-source output stage
 
-.subckt cs_output vss d1 g2 d2 p2 vddo rfout
+.subckt cs_output vss d1 g2 vb2 d2 p2 vddo rfout
 
-* interstage coupling between the drain and gate tanks
-xcc d1 g2 cap_cmim w=CCW l=CCW
+* interstage coupling, 100 fF, about a quarter of either tank's capacitance
+xcc d1 g2 cap_cmim w=8.1u l=8.1u
+
+* gate tank damping, 2 kohm to the decoupled vb2
+xrp2 g2 vb2 vss rppd w=1u l=7.5u
 
 * eight devices of six 2 um fingers, split for the same gate resistance as m1
 xm2_1 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
@@ -16,10 +19,10 @@ xm2_7 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
 xm2_8 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
 
 * shunt-peaking load from vddo to the ld2 terminal p2
-xrd2 vddo p2 vss rppd w=RD2W l=RD2L
+xrd2 vddo p2 vss rppd w=20u l=4.4u
 
-* output blocking
-xco d2 rfout cap_cmim w=COW l=COW
+* output blocking, 1 pF
+xco d2 rfout cap_cmim w=25.8u l=25.8u
 
 * estimated wire loads until the core is drawn
 cwire_g2 g2 vss 15f
