@@ -1,0 +1,16 @@
+.subckt cg_bias vss iout en_b vb1 vb1_test
+
+* replica, 4 of m1's 40 fingers, diode connected on the dac current
+xreplica iout iout vss vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+
+* vb1 filter, 12 kohm into m1's 2 pF gate decoupling: 26 ns at tt
+* rppd rather than rhigh, so that the time constant at ff, -40 C is only 10 % longer
+xfilter iout vb1 vss rppd w=1u l=46u
+
+* test pin, for a voltmeter only
+xtest vb1 vb1_test vss rppd w=1u l=38u
+
+* clamp, holds m1 off in sleep
+xclamp vb1 en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+.ends cg_bias
