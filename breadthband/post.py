@@ -46,6 +46,8 @@ def sparam(folder, args):
         ("s21_min_db", rf.band_worst(band.f, s21, *band_hz, "min")[0]),
         ("s21_max_db", rf.band_worst(band.f, s21, *band_hz, "max")[0]),
         ("s21_ripple_db", rf.band_spread(band.f, s21, *band_hz)),
+        ("s21_low_edge_db", rf.value_at(band.f, s21, band_hz[0])),
+        ("s21_high_edge_db", rf.value_at(band.f, s21, band_hz[1])),
         ("s11_max_db", rf.band_worst(band.f, s11, *band_hz, "max")[0]),
         ("s11_before_trim_max_db", rf.band_worst(before.f, s11_before, *band_hz, "max")[0]),
         ("mu_min", rf.band_worst(wide.f, rf.mu(wide.s), *macro.stability_hz, "min")[0]),
