@@ -15,6 +15,9 @@ from breadthband.spice import SpiceOutputError, _read_lines, read_touchstone, re
 TONE_PERIODS = 8
 SOURCE_DEVICE = "rsource"
 
+# every vector of a .noise table but its scale
+NOISE_VECTORS = ("onoise", "inoise")
+
 # the noise row used must lie this close to the test frequency
 NOISE_ROW_TOLERANCE = 0.05
 
@@ -80,7 +83,7 @@ def noise(folder, args):
         raise PostError(f"temperature {temp_c!r} is not a number") from None
 
     test_hz = macro_table(args.macro).test_hz
-    table = read_wrdata(folder / "noise.txt")
+    table = read_wrdata(folder / "noise.txt", prefixes=NOISE_VECTORS)
     figures = [(f"nf_{frequency_label(test_hz)}_db", noise_figure(table, temp_c, "noise.txt", test_hz))]
     for device, share in rf.noise_contributions(table, 5, _test_row(table, "noise.txt", test_hz)):
         figures.append((f"contribution_{rf.figure_name(device)}_pct", 100 * share))

@@ -40,18 +40,31 @@ def _parse_number(path, line_number, field):
     return value
 
 
-def read_wrdata(path):
+def read_wrdata(path, prefixes=None):
     """Read a wrdata table written with wr_vecnames and wr_singlescale.
 
     Returns a dict of vector name to numpy array.  The first column is the
     scale.  ngspice writes a complex vector as two columns under the same
     name (real, imaginary), which come back as one complex array.  The
     scale's own vector, which `wrdata all` repeats, is kept once.
+
+    Some OSDI models name their noise sources with spaces ("nr1_body 1/f noise"),
+    which the header cannot tell from the gaps between names. Given prefixes,
+    every vector but the scale starts with one of them, and a word that starts
+    with none is joined to the name before it.
     """
     lines = [line for line in _read_lines(path) if line.strip()]
     names = lines[0].split()
     if not names:
         raise SpiceOutputError(f"{path}: no header line")
+    if prefixes:
+        joined = names[:1]
+        for word in names[1:]:
+            if word.startswith(tuple(prefixes)) or len(joined) == 1 and word == names[0]:
+                joined.append(word)
+            else:
+                joined[-1] += " " + word
+        names = joined
     if all(_is_number(name) for name in names):
         raise SpiceOutputError(f"{path}: first line holds numbers, not vector names (set wr_vecnames)")
     if len(lines) < 2:

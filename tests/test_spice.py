@@ -27,6 +27,26 @@ def test_wrdata_noise_table(tmp_path):
         table["onoise_rsource"][0] ** 2 * 10 ** 0.3, rel=1e-6)
 
 
+def test_wrdata_noise_names_with_spaces(tmp_path):
+    # as the kit's OSDI resistor model names its noise sources, two rows at two frequencies
+    header = ("frequency frequency onoise_spectrum onoise_nr1 onoise_nr1_body 1/f noise "
+              "onoise_nr1_body thermal noise onoise_nr1_end 1 resistance thermal noise onoise_rsource")
+    rows = ["1e9 1e9 5 3 0.5 2.5 1 4", "2e9 2e9 6 4 0.5 3.5 1 4.5"]
+    path = tmp_path / "noise.txt"
+    path.write_text("\n".join([header, *rows]) + "\n")
+
+    table = read_wrdata(path, prefixes=("onoise", "inoise"))
+    assert list(table["frequency"]) == [1e9, 2e9]
+    assert list(table["onoise_nr1_body 1/f noise"]) == [0.5, 0.5]
+    assert list(table["onoise_nr1_body thermal noise"]) == [2.5, 3.5]
+    assert list(table["onoise_nr1_end 1 resistance thermal noise"]) == [1, 1]
+    assert list(table["onoise_rsource"]) == [4, 4.5]
+
+    # without the prefixes the same header cannot be read
+    with pytest.raises(SpiceOutputError, match="fields where the header names"):
+        read_wrdata(path)
+
+
 def test_wrdata_complex_vector(tmp_path):
     path = tmp_path / "ac.txt"
     path.write_text(

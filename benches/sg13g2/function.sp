@@ -29,7 +29,7 @@ destroy
 * power-up without the tone, so the steps can be long
 save i(vvdd)
 let step = 1n*step_scale
-tran $&step 300n
+tran $&step 400n
 wrdata powerup.txt i(vvdd)
 destroy
 

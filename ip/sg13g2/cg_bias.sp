@@ -1,7 +1,8 @@
 .subckt cg_bias vss iout en_b vb1 vb1_test
 
-* replica, 4 of m1's 40 fingers, diode connected on the dac current
-xreplica iout iout vss vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+* replica, 6 fingers against m1's 40, diode connected on the dac current. m1 runs
+* near its drain at vddl and carries about 1.2 times the finger ratio through dibl
+xreplica iout iout vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
 
 * vb1 filter, 12 kohm into m1's 2 pF gate decoupling: 26 ns at tt
 * rppd rather than rhigh, so that the time constant at ff, -40 C is only 10 % longer

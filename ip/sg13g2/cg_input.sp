@@ -17,8 +17,8 @@ xm1_8 d1 vb1 rfin vss sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 * drain tank trim, 20 fF
 xcd1 d1 vddl cap_cmim w=3.6u l=3.6u
 
-* drain tank damping, 2 kohm, for a loaded q near 6 and a flat coupled pair
-xrp1 d1 vddl vss rppd w=1u l=7.5u
+* drain tank damping, 2.6 kohm, for a loaded q near 6 and a flat coupled pair
+xrp1 d1 vddl vss rppd w=1u l=9.7u
 
 * gate at rf ground, 2 pF
 xcg vb1 vss cap_cmim w=36.5u l=36.5u

@@ -5,8 +5,8 @@
 * interstage coupling, 100 fF, about a quarter of either tank's capacitance
 xcc d1 g2 cap_cmim w=8.1u l=8.1u
 
-* gate tank damping, 2 kohm to the decoupled vb2
-xrp2 g2 vb2 vss rppd w=1u l=7.5u
+* gate tank damping, 2.6 kohm to the decoupled vb2
+xrp2 g2 vb2 vss rppd w=1u l=9.7u
 
 * eight devices of six 2 um fingers, split for the same gate resistance as m1
 xm2_1 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
@@ -21,8 +21,8 @@ xm2_8 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
 * shunt-peaking load from vddo to the ld2 terminal p2
 xrd2 vddo p2 vss rppd w=20u l=4.4u
 
-* output blocking, 1 pF
-xco d2 rfout cap_cmim w=25.8u l=25.8u
+* output blocking, 1.5 pF
+xco d2 rfout cap_cmim w=31.6u l=31.6u
 
 * estimated wire loads until the core is drawn
 cwire_g2 g2 vss 15f
