@@ -2,8 +2,17 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-# the lower band's macro: its netlists, benches and layout scripts sit in folders of this name
+# the macro worked on, sky130 (the lower band) or sg13g2 (the upper band): its netlists,
+# benches and layout scripts sit in folders of this name
 MACRO = sky130
+CONFIG_sky130 = signoff/breadthband.toml
+CONFIG_sg13g2 = signoff/breadthband_sg13g2.toml
+CONFIG = $(CONFIG_$(MACRO))
+
+# what a macro's benches need built first; the upper band is not drawn yet
+BUILT_sky130 = layout
+BUILT_sg13g2 =
+BUILT = $(BUILT_$(MACRO))
 
 .PHONY: block-%
 
@@ -91,13 +100,13 @@ setup:
 	test -x /usr/bin/time || { apt-get update -qq && apt-get install -y -qq time; }
 	python3 -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
-# the main job at typical: power-up, trim and a 4 GHz tone through the whole macro
-typical: setup layout model
-	signoff sim signoff/breadthband.toml function --corner tt
+# the main job at typical: power-up, trim and the test tone through the whole macro
+typical: setup $(BUILT) model
+	signoff sim $(CONFIG) function --corner tt
 
 # input resistance and transconductance at every code, from which the trim target is set
-trim-target: layout
-	signoff sim signoff/breadthband.toml trim_target --corner tt
+trim-target: $(BUILT)
+	signoff sim $(CONFIG) trim_target --corner tt
 
 # every bench once at the crossings the locked corners leave out, into doc/crossings.rst
 crossings: layout
@@ -145,3 +154,9 @@ test: setup layout model
 	done
 	@echo "signoff/pending, figures and parts not met yet:"
 	@cat signoff/pending
+
+# the upper band's noise factor split into the plan's terms at tt and ss_hot, from its
+# last sign-off run, into doc/noise_terms_sg13g2.rst
+.PHONY: noise-terms
+noise-terms: setup
+	python3 -m breadthband.noise_terms --macro sg13g2 --out doc/noise_terms_sg13g2.rst

@@ -4,9 +4,9 @@
 * near its drain at vddl and carries about 1.2 times the finger ratio through dibl
 xreplica iout iout vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
 
-* vb1 filter, 12 kohm into m1's 2 pF gate decoupling: 26 ns at tt
+* vb1 filter, 3 kohm into m1's 8 pF gate decoupling: 25 ns at tt
 * rppd rather than rhigh, so that the time constant at ff, -40 C is only 10 % longer
-xfilter iout vb1 vss rppd w=1u l=46u
+xfilter iout vb1 vss rppd w=1u l=11.3u
 
 * test pin, for a voltmeter only
 xtest vb1 vb1_test vss rppd w=1u l=38u

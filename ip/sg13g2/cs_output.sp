@@ -8,15 +8,31 @@ xcc d1 g2 cap_cmim w=8.1u l=8.1u
 * gate tank damping, 2.6 kohm to the decoupled vb2
 xrp2 g2 vb2 vss rppd w=1u l=9.7u
 
-* eight devices of six 2 um fingers, split for the same gate resistance as m1
-xm2_1 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
-xm2_2 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
-xm2_3 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
-xm2_4 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
-xm2_5 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
-xm2_6 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
-xm2_7 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
-xm2_8 d2 g2 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1
+* 24 devices of two 2 um fingers, split for the same gate resistance as m1
+xm2_1 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_2 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_3 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_4 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_5 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_6 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_7 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_8 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_9 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_10 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_11 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_12 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_13 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_14 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_15 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_16 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_17 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_18 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_19 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_20 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_21 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_22 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_23 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm2_24 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 
 * shunt-peaking load from vddo to the ld2 terminal p2
 xrd2 vddo p2 vss rppd w=20u l=4.4u
