@@ -27,7 +27,7 @@ while code < 16
   let code = code + 1
 end
 
-shell python3 -m breadthband.trim sweep.csv --script trim.sc --macro $macro
+shell python3 -m breadthband.trim sweep.csv --script trim.sc --macro $macro --target-gm $&target_gm
 source trim.sc
 
 alterparam tester=0

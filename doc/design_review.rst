@@ -243,7 +243,7 @@ Minor cases of the same review:
 Review of the upper-band plan
 -----------------------------
 
-The plan that carries the design to the upper sub-band in SG13G2 was reviewed in the same way. Its case U5 bears on the lower band's benches and was taken first; the other cases come with the upper-band macro.
+The plan that carries the design to the upper sub-band in SG13G2 was reviewed in the same way. Its case U5 bore on the lower band's benches and was taken first. The other cases came with the upper band's first cut, whose figures below are from the sign-off run of ``signoff/breadthband_sg13g2.toml`` on the schematic with estimated wire loads (@RUN@).
 
 .. list-table::
    :header-rows: 1
@@ -254,11 +254,76 @@ The plan that carries the design to the upper sub-band in SG13G2 was reviewed in
      - severity
      - fix
      - covered by
+   * - U1
+     - Every current follows the PTAT IBIAS (1.19 times at 85 C) and M2's mirror is untrimmed, while every stack was budgeted at 1.08 V and -40 C. An RD2 sized there, 116 to 122 ohm, drops 0.73 to 0.87 V at ss_hot, and M2 is left in triode.
+     - serious
+     - Resistive drops are budgeted at ss, 85 C, 1.08 V, high passives and IBIAS at 110 %, gate-source stacks at ss and -40 C. RD2 is 60 ohm of rppd (20 by 4.4 um), and the two filter sections 2.95 and 1.97 ohm.
+     - The function bench prints vddl_v, vddo_v, filter_drop_mv and m2_vds_min_v at every corner, and the project row m2_headroom holds M2's lowest drain-source voltage over the settled tone to 0.5 V with IBIAS at 110 %: @M2VDS@.
+   * - U2
+     - 40 mV of filter drop with 4 to 5 ohm closes only at 27 C. At ss_hot the first section drops 48 to 79 mV, and for 40 mV it needs 2.5 to 3 ohm, after which the supply row needs 330 to 400 pF of decoupling, 0.22 to 0.26 mm2 of cap_cmim.
+     - serious
+     - The first section is ten rppd legs of 20 by 2 um, 2.95 ohm, the second fifteen, 1.97 ohm, and VDDL carries 350 pF of cap_cmim in 45 cells of 72 um, VDDO 39 pF in 5. No MOS capacitance is used. The drop to VDDO is 49.6 mV at ss_hot with IBIAS at 110 % (supply_filter block bench). The kit's layout rules recommend at most 0.175 mm2 of MIM on a chip (MIM.gR), and the decoupling alone takes 0.26 mm2, which the floorplan of the drawn core must answer.
+     - The function bench's filter_drop_mv at every corner (@DROP@), supply_rejection at every corner (@SUPPLY@). The core's size comes with its LEF once it is drawn.
+   * - U3
+     - The noise budget gave M1's channel 0.9 and the output stage 0.1 of the noise factor, while the lower band's drawn core measured 1.7 and 0.27 at ss_hot, so the upper band projected to 5.5 to 6.3 dB at ss_hot.
+     - serious
+     - M1 at 1.3 and the output stage at 0.2 at tt, 4.55 dB at tt. The first cut also found that the RF model gives every device 40 ohm of gate resistance whatever its finger count, so M1 is twenty devices of two fingers and M2 24, and VB1 and VB2 carry 8 pF (failures, Upper band).
+     - The noise bench at every corner, and the terms at tt and ss_hot against the plan's in the design notes (``make noise-terms``): @NOISE@. The plan's 5.1 dB at ss_hot before the core is drawn is not met yet and stands in ``signoff/pending``.
+   * - U4
+     - The kit has no metal corner and no metal temperature coefficient, so four inductors on TopMetal2's typical 11 mohm per square would have Q = 10 at every corner and temperature, which hides about 0.4 to 0.5 dB of S21 and 0.1 dB of noise figure at ss_hot and damps ff_cold_lowrc more than silicon would.
+     - serious
+     - ``ip/sg13g2/inductor.sp`` takes the corner's ``topmetal2_rsh`` for 800 um of 8 um trace a nH, with 3800 ppm/K, and a loss branch across the winding, open at DC, whose resistance goes as the inverse square root of the resistivity. Q at 7.5 GHz is 10.0 at 27 C, 12.0 at -40 C and 8.8 at 85 C with typical metal, 7.4 at 85 C with high metal.
+     - ``tests/test_inductor_sg13g2.py``: DC resistance at 27 and 85 C and against the sheet resistance, Q at 7.5 GHz at -40, 27 and 85 C. s21 and noise_figure at ss_hot and mu at ff_cold_lowrc in the sign-off run.
    * - U5
      - The lower band's sign-off run alone took about 370 minutes of one core, while CI's limit is 120 minutes on a machine that may have 2 cores, so the two macros together would take about four hours there.
      - serious
      - Each macro's sign-off run is held to 90 minutes of one core with no run over 8 minutes. The benches simulate a tone only while a figure needs it, at steps that halving moves by at most 0.05 dB, 0.1 dB for P1dB, 2 ns and 0.01 uA: the power-up, the sleep and the off mode without a tone at long steps, the compression levels in one transient, the wake from a settled sleep, and the wake from off outside the sign-off run. Each planted fault is aimed at the shortest bench whose figure it moves, the LG return at s21 and the VB1 clamp at sleep_entry on the sleep bench.
-     - ``.ci/run`` prints each sign-off run's wall and processor time and its longest run: 50.7 minutes of one core for ``signoff/breadthband.toml``, its longest run 143 s, and 1.6 minutes for ``signoff/breadthband_core.toml`` (clean clone of main, 2026-12-24, README). ``make steps`` gives each transient bench at tt at its step, at half of it and at the old step (datasheet, Benches).
+     - ``.ci/run`` prints each sign-off run's wall and processor time and its longest run: 50.7 minutes of one core for ``signoff/breadthband.toml``, its longest run 143 s, and 1.6 minutes for ``signoff/breadthband_core.toml`` (clean clone of main, 2026-12-24, README). ``make steps`` gives each transient bench at tt at its step, at half of it and at the old step (datasheet, Benches). ``signoff/breadthband_sg13g2.toml`` took @SG13G2CPU@.
+   * - U6
+     - The trim sweep at 27 C relied on ``set temp`` and ``option temp`` after ``reset``, which were reported not to reach the kit's OSDI devices, so every corner's trim would run at the corner's temperature.
+     - serious
+     - The one trim script of both macros (``benches/trim.ctl``) takes each code's point from ``dc temp 27 27 1``. The temperature bench on this machine found that ``set temp`` and ``option temp`` after a ``reset`` do reach the OSDI devices, and that the next ``reset``, which every code's ``alterparam`` needs, brings back the corner's temperature, so the one-point sweep is the route that holds either way. The PTAT source's ``temper`` follows the sweep too (50.000 uA at 27 C against 59.66 uA at ss_hot).
+     - Project rows at ss_hot on the temperature bench: trim_temperature, an nmos, a pmos diode and an rppd resistor in the sweep at 27 C against the same devices held at 27 C by their own temperature offset, within 0.1 % (@TEMPERR@), and trim_temperature_moves, the nmos's current falling by at least 10 % from the corner's (@TEMPSHIFT@).
+
+
+Minor cases of the same review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - u1
+     - An fT of 40 GHz at 40 uA/um implies more gate capacitance than the model's overlaps, and the default rfmode = 0 has no gate resistance or non-quasi-static term.
+     - M1 and M2 use the RF MOSFET (rfmode = 1) and M1 runs near 25 uA/um after trim at tt. The project's one-device run gives, for an 80 um device at VDS 0.9 V, fT of 22.8, 31.6, 36.1, 42.1 and 51.5 GHz and gm/ID of 11.1, 9.5, 8.8, 8.1 and 7.0 per volt at 15, 25, 31, 40 and 57 uA/um; a single 2 um finger has about 27 % less fT, since the model card lengthens the channel's charge for fewer than three fingers. DC does not depend on rfmode or finger count.
+     - The device bench at tt (``signoff sim signoff/breadthband_sg13g2.toml device``).
+   * - u2
+     - Magic's extracted devices carry no pre_layout, so the model's own wiring allowance would add to the extracted wiring.
+     - The schematic keeps as = 0 and pre_layout = 1 and adds estimated wire loads at RFIN, D1, G2 and D2. The extracted figures will be checked against a run with pre_layout = 0.
+     - Listed in ``signoff/pending`` with the drawn core.
+   * - u3
+     - SG13G2 has no high-threshold thin-oxide device, and a longer lv device was said to leak more.
+     - Every sleep switch is an lv device at L = 0.13 um. The bias block bench at ff and 85 C gives 0.28 uA from VDDL less IBIAS, with stand-ins for M1 and M2. In this kit the premise holds for the nmos only: an lv pmos leaks 4.15 nA/um at L = 0.13 um and 0.99 nA/um at 0.2 um at ff and 85 C, and pmos switches at 0.2 um would give 0.105 uA. The switches stay at minimum length until this macro's sleep bench is built.
+     - The bias block bench at ff with 85 C. The sleep and off rows of this macro are listed in ``signoff/pending``.
+   * - u4
+     - rhigh bias filters at ff_cold have about 1.6 times tt's time constant.
+     - The VB1 and VB2 filters are rppd, 3 and 2.5 kohm with 8 pF each, about 25 ns, within 10 % of tt's at ff_cold.
+     - The bias block bench's time constants. The wake bench of this macro is listed in ``signoff/pending``.
+   * - u5
+     - No row covers IBIAS at 90 and 110 %, nor the crossing ff at -40 C and 1.08 V.
+     - Project rows s11_bias_spread and s21_bias_spread at every corner, and ibias_headroom with IBIAS at 110 %.
+     - @SPREAD@. The crossings are listed in ``signoff/pending``.
+   * - u6
+     - An over-coupled pair with kQ 1.5 covers the band within 2 dB only with Q1 at 5.15 or less, so the pair alone takes the whole ripple target.
+     - The sparam bench prints the ripple and both edges' S21 at every corner.
+     - s21_ripple_db, s21_low_edge_db and s21_high_edge_db in the sign-off run: @RIPPLE@.
+   * - u7
+     - With rsil in the first section the supply row at ff_cold_lowrc sits 3.3 dB above tt.
+     - rppd in both sections.
+     - supply_rejection at every corner: @SUPPLY@.
 
 Design notes
 ------------

@@ -11,7 +11,7 @@ The first trim sweep read no current at any code. The DAC output was wired to a 
 Trim sweep at the corner's temperature
 --------------------------------------
 
-At ss_hot and ss_cold the sweeps differed by 40 % in current at the same code, although the tester's conditions are the same (sign-off run, schematic). Every analysis of the sweep ran at the corner's temperature, so the PTAT bias source gave 19 % more or 22 % less current. In a script sourced from the control section, ngspice 45 ignored a lone ``option temp=27`` after ``reset``. The trim script now gives ``set temp=27`` before the option, and the run logs show the sweep at 27 C and the measurement at the corner's temperature.
+At ss_hot and ss_cold the sweeps differed by 40 % in current at the same code, although the tester's conditions are the same (sign-off run, schematic). Every analysis of the sweep ran at the corner's temperature, so the PTAT bias source gave 19 % more or 22 % less current. In a script sourced from the control section, ngspice 45 ignored a lone ``option temp=27`` after ``reset``. The trim script then gave ``set temp=27`` before the option, and the run logs showed the sweep at 27 C and the measurement at the corner's temperature. Since the upper band, the one trim script of both macros takes each code's point from a one-point temperature sweep instead (below).
 
 Benches not seen to use the supply
 ----------------------------------
@@ -178,3 +178,31 @@ Input P1dB target
 -----------------
 
 The plan sets the input P1dB at -21.5 dBm at every corner. With its 10 ps step the compression bench read -21.53 dBm at ff_cold and -21.52 dBm at ff_cold_lowrc, after the harness lost its 1 Mohm across IBIAS and M2's mirror, which the trim does not set, lost 1.9 % of its current with the reference. The target was listed as open. With the step proven by halving, the same core reads -21.27 dBm at ff_cold and -21.17 dBm at ff_cold_lowrc (compression bench in the sign-off run, extracted core), so the target is met without a change to the circuit.
+
+Upper band
+----------
+
+Gate resistance of the RF MOSFET
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With M1 as one sg13_lv_nmos of 40 fingers of 2 um at rfmode = 1, the noise figure at tt read 6.3 to 7.6 dB across the band, and 21 % of the output noise came from M1's gate resistance (scratch sparam and noise decks with ideal bias, outside the project). The kit's RF model card sets a gate resistance offset of 40 ohm a device (rgo) that does not fall with the finger count, so 40 fingers and 80 fingers read the same. Eight devices of five fingers brought the noise figure at tt to 4.0 dB, and twenty devices of two fingers for M1 and 24 for M2 took 0.2 and 0.13 dB more off. Splitting further, to devices of one finger, lost it again, because the model card lengthens the channel's charge for fewer than three fingers.
+
+Bias decoupling at 7.5 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 2 pF on VB1 and on VB2, as the lower band has, S21 lost 1.5 dB at the band's lower edge and the noise figure rose by 0.1 dB against ideal bias (scratch decks, tt). VB2 is LG's cold end and VB1 the common-gate device's gate, and 2 pF is 11 ohm at 7.5 GHz. Both now have 8 pF, 2.7 ohm, with the filter resistors cut to 3 and 2.5 kohm to keep the time constants near 25 ns.
+
+Replica ratio
+~~~~~~~~~~~~~
+
+With the replica at 4 of M1's 40 fingers, M1 carried 12 times the replica's current rather than 10, because its drain sits at VDDL while the replica's sits at its own gate-source voltage. The input presented 50 ohm at code 1.06 (``make trim-target MACRO=sg13g2``, schematic, tt), one code from the end of the range. The replica now has 6 fingers, and the crossing fell at code 7.6.
+
+The benches' bias generator at power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sink had its mirror and cascodes at L = 16 um, with a follower on 3 uA and 100 kohm driving the mirror's 45 pF of gates. After the supply ramp the pin's rise kicked those gates through the output devices, and the supply current drifted for several microseconds, past its operating point and back, so the function bench's start-up never settled (function bench at tt, schematic). At L = 4 um with the follower on 10 kohm the loop through the high-impedance reference node rang at about 13 MHz instead. 20 pF on that node makes it the dominant pole, and the supply current now settles within 1 % 225 ns after the ramp starts. The sink still holds its current within 1 % from 0.34 V up at every corner (ibias_sink bench).
+
+Noise records with spaces in their names
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's poly resistors run through the r3_cmc OSDI model, whose noise sources carry names such as ``nr1_body thermal noise``. ngspice writes those names with their spaces into the header of ``wrdata``, so the header named 3533 columns over rows of 2913, and the noise bench's post script refused the record. The reader of a noise table now joins every word that does not begin a noise vector to the name before it, and a test holds it to such a header.

@@ -22,7 +22,7 @@
 
 * tester, and the transconductance that presents 50 ohm at the test tone at tt
 .param tester_supply = 1.2
-.param target_gm = 18.72e-3
+.param target_gm = 17.89e-3
 
 * LS1's DC resistance at 1.5 nH, typical TopMetal2 and 27 C, for a sweep without RFIN
 .param ls1_resistance = 1.65

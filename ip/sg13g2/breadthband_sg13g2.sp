@@ -8,7 +8,7 @@ xls1 rfin vss_in vss inductor ind=1.5n
 * cg drain tank
 xld1 vddl d1 vss inductor ind=2n
 * interstage shunt to the decoupled vb2
-xlg g2 vb2 vss inductor ind=1.43n
+xlg g2 vb2 vss inductor ind=1.4n
 * shunt peaking
-xld2 p2 d2 vss inductor ind=1.5n
+xld2 p2 d2 vss inductor ind=1.52n
 .ends breadthband_sg13g2

@@ -26,11 +26,11 @@ xm1_18 d1 vb1 rfin vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xm1_19 d1 vb1 rfin vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xm1_20 d1 vb1 rfin vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 
-* drain tank trim, 20 fF
-xcd1 d1 vddl cap_cmim w=3.6u l=3.6u
+* drain tank trim, 4 fF, since every fF less on d1 lets ld1 grow and its loss fall
+xcd1 d1 vddl cap_cmim w=1.5u l=1.5u
 
-* drain tank damping, 2.6 kohm, for a loaded q near 6 and a flat coupled pair
-xrp1 d1 vddl vss rppd w=1u l=9.7u
+* drain tank damping, 3.3 kohm, for a loaded q near 6 and a flat coupled pair
+xrp1 d1 vddl vss rppd w=1u l=12.4u
 
 * gate at rf ground, 8 pF or 2.7 ohm at 7.5 GHz, because 2 pF cost 0.4 dB of s21
 * and 0.1 dB of noise figure

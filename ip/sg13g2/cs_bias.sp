@@ -1,6 +1,7 @@
 .subckt cs_bias vddl vss ibias en_b vb2
 
-* mirror leg, 16 of the dac's units from the reference gate: 200 uA
+* mirror leg, 16 of the dac's units from the reference gate: 200 uA, about 5 mA in m2.
+* 20 units gained 0.1 dB of noise figure but left mu under 1 at ff_cold_lowrc
 xmirror mirror ibias vddl vddl sg13_lv_pmos w=256u l=2u ng=64
 
 * sleep switch

@@ -2,11 +2,12 @@
 
 .subckt cs_output vss d1 g2 vb2 d2 p2 vddo rfout
 
-* interstage coupling, 100 fF, about a quarter of either tank's capacitance
-xcc d1 g2 cap_cmim w=8.1u l=8.1u
+* interstage coupling, 92 fF, about a quarter of either tank's capacitance
+xcc d1 g2 cap_cmim w=7.8u l=7.8u
 
-* gate tank damping, 2.6 kohm to the decoupled vb2
-xrp2 g2 vb2 vss rppd w=1u l=9.7u
+* gate tank damping, 1.4 kohm to the decoupled vb2. With 2.4 kohm the output port
+* showed negative resistance at 6.2 GHz at ff_cold_lowrc, where the spirals' q is highest
+xrp2 g2 vb2 vss rppd w=1u l=5u
 
 * 24 devices of two 2 um fingers, split for the same gate resistance as m1
 xm2_1 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
@@ -37,8 +38,8 @@ xm2_24 d2 g2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 * shunt-peaking load from vddo to the ld2 terminal p2
 xrd2 vddo p2 vss rppd w=20u l=4.4u
 
-* output blocking, 1.5 pF
-xco d2 rfout cap_cmim w=31.6u l=31.6u
+* output blocking, 2 pF. 3.5 pF passed more of the supply's ripple at 280 MHz
+xco d2 rfout cap_cmim w=36.5u l=36.5u
 
 * estimated wire loads until the core is drawn
 cwire_g2 g2 vss 15f

@@ -1,12 +1,19 @@
 # breadthband
 
-breadthband is a wideband low-noise amplifier for the receiver of an impulse-radio UWB ranging chip, delivered as a hard macro in SKY130. It gives at least 8 dB of gain with a 50 ohm input match across the lower EU UWB sub-band (3.168 to 4.752 GHz), shares a 1.8 V supply with the chip's baseband logic, and carries a bias trim that a production tester sets.
+breadthband is a wideband low-noise amplifier for the receiver of an impulse-radio UWB ranging chip, delivered as two hard macros. Each gives at least 8 dB of gain with a 50 ohm input match across its band, shares its supply with the chip's logic, and carries a bias trim that a production tester sets.
 
-The input is a common-gate stage whose transconductance sets the input resistance. What sets the design apart is that the match is trimmed from DC readings alone: a 4-bit current DAC feeds a replica of the input device, and the tester steps the code, reads the input branch's current and the gate and source voltages, computes the transconductance from adjacent codes and picks the code nearest the value that presents 50 ohm. The match is then set by a measured transconductance rather than by the models. The bias reference is proportional to absolute temperature, so the transconductance holds after a 27 C trim.
+| macro | kit | band | supply |
+|---|---|---|---|
+| breadthband | SKY130 | 3.168 to 4.752 GHz, the lower EU UWB sub-band | 1.8 V (1.62 to 1.98 V) |
+| breadthband_sg13g2 | IHP SG13G2 | 6.24 to 8.976 GHz, the upper sub-band widened down to hold UWB channel 5 | 1.2 V (1.08 to 1.32 V) |
 
-The repository is laid out for one macro a kit. This macro's netlists, benches and layout scripts sit in `ip/sky130/`, `benches/sky130/` and `layout/sky130/`, while the sign-off configurations in `signoff/`, the Verilog-A model in `model/`, the measurement and trim code in `breadthband/`, the tests and the documents serve every macro.
+The input is a common-gate stage whose transconductance sets the input resistance. What sets the design apart is that the match is trimmed from DC readings alone: a 4-bit current DAC feeds a replica of the input device, and the tester steps the code, reads the input branch's current and the gate and source voltages, computes the transconductance from adjacent codes and picks the code nearest the value that presents 50 ohm. The match is then set by a measured transconductance rather than by the models. The bias reference is proportional to absolute temperature, so the transconductance holds after a 27 C trim. The upper band's macro is the lower band's circuit, block for block, carried to SG13G2.
 
-## Block diagram
+The repository is laid out for one macro a kit. Each macro's netlists, benches and layout scripts sit in `ip/KIT/`, `benches/KIT/` and `layout/KIT/` (KIT is sky130 or sg13g2), while the sign-off configurations in `signoff/`, the tester's harness and trim script in `benches/`, the Verilog-A model in `model/`, the measurement and trim code in `breadthband/`, the tests and the documents serve both.
+
+## Lower band: breadthband in SKY130
+
+### Block diagram
 
 ```
  VDD --[supply_filter]-- VDDL (core rail) --[second RC section]-- VDDO (output load only)
@@ -39,7 +46,7 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/sky1
 | supply_filter | ip/sky130/supply_filter.sp | 12 ohm and 172 pF to VDDL, then 5 ohm and 69 pF to VDDO (supply_filter block bench, schematic, tt) |
 | inductor | ip/sky130/inductor.sp | L, metal5 DC resistance, loss for Q = 8 at 4 GHz, 40 fF per nH to VSS a side, 10 fF across |
 
-## Pins
+### Pins
 
 | pin | type | function |
 |---|---|---|
@@ -53,13 +60,13 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/sky1
 | VB1_TEST | analog out | VB1 through 11 kohm, for a DC voltmeter only |
 | EN | digital in | 1.8 V CMOS from the chip's logic, high = on, low = sleep, or off when the chip also gates IBIAS |
 
-## Trim
+### Trim
 
 The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. M1 carries 52/6 of the replica's current, a little more through DIBL. The tester trims at 27 C and 1.8 V. For each code it reads the current into VSS_IN, the voltage at VB1_TEST and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step between the adjacent codes. `python3 -m breadthband.trim SWEEP.csv --script OUT` picks the code nearest the target, prints `trim_code`, `trim_gm_ms` and `trim_slope`, and writes an ngspice control script. `trim_slope` is d(ln gm)/d(ln I) from the step below the pick to the step above it, and tells how well the pick is conditioned (0.5 or more in moderate inversion). The procedure refuses a truncated sweep, a missing or repeated code, a VB1 that does not rise with code, a NaN and a pick at either end of the range, with a non-zero exit and a script line beginning "Error:".
 
 The target is 21.82 mS, `target_gm` in the macro's table. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` on the extracted core at tt, before the sleep devices were drawn. On the core as drawn now the same run gives 21.87 mS, at code 6.09 of the nine-unit DAC, 0.25 % higher and under a tenth of the 0.6 mS between codes there, so the target stands. The corners pick codes 2 (ff_cold_lowrc) to 11 (ss_hot) at nominal IBIAS, and 1 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 12, so the range keeps one code at either end, and a slow part with IBIAS 10 % low and an unlucky draw can still ask for code 15 and be refused.
 
-## Results
+### Results
 
 Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C and 1.62 V with high passives; ss_cold, ss at -40 C and 1.62 V with low passives; ff_cold and ff_cold_lowrc, ff at -40 C and 1.98 V with high and low passives), from the sign-off run `signoff run signoff/breadthband.toml` of 2026-12-24, after trim inside each run. The source says whether a figure comes from the extracted core with its inductors reattached or from the Verilog-A model fitted at the same corner to that core. Noise figure is from small-signal .noise against a 290 K source, and every in-band figure from a sweep of the band alone that holds 3.168 and 4.752 GHz as points. `doc/datasheet.rst` has the typical figures beside these.
 
@@ -96,13 +103,13 @@ Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C an
 
 The locked P1dB row names a schematic transient. The core is drawn, so the compression bench runs on the extracted core like every other bench. In the same run at tt the noise figure is 4.05 dB, S21 runs from 11.3 to 17.7 dB in band and the power is 14.6 mW (extracted), and the model's IIP3 is -8.2 dBm. Of the plan's targets at the worst corners, the noise figure (5.28 dB at ss_hot against 5.3 dB), S21 with IBIAS at 90 % (8.63 dB against 8.3 dB) and the input P1dB (-21.27 dBm at ff_cold and -21.17 dBm at ff_cold_lowrc against -21.5 dBm) are met. The compression bench of the sign-off run of 2026-12-23 read it 0.26 dB lower at ff_cold (-21.53 dBm, extracted core) with a step of 10 ps, which halving showed to be too long (datasheet, Benches). The supply current settles within 1 % of its operating point 382 to 430 ns after the supply ramp starts (function bench, same run). In sleep the macro draws at most 0.0049 uA from VDD beyond the IBIAS pin's current, and 0.018 uA in off mode. It enters sleep within 34 ns and wakes within 155 ns (sleep, wake and off benches, same run). The one open item is listed with its figure and reason in `signoff/pending`, which CI prints: the in-band ripple of 6.3 dB at tt against the plan's 2 dB, which a flatter pair buys only with the noise figure at ss_hot (`doc/failures.rst`). `doc/crossings.rst` has every bench at the crossings that the locked corners leave out, the mode benches among them at ff, 85 C and 1.98 V with both passive corners, where leakage is highest. `doc/ranging.rst` has the group delay at the centres of channels 1 to 3 at each process and passive corner, its drift with temperature and supply after a calibration at 27 C and 1.8 V, which is the ranging error, and apart from it the spread over the corners, which the calibration removes (`make ranging`, extracted core).
 
-## Model
+### Model
 
 `model/breadthband.va` is the macro as a two-port, compiled by OpenVAF (`make model`, into `build/model/breadthband.osdi`). A parallel R, C and L at the input is fitted to S11, a cubic transconductance of the input pin's voltage with a clamp past its peak drives two equal resonators coupled by a capacitance, and a parallel R and C sit at the output. A white noise current at the input pin gives the noise figure at 4 GHz. The model bench (`python3 -m breadthband.model_bench`, a command bench of `signoff/breadthband.toml`) runs the sparam and noise benches' own decks on the core at the corner, then a single tone at four levels, fits the parameters with `breadthband.model`, runs the compiled model in ngspice, and prints each figure with `_core_` or `_model_` in its name (the fitted parameters start with `fit_`). The fit's tests recover a second-order bandpass, a coupled pair and a cubic of known coefficients, and refuse a truncated or garbled simulation output.
 
 `make records` runs what is too long for sign-off on the model fitted at each corner: a two-tone sweep from -40 to -10 dBm per tone with its IIP3 and its 3:1 slope, and the group delay across the band, in 3.2 MHz steps, against the extracted core's. The results are in `doc/model_records.rst`.
 
-## Layout
+### Layout
 
 `layout/sky130/breadthband_core.tcl` draws the core in Magic from the kit's device generators, with one script a region: the supply filter's MIM array across the top, the trim DAC, the input stage (M1 and its replica in one deep n-well, the replica's fingers at both ends of M1's row) and the output stage (M2 with its replica at the row's ends, Cc, Cout, RD2, the mirror and the VB2 filter). The sleep parts sit beside the nodes that they switch. EN's inverter and buffer, the bit inverters and the out and dump NAND gates form one row above the DAC's units, and the fixed units' switches take EN_B from a channel line of their own. The VB1 clamp is east of M1's deep n-well, the VB2 clamp between RF's foot and M2's ring, and the mirror's sleep switch under the mirror's drains, in the mirror's n-well. Every pin and inductor terminal is labelled on metal at the core's edge, EN on metal3 beside TRIM0..TRIM3. The core is 400 by 464 um and passes DRC and LVS (`signoff run signoff/breadthband_core.toml`, SIGNOFF PASS). `make layout` also writes the core's LEF abstract, `build/layout/breadthband_core.lef`, with each pin on its own metal and the rest of the cell as obstruction, and the configuration lists it so that signoff checks its size and pins.
 
@@ -110,6 +117,7 @@ The locked P1dB row names a schematic transient. The core is drawn, so the compr
 
 `doc/layout.png` is made by `make layout-png` from `build/layout/breadthband_core.gds`.
 
+@UPPER@
 ## Set-up and use
 
 On a fresh machine of this project's kind (ngspice, Magic, OpenVAF, the sky130A kit under `$PDK_ROOT` and `signoff` come with it), two commands do all the set-up and run the work. `make typical` and `make test` each install what they need first (`make setup`: patch from Debian if it is missing, and the `breadthband` Python package with numpy, scipy, scikit-rf, matplotlib and pytest), then build the layout and the model.
@@ -140,9 +148,11 @@ The macro has no synthesised logic. The trim bits are static pins into the DAC's
 
 ## Benches
 
-Plain ngspice decks under `benches/sky130/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and 1.8 V (`benches/sky130/trim.ctl`), then measures at the corner's temperature and supply. They share `benches/sky130/harness.inc`: the chip's bias generator as a wide-swing cascoded nfet_01v8 sink fed by a PTAT current from its own supply node (`benches/sky130/ibias_sink.inc`, which the DAC's block benches use too), which holds its current within 1 % from 0.41 V up and loses it below, can be gated off with a 10 ns edge, and has 0.5 pF on the pin and an ammeter in series; the trim pins and EN through 1 kohm, EN high except where the sleep, wake, off and wake_from_off benches take it low after the trim; the 150 fF pad; and the VSS_IN ammeter. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
+Plain ngspice decks under `benches/KIT/`, fed from `{vdd}`. Each one first runs the tester's trim at 27 C and the tester's supply (`benches/trim.ctl`, shared by both macros), then measures at the corner's temperature and supply. The trim takes each code's point from a one-point temperature sweep (`dc temp 27 27 1`), which reaches every device, the kits' OSDI models among them, and leaves the next analysis at the corner's temperature. Each kit's `harness.inc` places the macro and the kit's model of the chip's bias generator, and includes the shared `benches/tester.inc`. The generator is a wide-swing cascoded sink fed by a PTAT current from its own supply node (`benches/KIT/ibias_sink.inc`), which holds its current within 1 % from 0.41 V up on SKY130 and 0.35 V up on SG13G2, can be gated off with a 10 ns edge, and has 0.5 pF on the pin and an ammeter in series. The tester drives the trim pins and EN through 1 kohm, EN high except where the sleep, wake, off and wake_from_off benches take it low after the trim, and reads the VSS_IN ammeter. Every bench has the 150 fF pad. The source is 50 ohm and AC coupled, the load 50 ohm directly on RFOUT.
 
 A tone is simulated only while a figure needs it, since its steps set the cost. Where it is absent the steps are long, and where it is present they are at most 5 ps (2.5 ps for compression), which halving moves by at most 0.05 dB, 0.1 dB for P1dB, 2 ns and 0.01 uA. Every transient scales its steps by the harness's `step_scale`, 1 in sign-off. `make steps` runs each transient bench at tt with half its step and at the step of the bench it replaced, into the datasheet's Benches section. The blocker bench keeps its 5 ps step and its windows.
+
+The lower band's benches:
 
 | bench | analysis | figures |
 |---|---|---|
@@ -159,7 +169,21 @@ A tone is simulated only while a figure needs it, since its steps set the cost. 
 | trim_target | no row, `make trim-target`: match and transconductance at every code | target_gm_ms |
 | model | command: the sparam and noise decks and a short power sweep on the core, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
 
-The macro's own figures stand once, in `benches/sky130/macro.spice`: the band's edges, the 4 GHz test tone, the centres and width of UWB channels 1 to 3, the WLAN blockers at 2.45 and 5.5 GHz, the span over which mu and mu' are judged, the tester's supply of 1.8 V and the trim target. Each is a `.param` of a plain number with a `.csparam` beside it, so the decks use `{name}` in netlist lines and `$&name` in control lines, where ngspice prints a value with six significant digits; the table holds no value with more. The Python package reads the same file with `breadthband.macro.macro_table("sky130")`, and each module that serves a macro takes `--macro`, sky130 by default.
+The upper band's benches, in `benches/sg13g2/`, carry the same measurements to its band. Every step was first timed at tt and then proven by halving it at tt (the last column).
+
+| bench | analysis | figures | halving the step at tt |
+|---|---|---|---|
+| function | supply ramp from zero without the tone, 400 ns at 1 ns steps; then a -30 dBm 7.5 GHz tone from that operating point, 20 ns at steps of at most 2.5 ps, read over its last 8 periods, the power, the rails and M2's drain over its last 10 ns | gain_db, power_mw, startup_ns, vddl_v, vddo_v, filter_drop_mv, m2_vds_min_v | gain 13.262 to 13.231 dB, start-up 224.7 to 224.3 ns, power unchanged |
+| sparam | .sp from 0.1 to 30 GHz in 50 MHz steps after trim, and across the band alone in 2.4 MHz steps after trim and at code 7 (both edges, 7.5 GHz and the centre and edges of channels 5 and 9 are points), then the IBIAS pin's operating point | as the lower band's, with s21_low_edge_db, s21_high_edge_db, s21_7g5_db and gd_ch5_ps, gd_ch9_ps | no step |
+| noise | .noise from 6.24 to 8.976 GHz in 36 MHz steps, 7.5 GHz among them, noiseless load, contributions by device at 7.5 GHz | nf_7g5_db | no step |
+| supply | .ac from the VDD pin, 10 MHz to 1 GHz at 40 points a decade | ripple_gain_max_db | no step |
+| compression | one transient at 7.5 GHz whose available power steps where the sine crosses zero every 6 ns: -36 dBm, then -20 to -8 dBm in 2 dB steps, 48 ns at steps of at most 2.5 ps | p1db_in_dbm, gain_small_db | P1dB -12.950 to -12.906 dBm, gain 13.277 to 13.246 dB |
+| trim_target | no row, `make trim-target MACRO=sg13g2`: match at 7.5 GHz and transconductance at every code | target_gm_ms | no step |
+| temperature | command, at ss_hot: one nmos, one pmos diode and one rppd resistor at the corner, in a one-point temperature sweep at 27 C, after `set temp` and `option temp`, and held at 27 C by their own temperature offset | sweep_error_max_pct, nmos_shift_pct | no step |
+
+The upper band's block benches have no row and run with `signoff sim signoff/breadthband_sg13g2.toml BENCH --corner CORNER`: `device` (fT and gm/ID of the input device's finger and of an 80 um device at five current densities, u1 of the design review), `bias` (the DAC, both replicas and the mirror with stand-ins for M1 and M2, every code, sleep current), `supply_filter` (drops and rail transfer with stand-in loads) and `ibias_sink` (the benches' bias generator's current against its pin voltage).
+
+Each macro's own figures stand once, in `benches/KIT/macro.spice`: the band's edges, the test tone (4 or 7.5 GHz), the centres and width of the UWB channels (1 to 3, or 5 and 9), the WLAN blockers at 2.45 and 5.5 GHz, the span over which mu and mu' are judged, the tester's supply (1.8 or 1.2 V), the trim target and LS1's DC resistance for a sweep read without RFIN. Each is a `.param` of a plain number with a `.csparam` beside it, so the decks use `{name}` in netlist lines and `$&name` in control lines, where ngspice prints a value with six significant digits; the table holds no value with more. The trim script hands the deck's own target to the pick. The Python package reads the same file with `breadthband.macro.macro_table("sky130")` or `("sg13g2")`, and each module that serves a macro takes `--macro`.
 
 The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Each reader of a transient record holds it to one check (one-dimensional, of equal length, finite, time rising, at least four samples) and takes it onto a uniform grid through a cubic spline, since a straight line between ngspice's steps of up to 10 ps reads a 4 GHz tone 0.5 % low. Its tests use known answers (a tone sampled every 10 ps reads within 0.002 % of its amplitude, a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window, a tone returning as 1 - exp(-t / tau) within 1 dB at tau ln 9.2, a supply current's fall in sleep) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker, a tone that still moves from one window to the next, a wake whose tone has not come back or that lacks the tone's level when on, a compression record that stops before its last level or has a level without a source tone, a sleep whose current stays up, and an off current that moves in its last window.
 
