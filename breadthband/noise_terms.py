@@ -60,9 +60,14 @@ def grouped(terms, groups):
     """The device terms summed into the plan's terms, each with its devices largest first."""
     sums = {name: [0.0, []] for name, _, _ in groups}
     sums[REST] = [0.0, []]
+    parts = {}
     for device, value in terms.items():
         name = next((name for name, _, pattern in groups if re.search(pattern, device)), REST)
         sums[name][0] += value
+        # the devices of one split transistor (xm1_1 to xm1_20) count as that transistor
+        whole = (name, re.sub(r"_\d+(?=\.)", "", device))
+        parts[whole] = parts.get(whole, 0.0) + value
+    for (name, device), value in parts.items():
         sums[name][1].append((value, device))
     for entry in sums.values():
         entry[1].sort(reverse=True)
@@ -81,7 +86,7 @@ def table_rst(runs, groups, run_label):
         lines.append(f"     - {budget[name]:.2f}" if name in budget else "     - ")
         for corner in corners:
             value, devices = runs[corner][name]
-            largest = ", ".join(f"{_short(device)} {part:.3f}" for part, device in devices[:2])
+            largest = ", ".join(f"{_short(device)} {part:.3f}" for part, device in devices[:2] if part >= 0.0005)
             lines.append(f"     - {value:.3f}" + (f" ({largest})" if name not in ("source",) and largest else ""))
     lines.append("   * - noise factor (noise figure)")
     lines.append(f"     - {sum(budget.values()):.2f} ({10 * np.log10(sum(budget.values())):.2f} dB)")

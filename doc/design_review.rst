@@ -243,7 +243,7 @@ Minor cases of the same review:
 Review of the upper-band plan
 -----------------------------
 
-The plan that carries the design to the upper sub-band in SG13G2 was reviewed in the same way. Its case U5 bore on the lower band's benches and was taken first. The other cases came with the upper band's first cut, whose figures below are from the sign-off run of ``signoff/breadthband_sg13g2.toml`` on the schematic with estimated wire loads (@RUN@).
+The plan that carries the design to the upper sub-band in SG13G2 was reviewed in the same way. Its case U5 bore on the lower band's benches and was taken first. The other cases came with the upper band's first cut, whose figures below are from the sign-off run of ``signoff/breadthband_sg13g2.toml`` on the schematic with estimated wire loads (of 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -258,17 +258,17 @@ The plan that carries the design to the upper sub-band in SG13G2 was reviewed in
      - Every current follows the PTAT IBIAS (1.19 times at 85 C) and M2's mirror is untrimmed, while every stack was budgeted at 1.08 V and -40 C. An RD2 sized there, 116 to 122 ohm, drops 0.73 to 0.87 V at ss_hot, and M2 is left in triode.
      - serious
      - Resistive drops are budgeted at ss, 85 C, 1.08 V, high passives and IBIAS at 110 %, gate-source stacks at ss and -40 C. RD2 is 60 ohm of rppd (20 by 4.4 um), and the two filter sections 2.95 and 1.97 ohm.
-     - The function bench prints vddl_v, vddo_v, filter_drop_mv and m2_vds_min_v at every corner, and the project row m2_headroom holds M2's lowest drain-source voltage over the settled tone to 0.5 V with IBIAS at 110 %: @M2VDS@.
+     - The function bench prints vddl_v, vddo_v, filter_drop_mv and m2_vds_min_v at every corner, and the project row m2_headroom holds M2's lowest drain-source voltage over the settled tone to 0.5 V with IBIAS at 110 %: 0.602 V at ss_hot.
    * - U2
      - 40 mV of filter drop with 4 to 5 ohm closes only at 27 C. At ss_hot the first section drops 48 to 79 mV, and for 40 mV it needs 2.5 to 3 ohm, after which the supply row needs 330 to 400 pF of decoupling, 0.22 to 0.26 mm2 of cap_cmim.
      - serious
      - The first section is ten rppd legs of 20 by 2 um, 2.95 ohm, the second fifteen, 1.97 ohm, and VDDL carries 350 pF of cap_cmim in 45 cells of 72 um, VDDO 39 pF in 5. No MOS capacitance is used. The drop to VDDO is 49.6 mV at ss_hot with IBIAS at 110 % (supply_filter block bench). The kit's layout rules recommend at most 0.175 mm2 of MIM on a chip (MIM.gR), and the decoupling alone takes 0.26 mm2, which the floorplan of the drawn core must answer.
-     - The function bench's filter_drop_mv at every corner (@DROP@), supply_rejection at every corner (@SUPPLY@). The core's size comes with its LEF once it is drawn.
+     - The function bench's filter_drop_mv at every corner (39.9 mV at most, at ss_hot with IBIAS at 110 %), supply_rejection at every corner (-22.9 dB at worst, at ss_cold, and -24.0 dB at tt). The core's size comes with its LEF once it is drawn.
    * - U3
      - The noise budget gave M1's channel 0.9 and the output stage 0.1 of the noise factor, while the lower band's drawn core measured 1.7 and 0.27 at ss_hot, so the upper band projected to 5.5 to 6.3 dB at ss_hot.
      - serious
      - M1 at 1.3 and the output stage at 0.2 at tt, 4.55 dB at tt. The first cut also found that the RF model gives every device 40 ohm of gate resistance whatever its finger count, so M1 is twenty devices of two fingers and M2 24, and VB1 and VB2 carry 8 pF (failures, Upper band).
-     - The noise bench at every corner, and the terms at tt and ss_hot against the plan's in the design notes (``make noise-terms``): @NOISE@. The plan's 5.1 dB at ss_hot before the core is drawn is not met yet and stands in ``signoff/pending``.
+     - The noise bench at every corner, and the terms at tt and ss_hot against the plan's in the design notes (``make noise-terms``): 4.46 dB at tt and 5.46 dB at ss_hot, M1 1.08 and 1.34, the drain pair and spirals 0.48 and 0.78, the output stage 0.23 and 0.39. The plan's 5.1 dB at ss_hot before the core is drawn is not met yet and stands in ``signoff/pending``.
    * - U4
      - The kit has no metal corner and no metal temperature coefficient, so four inductors on TopMetal2's typical 11 mohm per square would have Q = 10 at every corner and temperature, which hides about 0.4 to 0.5 dB of S21 and 0.1 dB of noise figure at ss_hot and damps ff_cold_lowrc more than silicon would.
      - serious
@@ -278,12 +278,12 @@ The plan that carries the design to the upper sub-band in SG13G2 was reviewed in
      - The lower band's sign-off run alone took about 370 minutes of one core, while CI's limit is 120 minutes on a machine that may have 2 cores, so the two macros together would take about four hours there.
      - serious
      - Each macro's sign-off run is held to 90 minutes of one core with no run over 8 minutes. The benches simulate a tone only while a figure needs it, at steps that halving moves by at most 0.05 dB, 0.1 dB for P1dB, 2 ns and 0.01 uA: the power-up, the sleep and the off mode without a tone at long steps, the compression levels in one transient, the wake from a settled sleep, and the wake from off outside the sign-off run. Each planted fault is aimed at the shortest bench whose figure it moves, the LG return at s21 and the VB1 clamp at sleep_entry on the sleep bench.
-     - ``.ci/run`` prints each sign-off run's wall and processor time and its longest run: 50.7 minutes of one core for ``signoff/breadthband.toml``, its longest run 143 s, and 1.6 minutes for ``signoff/breadthband_core.toml`` (clean clone of main, 2026-12-24, README). ``make steps`` gives each transient bench at tt at its step, at half of it and at the old step (datasheet, Benches). ``signoff/breadthband_sg13g2.toml`` took @SG13G2CPU@.
+     - ``.ci/run`` prints each sign-off run's wall and processor time and its longest run: 50.7 minutes of one core for ``signoff/breadthband.toml``, its longest run 143 s, and 1.6 minutes for ``signoff/breadthband_core.toml`` (clean clone of main, 2026-12-24, README). ``make steps`` gives each transient bench at tt at its step, at half of it and at the old step (datasheet, Benches). ``signoff/breadthband_sg13g2.toml`` took @SG13G2TIME@.
    * - U6
      - The trim sweep at 27 C relied on ``set temp`` and ``option temp`` after ``reset``, which were reported not to reach the kit's OSDI devices, so every corner's trim would run at the corner's temperature.
      - serious
      - The one trim script of both macros (``benches/trim.ctl``) takes each code's point from ``dc temp 27 27 1``. The temperature bench on this machine found that ``set temp`` and ``option temp`` after a ``reset`` do reach the OSDI devices, and that the next ``reset``, which every code's ``alterparam`` needs, brings back the corner's temperature, so the one-point sweep is the route that holds either way. The PTAT source's ``temper`` follows the sweep too (50.000 uA at 27 C against 59.66 uA at ss_hot).
-     - Project rows at ss_hot on the temperature bench: trim_temperature, an nmos, a pmos diode and an rppd resistor in the sweep at 27 C against the same devices held at 27 C by their own temperature offset, within 0.1 % (@TEMPERR@), and trim_temperature_moves, the nmos's current falling by at least 10 % from the corner's (@TEMPSHIFT@).
+     - Project rows at ss_hot on the temperature bench: trim_temperature, an nmos, a pmos diode and an rppd resistor in the sweep at 27 C against the same devices held at 27 C by their own temperature offset, within 0.1 % (2e-14 %), and trim_temperature_moves, the nmos's current falling by at least 10 % from the corner's (-28.7 %).
 
 
 Minor cases of the same review:
@@ -315,15 +315,15 @@ Minor cases of the same review:
    * - u5
      - No row covers IBIAS at 90 and 110 %, nor the crossing ff at -40 C and 1.08 V.
      - Project rows s11_bias_spread and s21_bias_spread at every corner, and ibias_headroom with IBIAS at 110 %.
-     - @SPREAD@. The crossings are listed in ``signoff/pending``.
+     - S11 -12.1 dB at worst (ss_cold, IBIAS at 90 %), S21 9.28 dB (ss_hot, 90 %), the IBIAS pin 0.457 V (ss_hot, 110 %), the trim's codes 3 to 9. The crossings are listed in ``signoff/pending``.
    * - u6
      - An over-coupled pair with kQ 1.5 covers the band within 2 dB only with Q1 at 5.15 or less, so the pair alone takes the whole ripple target.
      - The sparam bench prints the ripple and both edges' S21 at every corner.
-     - s21_ripple_db, s21_low_edge_db and s21_high_edge_db in the sign-off run: @RIPPLE@.
+     - s21_ripple_db, s21_low_edge_db and s21_high_edge_db in the sign-off run: 2.06 to 2.64 dB over the corners, 2.38 dB at tt, the lower edge 10.41 to 12.68 dB and the upper 9.41 to 12.34 dB.
    * - u7
      - With rsil in the first section the supply row at ff_cold_lowrc sits 3.3 dB above tt.
      - rppd in both sections.
-     - supply_rejection at every corner: @SUPPLY@.
+     - supply_rejection at every corner: -22.9 dB at worst, at ss_cold, and -24.0 dB at tt.
 
 Design notes
 ------------
@@ -379,3 +379,86 @@ Behavioural model
 The model is fitted in steps, each from the trimmed, extracted core at the same corner. The input network (parallel R, C and L, with L held at 100 nH or below) is a linear least-squares fit of the input admittance in the band, and the output network (parallel R and C) one of the output admittance. With both held, the pair's centre, Q, coupling and gain are fitted to S21 in dB from 3.0 to 5.0 GHz from a fixed grid of starts. The cubic comes from the single-tone sweep, where the fundamental's gain is a straight line in the square of the input pin's amplitude, using only the levels within 2 dB of the small-signal gain. The noise current follows from the noise figure at 4 GHz in closed form, since it sits at the same node as the source's own noise current.
 
 The model follows S21 in dB within 0.31 dB across the band at every corner (model_band_agreement, worst at ss_cold), and within 0.13 dB at 4 GHz (model_agreement, worst at ff_cold), both from the model bench in the sign-off run, fitted to the extracted core. It has no phase fit, so its group delay is that of its own four poles and is only close to the core's (``doc/model_records.rst``). A fault that detunes one tank of the pair, such as LG entered as 3.5 nH in place of 5.3 nH, takes the core's response out of the shape of two equal coupled tanks, and the model then misses the core by 1.16 to 3.75 dB in band at four of the five corners and by 0.78 dB at ss_hot (faults check of the sign-off run, extracted core). The planted fault ``tests/faults/lg_digits_transposed.patch`` is that slip, aimed at model_band_agreement.
+
+Upper band's first cut
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures in this section are from the sign-off run of ``signoff/breadthband_sg13g2.toml`` of 2026-12-24 on the schematic with estimated wire loads, read from the benches' printed figures at each corner.
+
+M1 carries 1.88 mA at the tester's 27 C and 1.2 V at tt (code 6 of the trim sweep), 23.5 uA/um over its 80 um, with gm/ID of 9.5 per volt at the trim's 17.8 mS. That is just under the plan's 25 to 40 uA/um. A 64 um M1 at the same transconductance read 0.1 dB more noise figure at tt (scratch decks, outside the project), so the width stays. The trim's slope d(ln gm)/d(ln I) is 0.68 at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trim code
+     - VDDL (V)
+     - VDDO (V)
+     - filter drop (mV)
+     - M2's lowest VDS (V)
+     - the same, IBIAS at 110 %
+     - IBIAS pin, IBIAS at 110 % (V)
+     - S21 at 6.24 / 8.976 GHz (dB)
+     - ripple (dB)
+     - noise figure (dB)
+   * - tt
+     - 6
+     - 1.178
+     - 1.168
+     - 32.2
+     - 0.808
+     - 0.779
+     - 0.635
+     - 12.32 / 11.20
+     - 2.38
+     - 4.46
+   * - ss_hot
+     - 7
+     - 1.054
+     - 1.042
+     - 37.8
+     - 0.632
+     - 0.602
+     - 0.457
+     - 10.41 / 9.41
+     - 2.06
+     - 5.46
+   * - ss_cold
+     - 6
+     - 1.065
+     - 1.058
+     - 21.9
+     - 0.804
+     - 0.782
+     - 0.489
+     - 11.24 / 11.35
+     - 2.57
+     - 3.72
+   * - ff_cold
+     - 5
+     - 1.300
+     - 1.291
+     - 29.4
+     - 0.957
+     - 0.929
+     - 0.820
+     - 12.57 / 10.95
+     - 2.50
+     - 3.95
+   * - ff_cold_lowrc
+     - 5
+     - 1.303
+     - 1.295
+     - 25.1
+     - 1.003
+     - 0.980
+     - 0.823
+     - 12.68 / 12.34
+     - 2.64
+     - 3.56
+
+The drop from VDD to VDDO is at most 39.9 mV, at ss_hot with IBIAS at 110 %, inside the plan's 55 mV. The supply filter's block bench, whose stand-in loads draw the plan's full currents, gives 49.6 mV there.
+
+The noise factor at 7.5 GHz splits into the plan's terms as below, against a 290 K source. M1 and the output stage are each within 0.05 of their terms at tt. The drain pair and the spirals take 0.48 against 0.35, most of it in the drain tank's spiral, and at ss_hot, with TopMetal2 at 14.5 mohm per square and 85 C, its Q is near 7.4 and its term grows by 60 %. That term is the one to cut before the core is drawn (failures, Upper band).
+
+.. include:: noise_terms_sg13g2.rst

@@ -206,3 +206,24 @@ Noise records with spaces in their names
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kit's poly resistors run through the r3_cmc OSDI model, whose noise sources carry names such as ``nr1_body thermal noise``. ngspice writes those names with their spaces into the header of ``wrdata``, so the header named 3533 columns over rows of 2913, and the noise bench's post script refused the record. The reader of a noise table now joins every word that does not begin a noise vector to the name before it, and a test holds it to such a header.
+
+Output stage unstable at the low-passive corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With LD2 at 1.75 nH, 20 mirror units (about 6 mA in M2) and 2.4 kohm across LG, mu fell to 0.78 and mu' to -3.8 at 6.25 GHz at ff_cold_lowrc, and mu to 0.88 at ss_cold, where S22 rose above 0 dB (sparam bench in a sign-off run, schematic). Both corners have low passives, TopMetal2 at 7.5 mohm per square and spirals of Q near 15 at -40 C. Below its own resonance the gate tank is inductive, and through M2's gate-drain capacitance that shows as negative resistance at the drain. LD2 back at 1.52 nH and 16 mirror units brought mu to 0.96, and 1.4 kohm across LG to 1.054 at 6.25 GHz at ff_cold_lowrc, at the cost of about 0.1 dB of noise figure at ss_hot. A 7 to 20 ohm resistor in series with M2's gates was tried instead and cost up to 3 dB of S21 before it gave the same margin.
+
+Supply transfer through a large Cout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A tuning search took Cout to 3.5 pF, where the transfer from VDD to the output read -19.2 dB at 280 MHz at ss_cold and ff_cold_lowrc (supply bench in a sign-off run, schematic). Below the output's high-pass corner the ripple on VDDO reaches the load in proportion to Cout. 2 pF gives -22.9 dB at both corners and -24.0 dB at tt (supply bench, schematic).
+
+Noise figure at ss_hot against the plan's target (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan asks for 5.1 dB at 7.5 GHz at ss_hot on the schematic before the core is drawn. The first cut reads 5.46 dB there, inside the limit of 5.5 dB (noise bench in the sign-off run, schematic). The drain tank's spiral is the largest excess over the plan's terms (design notes), and each step that lowers its loss raises the ripple. Three attempts were recorded on the sparam and noise benches at tt and ss_hot with the trim target set again for each (schematic, outside the sign-off run):
+
+- A search over LS1, LD1, LG, LD2, Cc, CD1, Cout and both damping resistors at a fixed target: 5.37 dB, with Cout at 3.5 pF, which then failed the supply row (above).
+- LD1 from 2.0 to 2.2 nH with CD1 at 4 fF, and LG at 1.55 nH: 5.27 and 5.15 dB, with S21 at ss_hot down to 8.6 and 8.0 dB, against the plan's 9 dB.
+- 20 mirror units in M2's bias, about 6 mA: 5.37 dB, with mu under 1 at ff_cold_lowrc (above).
+
+The target stays open in signoff/pending with its figure.

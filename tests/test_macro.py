@@ -25,22 +25,39 @@ def test_the_lower_band_macro_reads_its_table():
     assert lower.stability_hz == (0.1e9, 15e9)
     assert lower.tester_supply_v == 1.8
     assert lower.target_gm_s == 0.02182
+    assert lower.ls1_ohm == 9.2
     assert lower.config == "signoff/breadthband.toml"
     assert str(lower.benches) == "benches/sky130"
 
 
-def test_ngspice_sees_each_value_in_netlist_and_control_lines(tmp_path):
+def test_the_upper_band_macro_reads_its_table():
+    upper = macro_table("sg13g2")
+    assert upper.band_hz == (6.24e9, 8.976e9)
+    assert upper.test_hz == 7.5e9
+    assert upper.channels_hz == {5: 6489.6e6, 9: 7987.2e6}
+    assert upper.stability_hz == (0.1e9, 30e9)
+    assert upper.tester_supply_v == 1.2
+    assert 0.015 < upper.target_gm_s < 0.025
+    assert upper.config == "signoff/breadthband_sg13g2.toml"
+    assert upper.core_config is None
+    assert str(upper.benches) == "benches/sg13g2"
+    assert frequency_label(upper.test_hz) == "7g5"
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_ngspice_sees_each_value_in_netlist_and_control_lines(tmp_path, name):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on the PATH")
-    values = read_table(table_path("sky130"))
+    table = table_path(name)
+    values = read_table(table)
     names = sorted(values)
-    sources = "\n".join(f"v{name} node_{name} 0 {{{name}}}\nr{name} node_{name} 0 1" for name in names)
-    control = "\n".join(f'echo "control {name} $&{name}"' for name in names)
-    netlist = "\n".join(f'let netlist_{name} = v(node_{name})\necho "netlist {name} $&netlist_{name}"'
-                        for name in names)
+    sources = "\n".join(f"v{key} node_{key} 0 {{{key}}}\nr{key} node_{key} 0 1" for key in names)
+    control = "\n".join(f'echo "control {key} $&{key}"' for key in names)
+    netlist = "\n".join(f'let netlist_{key} = v(node_{key})\necho "netlist {key} $&netlist_{key}"'
+                        for key in names)
     deck = tmp_path / "deck.sp"
-    deck.write_text(f"table check\n.include {table_path('sky130')}\n{sources}\n"
+    deck.write_text(f"table check\n.include {table}\n{sources}\n"
                     f".control\nset num_threads=1\n{control}\nop\n{netlist}\n.endc\n.end\n")
     result = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True)
@@ -48,9 +65,9 @@ def test_ngspice_sees_each_value_in_netlist_and_control_lines(tmp_path):
 
     seen = {(match[1], match[2]): float(match[3])
             for match in re.finditer(r"^(control|netlist) (\w+) (\S+)$", result.stdout, re.M)}
-    for name in names:
-        assert seen[("control", name)] == values[name], name
-        assert seen[("netlist", name)] == pytest.approx(values[name], rel=1e-6), name
+    for key in names:
+        assert seen[("control", key)] == values[key], key
+        assert seen[("netlist", key)] == pytest.approx(values[key], rel=1e-6), key
 
 
 def test_the_reader_takes_plain_numbers_with_their_csparam(tmp_path):

@@ -39,7 +39,7 @@ def test_devices_fall_into_the_plans_terms():
     sums = grouped(terms, TERMS["sg13g2"])
     assert sums["source"][0] == 1.0
     assert sums["M1"][0] == pytest.approx(1.3)
-    assert sums["M1"][1][0] == (0.7, "n.xdut.xcore.xinput.xm1_2.nsg13_lv_nmos")
+    assert sums["M1"][1] == [(pytest.approx(1.3), "n.xdut.xcore.xinput.xm1.nsg13_lv_nmos")]
     assert sums["drain pair and inductors"][0] == pytest.approx(0.15)
     assert sums["output stage"][0] == pytest.approx(0.06)
     assert sums[REST][0] == pytest.approx(0.003)

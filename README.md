@@ -117,17 +117,107 @@ The locked P1dB row names a schematic transient. The core is drawn, so the compr
 
 `doc/layout.png` is made by `make layout-png` from `build/layout/breadthband_core.gds`.
 
-@UPPER@
+## Upper band: breadthband_sg13g2 in SG13G2
+
+breadthband_sg13g2 is the same circuit for 6.24 to 8.976 GHz on the chip's 1.2 V logic supply. The band starts at the lower edge of UWB channel 5 (6240 to 6739.2 MHz) and holds channel 9 (7737.6 to 8236.8 MHz) well inside. A published 130 nm design of this topology for this band drew 18.4 mW at 1.2 V and came out of silicon 10 % low in frequency (Design and characterization of a 130 nm CMOS broadband low-noise amplifier, sections 4.6 and 5). This macro aims to hold the whole band at every corner on less power. It is a first cut of transistors on the schematic, with estimated wire loads, and is not drawn yet.
+
+### Block diagram
+
+```
+ VDD (1.2 V) --[supply_filter]-- VDDL --[second section]-- VDDO (output load only)
+
+ IBIAS (PTAT) --[trim_dac]--> replica --[cg_bias]-- VB1 (RC, 8 pF) --+      VB1_TEST <-- R -- VB1
+ TRIM3..0 -----^                                                     |
+ EN ---[inverters on VDDL]--> DAC switches, M2 mirror switch, VB1 and VB2 clamps
+                          VDDL                                       |          VDDO
+                           |                                         |           |
+                     LD1 || CD1 || RP1                              gate        RD2 + LD2
+                           |                                         |           |
+ RFIN ---+--- source [M1 common gate, 20 devices] drain --+-- Cc --+-- gate [M2, 24 devices] drain -- Cout -- RFOUT
+         |                                                         |
+        LS1                                                    LG || RP2
+         |                                                         |
+       VSS_IN                                   [cs_bias] VB2 (RC, 8 pF to VSS)
+```
+
+LS1, LD1, LG and LD2 are lumped TopMetal2 inductor models outside the core (`ip/sg13g2/inductor.sp`); everything else is the core, `breadthband_sg13g2_core`.
+
+| block | file | contents |
+|---|---|---|
+| breadthband_sg13g2 | ip/sg13g2/breadthband_sg13g2.sp | the macro: the core and its four inductors, LS1 1.5 nH, LD1 2 nH, LG 1.4 nH and LD2 1.52 nH |
+| breadthband_sg13g2_core | ip/sg13g2/breadthband_sg13g2_core.sp | the core, instantiating the six blocks below |
+| cg_input | ip/sg13g2/cg_input.sp | M1, twenty sg13_lv_nmos RF devices of two 2 um fingers, body on the substrate; CD1, the drain tank's damping RP1, 8 pF of gate decoupling |
+| cg_bias | ip/sg13g2/cg_bias.sp | replica of M1 (6 fingers against 40), VB1 filter, VB1_TEST resistor, VB1 clamp for sleep |
+| trim_dac | ip/sg13g2/trim_dac.sp | reference diode of 4 sg13_lv_pmos units (16 by 2 um) on IBIAS, 12 fixed and 15 switched units, a switch for each unit, EN's inverters, the bit inverters and the NAND gates that open every switch in sleep |
+| cs_output | ip/sg13g2/cs_output.sp | Cc, the gate tank's damping RP2, M2 (24 RF devices of two 2 um fingers), RD2 and the output blocking capacitor Cout |
+| cs_bias | ip/sg13g2/cs_bias.sp | mirror leg of 16 units from the reference with its sleep switch, replica of M2 (one of its 24 devices), VB2 filter and 8 pF, VB2 clamp for sleep |
+| supply_filter | ip/sg13g2/supply_filter.sp | 2.95 ohm of rppd and 350 pF of cap_cmim to VDDL, then 1.97 ohm and 39 pF to VDDO |
+| inductor | ip/sg13g2/inductor.sp | L, TopMetal2's DC resistance from the corner's sheet resistance with 3800 ppm/K, a loss branch for Q = 10 at 7.5 GHz that follows the square root of the resistivity, capacitance of the spiral and its lead to the substrate |
+
+The RF model of the kit's MOSFET (rfmode = 1) carries gate resistance and a non-quasi-static channel. It puts a fixed 40 ohm of gate resistance in every device, whatever its finger count, so M1 and M2 are split into two-finger devices, which took the noise figure at tt from 6.3 to 4.3 dB on the first trials (failures, Upper band).
+
+### Pins
+
+| pin | type | function |
+|---|---|---|
+| RFIN | analog in | 50 ohm input, DC path to VSS_IN through LS1 |
+| RFOUT | analog out | output into a 50 ohm load, AC coupled inside the macro |
+| VDD | supply | 1.08 to 1.32 V, shared with the chip's logic |
+| VSS | ground | core ground and substrate |
+| VSS_IN | ground | return of LS1, where the tester reads M1's current, tied to VSS in use |
+| IBIAS | bias | 50 uA at 27 C sunk by the chip's bias generator, proportional to absolute temperature, within 10 % of nominal. The pin sits 0.65 V above VSS at tt and at least 0.46 V with IBIAS at 110 % (ss_hot, sparam bench, sign-off run, schematic) |
+| TRIM0..TRIM3 | digital in | binary trim code, 1.2 V CMOS levels, TRIM3 the MSB, static in use |
+| VB1_TEST | analog out | VB1 through 10 kohm, for a DC voltmeter only |
+| EN | digital in | 1.2 V CMOS from the chip's logic, high = on, low = sleep |
+
+### Trim
+
+The same procedure as the lower band's, at 27 C and the tester's 1.2 V. The DAC gives I_unit x (12 + code), with I_unit a quarter of IBIAS, from 62 to 138 % of the current between codes 7 and 8. The target is 17.89 mS, `target_gm` in the macro's table, the transconductance at which the input presents 50 ohm at 7.5 GHz at tt, interpolated between codes by `make trim-target MACRO=sg13g2` (code 6.1, schematic). The corners pick codes 5 (ff_cold and ff_cold_lowrc) to 7 (ss_hot) at nominal IBIAS, 3 to 9 with IBIAS at 90 and 110 %, and 6 to 8 over the ten mismatch samples at ss_hot (sign-off run, schematic).
+
+### Results
+
+Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C and 1.08 V with high passives and TopMetal2 at 14.5 mohm per square; ss_cold, ss at -40 C and 1.08 V with low passives and 7.5 mohm per square; ff_cold and ff_cold_lowrc, ff at -40 C and 1.32 V with high and low passives), from the sign-off run `signoff run signoff/breadthband_sg13g2.toml` of 2026-12-24, after trim inside each run, on the schematic with estimated wire loads. Noise figure is from small-signal .noise against a 290 K source, and every in-band figure from a sweep of the band alone that holds 6.24 and 8.976 GHz as points.
+
+| row | limit | worst figure | where | source | bench |
+|---|---|---|---|---|---|
+| function_typical, gain of a 7.5 GHz tone after power-up | at least 8 dB | 12.5 dB | tt | schematic | function |
+| function, the same at every corner | at least 8 dB | 10.7 dB | ss_hot | schematic | function |
+| power at 1.2 V, 27 C | at most 22 mW | 9.05 mW | tt | schematic | function |
+| S21, lowest in band, edges included | at least 8 dB | 9.41 dB | ss_hot | schematic | sparam |
+| S11, highest in band | -8 dB or below | -12.1 dB | ss_cold | schematic | sparam |
+| S11 before trim, at code 7 (stretch) | -8 dB or below | -12.3 dB | ss_cold | schematic | sparam |
+| mu, lowest from 0.1 to 30 GHz | above 1 | 1.0070 | ff_cold_lowrc | schematic | sparam |
+| mu', lowest from 0.1 to 30 GHz | above 1 | 1.0031 | ss_cold | schematic | sparam |
+| noise figure at 7.5 GHz | 5.5 dB or less | 5.46 dB | ss_hot | schematic | noise |
+| noise figure at 7.5 GHz (stretch) | 4.5 dB or less | 5.46 dB, missed | ss_hot | schematic | noise |
+| VDD to RFOUT, 10 MHz to 1 GHz | -20 dB or below | -22.9 dB | ss_cold | schematic | supply |
+| input P1dB at 7.5 GHz | at least -22 dBm | -12.3 dBm | ss_hot | schematic | compression |
+| model_agreement, model S21 less transistor S21 at 7.5 GHz | within 1 dB | not built, open | | model | |
+| IIP3 of the model (stretch) | at least -12 dBm | not built | | model | |
+| S11 over 10 mismatch samples | -8 dB or below | -13.3 dB | ss_hot, sample 7 | schematic | sparam |
+| S21 over 10 mismatch samples | at least 8 dB | 9.23 dB | ss_hot, sample 6 | schematic | sparam |
+| s11_bias_spread (project), IBIAS at 90 and 110 % | -8 dB or below | -12.1 dB | ss_cold, 90 % | schematic | sparam |
+| s21_bias_spread (project), IBIAS at 90 and 110 % | at least 8 dB | 9.28 dB | ss_hot, 90 % | schematic | sparam |
+| ibias_headroom (project), IBIAS pin above VSS with IBIAS at 110 % | at least 0.40 V | 0.457 V | ss_hot | schematic | sparam |
+| m2_headroom (project), M2's lowest drain-source voltage over the tone with IBIAS at 110 % | at least 0.5 V | 0.602 V | ss_hot | schematic | function |
+| trim_temperature (project), a device in the trim's sweep at 27 C against the same device held at 27 C | within 0.1 % | 2e-14 % | ss_hot | schematic | temperature |
+| trim_temperature_moves (project), the input device's current from 85 C to the sweep's 27 C | at most -10 % | -28.7 % | ss_hot | schematic | temperature |
+
+At tt the noise figure is 4.46 dB, S21 runs from 11.2 to 13.6 dB in band (ripple 2.38 dB, 12.3 dB at 6.24 GHz and 11.2 dB at 8.976 GHz) and the input P1dB is -11.9 dBm. The macro draws 9.05 mW, against the anchor's 18.4 mW (same run, schematic). Against the plan's targets, the power, P1dB, S11 and the IBIAS pin's headroom are met, S21 at ss_hot (9.41 against 9 dB) too, while S21 at tt (11.2 against 12 dB), the ripple at tt (2.38 against 2 dB), the supply transfer (-24.0 dB at tt against -26 dB, -22.9 dB at ss_cold against -23 dB) and the noise figure at ss_hot (5.46 against 5.1 dB) are not, and stand in `signoff/pending` with the model, the drawn core, the mode benches, the faults and the crossings that are not built yet. The noise figure at ss_hot sits 0.04 dB inside its limit. The sign-off run's own figures at every corner (rails, M2's headroom, filter drop, IBIAS pin, band edges, trim codes) are in the design review's design notes.
+
+The sign-off run of `signoff/breadthband_sg13g2.toml` took @SG13G2TIME@.
+
 ## Set-up and use
 
-On a fresh machine of this project's kind (ngspice, Magic, OpenVAF, the sky130A kit under `$PDK_ROOT` and `signoff` come with it), two commands do all the set-up and run the work. `make typical` and `make test` each install what they need first (`make setup`: patch from Debian if it is missing, and the `breadthband` Python package with numpy, scipy, scikit-rf, matplotlib and pytest), then build the layout and the model.
+On a fresh machine of this project's kind (ngspice, Magic, OpenVAF, the sky130A and ihp-sg13g2 kits under `$PDK_ROOT` and `signoff` come with it), two commands do all the set-up and run the work. `make typical` and `make test` each install what they need first (`make setup`: patch from Debian if it is missing, and the `breadthband` Python package with numpy, scipy, scikit-rf, matplotlib and pytest), then build the layout and the model.
 
 | command | what it does |
 |---|---|
-| `make typical` | the main job at typical: power-up, trim and a 4 GHz tone through the whole macro |
+| `make typical` | the main job at typical: power-up, trim and the test tone through the whole macro (`MACRO=sg13g2` for the upper band) |
 | `make test` | the test command: pytest, then `signoff run` in full on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the core and its regions in Magic into `build/layout/` (`make layout-REGION` for one region) |
-| `make trim-target` | input resistance and transconductance at every code on the extracted core, from which the trim target is set |
+| `make trim-target` | input resistance and transconductance at every code, from which the trim target is set, on the lower band's extracted core or, with `MACRO=sg13g2`, the upper band's schematic |
+| `make noise-terms` | the upper band's noise factor at 7.5 GHz split into the plan's terms at tt and ss_hot, from its last sign-off run, into `doc/noise_terms_sg13g2.rst` |
 | `make crossings` | every bench once at the six crossings outside the locked corners, into `doc/crossings.rst` |
 | `make layout-png` | the picture of the drawn core, `doc/layout.png` |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/` |
@@ -137,7 +227,7 @@ On a fresh machine of this project's kind (ngspice, Magic, OpenVAF, the sky130A 
 | `make wake-from-off` | the wake from off at every locked corner, a reported figure outside the sign-off run, into `doc/datasheet/wake_from_off.rst` |
 | `make datasheet` | the tables and curves of `doc/datasheet.rst` from the last sign-off run in `build/signoff/` |
 | `make views` | the extracted netlist with its inductors, a Touchstone file a corner after trim, the compiled model and the core's LEF abstract, into `build/views/` |
-| `make block-trim_dac`, `make block-supply_filter` | one block's own bench in plain ngspice (`CORNER=ss` and so on) |
+| `make block-trim_dac`, `make block-supply_filter` | one of the lower band's block benches in plain ngspice (`CORNER=ss` and so on); the upper band's block benches run with `signoff sim` (Benches) |
 | `make block-trim_dac-mismatch` | the DAC's code sweep over ten fixed mismatch seeds |
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -169,11 +259,11 @@ The lower band's benches:
 | trim_target | no row, `make trim-target`: match and transconductance at every code | target_gm_ms |
 | model | command: the sparam and noise decks and a short power sweep on the core, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
 
-The upper band's benches, in `benches/sg13g2/`, carry the same measurements to its band. Every step was first timed at tt and then proven by halving it at tt (the last column).
+The upper band's benches, in `benches/sg13g2/`, carry the same measurements to its band. Every transient was first timed at tt, and its step proven by halving it at tt on the final circuit (the last column, schematic). At tt the function bench takes about a minute and the compression bench under three, after the compression bench's first version, 80 ns of levels from -26 dBm at 1.25 ps, took 5.5 minutes and never reached compression.
 
 | bench | analysis | figures | halving the step at tt |
 |---|---|---|---|
-| function | supply ramp from zero without the tone, 400 ns at 1 ns steps; then a -30 dBm 7.5 GHz tone from that operating point, 20 ns at steps of at most 2.5 ps, read over its last 8 periods, the power, the rails and M2's drain over its last 10 ns | gain_db, power_mw, startup_ns, vddl_v, vddo_v, filter_drop_mv, m2_vds_min_v | gain 13.262 to 13.231 dB, start-up 224.7 to 224.3 ns, power unchanged |
+| function | supply ramp from zero without the tone, 400 ns at 1 ns steps; then a -30 dBm 7.5 GHz tone from that operating point, 20 ns at steps of at most 2.5 ps, read over its last 8 periods, the power, the rails and M2's drain over its last 10 ns | gain_db, power_mw, startup_ns, vddl_v, vddo_v, filter_drop_mv, m2_vds_min_v | gain 12.467 to 12.446 dB, start-up 224.8 to 224.5 ns, power 9.0507 to 9.0509 mW |
 | sparam | .sp from 0.1 to 30 GHz in 50 MHz steps after trim, and across the band alone in 2.4 MHz steps after trim and at code 7 (both edges, 7.5 GHz and the centre and edges of channels 5 and 9 are points), then the IBIAS pin's operating point | as the lower band's, with s21_low_edge_db, s21_high_edge_db, s21_7g5_db and gd_ch5_ps, gd_ch9_ps | no step |
 | noise | .noise from 6.24 to 8.976 GHz in 36 MHz steps, 7.5 GHz among them, noiseless load, contributions by device at 7.5 GHz | nf_7g5_db | no step |
 | supply | .ac from the VDD pin, 10 MHz to 1 GHz at 40 points a decade | ripple_gain_max_db | no step |
@@ -189,7 +279,8 @@ The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`)
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, each case with its fix and the test or run that covers it.
+- `doc/design_review.rst`: the reviews of both plans, each case with its fix and the test or run that covers it, and the design notes.
+- `doc/noise_terms_sg13g2.rst`: the upper band's noise terms, generated by `make noise-terms` and included in the design notes.
 - `doc/failures.rst`: design failures met on the way, with cause and fix, and the open items with their attempts.
 - `doc/datasheet.rst`: the datasheet, whose tables and curves under `doc/datasheet/` are generated by `make datasheet`.
 - `doc/crossings.rst`: the benches at the crossings outside the locked corners, generated by `make crossings`.
