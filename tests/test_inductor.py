@@ -1,9 +1,10 @@
 import math
 import os
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from helpers import deck_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -34,16 +35,10 @@ echo "z_imag = $&reactive"
 def simulate(tmp_path, temp, corner="tt"):
     if not KIT.is_file():
         pytest.fail(f"kit library not found: {KIT}")
-    deck = tmp_path / f"inductor_{corner}_{temp}.sp"
-    deck.write_text(DECK.format(kit=KIT, corner=corner, root=ROOT, temp=temp, inductance=INDUCTANCE))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    figures = {}
-    for line in run.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name in ("dc_ohm", "z_real", "z_imag"):
-            figures[name] = float(value)
-    assert run.returncode == 0 and len(figures) == 3, run.stdout[-2000:] + run.stderr[-2000:]
-    return figures
+    folder = tmp_path / f"inductor_{corner}_{temp}"
+    folder.mkdir()
+    text = DECK.format(kit=KIT, corner=corner, root=ROOT, temp=temp, inductance=INDUCTANCE)
+    return deck_figures(text, folder, ("dc_ohm", "z_real", "z_imag"))
 
 
 def winding_q(figures):

@@ -1,9 +1,9 @@
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from helpers import deck_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 INDUCTANCE = 2e-9
@@ -39,18 +39,10 @@ echo "y_imag = $&reactive"
 
 
 def simulate(tmp_path, temp, rsh=TYPICAL_RSH, inductance=INDUCTANCE):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice not found")
-    deck = tmp_path / f"inductor_{inductance}_{rsh}_{temp}.sp"
-    deck.write_text(DECK.format(root=ROOT, temp=temp, rsh=rsh, inductance=inductance, frequency=FREQUENCY))
-    run = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=tmp_path)
-    figures = {}
-    for line in run.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name in ("dc_ohm", "y_real", "y_imag"):
-            figures[name] = float(value)
-    assert run.returncode == 0 and len(figures) == 3, run.stdout[-2000:] + run.stderr[-2000:]
-    return figures
+    folder = tmp_path / f"inductor_{inductance}_{rsh}_{temp}"
+    folder.mkdir()
+    text = DECK.format(root=ROOT, temp=temp, rsh=rsh, inductance=inductance, frequency=FREQUENCY)
+    return deck_figures(text, folder, ("dc_ohm", "y_real", "y_imag"))
 
 
 def winding(figures):

@@ -267,7 +267,7 @@ The upper band's benches, in `benches/sg13g2/`, carry the same measurements to i
 | sparam | .sp from 0.1 to 30 GHz in 50 MHz steps after trim, and across the band alone in 2.4 MHz steps after trim and at code 7 (both edges, 7.5 GHz and the centre and edges of channels 5 and 9 are points), then the IBIAS pin's operating point | as the lower band's, with s21_low_edge_db, s21_high_edge_db, s21_7g5_db and gd_ch5_ps, gd_ch9_ps | no step |
 | noise | .noise from 6.24 to 8.976 GHz in 36 MHz steps, 7.5 GHz among them, noiseless load, contributions by device at 7.5 GHz | nf_7g5_db | no step |
 | supply | .ac from the VDD pin, 10 MHz to 1 GHz at 40 points a decade | ripple_gain_max_db | no step |
-| compression | one transient at 7.5 GHz whose available power steps where the sine crosses zero every 6 ns: -36 dBm, then -20 to -8 dBm in 2 dB steps, 48 ns at steps of at most 2.5 ps | p1db_in_dbm, gain_small_db | P1dB -12.950 to -12.906 dBm, gain 13.277 to 13.246 dB |
+| compression | one transient at 7.5 GHz whose available power steps where the sine crosses zero every 6 ns: -36 dBm, then -20 to -8 dBm in 2 dB steps, 48 ns at steps of at most 2.5 ps | p1db_in_dbm, gain_small_db | P1dB -11.861 to -11.838 dBm, gain 12.479 to 12.458 dB |
 | trim_target | no row, `make trim-target MACRO=sg13g2`: match at 7.5 GHz and transconductance at every code | target_gm_ms | no step |
 | temperature | command, at ss_hot: one nmos, one pmos diode and one rppd resistor at the corner, in a one-point temperature sweep at 27 C, after `set temp` and `option temp`, and held at 27 C by their own temperature offset | sweep_error_max_pct, nmos_shift_pct | no step |
 
