@@ -76,7 +76,7 @@ Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C an
 | function, the same at every corner | at least 8 dB | 14.1 dB | ss_hot | extracted | function |
 | power at 1.8 V, 27 C | at most 22 mW | 14.6 mW | tt | extracted | function |
 | S21, lowest in band, edges included | at least 8 dB | 8.74 dB | ss_hot | extracted | sparam |
-| S11, highest in band | -8 dB or below | -10.2 dB | ss_cold | extracted | sparam |
+| S11, highest in band | -8 dB or below | -10.1 dB | ss_cold | extracted | sparam |
 | S11 before trim, at code 7 (stretch) | -8 dB or below | -9.77 dB | ff_cold_lowrc | extracted | sparam |
 | mu, lowest from 0.1 to 15 GHz | above 1 | 1.0063 | ff_cold_lowrc | extracted | sparam |
 | mu', lowest from 0.1 to 15 GHz | above 1 | 1.0182 | ff_cold_lowrc | extracted | sparam |
@@ -90,7 +90,7 @@ Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C an
 | S21 over 10 mismatch samples | at least 8 dB | 8.67 dB | ss_hot, sample 1 | extracted | sparam |
 | s11_bias_spread (project), IBIAS at 90 and 110 % | -8 dB or below | -10.1 dB | ss_cold, 90 % | extracted | sparam |
 | s21_bias_spread (project), IBIAS at 90 and 110 % | at least 8 dB | 8.63 dB | ss_hot, 90 % | extracted | sparam |
-| ibias_headroom (project), IBIAS pin above VSS with IBIAS at 110 % | at least 0.45 V | 0.602 V | ss_cold | extracted | sparam |
+| ibias_headroom (project), IBIAS pin above VSS with IBIAS at 110 % | at least 0.45 V | 0.603 V | ss_cold | extracted | sparam |
 | model_band_agreement (project), largest in-band difference of model and transistor S21 | at most 1 dB | 0.50 dB | ss_cold | model | model |
 | blocker_5g5 (project), gain lost by a -40 dBm 4 GHz tone beside a -25 dBm blocker at 5.5 GHz | at most 1 dB | 0.036 dB | ss_cold | extracted | blocker |
 | blocker_2g45 (project), the same beside a -20 dBm blocker at 2.45 GHz | at most 1 dB | 0.118 dB | ff_cold | extracted | blocker |
@@ -154,7 +154,7 @@ LS1, LD1, LG and LD2 are lumped TopMetal2 inductor models outside the core (`ip/
 | supply_filter | ip/sg13g2/supply_filter.sp | 2.95 ohm of rppd and 350 pF of cap_cmim to VDDL, then 1.97 ohm and 39 pF to VDDO |
 | inductor | ip/sg13g2/inductor.sp | L, TopMetal2's DC resistance from the corner's sheet resistance with 3800 ppm/K, a loss branch for Q = 10 at 7.5 GHz that follows the square root of the resistivity, capacitance of the spiral and its lead to the substrate |
 
-The RF model of the kit's MOSFET (rfmode = 1) carries gate resistance and a non-quasi-static channel. It puts a fixed 40 ohm of gate resistance in every device, whatever its finger count, so M1 and M2 are split into two-finger devices, which took the noise figure at tt from 6.3 to 4.3 dB on the first trials (failures, Upper band).
+The RF model of the kit's MOSFET (rfmode = 1) carries gate resistance and a non-quasi-static channel. It puts a fixed 40 ohm of gate resistance in every device, whatever its finger count, so M1 and M2 are split into small devices. In the first scratch runs with ideal bias that took the noise figure at 7.5 GHz and tt from 7.0 to 4.0 dB (failures, Upper band).
 
 ### Pins
 
@@ -205,7 +205,7 @@ Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C an
 
 At tt the noise figure is 4.46 dB, S21 runs from 11.2 to 13.6 dB in band (ripple 2.38 dB, 12.3 dB at 6.24 GHz and 11.2 dB at 8.976 GHz) and the input P1dB is -11.9 dBm. The macro draws 9.05 mW, against the anchor's 18.4 mW (same run, schematic). Against the plan's targets, the power, P1dB, S11 and the IBIAS pin's headroom are met, S21 at ss_hot (9.41 against 9 dB) too, while S21 at tt (11.2 against 12 dB), the ripple at tt (2.38 against 2 dB), the supply transfer (-24.0 dB at tt against -26 dB, -22.9 dB at ss_cold against -23 dB) and the noise figure at ss_hot (5.46 against 5.1 dB) are not, and stand in `signoff/pending` with the model, the drawn core, the mode benches, the faults and the crossings that are not built yet. The noise figure at ss_hot sits 0.04 dB inside its limit. The sign-off run's own figures at every corner (rails, M2's headroom, filter drop, IBIAS pin, band edges, trim codes) are in the design review's design notes.
 
-The sign-off run of `signoff/breadthband_sg13g2.toml` took @SG13G2TIME@.
+The sign-off run of `signoff/breadthband_sg13g2.toml` took 35.2 minutes of one core in CI, its longest simulation 174 s (Set-up and use).
 
 ## Set-up and use
 
@@ -232,7 +232,7 @@ On a fresh machine of this project's kind (ngspice, Magic, OpenVAF, the sky130A 
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CI's machine may have only 2 cores and CI must finish within 120 minutes, so each macro's sign-off run, faults included, is held to 90 minutes of one core with no simulation run over 8 minutes. After each sign-off run `make test` prints its wall time, its processor time (the user and system time of signoff and of every simulation it waited for) and its longest simulation run. On a clean clone of main with an empty HOME (`.ci/run` on this project's 8-core machine, 2026-12-24), `signoff/breadthband.toml` took 567 s of wall time and 50.7 minutes of one core (2996 s user, 47 s system), its longest run 143 s (the wake bench at tt), and `signoff/breadthband_core.toml` took 57 s and 1.6 minutes. `.ci/run` took 11 min 36 s in all.
+CI's machine may have only 2 cores and CI must finish within 120 minutes, so each macro's sign-off run, faults included, is held to 90 minutes of one core with no simulation run over 8 minutes. After each sign-off run `make test` prints its wall time, its processor time (the user and system time of signoff and of every simulation it waited for) and its longest simulation run. On a clean clone of main with an empty HOME (`.ci/run` on this project's 8-core machine, 2026-12-24, at the commit that added the upper band's first cut), `signoff/breadthband.toml` took 639 s of wall time and 57.2 minutes of one core (3378 s user, 53 s system), its longest run 168 s (the wake bench at ff_cold), `signoff/breadthband_core.toml` 63 s and 1.8 minutes, and `signoff/breadthband_sg13g2.toml` 285 s and 35.2 minutes (2072 s user, 38 s system), its longest run 174 s (the compression bench at ss_cold). `.ci/run` took 17 min 33 s in all.
 
 The macro has no synthesised logic. The trim bits are static pins into the DAC's transistor-level drivers, so no logic bench, flow or logic fault applies.
 
