@@ -163,8 +163,8 @@ def table_head(columns, run_label=None):
 def tester_table(run, macro):
     """The tester's readings at tt and the transconductance between codes."""
     sweep = trim.read_sweep(run / "spec" / "sparam" / "tt" / "sweep.csv")
-    gm = trim.transconductance(sweep)
-    code, _ = trim.pick(sweep, macro.target_gm_s)
+    gm = trim.transconductance(sweep, macro.ls1_ohm)
+    code, _ = trim.pick(sweep, macro.target_gm_s, macro.ls1_ohm)
     lines = table_head(["code", "I(VSS_IN), mA", "V(VB1_TEST), V", "V(RFIN), mV", "gm, mS"])
     for index in range(trim.CODES):
         mark = " (pick)" if index == code else ""
@@ -355,8 +355,8 @@ def plot_trim(run, out, run_label, macro):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for corner in macro.corners:
         sweep = trim.read_sweep(corner_folder(run, "sparam", corner) / "sweep.csv")
-        gm = trim.transconductance(sweep)
-        code, _ = trim.pick(sweep, macro.target_gm_s)
+        gm = trim.transconductance(sweep, macro.ls1_ohm)
+        code, _ = trim.pick(sweep, macro.target_gm_s, macro.ls1_ohm)
         axis.plot(range(trim.CODES), 1e3 * gm, marker=".", color=COLOURS[corner], label=corner)
         axis.plot([code], [1e3 * gm[code]], marker="o", markersize=8, fillstyle="none",
                   color=COLOURS[corner])

@@ -119,7 +119,7 @@ def read_core(folder, temp_c, macro):
         vin.append(rf.tone_amplitude(record["time"], record["v(rfin)"], test_hz, SWEEP_PERIODS))
         vout.append(rf.tone_amplitude(record["time"], record["v(rfout)"], test_hz, SWEEP_PERIODS))
 
-    trim_code, _ = trim.pick(trim.read_sweep(folder / "sweep.csv"), macro.target_gm_s)
+    trim_code, _ = trim.pick(trim.read_sweep(folder / "sweep.csv"), macro.target_gm_s, macro.ls1_ohm)
     return network, band, nf_db, np.array(vin), np.array(vout), trim_code
 
 

@@ -32,27 +32,19 @@ class TermsError(ValueError):
 
 def device_terms(table, temp_c, test_hz, label="noise.txt"):
     """Each device's part of the noise factor at the test tone, against a 290 K source."""
-    names = [name for name in table if name.startswith("onoise_") and name != "onoise_spectrum"]
-    devices = [name for name in names if any(other.startswith(name + "_") for other in names)]
-    source = f"onoise_{SOURCE}"
-    if source not in devices:
-        raise TermsError(f"{label} has no {source} with its parts")
+    if not any(name.startswith(f"onoise_{SOURCE}_") for name in table):
+        raise TermsError(f"{label} has no onoise_{SOURCE} with its parts")
     try:
         row = _test_row(table, label, test_hz)
-    except PostError as error:
-        raise TermsError(str(error)) from None
+        shares = dict(rf.noise_contributions(table, len(table), row))
+    except (PostError, rf.MeasurementError) as error:
+        raise TermsError(f"{label}: {error}") from None
 
-    # ngspice runs the source at the circuit's temperature, the definition at 290 K
+    # each share of the output noise over the source's is the device's term with the source at the
+    # circuit's temperature, and ngspice runs the source there while the definition takes 290 K
     scale = (temp_c + 273.15) / 290
-    source_power = float(table[source][row]) ** 2
-    terms = {name[len("onoise_"):]: float(table[name][row]) ** 2 / source_power * scale
-             for name in devices if name != source}
+    terms = {device: share / shares[SOURCE] * scale for device, share in shares.items()}
     terms[SOURCE] = 1.0
-
-    total = float(table["onoise_spectrum"][row]) ** 2 / source_power * scale - (scale - 1)
-    if abs(sum(terms.values()) - total) > 0.01 * total:
-        raise TermsError(f"{label}: the devices' terms add up to {sum(terms.values()):.4g}, "
-                         f"the total noise factor is {total:.4g}")
     return terms
 
 

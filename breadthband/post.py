@@ -440,9 +440,10 @@ MATCH_OHM = 50.0
 
 def trim_target(folder, args):
     """Transconductance at which the input presents 50 ohm at the test frequency, between codes."""
+    macro = macro_table(args.macro)
     sweep = trim.read_sweep(folder / "sweep.csv")
-    gm = trim.transconductance(sweep)
-    match = _read_match(folder / "match.csv", macro_table(args.macro).test_hz)
+    gm = trim.transconductance(sweep, macro.ls1_ohm)
+    match = _read_match(folder / "match.csv", macro.test_hz)
     if sorted(match) != list(range(trim.CODES)):
         raise PostError("match.csv must hold every code once")
     resistance = np.array([match[code] for code in range(trim.CODES)])

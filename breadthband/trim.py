@@ -11,8 +11,6 @@ import numpy as np
 
 from breadthband.macro import DEFAULT, MacroError, macro_table
 
-# LS1's DC resistance of the lower band's macro, for a sweep without RFIN
-LS1_OHM = macro_table(DEFAULT).ls1_ohm
 CODES = 16
 HEADER = ["code", "i_vss_in", "v_vb1_test", "v_rfin"]
 
@@ -119,16 +117,18 @@ def _check(sweep, path):
             "the drain current must be logged positive")
 
 
-def gate_source(sweep, ls1_ohm=LS1_OHM):
+def gate_source(sweep, ls1_ohm=None):
     """M1's gate-source voltage at every code, from RFIN or else from LS1's resistance."""
     if sweep.rfin is not None:
         return sweep.vb1 - sweep.rfin
+    if ls1_ohm is None:
+        raise TrimError("the sweep has no v_rfin, and no LS1 resistance was given")
     if not (math.isfinite(ls1_ohm) and ls1_ohm >= 0):
         raise TrimError(f"LS1 resistance {ls1_ohm} ohm is not usable")
     return sweep.vb1 - sweep.current * ls1_ohm
 
 
-def transconductance(sweep, ls1_ohm=LS1_OHM):
+def transconductance(sweep, ls1_ohm=None):
     """Transconductance at every code, in siemens."""
     vgs = gate_source(sweep, ls1_ohm)
     current = sweep.current
@@ -145,7 +145,7 @@ def transconductance(sweep, ls1_ohm=LS1_OHM):
     return (current[upper] - current[lower]) / step
 
 
-def pick(sweep, target_gm, ls1_ohm=LS1_OHM):
+def pick(sweep, target_gm, ls1_ohm=None):
     """The code whose transconductance is nearest the target, as (code, gm)."""
     if not (math.isfinite(target_gm) and target_gm > 0):
         raise TrimError(f"target transconductance {target_gm} S is not usable")
@@ -158,7 +158,7 @@ def pick(sweep, target_gm, ls1_ohm=LS1_OHM):
     return code, float(gm[code])
 
 
-def slope(sweep, code, ls1_ohm=LS1_OHM):
+def slope(sweep, code, ls1_ohm=None):
     """d(ln gm)/d(ln I) across the pick, from the steps just below and just above it.
 
     Each step's transconductance belongs to the mean current of its two codes, so the

@@ -185,12 +185,12 @@ Upper band
 Gate resistance of the RF MOSFET
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With M1 as one sg13_lv_nmos of 40 fingers of 2 um at rfmode = 1, the noise figure at tt read 6.3 to 7.6 dB across the band, and 21 % of the output noise came from M1's gate resistance (scratch sparam and noise decks with ideal bias, outside the project). The kit's RF model card sets a gate resistance offset of 40 ohm a device (rgo) that does not fall with the finger count, so 40 fingers and 80 fingers read the same. Eight devices of five fingers brought the noise figure at tt to 4.0 dB, and twenty devices of two fingers for M1 and 24 for M2 took 0.2 and 0.13 dB more off. Splitting further, to devices of one finger, lost it again, because the model card lengthens the channel's charge for fewer than three fingers.
+With M1 as one sg13_lv_nmos of 40 fingers of 2 um at rfmode = 1, the noise figure at tt read 6.3 to 7.6 dB across the band, and 21 % of the output noise came from M1's gate resistance (scratch sparam and noise decks with ideal bias, schematic, outside the project). The kit's RF model card sets a gate resistance offset of 40 ohm a device (rgo) that does not fall with the finger count, so 40 fingers and 80 fingers read the same. Eight devices of five fingers brought the noise figure at tt to 4.0 dB, and twenty devices of two fingers for M1 and 24 for M2 took 0.2 and 0.13 dB more off. Splitting further, to forty devices of one finger, gained nothing more (4.35 against 4.32 dB at 7.5 GHz), since the model card lengthens the channel's charge for fewer than three fingers.
 
 Bias decoupling at 7.5 GHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With 2 pF on VB1 and on VB2, as the lower band has, S21 lost 1.5 dB at the band's lower edge and the noise figure rose by 0.1 dB against ideal bias (scratch decks, tt). VB2 is LG's cold end and VB1 the common-gate device's gate, and 2 pF is 11 ohm at 7.5 GHz. Both now have 8 pF, 2.7 ohm, with the filter resistors cut to 3 and 2.5 kohm to keep the time constants near 25 ns.
+With 2 pF on VB1 and on VB2, as the lower band has, S21 lost 1.5 dB at the band's lower edge and the noise figure rose by 0.1 dB against ideal bias (scratch decks, schematic, tt, outside the project). VB2 is LG's cold end and VB1 the common-gate device's gate, and 2 pF is 11 ohm at 7.5 GHz. Both now have 8 pF, 2.7 ohm, with the filter resistors cut to 3 and 2.5 kohm to keep the time constants near 25 ns.
 
 Replica ratio
 ~~~~~~~~~~~~~
@@ -200,7 +200,17 @@ With the replica at 4 of M1's 40 fingers, M1 carried 12 times the replica's curr
 The benches' bias generator at power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first sink had its mirror and cascodes at L = 16 um, with a follower on 3 uA and 100 kohm driving the mirror's 45 pF of gates. After the supply ramp the pin's rise kicked those gates through the output devices, and the supply current drifted for several microseconds, past its operating point and back, so the function bench's start-up never settled (function bench at tt, schematic). At L = 4 um with the follower on 10 kohm the loop through the high-impedance reference node rang at about 13 MHz instead. 20 pF on that node makes it the dominant pole, and the supply current now settles within 1 % 225 ns after the ramp starts. The sink still holds its current within 1 % from 0.34 V up at every corner (ibias_sink bench).
+The first sink had its mirror and cascodes at L = 16 um, with a follower on 3 uA and 100 kohm driving the mirror's 45 pF of gates. After the supply ramp the pin's rise kicked those gates through the output devices, and the supply current drifted for several microseconds, past its operating point and back, so the function bench's start-up never settled (function bench at tt, schematic). At L = 4 um with the follower on 10 kohm the loop through the high-impedance reference node rang at about 13 MHz instead. 20 pF on that node makes it the dominant pole, and the supply current now settles within 1 % 225 ns after the ramp starts. The sink still holds its current within 1 % from 0.34 V up at every corner (ibias_sink bench). Before that, two designs of the sink itself had missed its 1 %: with the mirror's gates on the reference cascode's drain, the weak-inversion mirror's 0.3 V of gate voltage left that cascode in triode and the sink read 10 % high at 1.2 V, so a follower now lifts the drain; and a single diode for the cascode bias let the mirror's drains swing from 0.2 to 0.4 V over the corners (-2.2 % at 0.35 V at ss_hot), so the bias is now a replica of the cascode on a diode at a quarter of the mirror's density (ibias_sink bench at every corner).
+
+Trim target bench at a placeholder target
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of ``make trim-target MACRO=sg13g2`` stopped before it measured anything: the bench trims first, as every bench does, and the table's first target of 18 mS lay outside the codes' range, so the pick refused at code 0 and voided the run (trim_target bench, schematic, tt). A target inside the range let the bench run, and its own result then set the table's target, which the trim script now hands to the pick from the deck's table.
+
+Compression levels below the compression point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first compression bench stepped from -26 to -14 dBm in 10 ns levels at 1.25 ps, took 5.5 minutes at tt and never compressed by 1 dB (0.74 dB at -14 dBm, compression bench at tt, schematic). The levels now run from -20 to -8 dBm in 6 ns levels at 2.5 ps, under three minutes, and halving the step moves P1dB by 0.02 dB (README, Benches).
 
 Noise records with spaces in their names
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

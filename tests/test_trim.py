@@ -109,6 +109,10 @@ def test_recovers_gm_from_ls1_resistance(tmp_path):
     low = transconductance(sweep, ls1_ohm=0.0)[code]
     assert low < 0.9 * rows[code][4]
 
+    # with neither RFIN nor LS1's resistance there is no gate-source voltage
+    with pytest.raises(TrimError, match="no v_rfin"):
+        pick(sweep, 0.0205)
+
 
 # refusals
 

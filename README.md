@@ -151,10 +151,10 @@ LS1, LD1, LG and LD2 are lumped TopMetal2 inductor models outside the core (`ip/
 | trim_dac | ip/sg13g2/trim_dac.sp | reference diode of 4 sg13_lv_pmos units (16 by 2 um) on IBIAS, 12 fixed and 15 switched units, a switch for each unit, EN's inverters, the bit inverters and the NAND gates that open every switch in sleep |
 | cs_output | ip/sg13g2/cs_output.sp | Cc, the gate tank's damping RP2, M2 (24 RF devices of two 2 um fingers), RD2 and the output blocking capacitor Cout |
 | cs_bias | ip/sg13g2/cs_bias.sp | mirror leg of 16 units from the reference with its sleep switch, replica of M2 (one of its 24 devices), VB2 filter and 8 pF, VB2 clamp for sleep |
-| supply_filter | ip/sg13g2/supply_filter.sp | 2.95 ohm of rppd and 350 pF of cap_cmim to VDDL, then 1.97 ohm and 39 pF to VDDO |
+| supply_filter | ip/sg13g2/supply_filter.sp | 2.95 ohm of rppd and 350 pF of cap_cmim to VDDL, then 1.97 ohm and 39 pF to VDDO (supply_filter block bench, schematic, tt) |
 | inductor | ip/sg13g2/inductor.sp | L, TopMetal2's DC resistance from the corner's sheet resistance with 3800 ppm/K, a loss branch for Q = 10 at 7.5 GHz that follows the square root of the resistivity, capacitance of the spiral and its lead to the substrate |
 
-The RF model of the kit's MOSFET (rfmode = 1) carries gate resistance and a non-quasi-static channel. It puts a fixed 40 ohm of gate resistance in every device, whatever its finger count, so M1 and M2 are split into small devices. In the first scratch runs with ideal bias that took the noise figure at 7.5 GHz and tt from 7.0 to 4.0 dB (failures, Upper band).
+The RF model of the kit's MOSFET (rfmode = 1) carries gate resistance and a non-quasi-static channel. It puts a fixed 40 ohm of gate resistance in every device, whatever its finger count, so M1 and M2 are split into small devices. In the first scratch runs with ideal bias, outside the project, that took the noise figure at 7.5 GHz and tt from 7.0 to 4.0 dB on the schematic (failures, Upper band).
 
 ### Pins
 
@@ -259,7 +259,7 @@ The lower band's benches:
 | trim_target | no row, `make trim-target`: match and transconductance at every code | target_gm_ms |
 | model | command: the sparam and noise decks and a short power sweep on the core, the fit, and the compiled model's S-parameters, noise and two tones | s21_delta_db, s21_band_error_db, iip3_dbm |
 
-The upper band's benches, in `benches/sg13g2/`, carry the same measurements to its band. Every transient was first timed at tt, and its step proven by halving it at tt on the final circuit (the last column, schematic). At tt the function bench takes about a minute and the compression bench under three, after the compression bench's first version, 80 ns of levels from -26 dBm at 1.25 ps, took 5.5 minutes and never reached compression.
+The upper band's benches, in `benches/sg13g2/`, carry the same measurements to its band. Every transient was first timed at tt, and its step proven by halving it at tt on the final circuit (the last column, `signoff sim signoff/breadthband_sg13g2.toml BENCH --corner tt --at step_scale=0.5`, schematic). At tt the function bench takes about a minute and the compression bench under three, after the compression bench's first version, 80 ns of levels from -26 dBm at 1.25 ps, took 5.5 minutes and never reached compression.
 
 | bench | analysis | figures | halving the step at tt |
 |---|---|---|---|
