@@ -278,7 +278,7 @@ The plan that carries the design to the upper sub-band in SG13G2 was reviewed in
      - The lower band's sign-off run alone took about 370 minutes of one core, while CI's limit is 120 minutes on a machine that may have 2 cores, so the two macros together would take about four hours there.
      - serious
      - Each macro's sign-off run is held to 90 minutes of one core with no run over 8 minutes. The benches simulate a tone only while a figure needs it, at steps that halving moves by at most 0.05 dB, 0.1 dB for P1dB, 2 ns and 0.01 uA: the power-up, the sleep and the off mode without a tone at long steps, the compression levels in one transient, the wake from a settled sleep, and the wake from off outside the sign-off run. Each planted fault is aimed at the shortest bench whose figure it moves, the LG return at s21 and the VB1 clamp at sleep_entry on the sleep bench.
-     - ``.ci/run`` prints each sign-off run's wall and processor time and its longest run: 50.7 minutes of one core for ``signoff/breadthband.toml``, its longest run 143 s, and 1.6 minutes for ``signoff/breadthband_core.toml`` (clean clone of main, 2026-12-24, README). ``make steps`` gives each transient bench at tt at its step, at half of it and at the old step (datasheet, Benches). With the upper band's first cut, ``signoff/breadthband.toml`` took 57.2 minutes of one core, ``signoff/breadthband_core.toml`` 1.8 and ``signoff/breadthband_sg13g2.toml`` 35.2, its longest run 174 s (clean clone of main, 2026-12-24, README).
+     - ``.ci/run`` prints each sign-off run's wall and processor time and its longest run: 50.7 minutes of one core for ``signoff/breadthband.toml``, its longest run 143 s, and 1.6 minutes for ``signoff/breadthband_core.toml`` (clean clone of main, 2026-12-24, README). ``make steps`` gives each transient bench at tt at its step, at half of it and at the old step (datasheet, Benches). With the upper band's first cut, ``signoff/breadthband.toml`` took 56.8 minutes of one core, ``signoff/breadthband_core.toml`` 1.9 and ``signoff/breadthband_sg13g2.toml`` 36.5, its longest run 179 s (clean clone of main, 2026-12-24, README).
    * - U6
      - The trim sweep at 27 C relied on ``set temp`` and ``option temp`` after ``reset``, which were reported not to reach the kit's OSDI devices, so every corner's trim would run at the corner's temperature.
      - serious

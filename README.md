@@ -205,7 +205,7 @@ Every figure below is the worst over the five corners (tt; ss_hot, ss at 85 C an
 
 At tt the noise figure is 4.46 dB, S21 runs from 11.2 to 13.6 dB in band (ripple 2.38 dB, 12.3 dB at 6.24 GHz and 11.2 dB at 8.976 GHz) and the input P1dB is -11.9 dBm. The macro draws 9.05 mW, against the anchor's 18.4 mW (same run, schematic). Against the plan's targets, the power, P1dB, S11 and the IBIAS pin's headroom are met, S21 at ss_hot (9.41 against 9 dB) too, while S21 at tt (11.2 against 12 dB), the ripple at tt (2.38 against 2 dB), the supply transfer (-24.0 dB at tt against -26 dB, -22.9 dB at ss_cold against -23 dB) and the noise figure at ss_hot (5.46 against 5.1 dB) are not, and stand in `signoff/pending` with the model, the drawn core, the mode benches, the faults and the crossings that are not built yet. The noise figure at ss_hot sits 0.04 dB inside its limit. The sign-off run's own figures at every corner (rails, M2's headroom, filter drop, IBIAS pin, band edges, trim codes) are in the design review's design notes.
 
-The sign-off run of `signoff/breadthband_sg13g2.toml` took 35.2 minutes of one core in CI, its longest simulation 174 s (Set-up and use).
+The sign-off run of `signoff/breadthband_sg13g2.toml` took 36.5 minutes of one core in CI, its longest simulation 179 s (Set-up and use).
 
 ## Set-up and use
 
@@ -232,7 +232,7 @@ On a fresh machine of this project's kind (ngspice, Magic, OpenVAF, the sky130A 
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CI's machine may have only 2 cores and CI must finish within 120 minutes, so each macro's sign-off run, faults included, is held to 90 minutes of one core with no simulation run over 8 minutes. After each sign-off run `make test` prints its wall time, its processor time (the user and system time of signoff and of every simulation it waited for) and its longest simulation run. On a clean clone of main with an empty HOME (`.ci/run` on this project's 8-core machine, 2026-12-24, at the commit that added the upper band's first cut), `signoff/breadthband.toml` took 639 s of wall time and 57.2 minutes of one core (3378 s user, 53 s system), its longest run 168 s (the wake bench at ff_cold), `signoff/breadthband_core.toml` 63 s and 1.8 minutes, and `signoff/breadthband_sg13g2.toml` 285 s and 35.2 minutes (2072 s user, 38 s system), its longest run 174 s (the compression bench at ss_cold). `.ci/run` took 17 min 33 s in all.
+CI's machine may have only 2 cores and CI must finish within 120 minutes, so each macro's sign-off run, faults included, is held to 90 minutes of one core with no simulation run over 8 minutes. After each sign-off run `make test` prints its wall time, its processor time (the user and system time of signoff and of every simulation it waited for) and its longest simulation run. On a clean clone of main with an empty HOME (`.ci/run` on this project's 8-core machine, 2026-12-24, at the commit that added the upper band's first cut), `signoff/breadthband.toml` took 638 s of wall time and 56.8 minutes of one core (3357 s user, 52 s system), its longest run 171 s (the wake bench at ss_hot), `signoff/breadthband_core.toml` 66 s and 1.9 minutes, and `signoff/breadthband_sg13g2.toml` 298 s and 36.5 minutes (2148 s user, 39 s system), its longest run 179 s (the compression bench at ss_cold). `.ci/run` took 17 min 51 s in all.
 
 The macro has no synthesised logic. The trim bits are static pins into the DAC's transistor-level drivers, so no logic bench, flow or logic fault applies.
 
