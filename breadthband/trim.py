@@ -221,7 +221,9 @@ def main(argv=None):
     parser.add_argument("--target-gm", metavar="SIEMENS",
                         help="target transconductance (default the macro's trim target)")
     parser.add_argument("--ls1-ohm", metavar="OHM",
-                        help="LS1 resistance used when v_rfin is empty (default from the macro's table)")
+                        help="LS1 resistance used when v_rfin is empty (default the macro's typical value); "
+                             "the RFIN reading is required, since LS1's resistance follows "
+                             "the resistor corner and a fixed value moves the pick by codes")
     args = parser.parse_args(argv)
 
     try:

@@ -176,7 +176,7 @@ The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range 
 
     python3 -m breadthband.trim SWEEP.csv --script OUT
 
-The sweep is a CSV with the header ``code,i_vss_in,v_vb1_test,v_rfin``, one row a code. The procedure prints ``trim_code``, ``trim_gm_ms`` and ``trim_slope``. ``trim_slope`` is d(ln gm)/d(ln I) from the step below the pick to the step above it and tells how well the pick is conditioned, 0.5 or more in moderate inversion (0.58 at tt in the sign-off run, extracted core). Without an RFIN reading, LS1's DC resistance of 9.2 ohm (4.4 nH of metal5 at 27 C) is used.
+The sweep is a CSV with the header ``code,i_vss_in,v_vb1_test,v_rfin``, one row a code. The procedure prints ``trim_code``, ``trim_gm_ms`` and ``trim_slope``. ``trim_slope`` is d(ln gm)/d(ln I) from the step below the pick to the step above it and tells how well the pick is conditioned, 0.5 or more in moderate inversion (0.58 at tt in the sign-off run, extracted core). The RFIN reading is required. Without it the procedure takes LS1's DC resistance as its typical 9.2 ohm (4.4 nH of metal5 at 27 C), but that resistance follows the resistor corner, so the pick moves by codes and parts near either end of the range are refused.
 
 The procedure refuses, with a message and a non-zero exit, a sweep that
 

@@ -53,7 +53,7 @@ Serious cases
    * - R8
      - Building LS1's resistance into the trim target trims silicon about 7 % low in gm.
      - serious
-     - The procedure reads RFIN's DC level and uses the gate-source step, so LS1's resistance drops out. Without the reading it takes the datasheet value.
+     - The procedure reads RFIN's DC level and uses the gate-source step, so LS1's resistance drops out. The reading is required: without it the procedure takes LS1's typical resistance, which follows the resistor corner, so the pick moves by codes.
      - tests/test_trim.py (a synthetic sweep with a known gm behind 10 ohm of LS1 is recovered within 1 %, with and without the RFIN column), and the trim figures that every bench prints.
    * - C1
      - End codes are refused, so a slow part that needs more current, with IBIAS 10 % low, asks the DAC for more than code 15.

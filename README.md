@@ -62,7 +62,7 @@ LS1, LD1, LG and LD2 are lumped inductor models outside the drawn core (`ip/sky1
 
 ### Trim
 
-The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. M1 carries 52/6 of the replica's current, a little more through DIBL. The tester trims at 27 C and 1.8 V. For each code it reads the current into VSS_IN, the voltage at VB1_TEST and the DC level of RFIN through its bias tee. The transconductance at a code is the current step over the gate-source step between the adjacent codes. `python3 -m breadthband.trim SWEEP.csv --script OUT` picks the code nearest the target, prints `trim_code`, `trim_gm_ms` and `trim_slope`, and writes an ngspice control script. `trim_slope` is d(ln gm)/d(ln I) from the step below the pick to the step above it, and tells how well the pick is conditioned (0.5 or more in moderate inversion). The procedure refuses a truncated sweep, a missing or repeated code, a VB1 that does not rise with code, a NaN and a pick at either end of the range, with a non-zero exit and a script line beginning "Error:".
+The DAC gives I_unit x (9 + code), with I_unit a quarter of IBIAS, so the range runs from 56 to 150 % of the current at code 7. M1 carries 52/6 of the replica's current, a little more through DIBL. The tester trims at 27 C and 1.8 V. For each code it reads the current into VSS_IN, the voltage at VB1_TEST and the DC level of RFIN through its bias tee. The RFIN reading is required: without it the procedure takes LS1's typical DC resistance from the macro's table, but that resistance follows the resistor corner, so the pick moves by codes and parts near either end of the range are refused. The transconductance at a code is the current step over the gate-source step between the adjacent codes. `python3 -m breadthband.trim SWEEP.csv --script OUT` picks the code nearest the target, prints `trim_code`, `trim_gm_ms` and `trim_slope`, and writes an ngspice control script. `trim_slope` is d(ln gm)/d(ln I) from the step below the pick to the step above it, and tells how well the pick is conditioned (0.5 or more in moderate inversion). The procedure refuses a truncated sweep, a missing or repeated code, a VB1 that does not rise with code, a NaN and a pick at either end of the range, with a non-zero exit and a script line beginning "Error:".
 
 The target is 21.82 mS, `target_gm` in the macro's table. It is the transconductance at which the input presents 50 ohm at 4 GHz at the typical corner, interpolated between codes by `make trim-target` on the extracted core at tt, before the sleep devices were drawn. On the core as drawn now the same run gives 21.87 mS, at code 6.09 of the nine-unit DAC, 0.25 % higher and under a tenth of the 0.6 mS between codes there, so the target stands. The corners pick codes 2 (ff_cold_lowrc) to 11 (ss_hot) at nominal IBIAS, and 1 to 13 with IBIAS at 90 and 110 % (sign-off run, extracted core). Over the ten mismatch samples at ss_hot the pick spreads from code 10 to 12, so the range keeps one code at either end, and a slow part with IBIAS 10 % low and an unlucky draw can still ask for code 15 and be refused.
 
@@ -273,7 +273,7 @@ The upper band's benches, in `benches/sg13g2/`, carry the same measurements to i
 
 The upper band's block benches have no row and run with `signoff sim signoff/breadthband_sg13g2.toml BENCH --corner CORNER`: `device` (fT and gm/ID of the input device's finger and of an 80 um device at five current densities, u1 of the design review), `bias` (the DAC, both replicas and the mirror with stand-ins for M1 and M2, every code, sleep current), `supply_filter` (drops and rail transfer with stand-in loads) and `ibias_sink` (the benches' bias generator's current against its pin voltage).
 
-Each macro's own figures stand once, in `benches/KIT/macro.spice`: the band's edges, the test tone (4 or 7.5 GHz), the centres and width of the UWB channels (1 to 3, or 5 and 9), the WLAN blockers at 2.45 and 5.5 GHz, the span over which mu and mu' are judged, the tester's supply (1.8 or 1.2 V), the trim target and LS1's DC resistance for a sweep read without RFIN. Each is a `.param` of a plain number with a `.csparam` beside it, so the decks use `{name}` in netlist lines and `$&name` in control lines, where ngspice prints a value with six significant digits; the table holds no value with more. The trim script hands the deck's own target to the pick. The Python package reads the same file with `breadthband.macro.macro_table("sky130")` or `("sg13g2")`, and each module that serves a macro takes `--macro`.
+Each macro's own figures stand once, in `benches/KIT/macro.spice`: the band's edges, the test tone (4 or 7.5 GHz), the centres and width of the UWB channels (1 to 3, or 5 and 9), the WLAN blockers at 2.45 and 5.5 GHz, the span over which mu and mu' are judged, the tester's supply (1.8 or 1.2 V), the trim target and LS1's typical DC resistance, which the trim takes for a sweep read without RFIN. Each is a `.param` of a plain number with a `.csparam` beside it, so the decks use `{name}` in netlist lines and `$&name` in control lines, where ngspice prints a value with six significant digits; the table holds no value with more. The trim script hands the deck's own target to the pick. The Python package reads the same file with `breadthband.macro.macro_table("sky130")` or `("sg13g2")`, and each module that serves a macro takes `--macro`.
 
 The measurement code (`breadthband.spice`, `breadthband.rf`, `breadthband.post`) turns ngspice output into scikit-rf networks and computes mu, mu', group delay, noise figure, P1dB and the trim pick. Each reader of a transient record holds it to one check (one-dimensional, of equal length, finite, time rising, at least four samples) and takes it onto a uniform grid through a cubic spline, since a straight line between ngspice's steps of up to 10 ps reads a 4 GHz tone 0.5 % low. Its tests use known answers (a tone sampled every 10 ps reads within 0.002 % of its amplitude, a 3 dB pad at 290 K reads 3 dB, a matched 3 dB attenuator gives mu of 2, a cubic gives its P1dB, a response that falls across the band is read at its upper edge, an exponential supply current settles at tau ln 100, a pure delay and a single pole give their group delay, three sines of the 50 MHz grid read at their own amplitudes over one 20 ns window, a tone returning as 1 - exp(-t / tau) within 1 dB at tau ln 9.2, a supply current's fall in sleep) and refuse truncated or garbled inputs, a band sweep without its edges, a band sweep without a channel's centre or edges, a wide sweep without 2.45 or 5.5 GHz, a blocker run whose source lacks its blocker, a tone that still moves from one window to the next, a wake whose tone has not come back or that lacks the tone's level when on, a compression record that stops before its last level or has a level without a source tone, a sleep whose current stays up, and an off current that moves in its last window.
 
